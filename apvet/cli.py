@@ -1,0 +1,69 @@
+import argparse
+import importlib.util
+import shutil
+import sys
+from pathlib import Path
+
+from apvet import magic
+from apvet.template import TemplateError, load_template
+from apvet.views import lef
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = Path("build")
+
+
+def generator(cell):
+    path = ROOT / "cells" / cell / "layout.py"
+    if not path.is_file():
+        raise SystemExit(f"apvet: no generator {path}")
+    spec = importlib.util.spec_from_file_location(f"apvet_cells_{cell}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def layout(cells, build):
+    template = load_template()
+    for cell in cells:
+        script = generator(cell).build(template)
+        target = build / "tcl" / f"{cell}.tcl"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(script.text())
+        print(f"wrote {target}")
+
+
+def draw(cells, build):
+    template = load_template()
+    for cell in cells:
+        run_dir = build / "magic" / cell
+        raw_gds = run_dir / f"{cell}.gds"
+        raw_lef = run_dir / f"{cell}.lef"
+        raw_mag = run_dir / f"{cell}.mag"
+        magic.run_magic(build / "tcl" / f"{cell}.tcl", run_dir, [raw_gds, raw_lef, raw_mag])
+        (build / "mag").mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(raw_mag, build / "mag" / f"{cell}.mag")
+        entry = template.cell(cell)
+        magic.finish_gds(raw_gds, build / "gds" / f"{cell}.gds", template, cell,
+                         row=entry.kind == "row")
+        lef.finish(raw_lef, build / "lef" / f"{cell}.lef", template, cell)
+        print(f"wrote {build / 'gds' / cell}.gds and {build / 'lef' / cell}.lef")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="apvet")
+    parser.add_argument("--build", type=Path, default=BUILD)
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in ("layout", "draw"):
+        command = commands.add_parser(name)
+        command.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        {"layout": layout, "draw": draw}[args.command](args.cells, args.build)
+    except (magic.MagicError, TemplateError, lef.LefError) as error:
+        print(f"apvet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,31 @@
+"""apvet_tap: NWell tie to VDD and substrate tie to VSS for the tapless row cells.
+
+Both ties run the full cell width under their rails, as the kit's own cells
+do, so they merge with a neighbour's ties and stay clear of a neighbour's
+transistors.
+"""
+
+from apvet.magic import Script, row_frame, snap
+
+CELL = "apvet_tap"
+TIE_HALF = 0.15
+CONTACT_PITCH = 0.40
+
+
+def build(template):
+    entry = template.cell(CELL)
+    width = entry.width
+    height = template.site_height
+    script = Script(CELL, f"cells/{CELL}/layout.py")
+    row_frame(script, template, width, vdd_index=1, vss_index=2)
+
+    script.rect("psd", 0, -TIE_HALF, width, TIE_HALF)
+    script.rect("nsd", 0, snap(height - TIE_HALF), width, snap(height + TIE_HALF))
+
+    count = int(round((width - 2 * 0.20 - 0.16) / CONTACT_PITCH, 6)) + 1
+    first = snap((width - (count - 1) * CONTACT_PITCH) / 2)
+    for index in range(count):
+        x = snap(first + index * CONTACT_PITCH)
+        script.diff_contact("ptap", x, 0, metal_x=0, metal_y=0)
+        script.diff_contact("ntap", x, height, metal_x=0, metal_y=0)
+    return script

@@ -1,0 +1,127 @@
+Slice template
+==============
+
+.. Generated from template/slice.toml by python -m apvet.template rst.
+
+Every apvet cell is drawn on CoreSite, the core site of the IHP SG13G2 PDK,
+so it abuts the standard cells of the PDK in the same row.
+Row cells are a single row tall, and CML blocks are built from whole rows stacked on one another.
+The numbers are kept in one table, ``template/slice.toml``.
+The layout generators, the LEF writer and the pitch deck read that file, and this page is generated from it.
+
+Template items
+--------------
+
+Lengths are in micrometres, and every length is a whole number of grid steps.
+
+.. list-table:: Template items
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Item
+     - Key
+     - Value
+   * - Manufacturing grid
+     - ``grid``
+     - 0.005 um
+   * - Site
+     - ``site.name``
+     - CoreSite
+   * - Site width
+     - ``site.width``
+     - 0.48 um
+   * - Site height
+     - ``site.height``
+     - 3.78 um
+   * - Rail layer
+     - ``rails.layer``
+     - Metal1
+   * - Rail width
+     - ``rails.width``
+     - 0.44 um
+   * - NWell bottom edge (y)
+     - ``nwell.bottom``
+     - 1.75 um
+   * - NWell overhang at the top
+     - ``nwell.top_overhang``
+     - 0.39 um
+   * - NWell overhang at the sides
+     - ``nwell.side_overhang``
+     - 0.24 um
+   * - pSD bottom edge (y), lowest
+     - ``psd.bottom_min``
+     - 1.94 um
+   * - pSD top edge (y), highest
+     - ``psd.top_max``
+     - 3.6 um
+   * - Pin layer in row cells
+     - ``pins.row_layer``
+     - Metal1
+   * - Pin layer in CML blocks
+     - ``pins.block_layer``
+     - Metal2
+   * - Pin cover, minimum
+     - ``pins.min_cover``
+     - 0.42 um
+   * - CML block height
+     - ``cml.height``
+     - 7.56 um
+   * - CML block rows
+     - ``cml.rows``
+     - 2
+   * - Bias track layer
+     - ``bias_track.layer``
+     - Metal3
+   * - Bias track width
+     - ``bias_track.width``
+     - 0.2 um
+   * - Bias track position (y)
+     - ``bias_track.y``
+     - 1.89 um
+   * - Tap cell
+     - ``taps.cell``
+     - ``apvet_tap``
+   * - End cell
+     - ``taps.end_cell``
+     - ``apvet_end``
+   * - Tap pitch, maximum
+     - ``taps.max_pitch``
+     - 30 um
+   * - Latch-up distance
+     - ``taps.latchup_distance``
+     - 20 um
+   * - Storage pair spacing
+     - ``hardening.storage_pair_spacing``
+     - 1 um
+   * - Bias to rail clearance
+     - ``hardening.bias_rail_clearance``
+     - 0 um
+
+Cells
+-----
+
+Pin tracks are counted in sites from the left edge of the cell.
+The x of a pin is the centre of its track, snapped to the grid.
+
+.. list-table:: Cells
+   :header-rows: 1
+   :widths: 25 10 10 15 15 25
+
+   * - Cell
+     - Kind
+     - Sites
+     - Width (um)
+     - Sequential
+     - Pins, track (x in um)
+   * - ``apvet_tap``
+     - row
+     - 2
+     - 0.96
+     - no
+     - none
+   * - ``apvet_latchp_1``
+     - row
+     - 14
+     - 6.72
+     - yes
+     - ``D`` 1 (0.72), ``CLK`` 3 (1.68), ``Q`` 12 (6)

@@ -1,0 +1,74 @@
+from pathlib import Path
+
+import pytest
+
+from apvet.template import DEFAULT_PATH, TemplateError, load_template, render_rst
+
+CASES = Path(__file__).parent / "cases"
+DOC = Path(__file__).parent.parent / "doc" / "slice_template.rst"
+
+
+def variant(tmp_path, old, new):
+    text = DEFAULT_PATH.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "slice.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def assert_fails(path, key):
+    with pytest.raises(TemplateError) as error:
+        load_template(path)
+    assert str(path) in str(error.value)
+    assert key in str(error.value)
+
+
+def test_repository_template_loads():
+    template = load_template()
+    assert template.track_x(0) == 0.24
+    assert template.cell("apvet_latchp_1").width == 6.72
+    assert template.cell("apvet_tap").height == template.site_height
+
+
+def test_unknown_cell():
+    with pytest.raises(TemplateError, match="cells.nokit_inv"):
+        load_template().cell("nokit_inv")
+
+
+def test_garbled_toml():
+    assert_fails(CASES / "template_garbled.toml", "not valid TOML")
+
+
+def test_missing_file(tmp_path):
+    assert_fails(tmp_path / "absent.toml", "file not found")
+
+
+def test_missing_key(tmp_path):
+    assert_fails(variant(tmp_path, "latchup_distance = 20.0\n", ""), "taps.latchup_distance")
+
+
+def test_off_grid_length(tmp_path):
+    assert_fails(variant(tmp_path, "width = 0.44", "width = 0.4425"), "rails.width")
+    assert load_template(variant(tmp_path, "width = 0.44", "width = 0.445")).rail_width == 0.445
+
+
+def test_pin_track_range(tmp_path):
+    assert_fails(variant(tmp_path, "Q = 12", "Q = 14"), "cells.apvet_latchp_1.pins.Q")
+    assert load_template(variant(tmp_path, "Q = 12", "Q = 13")).cell("apvet_latchp_1").pins["Q"] == 13
+
+
+def test_fractional_sites(tmp_path):
+    assert_fails(variant(tmp_path, "sites = 14", "sites = 14.5"), "cells.apvet_latchp_1.sites")
+
+
+def test_rst_lists_every_cell():
+    template = load_template()
+    text = render_rst(template)
+    assert text.startswith("Slice template\n")
+    for name in template.cells:
+        assert name in text
+
+
+def test_committed_page_is_current():
+    # regenerate with python -m apvet.template rst -o doc/slice_template.rst
+    assert DOC.read_text() == render_rst(load_template())

@@ -1,0 +1,2 @@
+module apvet_tap ();
+endmodule
