@@ -25,89 +25,89 @@ property FIXED_BBOX [box values]
 property LEFclass CORE
 property LEFsite CoreSite
 property LEFsymmetry "X Y"
-box 0.200um 0.360um 3.450um 0.780um
+box 0.200um 0.480um 3.500um 0.900um
 paint ndiff
-box 0.200um 2.460um 3.450um 3.300um
+box 0.200um 2.460um 3.500um 3.300um
 paint pdiff
-box 3.660um 0.360um 4.620um 1.020um
+box 3.710um 0.480um 4.620um 1.140um
 paint ndiff
-box 3.660um 2.300um 4.620um 3.300um
+box 3.710um 2.300um 4.620um 3.300um
 paint pdiff
-box 0.540um 0.180um 0.670um 3.480um
+box 0.540um 0.300um 0.670um 3.480um
 paint poly
-box 1.070um 0.180um 1.200um 3.480um
+box 1.070um 0.300um 1.200um 3.480um
 paint poly
-box 2.420um 0.180um 2.550um 3.480um
+box 2.470um 0.300um 2.600um 3.480um
 paint poly
-box 2.980um 0.180um 3.110um 3.480um
+box 3.030um 0.300um 3.160um 3.480um
 paint poly
-box 4.150um 0.180um 4.280um 3.480um
+box 4.150um 0.300um 4.280um 3.480um
 paint poly
-box 1.430um 0.180um 1.560um 1.855um
+box 1.430um 1.605um 1.560um 3.480um
 paint poly
-box 1.430um 1.725um 2.240um 1.855um
+box 1.430um 1.605um 2.290um 1.735um
 paint poly
-box 2.110um 1.725um 2.240um 3.480um
+box 2.160um 0.300um 2.290um 1.735um
 paint poly
-box 1.430um 2.040um 1.560um 3.480um
+box 1.430um 0.300um 1.560um 1.120um
 paint poly
-box 2.110um 0.180um 2.240um 1.540um
+box 2.160um 2.220um 2.290um 3.480um
 paint poly
-box 3.110um 1.400um 4.150um 1.530um
+box 3.160um 1.400um 4.150um 1.530um
 paint poly
-box 0.540um 0.850um 0.840um 1.150um
+box 0.540um 0.970um 0.840um 1.270um
 paint poly
-box 0.610um 0.920um 0.770um 1.080um
+box 0.610um 1.040um 0.770um 1.200um
 paint pc
-box 0.610um 0.870um 0.770um 1.130um
+box 0.610um 0.990um 0.770um 1.250um
 paint metal1
-box 1.430um 0.850um 1.730um 1.150um
+box 1.430um 0.970um 1.730um 1.270um
 paint poly
-box 1.500um 0.920um 1.660um 1.080um
+box 1.500um 1.040um 1.660um 1.200um
 paint pc
-box 1.500um 0.870um 1.660um 1.130um
+box 1.500um 0.990um 1.660um 1.250um
 paint metal1
-box 0.900um 1.450um 1.200um 1.750um
+box 1.990um 2.070um 2.290um 2.370um
 paint poly
-box 0.970um 1.520um 1.130um 1.680um
+box 2.060um 2.140um 2.220um 2.300um
 paint pc
-box 0.970um 1.470um 1.130um 1.730um
+box 2.010um 2.140um 2.270um 2.300um
 paint metal1
-box 1.430um 2.040um 1.730um 2.340um
+box 1.430um 2.070um 1.730um 2.370um
 paint poly
-box 1.500um 2.110um 1.660um 2.270um
+box 1.500um 2.140um 1.660um 2.300um
 paint pc
-box 1.500um 2.060um 1.660um 2.320um
+box 1.500um 2.090um 1.660um 2.350um
 paint metal1
-box 1.940um 1.240um 2.240um 1.540um
+box 0.900um 1.550um 1.200um 1.850um
 paint poly
-box 2.010um 1.310um 2.170um 1.470um
+box 0.970um 1.620um 1.130um 1.780um
 paint pc
-box 2.010um 1.260um 2.170um 1.520um
+box 0.970um 1.570um 1.130um 1.830um
 paint metal1
-box 2.420um 1.540um 2.720um 1.840um
+box 2.470um 1.540um 2.770um 1.840um
 paint poly
-box 2.490um 1.610um 2.650um 1.770um
+box 2.540um 1.610um 2.700um 1.770um
 paint pc
-box 2.440um 1.610um 2.700um 1.770um
+box 2.490um 1.610um 2.750um 1.770um
 paint metal1
-box 2.810um 0.850um 3.110um 1.150um
+box 2.860um 0.970um 3.160um 1.270um
 paint poly
-box 2.880um 0.920um 3.040um 1.080um
+box 2.930um 1.040um 3.090um 1.200um
 paint pc
-box 2.880um 0.870um 3.040um 1.130um
+box 2.930um 0.990um 3.090um 1.250um
 paint metal1
-box 2.810um 2.090um 3.110um 2.390um
+box 2.860um 2.070um 3.160um 2.370um
 paint poly
-box 2.880um 2.160um 3.040um 2.320um
+box 2.930um 2.140um 3.090um 2.300um
 paint pc
-box 2.880um 2.110um 3.040um 2.370um
+box 2.930um 2.090um 3.090um 2.350um
 paint metal1
-box 0.790um 0.430um 0.950um 0.590um
+box 0.790um 0.550um 0.950um 0.710um
 paint ndc
-box 0.740um 0.430um 1.000um 0.590um
+box 0.740um 0.550um 1.000um 0.710um
 paint metal1
-box 0.740um 0.000um 1.000um 0.640um
+box 0.740um 0.000um 1.000um 0.760um
 paint metal1
 box 0.790um 3.070um 0.950um 3.230um
 paint pdc
@@ -115,45 +115,45 @@ box 0.740um 3.070um 1.000um 3.230um
 paint metal1
 box 0.740um 3.020um 1.000um 3.780um
 paint metal1
-box 2.685um 0.430um 2.845um 0.590um
+box 2.735um 0.550um 2.895um 0.710um
 paint ndc
-box 2.635um 0.430um 2.895um 0.590um
+box 2.685um 0.550um 2.945um 0.710um
 paint metal1
-box 2.635um 0.000um 2.895um 0.640um
+box 2.685um 0.000um 2.945um 0.760um
 paint metal1
-box 2.685um 3.070um 2.845um 3.230um
+box 2.735um 3.070um 2.895um 3.230um
 paint pdc
-box 2.635um 3.070um 2.895um 3.230um
+box 2.685um 3.070um 2.945um 3.230um
 paint metal1
-box 2.635um 3.020um 2.895um 3.780um
+box 2.685um 3.020um 2.945um 3.780um
 paint metal1
-box 3.800um 0.430um 3.960um 0.590um
+box 3.850um 0.550um 4.010um 0.710um
 paint ndc
-box 3.750um 0.430um 4.010um 0.590um
+box 3.800um 0.550um 4.060um 0.710um
 paint metal1
-box 3.800um 0.790um 3.960um 0.950um
+box 3.850um 0.910um 4.010um 1.070um
 paint ndc
-box 3.750um 0.790um 4.010um 0.950um
+box 3.800um 0.910um 4.060um 1.070um
 paint metal1
-box 3.750um 0.000um 4.010um 1.000um
+box 3.800um 0.000um 4.060um 1.120um
 paint metal1
-box 3.800um 2.370um 3.960um 2.530um
+box 3.850um 2.370um 4.010um 2.530um
 paint pdc
-box 3.750um 2.370um 4.010um 2.530um
+box 3.800um 2.370um 4.060um 2.530um
 paint metal1
-box 3.800um 2.720um 3.960um 2.880um
+box 3.850um 2.720um 4.010um 2.880um
 paint pdc
-box 3.750um 2.720um 4.010um 2.880um
+box 3.800um 2.720um 4.060um 2.880um
 paint metal1
-box 3.800um 3.070um 3.960um 3.230um
+box 3.850um 3.070um 4.010um 3.230um
 paint pdc
-box 3.750um 3.070um 4.010um 3.230um
+box 3.800um 3.070um 4.060um 3.230um
 paint metal1
-box 3.750um 2.320um 4.010um 3.780um
+box 3.800um 2.320um 4.060um 3.780um
 paint metal1
-box 0.270um 0.550um 0.430um 0.710um
+box 0.270um 0.650um 0.430um 0.810um
 paint ndc
-box 0.270um 0.550um 0.430um 0.710um
+box 0.270um 0.650um 0.430um 0.810um
 paint metal1
 box 0.270um 2.530um 0.430um 2.690um
 paint pdc
@@ -163,45 +163,45 @@ box 0.270um 3.070um 0.430um 3.230um
 paint pdc
 box 0.270um 3.070um 0.430um 3.230um
 paint metal1
-box 0.270um 0.500um 0.430um 3.280um
+box 0.270um 0.600um 0.430um 3.280um
 paint metal1
-box 1.840um 0.550um 2.000um 0.710um
+box 1.890um 0.650um 2.050um 0.810um
 paint ndc
-box 1.840um 0.550um 2.000um 0.710um
+box 1.890um 0.650um 2.050um 0.810um
 paint metal1
-box 1.840um 0.500um 2.000um 1.080um
+box 1.890um 0.600um 2.050um 1.200um
 paint metal1
-box 1.840um 2.530um 2.000um 2.690um
+box 1.890um 2.530um 2.050um 2.690um
 paint pdc
-box 1.840um 2.530um 2.000um 2.690um
+box 1.890um 2.530um 2.050um 2.690um
 paint metal1
-box 1.840um 3.070um 2.000um 3.230um
+box 1.890um 3.070um 2.050um 3.230um
 paint pdc
-box 1.840um 3.070um 2.000um 3.230um
+box 1.890um 3.070um 2.050um 3.230um
 paint metal1
-box 1.840um 2.480um 2.000um 3.280um
+box 1.890um 2.480um 2.050um 3.280um
 paint metal1
-box 3.220um 0.550um 3.380um 0.710um
+box 3.270um 0.650um 3.430um 0.810um
 paint ndc
-box 3.220um 0.550um 3.380um 0.710um
+box 3.270um 0.650um 3.430um 0.810um
 paint metal1
-box 3.220um 2.530um 3.380um 2.690um
+box 3.270um 2.530um 3.430um 2.690um
 paint pdc
-box 3.220um 2.530um 3.380um 2.690um
+box 3.270um 2.530um 3.430um 2.690um
 paint metal1
-box 3.220um 3.070um 3.380um 3.230um
+box 3.270um 3.070um 3.430um 3.230um
 paint pdc
-box 3.220um 3.070um 3.380um 3.230um
+box 3.270um 3.070um 3.430um 3.230um
 paint metal1
-box 3.220um 0.500um 3.380um 3.280um
+box 3.270um 0.600um 3.430um 3.280um
 paint metal1
-box 4.390um 0.430um 4.550um 0.590um
+box 4.390um 0.550um 4.550um 0.710um
 paint ndc
-box 4.390um 0.430um 4.550um 0.590um
+box 4.390um 0.550um 4.550um 0.710um
 paint metal1
-box 4.390um 0.790um 4.550um 0.950um
+box 4.390um 0.910um 4.550um 1.070um
 paint ndc
-box 4.390um 0.790um 4.550um 0.950um
+box 4.390um 0.910um 4.550um 1.070um
 paint metal1
 box 4.390um 2.370um 4.550um 2.530um
 paint pdc
@@ -215,41 +215,43 @@ box 4.390um 3.070um 4.550um 3.230um
 paint pdc
 box 4.390um 3.070um 4.550um 3.230um
 paint metal1
-box 0.270um 2.110um 1.660um 2.270um
+box 0.270um 2.140um 1.660um 2.300um
 paint metal1
-box 1.500um 1.310um 1.660um 2.270um
+box 0.610um 1.040um 1.660um 1.200um
 paint metal1
-box 1.500um 1.310um 2.170um 1.470um
+box 1.500um 1.120um 1.660um 1.580um
 paint metal1
-box 0.610um 0.920um 1.660um 1.080um
+box 1.500um 1.420um 2.220um 1.580um
 paint metal1
-box 1.840um 0.920um 3.040um 1.080um
+box 2.060um 1.420um 2.220um 2.220um
 paint metal1
-box 1.840um 2.480um 3.040um 2.640um
+box 1.890um 1.040um 3.090um 1.200um
 paint metal1
-box 2.880um 2.110um 3.040um 2.640um
+box 1.890um 2.480um 3.090um 2.640um
 paint metal1
-box 2.440um 1.610um 3.380um 1.770um
+box 2.930um 2.090um 3.090um 2.640um
 paint metal1
-box 0.640um 0.920um 0.800um 1.340um
+box 2.490um 1.610um 3.430um 1.770um
 paint metal1
-box 0.640um 0.920um 0.800um 1.340um
-label CLK c metal1
-port CLK make 2
-port CLK class input
-port CLK use signal
-box 1.120um 1.260um 1.280um 1.880um
+box 1.120um 1.380um 1.280um 1.920um
 paint metal1
-box 1.120um 1.260um 1.280um 1.880um
+box 1.120um 1.380um 1.280um 1.920um
 label D c metal1
 port D make 1
 port D class input
 port D use signal
-box 0.970um 1.470um 1.280um 1.730um
+box 0.970um 1.570um 1.280um 1.830um
 paint metal1
-box 4.340um 0.400um 4.600um 3.280um
+box 0.640um 1.040um 0.800um 1.460um
 paint metal1
-box 4.340um 0.400um 4.600um 3.280um
+box 0.640um 1.040um 0.800um 1.460um
+label CLK c metal1
+port CLK make 2
+port CLK class input
+port CLK use signal
+box 4.340um 0.500um 4.600um 3.280um
+paint metal1
+box 4.340um 0.500um 4.600um 3.280um
 label Q c metal1
 port Q make 3
 port Q class output

@@ -1,12 +1,12 @@
 """apvet_latchp_1: positive-level D latch, Q+ = D.CLK + CLK'.Q.
 
 Clocked-inverter latch with a local clock inverter. The input and feedback
-clocked inverters share one diffusion per row, and the N row runs its gates in
-the opposite order to the P row, so both clock gates are plain columns except
-where the two phases must cross. That crossing is a poly Z under a Metal1
-jumper. The forward inverter sits at the right end of the shared diffusion, so
-the gap between the latch node and its inverse is the diffusion length
-between them and is set exactly by storage_spacing.
+clocked inverters share one diffusion per row. Their clock gates sit in the
+same two columns in both rows with opposite phases, so CLK_N crosses from the
+P gate of one column to the N gate of the other as a poly Z, and CLK crosses
+over it in Metal1. The forward inverter ends the shared diffusion, so the
+diffusion between the latch node and its inverse is set exactly by
+storage_spacing.
 """
 
 from apvet.magic import Box, Script, row_frame, snap
@@ -14,7 +14,7 @@ from apvet.magic import Box, Script, row_frame, snap
 CELL = "apvet_latchp_1"
 
 # device rows
-N_BOTTOM = 0.36
+N_BOTTOM = 0.48
 N_WIDTH = 0.42
 P_TOP = 3.30
 P_WIDTH = 0.84
@@ -24,20 +24,20 @@ GATE = 0.13
 ENDCAP = 0.18
 
 # contact rows
-N_DRAIN_Y = 0.63
-N_SOURCE_Y = 0.51
-OUT_N_CONTACTS = (0.51, 0.87)
-OUT_P_CONTACTS = (2.45, 2.80, 3.15)
+N_SOURCE_Y = 0.63
+N_DRAIN_Y = 0.73
 P_LOW_Y = 2.61
 P_HIGH_Y = 3.15
+OUT_N_CONTACTS = (0.63, 0.99)
+OUT_P_CONTACTS = (2.45, 2.80, 3.15)
 
-# routing rows in the channel between the device rows
-LOW_TRACK = 1.00
-CLKB_LOW = 1.39
-JOG = 1.79
-CLKB_HIGH = 2.19
+# channel between the device rows
+LOW_TRACK = 1.12
+CLK_CROSS = 1.50
+JOG = 1.67
 Y_TRACK = 1.69
-X_HIGH_CONTACT = 2.24
+D_CONTACT = 1.70
+HIGH_TRACK = 2.22
 BRANCH = 1.465
 
 
@@ -52,23 +52,23 @@ def build(template, storage_spacing=None):
     p_bottom = snap(P_TOP - P_WIDTH)
     gate_bottom = snap(N_BOTTOM - ENDCAP)
     gate_top = snap(P_TOP + ENDCAP)
+    half = GATE / 2
 
-    # columns of the shared diffusion
+    # columns along the shared diffusion
     left = 0.20
     c0 = 0.54
     c1 = 1.07
     c2 = 1.43
-    x_contact = snap(c2 + GATE + 0.28)
+    x_contact = snap(c2 + GATE + 0.33)
     c3 = snap(x_contact + 0.16 + 0.11)
     c4 = snap(c3 + GATE + 0.18)
     c5 = snap(c3 + spacing - GATE)
     if c5 - (c4 + GATE) < 0.38 - 1e-9:
         raise ValueError(f"storage spacing {spacing} leaves no room for the supply contact")
-    y_drain = snap(c5 + GATE + 0.11)
-    chain_right = snap(y_drain + 0.16 + 0.07)
+    y_contact = snap(c5 + GATE + 0.11)
+    chain_right = snap(y_contact + 0.16 + 0.07)
 
-    # output inverter, placed so its drain lands on the Q track
-    q_track = template.track_x(entry.pins["Q"])
+    # output inverter, its drain on the cell's last track
     out_right = snap(width - 0.18)
     q_contact = snap(out_right - 0.07 - 0.16)
     c6 = snap(q_contact - 0.11 - GATE)
@@ -81,34 +81,34 @@ def build(template, storage_spacing=None):
     script.rect("ndiff", out_left, N_BOTTOM, out_right, N_BOTTOM + OUT_N_WIDTH)
     script.rect("pdiff", out_left, P_TOP - OUT_P_WIDTH, out_right, P_TOP)
 
-    # full gate columns: clock inverter, D, Y, forward and output inverters
+    # full gate columns: CLK, D, store, and store_n twice
     for x in (c0, c1, c4, c5, c6):
         script.rect("poly", x, gate_bottom, x + GATE, gate_top)
 
-    # clock crossing: CLK is the Z from the N gate of c2 to the P gate of c3
-    pad = 0.15
-    script.rect("poly", c2, gate_bottom, c2 + GATE, JOG + GATE / 2)
-    script.rect("poly", c2, JOG - GATE / 2, c3 + GATE, JOG + GATE / 2)
-    script.rect("poly", c3, JOG - GATE / 2, c3 + GATE, gate_top)
-    # CLKB stubs: P gate of c2 and N gate of c3
-    script.rect("poly", c2, CLKB_HIGH - pad, c2 + GATE, gate_top)
-    script.rect("poly", c3, gate_bottom, c3 + GATE, CLKB_LOW + pad)
+    # CLK_N is the Z from the P gate of c2 to the N gate of c3
+    script.rect("poly", c2, JOG - half, c2 + GATE, gate_top)
+    script.rect("poly", c2, JOG - half, c3 + GATE, JOG + half)
+    script.rect("poly", c3, gate_bottom, c3 + GATE, JOG + half)
+    # CLK stubs: N gate of c2 and P gate of c3
+    script.rect("poly", c2, gate_bottom, c2 + GATE, LOW_TRACK)
+    script.rect("poly", c3, HIGH_TRACK, c3 + GATE, gate_top)
 
-    # poly branch from the forward inverter gate to the output inverter gate
-    script.rect("poly", c5 + GATE, BRANCH - GATE / 2, c6, BRANCH + GATE / 2)
+    # store_n from the forward inverter gate to the output inverter gate
+    script.rect("poly", c5 + GATE, BRANCH - half, c6, BRANCH + half)
 
     # gate contacts
     clk_cut = script.poly_contact(c0 + 0.15, LOW_TRACK, pad_x0=c0, metal_x=0, metal_y=0.05)
-    clk_z_cut = script.poly_contact(c2 + 0.15, LOW_TRACK, pad_x0=c2, metal_x=0, metal_y=0.05)
-    d_cut = script.poly_contact(c1 - 0.02, 1.60, pad_x0=c1 + GATE - 0.30, metal_x=0, metal_y=0.05)
-    clkb_high_cut = script.poly_contact(c2 + 0.15, CLKB_HIGH, pad_x0=c2, metal_x=0, metal_y=0.05)
-    clkb_low_cut = script.poly_contact(c3 - 0.02, CLKB_LOW, pad_x0=c3 + GATE - 0.30, metal_x=0,
-                                       metal_y=0.05)
+    clk_low_cut = script.poly_contact(c2 + 0.15, LOW_TRACK, pad_x0=c2, metal_x=0, metal_y=0.05)
+    clk_high_cut = script.poly_contact(c3 - 0.02, HIGH_TRACK, pad_x0=c3 + GATE - 0.30,
+                                       metal_x=0.05)
+    clkb_cut = script.poly_contact(c2 + 0.15, HIGH_TRACK, pad_x0=c2, metal_x=0, metal_y=0.05)
+    d_cut = script.poly_contact(c1 - 0.02, D_CONTACT, pad_x0=c1 + GATE - 0.30, metal_x=0,
+                                metal_y=0.05)
     y_cut = script.poly_contact(c4 + 0.15, Y_TRACK, pad_x0=c4, metal_x=0.05)
     x_low_cut = script.poly_contact(c5 - 0.02, LOW_TRACK, pad_x0=c5 + GATE - 0.30, metal_x=0,
                                     metal_y=0.05)
-    x_high_cut = script.poly_contact(c5 - 0.02, X_HIGH_CONTACT, pad_x0=c5 + GATE - 0.30,
-                                     metal_x=0, metal_y=0.05)
+    x_high_cut = script.poly_contact(c5 - 0.02, HIGH_TRACK, pad_x0=c5 + GATE - 0.30, metal_x=0,
+                                     metal_y=0.05)
 
     # supply contacts
     for x in (snap((c0 + GATE + c1) / 2), snap((c4 + GATE + c5) / 2)):
@@ -125,54 +125,55 @@ def build(template, storage_spacing=None):
     script.rect("metal1", out_x - 0.13, OUT_P_CONTACTS[0] - 0.13, out_x + 0.13,
                 template.site_height)
 
-    # drain strips: CLKB, X (two pads), Y, Q
-    def strip(x, bottom, top, nets_y):
-        for kind, y in nets_y:
+    # drain strips
+    def strip(x, bottom, top, contacts):
+        for kind, y in contacts:
             script.diff_contact(kind, x, y, metal_x=0)
         script.rect("metal1", x - 0.08, bottom, x + 0.08, top)
 
+    drains = [("n", N_DRAIN_Y), ("p", P_LOW_Y), ("p", P_HIGH_Y)]
     clkb_x = snap(left + 0.15)
-    strip(clkb_x, N_DRAIN_Y - 0.13, P_HIGH_Y + 0.13,
-          [("n", N_DRAIN_Y), ("p", P_LOW_Y), ("p", P_HIGH_Y)])
+    strip(clkb_x, N_DRAIN_Y - 0.13, P_HIGH_Y + 0.13, drains)
     x_x = snap(x_contact + 0.08)
-    strip(x_x, N_DRAIN_Y - 0.13, LOW_TRACK + 0.08, [("n", N_DRAIN_Y)])
-    strip(x_x, P_LOW_Y - 0.13, P_HIGH_Y + 0.13, [("p", P_LOW_Y), ("p", P_HIGH_Y)])
-    y_x = snap(y_drain + 0.08)
-    strip(y_x, N_DRAIN_Y - 0.13, P_HIGH_Y + 0.13,
-          [("n", N_DRAIN_Y), ("p", P_LOW_Y), ("p", P_HIGH_Y)])
+    strip(x_x, N_DRAIN_Y - 0.13, LOW_TRACK + 0.08, drains[:1])
+    strip(x_x, P_LOW_Y - 0.13, P_HIGH_Y + 0.13, drains[1:])
+    y_x = snap(y_contact + 0.08)
+    strip(y_x, N_DRAIN_Y - 0.13, P_HIGH_Y + 0.13, drains)
     q_x = snap(q_contact + 0.08)
     for y in OUT_N_CONTACTS:
         script.diff_contact("n", q_x, y, metal_x=0)
     for y in OUT_P_CONTACTS:
         script.diff_contact("p", q_x, y, metal_x=0)
 
-    # CLKB: strip, upper wire, descent past the Z, lower wire
-    script.rect("metal1", clkb_x - 0.08, CLKB_HIGH - 0.08, clkb_high_cut.x1, CLKB_HIGH + 0.08)
-    script.rect("metal1", clkb_high_cut.x0, CLKB_LOW - 0.08, clkb_high_cut.x1, CLKB_HIGH + 0.08)
-    script.rect("metal1", clkb_high_cut.x0, CLKB_LOW - 0.08, clkb_low_cut.x1, CLKB_LOW + 0.08)
+    # CLK_N: inverter drain to the Z
+    script.rect("metal1", clkb_x - 0.08, HIGH_TRACK - 0.08, clkb_cut.x1, HIGH_TRACK + 0.08)
 
-    # CLK: c0 to the Z
-    script.rect("metal1", clk_cut.x0, LOW_TRACK - 0.08, clk_z_cut.x1, LOW_TRACK + 0.08)
+    # CLK: inverter gate, N gate of c2, then over the Z to the P gate of c3
+    script.rect("metal1", clk_cut.x0, LOW_TRACK - 0.08, clk_low_cut.x1, LOW_TRACK + 0.08)
+    script.rect("metal1", clk_low_cut.x0, LOW_TRACK, clk_low_cut.x1, CLK_CROSS + 0.08)
+    script.rect("metal1", clk_low_cut.x0, CLK_CROSS - 0.08, clk_high_cut.x1, CLK_CROSS + 0.08)
+    script.rect("metal1", clk_high_cut.x0, CLK_CROSS - 0.08, clk_high_cut.x1, HIGH_TRACK)
 
-    # X: both pads out to the forward inverter gate
+    # store_n: both drain pads out to the forward inverter gate
     script.rect("metal1", x_x - 0.08, LOW_TRACK - 0.08, x_low_cut.x1, LOW_TRACK + 0.08)
     script.rect("metal1", x_x - 0.08, P_LOW_Y - 0.13, x_high_cut.x1, P_LOW_Y + 0.03)
     script.rect("metal1", x_high_cut.x0, x_high_cut.y0 - 0.05, x_high_cut.x1, P_LOW_Y + 0.03)
 
-    # Y: forward inverter drain to the feedback gate
+    # store: forward inverter drain to the feedback gate
     script.rect("metal1", y_cut.x0 - 0.05, Y_TRACK - 0.08, y_x + 0.08, Y_TRACK + 0.08)
 
     # pins
     clk_track = template.track_x(entry.pins["CLK"])
     d_track = template.track_x(entry.pins["D"])
+    q_track = template.track_x(entry.pins["Q"])
+    if abs(q_x - q_track) > 0.13:
+        raise ValueError(f"Q strip at {q_x} does not cover its track at {q_track}")
+    script.port("D", "metal1", Box(snap(d_track - 0.08), 1.38, snap(d_track + 0.08), 1.92), 1,
+                "input")
+    script.rect("metal1", d_cut.x0, d_cut.y0 - 0.05, d_track + 0.08, d_cut.y1 + 0.05)
     script.port("CLK", "metal1", Box(snap(clk_track - 0.08), snap(LOW_TRACK - 0.08),
                                       snap(clk_track + 0.08), snap(LOW_TRACK - 0.08 + 0.42)),
                 2, "input")
-    script.port("D", "metal1", Box(snap(d_track - 0.08), 1.26, snap(d_track + 0.08), 1.88), 1,
-                "input")
-    script.rect("metal1", d_cut.x0, d_cut.y0 - 0.05, d_track + 0.08, d_cut.y1 + 0.05)
-    script.port("Q", "metal1", Box(snap(q_x - 0.13), 0.40, snap(q_x + 0.13),
+    script.port("Q", "metal1", Box(snap(q_x - 0.13), 0.50, snap(q_x + 0.13),
                                     snap(P_HIGH_Y + 0.13)), 3, "output")
-    if abs(q_x - q_track) > 0.13:
-        raise ValueError(f"Q strip at {q_x} does not cover its track at {q_track}")
     return script

@@ -9,7 +9,6 @@ from apvet.magic import Script, row_frame, snap
 
 CELL = "apvet_tap"
 TIE_HALF = 0.15
-CONTACT_PITCH = 0.40
 
 
 def build(template):
@@ -22,10 +21,9 @@ def build(template):
     script.rect("psd", 0, -TIE_HALF, width, TIE_HALF)
     script.rect("nsd", 0, snap(height - TIE_HALF), width, snap(height + TIE_HALF))
 
-    count = int(round((width - 2 * 0.20 - 0.16) / CONTACT_PITCH, 6)) + 1
-    first = snap((width - (count - 1) * CONTACT_PITCH) / 2)
-    for index in range(count):
-        x = snap(first + index * CONTACT_PITCH)
+    # one contact a site, on the site centre, so ties of abutting rows overlap exactly
+    for site in range(entry.sites):
+        x = template.track_x(site)
         script.diff_contact("ptap", x, 0, metal_x=0, metal_y=0)
         script.diff_contact("ntap", x, height, metal_x=0, metal_y=0)
     return script
