@@ -66,6 +66,7 @@ class Template:
     bias_layer: str
     bias_width: float
     bias_y: float
+    bias_tracks: int
     tap_cell: str
     end_cell: str
     tap_max_pitch: float
@@ -168,6 +169,7 @@ class _Reader:
             bias_layer=self.text("bias_track", "layer"),
             bias_width=self.length("bias_track", "width", positive=True),
             bias_y=self.length("bias_track", "y"),
+            bias_tracks=self.count("bias_track", "per_block"),
             tap_cell=self.text("taps", "cell"),
             end_cell=self.text("taps", "end_cell"),
             tap_max_pitch=self.length("taps", "max_pitch", positive=True),
@@ -276,6 +278,7 @@ def _item_rows(template):
         ("Bias track layer", "bias_track.layer", template.bias_layer),
         ("Bias track width", "bias_track.width", um(template.bias_width)),
         ("Bias track position (y)", "bias_track.y", um(template.bias_y)),
+        ("Bias tracks in a CML block", "bias_track.per_block", str(template.bias_tracks)),
         ("Tap cell", "taps.cell", f"``{template.tap_cell}``"),
         ("End cell", "taps.end_cell", f"``{template.end_cell}``"),
         ("Tap pitch, maximum", "taps.max_pitch", um(template.tap_max_pitch)),

@@ -78,6 +78,9 @@ Lengths are in micrometres, and every length is a whole number of grid steps.
    * - Bias track position (y)
      - ``bias_track.y``
      - 1.89 um
+   * - Bias tracks in a CML block
+     - ``bias_track.per_block``
+     - 1
    * - Tap cell
      - ``taps.cell``
      - ``apvet_tap``
@@ -121,7 +124,7 @@ The x of a pin is the centre of its track, snapped to the grid.
      - none
    * - ``apvet_latchp_1``
      - row
-     - 14
-     - 6.72
+     - 10
+     - 4.8
      - yes
-     - ``D`` 1 (0.72), ``CLK`` 3 (1.68), ``Q`` 12 (6)
+     - ``D`` 2 (1.2), ``CLK`` 1 (0.72), ``Q`` 9 (4.56)

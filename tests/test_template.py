@@ -26,7 +26,7 @@ def assert_fails(path, key):
 def test_repository_template_loads():
     template = load_template()
     assert template.track_x(0) == 0.24
-    assert template.cell("apvet_latchp_1").width == 6.72
+    assert template.cell("apvet_latchp_1").width == 4.8
     assert template.cell("apvet_tap").height == template.site_height
 
 
@@ -53,12 +53,12 @@ def test_off_grid_length(tmp_path):
 
 
 def test_pin_track_range(tmp_path):
-    assert_fails(variant(tmp_path, "Q = 12", "Q = 14"), "cells.apvet_latchp_1.pins.Q")
-    assert load_template(variant(tmp_path, "Q = 12", "Q = 13")).cell("apvet_latchp_1").pins["Q"] == 13
+    assert_fails(variant(tmp_path, "Q = 9", "Q = 10"), "cells.apvet_latchp_1.pins.Q")
+    assert load_template(variant(tmp_path, "Q = 9", "Q = 8")).cell("apvet_latchp_1").pins["Q"] == 8
 
 
 def test_fractional_sites(tmp_path):
-    assert_fails(variant(tmp_path, "sites = 14", "sites = 14.5"), "cells.apvet_latchp_1.sites")
+    assert_fails(variant(tmp_path, "sites = 10", "sites = 10.5"), "cells.apvet_latchp_1.sites")
 
 
 def test_rst_lists_every_cell():
