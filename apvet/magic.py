@@ -19,6 +19,10 @@ PSD = (14, 0)
 ACTIV = (1, 0)
 
 
+# magic reports a failed command on the log and carries on, so its log is read
+MAGIC_ERRORS = ("Error", "Unknown", "Bad ", "Cannot", "Couldn't", "No port", "Box must")
+
+
 class MagicError(RuntimeError):
     pass
 
@@ -164,8 +168,7 @@ def run_magic(tcl, run_dir, outputs, magic="magic"):
     if result.returncode != 0:
         raise MagicError(f"magic exited with {result.returncode} on {tcl}; end of {log}:\n{tail}")
     bad = [line for line in text.splitlines()
-           if line.startswith(("Error", "Unknown", "Bad ", "Cannot", "Couldn't"))
-           or "invalid command name" in line]
+           if line.startswith(MAGIC_ERRORS) or "invalid command name" in line]
     if bad:
         raise MagicError(f"magic reported errors on {tcl}: {bad[0]}; end of {log}:\n{tail}")
     missing = [str(path) for path in outputs if not Path(path).is_file()]
@@ -185,6 +188,8 @@ def finish_gds(raw, final, template: Template, cell, row=True):
     top = layout.cell(cell)
     if top is None:
         raise MagicError(f"{raw} holds no cell {cell}")
+    if top.child_cells():
+        raise MagicError(f"{cell} in {raw} is not flat, so its pSD can't be replaced")
     dbu = layout.dbu
     psd = layout.layer(*PSD)
     if row:

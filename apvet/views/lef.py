@@ -37,6 +37,10 @@ def check(text, template, cell, source="LEF"):
     if abs(width - entry.width) > template.grid / 2 or abs(height - entry.height) > template.grid / 2:
         raise LefError(f"{source}: {cell} is {width} by {height} um, the template wants "
                        f"{entry.width} by {entry.height} um")
+    for supply, use in (("VDD", "POWER"), ("VSS", "GROUND")):
+        block = re.search(rf"^\s*PIN {supply}\n(.*?)^\s*END {supply}$", body, re.S | re.M)
+        if block is None or f"USE {use} ;" not in block.group(1):
+            raise LefError(f"{source}: {cell} has no {supply} pin of USE {use}")
     pin_layer = template.pin_row_layer if entry.kind == "row" else template.pin_block_layer
     for pin in entry.pins:
         block = re.search(rf"^\s*PIN {re.escape(pin)}\n(.*?)^\s*END {re.escape(pin)}$", body,

@@ -74,6 +74,9 @@ def build(template, storage_spacing=None):
     c6 = snap(q_contact - 0.11 - GATE)
     out_left = snap(chain_right + 0.21)
     out_supply = snap(out_left + 0.14)
+    if out_supply + 0.16 + 0.11 > c6 + 1e-9:
+        raise ValueError(f"storage spacing {spacing} pushes the output supply contact onto "
+                         "the output gate")
 
     # diffusion
     script.rect("ndiff", left, N_BOTTOM, chain_right, n_top)
