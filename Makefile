@@ -8,7 +8,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 SPICE := $(CELLS:%=build/extracted/%.spice)
 PACKAGE := $(wildcard apvet/*.py apvet/views/*.py) template/slice.toml
 
-.PHONY: all layout draw extract views setup signoff test doc clean
+.PHONY: all layout draw extract views setup signoff test setup-slew clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -43,6 +43,16 @@ signoff: setup all
 
 test: setup
 	$(PYTHON) -m pytest -q
+
+# setup against a slow data ramp, one ngspice process on one thread
+setup-slew: build/extracted/apvet_latchp_1.spice benches/setup_slew.sp
+	mkdir -p build/setup_slew
+	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/setup_slew/
+	echo "set num_threads=1" >> build/setup_slew/.spiceinit
+	cp benches/setup_slew.sp build/setup_slew/
+	cd build/setup_slew && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b setup_slew.sp \
+	  | grep '^ramp=' > setup_slew.out
+	cat build/setup_slew/setup_slew.out
 
 clean:
 	rm -rf build
