@@ -99,12 +99,12 @@ class Script:
         self.lines.append(f"port {name} class {direction}")
         self.lines.append(f"port {name} use {use}")
 
-    def boundary(self, width, height, site):
+    def boundary(self, width, height, site, symmetry="X Y"):
         self.lines.append(f"box 0 0 {um(width)} {um(height)}")
         self.lines.append("property FIXED_BBOX [box values]")
         self.lines.append("property LEFclass CORE")
         self.lines.append(f"property LEFsite {site}")
-        self.lines.append('property LEFsymmetry "X Y"')
+        self.lines.append(f'property LEFsymmetry "{symmetry}"')
 
     def text(self):
         head = [
@@ -177,11 +177,17 @@ def run_magic(tcl, run_dir, outputs, magic="magic"):
     return log
 
 
+def pmos_fits(template: Template, bottom):
+    """True when a PMOS Activ starting at this height keeps its gate inside the pSD band."""
+    return bottom >= template.psd_bottom_min + template.psd_gate_enclosure - 1e-9
+
+
 def finish_gds(raw, final, template: Template, cell, row=True):
-    """Replace Magic's pSD above the NWell edge by the template band.
+    """Replace Magic's pSD by the template band and the VSS rail strip.
 
     Magic grows pSD around each PMOS, past the cell edge and into the rail band where a
-    neighbour's n-tap sits.
+    neighbour's n-tap sits. The rail strip matches the PDK's cells, whose rail pSD
+    would be left too small beside a row cell without one.
     """
     layout = kdb.Layout()
     layout.read(str(raw))
@@ -199,7 +205,9 @@ def finish_gds(raw, final, template: Template, cell, row=True):
                                   round((template.site_height + 1) / dbu)))
         drawn = kdb.Region(top.begin_shapes_rec(psd))
         pmos = kdb.Region(top.begin_shapes_rec(layout.layer(*ACTIV))) & drawn & band
-        kept = list((drawn - band).each())
+        rail = kdb.Box(0, round(-template.psd_rail_half / dbu), round(entry.width / dbu),
+                       round(template.psd_rail_half / dbu))
+        kept = list(((drawn - band) + kdb.Region(rail)).merged().each())
         has_pmos = not pmos.is_empty()
         top.clear(psd)
         for polygon in kept:

@@ -58,6 +58,8 @@ class Template:
     nwell_side_overhang: float
     psd_bottom_min: float
     psd_top_max: float
+    psd_rail_half: float
+    psd_gate_enclosure: float
     pin_row_layer: str
     pin_block_layer: str
     pin_min_cover: float
@@ -161,6 +163,8 @@ class _Reader:
             nwell_side_overhang=self.length("nwell", "side_overhang"),
             psd_bottom_min=self.length("psd", "bottom_min"),
             psd_top_max=self.length("psd", "top_max"),
+            psd_rail_half=self.length("psd", "rail_half", positive=True),
+            psd_gate_enclosure=self.length("psd", "gate_enclosure", positive=True),
             pin_row_layer=self.text("pins", "row_layer"),
             pin_block_layer=self.text("pins", "block_layer"),
             pin_min_cover=self.length("pins", "min_cover"),
@@ -270,6 +274,8 @@ def _item_rows(template):
         ("NWell overhang at the sides", "nwell.side_overhang", um(template.nwell_side_overhang)),
         ("pSD bottom edge (y), lowest", "psd.bottom_min", um(template.psd_bottom_min)),
         ("pSD top edge (y), highest", "psd.top_max", um(template.psd_top_max)),
+        ("pSD under the VSS rail, half height", "psd.rail_half", um(template.psd_rail_half)),
+        ("pSD enclosure of a gate", "psd.gate_enclosure", um(template.psd_gate_enclosure)),
         ("Pin layer in row cells", "pins.row_layer", template.pin_row_layer),
         ("Pin layer in CML blocks", "pins.block_layer", template.pin_block_layer),
         ("Pin cover, minimum", "pins.min_cover", um(template.pin_min_cover)),

@@ -92,7 +92,7 @@ generator can draw is 0.95 um, where the supply contact region reaches its
 PMOS Activ stops at y = 3.30 um and NMOS Activ starts at y = 0.48 um, and every
 Activ lies at least 0.18 um inside the side edges.
 These margins keep the gates 0.30 um from the pSD band's top edge and from the
-pSD of a neighbouring cell's substrate tie under the VSS rail.
+pSD under the VSS rail, and keep the pSD band 0.18 um around every PMOS Activ.
 
 Area is 4.80 um by 3.78 um (10 sites, 18.14 um2), against 30.84 um2 for
 sg13g2_dlhq_1, the PDK's positive-level latch.
@@ -122,6 +122,11 @@ above the NWell edge by the template's band, from x = 0 to the cell width and
 from the template's lowest pSD edge to its highest.
 Magic's own pSD would reach past the cell edge and over the n-tie of an
 abutting cell.
+It also adds a pSD strip under the VSS rail, the full cell width, as the PDK's
+cells have, because the rail pSD of a PDK fill cell placed between two cells
+without one is smaller than the minimum pSD area.
+With the band where the template puts it, a PMOS in a row cell is at most
+1.06 um wide, and the generators refuse a wider one.
 The LEF abstract takes its class, site and symmetry from properties set in the
 script, and ``apvet.views.lef`` checks class, site, size and pin layer against
 the template before the LEF is accepted.

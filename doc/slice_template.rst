@@ -54,6 +54,12 @@ Lengths are in micrometres, and every length is a whole number of grid steps.
    * - pSD top edge (y), highest
      - ``psd.top_max``
      - 3.6 um
+   * - pSD under the VSS rail, half height
+     - ``psd.rail_half``
+     - 0.18 um
+   * - pSD enclosure of a gate
+     - ``psd.gate_enclosure``
+     - 0.3 um
    * - Pin layer in row cells
      - ``pins.row_layer``
      - Metal1

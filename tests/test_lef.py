@@ -67,3 +67,7 @@ def test_pin_on_metal2():
 
 def test_supply_without_its_use():
     assert_fails(replaced("USE GROUND ;", "USE SIGNAL ;"), "no VSS pin of USE GROUND")
+
+
+def test_row_cell_without_x_symmetry():
+    assert_fails(replaced("SYMMETRY X Y ;", "SYMMETRY Y ;"), "SYMMETRY Y")

@@ -3,7 +3,8 @@ import shutil
 import klayout.db as kdb
 import pytest
 
-from apvet.magic import ACTIV, PSD, Box, MagicError, Script, finish_gds, run_magic, snap
+from apvet.magic import (ACTIV, PSD, Box, MagicError, Script, finish_gds, pmos_fits, run_magic,
+                         snap)
 from apvet.template import load_template
 
 CELL = "apvet_latchp_1"
@@ -121,8 +122,9 @@ def test_pmos_gets_the_band(tmp_path):
     psd = read_psd(tmp_path / "final.gds")
     above = region(-10, template.nwell_bottom, width + 10, 10)
     band = region(0, template.psd_bottom_min, width, template.psd_top_max)
+    rail = region(0, -template.psd_rail_half, width, template.psd_rail_half)
     assert same(psd & above, band)
-    assert same(psd - above, region(*tap))
+    assert same(psd - above, region(*tap) + rail)
 
 
 def test_tap_only_gets_no_band(tmp_path):
@@ -135,7 +137,8 @@ def test_tap_only_gets_no_band(tmp_path):
     ])
 
     finish_gds(raw, tmp_path / "final.gds", template, CELL)
-    assert same(read_psd(tmp_path / "final.gds"), region(*tap))
+    rail = region(0, -template.psd_rail_half, width, template.psd_rail_half)
+    assert same(read_psd(tmp_path / "final.gds"), region(*tap) + rail)
 
 
 def test_gds_without_the_cell(tmp_path):
@@ -169,3 +172,10 @@ def test_port_without_a_box_is_an_error(tmp_path, magic):
     tcl.write_text("load nokit_cell -silent\nport nokit_pin class input\nquit -noprompt\n")
     with pytest.raises(MagicError, match="Box must"):
         run_magic(tcl, tmp_path / "run", [])
+
+
+def test_pmos_fits_the_band():
+    template = load_template()
+    lowest = template.psd_bottom_min + template.psd_gate_enclosure
+    assert pmos_fits(template, lowest)
+    assert not pmos_fits(template, lowest - template.grid)

@@ -27,6 +27,13 @@ def check(text, template, cell, source="LEF"):
     if entry.kind == "row" and (site is None or site.group(1) != template.site_name):
         got = site.group(1) if site else "none"
         raise LefError(f"{source}: {cell} has SITE {got}, the template wants {template.site_name}")
+    # a two-row block mirrored in X would move its bias track into the upper row
+    wanted_symmetry = "X Y" if entry.kind == "row" else "Y"
+    symmetry = re.search(r"^\s*SYMMETRY ([XY ]+?) ;", body, re.M)
+    if symmetry is None or symmetry.group(1) != wanted_symmetry:
+        got = symmetry.group(1) if symmetry else "none"
+        raise LefError(f"{source}: {cell} has SYMMETRY {got}, the template wants "
+                       f"{wanted_symmetry}")
     size = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", body, re.M)
     if size is None:
         raise LefError(f"{source}: {cell} has no SIZE")

@@ -9,7 +9,7 @@ diffusion between the latch node and its inverse is set exactly by
 storage_spacing.
 """
 
-from apvet.magic import Box, Script, row_frame, snap
+from apvet.magic import Box, Script, pmos_fits, row_frame, snap
 
 CELL = "apvet_latchp_1"
 
@@ -50,6 +50,9 @@ def build(template, storage_spacing=None):
 
     n_top = snap(N_BOTTOM + N_WIDTH)
     p_bottom = snap(P_TOP - P_WIDTH)
+    for bottom in (p_bottom, snap(P_TOP - OUT_P_WIDTH)):
+        if not pmos_fits(template, bottom):
+            raise ValueError(f"a PMOS starting at y = {bottom} leaves the pSD band")
     gate_bottom = snap(N_BOTTOM - ENDCAP)
     gate_top = snap(P_TOP + ENDCAP)
     half = GATE / 2

@@ -1,0 +1,281 @@
+Design review
+=============
+
+The plan was reviewed before any design work, in three independent reads that
+saw only the requirements and the plan (findings R1 to R10).
+A second review of the plan by reading alone gave four more cases (S1 to S4).
+Each change of architecture made while building is reviewed the same way, by
+one fresh reader who sees only the requirements and the change (findings A1
+onwards).
+Every row names the test or run that covers it.
+A row whose part is not built yet names the test that will cover it, and its
+part has a row in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - R1
+     - high
+     - A CML latch dividing by two at the slow corner loses its state, because the
+       off clock device leaks 10 to 18 uA against a keeper as wide as the pair.
+     - Keeper twice the pair width, RL 1.65 kohm, clock kept at the data level.
+     - cml bench rows for hold swing (0.25 V) and hold margin (20 uA) at both
+       corners, and the 50 MHz divider. Not built (``plan:benches:cml``).
+   * - R2
+     - high
+     - The keep-alive latch as first planned draws 240 uA and holds only 0.24 V.
+     - Same total current as the plain latch, 0.8 IEE clock tail and two 0.1 IEE
+       keep-alive sources, RL 1.875 kohm.
+     - cml bench rows for apvet_cmllatchka. Not built
+       (``plan:cells:apvet_cmllatchka``).
+   * - R3
+     - high
+     - Charge injection with undefined states gives false unconfirmed counts or
+       hides a critical charge, and CML clock nodes were held by ideal sources.
+     - Case table per node kind, real drivers on every input, a 0 fC run that must
+       hold and a 100 fC bracket.
+     - pytest on the extracted sg13g2_dlhq_1. Not built (``plan:benches:inject``).
+   * - R4
+     - medium
+     - HARD.BR in plan view flags every correct CML block, because VBN must cross
+       the guard ring's Metal1.
+     - Same-layer touch with VDD or VSS shapes, and plan view against the rail
+       bands only.
+     - pytest cases of a crossing strap, a strap on VDD and one 0.005 um clear.
+       Not built (``plan:decks:harden``).
+   * - R5
+     - medium
+     - A fault that moves a drain by one grid step fires only if the clean pair sits
+       at exactly 1.000 um.
+     - The generator's storage_spacing sets the closest pair exactly. The fault
+       sets it to 0.995 um and the near miss to 1.005 um.
+     - Built in apvet_latchp_1: the spacing is the diffusion length between
+       ``store_n`` and ``store`` in both rows. ``tests/test_latch_layout.py``
+       checks that 0.995 and 1.005 um draw, that only coordinates right of the
+       ``store`` gate move, and that the drawable range is 0.95 to 1.03 um. The
+       fault entry and the deck's reading of 0.995 um come with the hardening deck
+       (``plan:faults:storage_pair_inside``).
+   * - R6
+     - high
+     - Magic writes rppd without EXTBlock, so the PDK's KLayout LVS sees no
+       resistor.
+     - ``apvet.magic`` adds EXTBlock over every rppd body after the GDS is
+       written.
+     - The PDK's LVS of apvet_cmllatch finds two rppd. Not built, because no cell
+       has an rppd yet (``plan:magic:extblock``).
+   * - R7
+     - medium
+     - A gate-to-drain graph finds no storage loop in the PDK's latches.
+     - Channel-connected groups as nodes, and a sequential cell with no loop is an
+       error.
+     - pytest on the PDK's latches and a copy with the loop cut. Not built
+       (``plan:decks:harden``).
+   * - R8
+     - medium
+     - A build that writes the committed views compares each view with itself.
+     - Every stage writes below ``build/`` and ``make views`` copies.
+     - Built. ``.ci/run`` fails when ``git status --porcelain`` is not empty after
+       ``make``, and ``[[rebuilt]]`` compares ``lef/`` and the cells' Tcl with the
+       build (passes in ``signoff run signoff/apvet.toml``).
+   * - R9
+     - high
+     - The CI budget was exceeded on paper by two-dimensional constraint tables,
+       injection with a halved-charge replay and abutment runs.
+     - Stage budgets for 2 cores and CI printing each stage's time.
+     - Built. ``.ci/run`` prints stage times; the README gives the times of a
+       clean-clone run limited to 2 cores. S1 below changes the constraint tables
+       again, at 9 points a table.
+   * - R10
+     - medium
+     - uCox taken from the peak slope oversizes the pair and the tail.
+     - uCox at the pair's current density, 99% steering at 0.8 of the swing, mirror
+       read over 0.30 to 0.50 V.
+     - steer and bias bench rows. Not built (``plan:benches:ucox``,
+       ``plan:benches:steer``, ``plan:benches:bias``).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - S1
+     - high
+     - Setup and hold tabulated against the clock's transition alone pass a latch
+       fed by a slow data edge that it does not capture.
+     - Setup and hold, and recovery and removal, are 3 x 3 tables in the data (or
+       reset) transition and the clock's transition.
+     - The case holds in simulation (``make setup-slew``, apvet_latchp_1 extracted,
+       typical corner, 5 fF on Q, 20 ps steps): with a 20 ps data ramp D must
+       arrive 80 to 100 ps (rising) and 60 to 80 ps (falling) before CLK falls,
+       and with a 1 ns ramp 240 to 260 ps and 200 to 220 ps, about 150 ps more.
+       The case's own estimate, a tenth of the ramp between the 50% point and a
+       switching point at 0.40 VDD, gives 100 ps. The arcs check and the
+       characteriser's tests cover the tables once they exist
+       (``plan:characterise:two_dimensional``).
+   * - S2
+     - medium
+     - A two-row CML block has a bias track in each row, and joining them crosses
+       the VDD rail band that HARD.BR forbids, so a latch abutted to the bias cell
+       on the other track has floating tail gates.
+     - One VBN track a block, at y = 1.89 um from edge to edge, with every tail
+       device in the lower row (``bias_track.per_block`` in the template). The
+       pitch deck checks the track's layer, centre line and length.
+     - Found by reading, not simulated. Pitch deck cases and the slice's LVS.
+       Not built (``plan:decks:pitch``).
+   * - S3
+     - high
+     - An injection bench that delivers almost no charge reports every case as
+       above range, never runs the ladder, and passes with unconfirmed = 0.
+     - Every above-range case also runs the ladder's own pulse, with its charge
+       check, at 100 fC, and a flip there counts as unconfirmed.
+     - Found by reading. The halved-charge fault and a planted unit error must
+       both fail. Not built (``plan:benches:inject``).
+   * - S4
+     - medium
+     - A strike on the clock gate's NAND2 output sends a false pulse out of GCLK
+       without flipping the stored enable, so it is never counted.
+     - Strikes on the NAND2 output and on GCLK, and any false crossing of 50% of
+       VDD on GCLK counts as a flip in every case.
+     - Found by reading. Not built (``plan:cells:apvet_clkgate_1``,
+       ``plan:benches:inject``).
+
+Changes made while building
+---------------------------
+
+The changes below were reviewed by one fresh reader who saw the plan, its first
+review and a description of each change, and who ran the PDK's DRC decks and
+ngspice on copies of the generators.
+
+Devices are drawn with apvet.magic's own device rows (Magic's diffusion and poly
+paint, with contacts placed by the generator) and not with the PDK's Magic
+device generators.
+The generators draw every device with a contact on each side, so a series stack
+pays a contacted node between every pair of gates, and the two clocked inverters
+could not share one diffusion with uncontacted series nodes.
+The reader measured the diffusion gap between ``store_n`` and ``store`` on the
+built GDS at 1.000 um by default and exactly 0.95, 0.995 and 1.005 um at those
+settings, and noted that separately drawn diffusions could also be placed at any
+spacing of 0.21 um or more.
+The other changes are pSD handled as a template band (B), LEF class, site and
+symmetry written by Magic and checked by ``apvet.views.lef`` (C), the tap cell's
+ties under the rails (D), and the rules taken from S1 to S4 (E to H).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - A1
+     - high
+     - A row cell without pSD under its VSS rail leaves the rail pSD of
+       sg13g2_fill_1 placed between two such cells as an island of 0.223 um2,
+       under pSD.k. The PDK's DRC deck on a row of apvet_latchp_1, sg13g2_fill_1,
+       apvet_latchp_1 gives one pSD.k without the strip and none with it.
+     - Every row cell carries a pSD strip under the VSS rail, the full cell width
+       and 0.18 um each side of the rail centre (``psd.rail_half``), as the PDK's
+       cells do.
+     - Fixed. ``tests/test_magic.py`` checks that ``finish_gds`` adds the strip.
+       signoff's abutment check (with the fill cells in ``library.abuts``) takes
+       pairs and passed the cell without the strip, so the case stays a
+       ``tool:`` row until the routed block's DRC judges it.
+   * - A2
+     - medium
+     - With the pSD band from 1.94 um and PMOS Activ ending at 3.30 um, a row PMOS
+       wider than 1.06 um puts its gate less than 0.30 um inside the band
+       (pSD.i), while the plan allows 1.12 um and the clock gate's and clock mux's
+       PDK references use it.
+     - The template's band stays as the plan gives it, so a row PMOS is at most
+       1.06 um wide, and generators refuse a PMOS that leaves the band
+       (``apvet.magic.pmos_fits``).
+     - Fixed in the latch generator. ``tests/test_magic.py`` tests the limit one
+       grid step each side. The clock cells' rows note the limit.
+   * - A3
+     - medium
+     - A two-row block with LEF symmetry X can be placed mirrored, which moves its
+       single bias track to the upper row and leaves VBN open between blocks.
+     - Blocks are written with SYMMETRY Y, and ``apvet.views.lef`` requires X Y
+       for a row cell and Y for a block.
+     - The check is built and tested on the row side
+       (``tests/test_lef.py``). The block side is tested with the first CML
+       block (``plan:cells:apvet_cmllatch``).
+   * - A4
+     - medium
+     - Two-dimensional 3 x 3 constraint tables take about 4,790 runs, 16 min on
+       2 cores against the Liberty line of 14 min.
+     - Recount the Liberty budget, or seed each search from its neighbouring
+       grid point.
+     - The CI stage timer. Not built
+       (``plan:characterise:two_dimensional``).
+   * - A5
+     - low
+     - A storage spacing above 1.03 um pushes the output inverter's supply
+       contact within 0.11 um of its gate (Cnt.f), and the generator drew it.
+     - The generator refuses it.
+     - Fixed. ``tests/test_latch_layout.py`` draws 1.03 um and refuses 1.035 um.
+   * - A6
+     - low
+     - A 100 fC PWL sampled every 5 ps and cut at 250 to 400 ps delivers 0.9 to
+       1.6% too little charge, so a 1% charge check would call sound cases
+       unconfirmed.
+     - The ladder's PWL is sampled at 2 ps or finer to 400 ps after the strike.
+     - Not built (``plan:benches:inject``).
+   * - A7
+     - low
+     - The critical charge of a strike on GCLK depends on the load on GCLK
+       (sg13g2_lgcp_1 at the typical corner: 19.9 fC at no load, 38.5 fC at
+       20 fF).
+     - The load on every output is stated, and GCLK strikes are reported in rows
+       of their own.
+     - Not built (``plan:benches:inject``).
+   * - A8
+     - low
+     - The PDK's KLayout LVS recognises ntap1 and ptap1 only with the ``well``
+       and ``sub!`` texts and the Substrate marker, which apvet_tap lacks.
+     - The taps deck adds them to its own copy of the cell.
+     - Read from the PDK's LVS rules, not run. Not built (``plan:decks:taps``).
+   * - A9
+     - low
+     - The template pins blocks on Metal2 while the bias track is on Metal3, so a
+       VBN pin on the track fails the LEF check.
+     - The template names VBN's pin layer.
+     - Not built (``plan:cells:apvet_cmllatch``).
+   * - A10
+     - low
+     - The keep-alive latch's two always-on sources are gated by VBN but are not
+       tail devices, so "every tail device in the lower row" leaves them free
+       to sit in the upper row, where VBN would cross the VDD rail band.
+     - Every device whose gate is VBN is placed in the lower row (the template's
+       comment on ``bias_track``).
+     - HARD.BR on apvet_cmllatchka. Not built
+       (``plan:cells:apvet_cmllatchka``).
+
+Checked by the same reader and found to hold: the latch alone shows only the
+latch-up findings of a tapless cell; mixed rows of the latch with sg13g2_inv_1,
+sg13g2_decap_4, sg13g2_dlhq_1, sg13g2_fill_1 and apvet_tap, flipped sideways and
+mirrored, show no pSD finding besides A1; the LEF sizes, site, symmetry and pin
+tracks are as the template gives them; the tap's contacts lie on the PDK's
+0.24 um + 0.48 um k pattern and clear latch-up in rows; the PDK's own Liberty
+uses two-dimensional constraint tables, which OpenSTA reads; the single bias
+track at 1.79 to 1.99 um clears every rail band and is the Metal3 minimum width.
+The reader did not run the PDK's LVS on the tap, the flow, ``make`` or
+``signoff``.
