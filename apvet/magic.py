@@ -6,14 +6,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from apvet.template import Template
+from apvet.template import Template, load_template
 
-GRID = 0.005
+GRID = load_template().grid
 CONTACT = 0.16
 POLY_ENCLOSURE = 0.07
-DIFF_ENCLOSURE = 0.07
 METAL_ENCLOSURE = 0.05
-RAIL_LAYER = "metal1"
 
 PSD = (14, 0)
 ACTIV = (1, 0)
@@ -45,14 +43,6 @@ class Box:
     def __post_init__(self):
         if self.x1 < self.x0 or self.y1 < self.y0:
             raise ValueError(f"box {self} has negative size")
-
-    @property
-    def cx(self):
-        return (self.x0 + self.x1) / 2
-
-    @property
-    def cy(self):
-        return (self.y0 + self.y1) / 2
 
 
 def square(cx, cy, size=CONTACT):

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, in three independent reads that
-saw only the requirements and the plan (findings R1 to R10).
+Findings R1 to R10 are those of "Design review of the apvet plan", made before
+any design work in three independent reads that saw only the requirements and
+the plan.
 A second review of the plan by reading alone gave four more cases (S1 to S4).
 Each change of architecture made while building is reviewed the same way, by
 one fresh reader who sees only the requirements and the change (findings A1

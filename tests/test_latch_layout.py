@@ -7,7 +7,7 @@ from apvet.template import load_template
 
 CELL = "apvet_latchp_1"
 COMMITTED = Path(__file__).parent.parent / "cells" / CELL / f"{CELL}.tcl"
-GRID = 0.005
+GRID = load_template().grid
 
 # the gap from the Y gate (c4) to the forward inverter gate (c5) is storage_spacing - 0.57 um,
 # and the supply contact drawn in it needs 0.38 um
