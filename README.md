@@ -60,16 +60,16 @@ after `make`.
 `make`, then `signoff run signoff/apvet.toml`, then `make test`, prints each
 stage's wall time and prints `signoff/pending`. It runs with an empty `HOME`.
 
-Stage times of `.ci/run` on a clean clone of this commit's parent, on a machine
-of 8 cores, once with all 8 and once limited to 2 with `taskset -c 0,1`:
+Stage times of `.ci/run` on clean clones of commit 85328d3, on a machine of
+8 cores, once with all 8 and once limited to 2 with `taskset -c 0,1`:
 
 | stage | 8 cores | 2 cores |
 |---|---|---|
-| setup (pip) | 11 s | 12 s |
-| build (2 cells: Tcl, Magic, extraction) | 4 s | 5 s |
-| signoff run, whole | 17 s | 44 s |
-| tests (with the pip step of `make test`) | 13 s | 18 s |
-| total | 43 s | 79 s |
+| setup (pip) | 9 s | 10 s |
+| build (2 cells: Tcl, Magic, extraction) | 4 s | 3 s |
+| signoff run, whole | 15 s | 33 s |
+| tests (with the pip step of `make test`) | 12 s | 12 s |
+| total | 40 s | 58 s |
 
 The plan's budget for the whole signoff run on 2 cores is 30 minutes, and for
 Magic layout and LEF of 11 cells 2 minutes.
