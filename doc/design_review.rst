@@ -134,9 +134,10 @@ Second review of the plan
      - A two-row CML block has a bias track in each row, and joining them crosses
        the VDD rail band that HARD.BR forbids, so a latch abutted to the bias cell
        on the other track has floating tail gates.
-     - One VBN track a block, at y = 1.89 um from edge to edge, with every tail
-       device in the lower row (``bias_track.per_block`` in the template). The
-       pitch deck checks the track's layer, centre line and length.
+     - One VBN track a block, at y = 1.89 um from edge to edge, with every device
+       whose gate is VBN in the lower row (``bias_track.per_block`` in the
+       template, and A10 below). The pitch deck checks the track's layer, centre
+       line and length.
      - Found by reading, not simulated. Pitch deck cases and the slice's LVS.
        Not built (``plan:decks:pitch``).
    * - S3
@@ -196,9 +197,10 @@ ties under the rails (D), and the rules taken from S1 to S4 (E to H).
        and 0.18 um each side of the rail centre (``psd.rail_half``), as the PDK's
        cells do.
      - Fixed. ``tests/test_magic.py`` checks that ``finish_gds`` adds the strip.
-       signoff's abutment check (with the fill cells in ``library.abuts``) takes
-       pairs and passed the cell without the strip, so the case stays a
-       ``tool:`` row until the routed block's DRC judges it.
+       signoff's abutment check, with the PDK's nand2, dfrbpq, dlhq and fill
+       cells as neighbours (``library.abuts``), fails a build without the strip
+       on pSD.k. That build is the fault ``no_rail_psd``
+       (``tests/faults/no_rail_psd.patch``), which every signoff run plants.
    * - A2
      - medium
      - With the pSD band from 1.94 um and PMOS Activ ending at 3.30 um, a row PMOS
