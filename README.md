@@ -60,16 +60,16 @@ after `make`.
 `make`, then `signoff run signoff/apvet.toml`, then `make test`, prints each
 stage's wall time and prints `signoff/pending`. It runs with an empty `HOME`.
 
-Stage times of `.ci/run` on clean clones of commit 85328d3, on a machine of
+Stage times of `.ci/run` on clean clones of commit 2c97809, on a machine of
 8 cores, once with all 8 and once limited to 2 with `taskset -c 0,1`:
 
 | stage | 8 cores | 2 cores |
 |---|---|---|
-| setup (pip) | 9 s | 10 s |
-| build (2 cells: Tcl, Magic, extraction) | 4 s | 3 s |
-| signoff run, whole | 15 s | 33 s |
-| tests (with the pip step of `make test`) | 12 s | 12 s |
-| total | 40 s | 58 s |
+| setup (pip) | 10 s | 11 s |
+| build (2 cells: Tcl, Magic, extraction) | 4 s | 5 s |
+| signoff run, whole, with one planted fault | 40 s | 58 s |
+| tests (with the pip step of `make test`) | 13 s | 11 s |
+| total | 67 s | 85 s |
 
 The plan's budget for the whole signoff run on 2 cores is 30 minutes, and for
 Magic layout and LEF of 11 cells 2 minutes.
