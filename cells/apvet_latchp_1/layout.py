@@ -1,14 +1,3 @@
-"""apvet_latchp_1: positive-level D latch, Q+ = D.CLK + CLK'.Q.
-
-Clocked-inverter latch with a local clock inverter. The input and feedback
-clocked inverters share one diffusion per row. Their clock gates sit in the
-same two columns in both rows with opposite phases, so CLK_N crosses from the
-P gate of one column to the N gate of the other as a poly Z, and CLK crosses
-over it in Metal1. The forward inverter ends the shared diffusion, so the
-diffusion between the latch node and its inverse is set exactly by
-storage_spacing.
-"""
-
 from apvet.magic import Box, Script, pmos_fits, row_frame, snap
 
 CELL = "apvet_latchp_1"
@@ -65,6 +54,7 @@ def build(template, storage_spacing=None):
     x_contact = snap(c2 + GATE + 0.33)
     c3 = snap(x_contact + 0.16 + 0.11)
     c4 = snap(c3 + GATE + 0.18)
+    # store_n ends at c3 and store starts after c5, so this sets their gap exactly
     c5 = snap(c3 + spacing - GATE)
     if c5 - (c4 + GATE) < 0.38 - 1e-9:
         raise ValueError(f"storage spacing {spacing} leaves no room for the supply contact")
@@ -91,7 +81,9 @@ def build(template, storage_spacing=None):
     for x in (c0, c1, c4, c5, c6):
         script.rect("poly", x, gate_bottom, x + GATE, gate_top)
 
-    # CLK_N is the Z from the P gate of c2 to the N gate of c3
+    # the clocked inverters give c2 and c3 opposite phases in their P and N halves, so
+    # CLK_N runs as a poly Z from the P gate of c2 to the N gate of c3 and CLK crosses
+    # it in Metal1, which keeps Metal2 free for the router
     script.rect("poly", c2, JOG - half, c2 + GATE, gate_top)
     script.rect("poly", c2, JOG - half, c3 + GATE, JOG + half)
     script.rect("poly", c3, gate_bottom, c3 + GATE, JOG + half)

@@ -1,10 +1,3 @@
-"""apvet_tap: NWell tie to VDD and substrate tie to VSS for the tapless row cells.
-
-Both ties run the full cell width under their rails, as the kit's own cells
-do, so they merge with a neighbour's ties and stay clear of a neighbour's
-transistors.
-"""
-
 from apvet.magic import Script, row_frame, snap
 
 CELL = "apvet_tap"
@@ -18,6 +11,7 @@ def build(template):
     script = Script(CELL, f"cells/{CELL}/layout.py")
     row_frame(script, template, width, vdd_index=1, vss_index=2)
 
+    # ties under the rails, full width, as the PDK's cells have
     script.rect("psd", 0, -TIE_HALF, width, TIE_HALF)
     script.rect("nsd", 0, snap(height - TIE_HALF), width, snap(height + TIE_HALF))
 
