@@ -35,8 +35,12 @@ views: layout draw
 	done
 	$(PYTHON) -m apvet.template rst -o doc/slice_template.rst
 
-setup:
+# one install a build tree, so CI's test stage does not repeat the setup stage
+setup: build/setup.stamp
+build/setup.stamp: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	mkdir -p build
+	touch $@
 
 signoff: setup all
 	signoff run $(CONFIG)

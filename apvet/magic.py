@@ -126,7 +126,6 @@ def row_frame(script, template: Template, width, vdd_index, vss_index):
     script.port("VDD", "metal1", vdd, vdd_index, "inout", use="power")
     script.port("VSS", "metal1", vss, vss_index, "inout", use="ground")
     script.boundary(width, height, template.site_name)
-    return vss, vdd
 
 
 def magic_rc():
