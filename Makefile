@@ -1,22 +1,31 @@
 PYTHON ?= python3
 CELLS := apvet_tap apvet_latchp_1
+TIMED := apvet_latchp_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/apvet.toml
 
 TCL := $(CELLS:%=build/tcl/%.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 SPICE := $(CELLS:%=build/extracted/%.spice)
+RESULTS := $(foreach corner,$(CORNERS),$(TIMED:%=build/characterise/$(corner)/%.json))
+LIB := $(CORNERS:%=build/lib/apvet_%.lib)
+results = $(TIMED:%=build/characterise/$(1)/%.json)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 PACKAGE := $(wildcard apvet/*.py apvet/views/*.py) template/slice.toml
+CHARACTERISER := apvet/characterise.py apvet/ngspice.py apvet/measure.py signoff/apvet.limits.toml
 
-.PHONY: all layout draw extract views setup signoff test setup-slew clean
+.PHONY: all layout draw extract lib verilog views setup signoff test setup-slew kit-check datasheets clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: layout draw extract
+all: layout draw extract lib verilog
 
 layout: $(TCL)
 draw: $(GDS) $(LEF)
 extract: $(SPICE)
+lib: $(LIB)
+verilog: $(VERILOG)
 
 build/tcl/%.tcl: cells/$$*/layout.py $(PACKAGE)
 	$(PYTHON) -m apvet.cli layout $*
@@ -27,13 +36,27 @@ build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl $(PACKAGE)
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
 
+# one worker and run folder a cell and corner
+build/characterise/%.json: build/extracted/$$(notdir $$*).spice $(CHARACTERISER) template/slice.toml
+	$(PYTHON) -m apvet.characterise run $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
+
+build/lib/apvet_%.lib: $$(call results,$$*) $(CHARACTERISER)
+	$(PYTHON) -m apvet.characterise liberty --corner $* $(TIMED)
+
+build/verilog/%.v: build/lib/apvet_typ_1p20V_25C.lib cells/$$*/$$*.cdl apvet/views/verilog.py apvet/liberty.py
+	$(PYTHON) -m apvet.views.verilog --liberty build/lib/apvet_typ_1p20V_25C.lib --out-dir build/verilog $*
+
 # committed views are copied from build/, never written by the build
-views: layout draw
+views: layout draw lib verilog
 	for cell in $(CELLS); do \
 	  cp build/tcl/$$cell.tcl cells/$$cell/$$cell.tcl; \
 	  cp build/lef/$$cell.lef lef/$$cell.lef; \
+	  cp build/verilog/$$cell.v verilog/$$cell.v; \
 	done
+	mkdir -p lib
+	cp $(LIB) lib/
 	$(PYTHON) -m apvet.template rst -o doc/slice_template.rst
+	$(PYTHON) -m apvet.views.datasheet apvet_latchp_1 --out doc/datasheets/apvet_latchp_1.rst
 
 # one install a build tree, so CI's test stage does not repeat the setup stage
 setup: build/setup.stamp
@@ -45,7 +68,8 @@ build/setup.stamp: pyproject.toml
 signoff: setup all
 	signoff run $(CONFIG)
 
-test: setup
+# the kit-check test simulates the PDK's latch from its extracted netlist
+test: setup build/extracted/sg13g2_dlhq_1.spice
 	$(PYTHON) -m pytest -q
 
 # setup against a slow data ramp, one ngspice process on one thread
@@ -60,3 +84,21 @@ setup-slew: build/extracted/apvet_latchp_1.spice benches/setup_slew.sp
 
 clean:
 	rm -rf build
+
+# the PDK's own latch at one table point, against which its Liberty is checked
+kit-check: build/extracted/sg13g2_dlhq_1.spice benches/kit_dlhq.sp
+	mkdir -p build/kit_check
+	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/kit_check/
+	echo "set num_threads=1" >> build/kit_check/.spiceinit
+	cp benches/kit_dlhq.sp build/kit_check/
+	cd build/kit_check && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b kit_dlhq.sp > kit_dlhq.log
+	sed -n '/^point_slew/,/^d_q_rise/p' build/kit_check/kit_dlhq.log | tee build/kit_check/kit_dlhq.out
+
+# the pattern rule above wants a GDS of our own, and a PDK cell has none
+build/extracted/sg13g2_dlhq_1.spice: $(CONFIG)
+	signoff extract $(CONFIG) sg13g2_dlhq_1 --out build/kit_check/extract
+
+# the latch's picture from its GDS and its page from the Liberty in lib/
+datasheets: build/gds/apvet_latchp_1.gds
+	$(PYTHON) -m apvet.views.picture build/gds/apvet_latchp_1.gds build/datasheets/apvet_latchp_1.png
+	$(PYTHON) -m apvet.views.datasheet apvet_latchp_1 --out doc/datasheets/apvet_latchp_1.rst

@@ -5,8 +5,9 @@ import sys
 from pathlib import Path
 
 from apvet import magic
+from apvet.liberty import LibertyError, read
 from apvet.template import TemplateError, load_template
-from apvet.views import lef
+from apvet.views import lef, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path("build")
@@ -49,6 +50,14 @@ def draw(cells, build):
         print(f"wrote {build / 'gds' / cell}.gds and {build / 'lef' / cell}.lef")
 
 
+def verilog_models(cells, liberty_path, out_dir):
+    library = read(liberty_path)
+    for cell in cells:
+        cdl = ROOT / "cells" / cell / f"{cell}.cdl"
+        target = verilog.write(cell, liberty_path, cdl, out_dir / f"{cell}.v", library)
+        print(f"wrote {target}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="apvet")
     parser.add_argument("--build", type=Path, default=BUILD)
@@ -56,10 +65,20 @@ def main(argv=None):
     for name in ("layout", "draw"):
         command = commands.add_parser(name)
         command.add_argument("cells", nargs="+")
+    command = commands.add_parser("verilog")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--liberty", type=Path, help="default BUILD/lib/"
+                         + verilog.DEFAULT_LIBERTY.name)
+    command.add_argument("--out-dir", type=Path, help="default BUILD/verilog")
     args = parser.parse_args(argv)
     try:
-        {"layout": layout, "draw": draw}[args.command](args.cells, args.build)
-    except (magic.MagicError, TemplateError, lef.LefError) as error:
+        if args.command == "verilog":
+            liberty_path = args.liberty or args.build / "lib" / verilog.DEFAULT_LIBERTY.name
+            verilog_models(args.cells, liberty_path, args.out_dir or args.build / "verilog")
+        else:
+            {"layout": layout, "draw": draw}[args.command](args.cells, args.build)
+    except (magic.MagicError, TemplateError, lef.LefError, LibertyError,
+            verilog.VerilogError) as error:
         print(f"apvet: {error}", file=sys.stderr)
         return 1
     return 0

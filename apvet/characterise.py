@@ -1,0 +1,842 @@
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from apvet import measure
+from apvet.measure import MeasureError
+from apvet.ngspice import Bench, Run, SimulationError, load_corners
+from apvet.template import TemplateError, load_template
+
+BUILD = Path("build")
+LIBRARY = "apvet"
+
+# index grids, in ns and pF; the routed block's nets sit near the middle of both
+SLEWS = (0.01, 0.025, 0.05, 0.1, 0.2, 0.4, 0.8)
+LOADS = (0.001, 0.003, 0.006, 0.012, 0.025, 0.05, 0.1)
+CONSTRAINT_SLEWS = (0.01, 0.1, 0.8)
+WIDTH_SLEWS = (0.01, 0.05, 0.2)
+MAX_SLEW = 0.8
+MAX_LOAD = 0.1
+
+# slew is the 20% to 80% time of a straight ramp, so the full ramp is slew / 0.6
+RAMP_PER_SLEW = 1 / 0.6
+# a hold is met while the stored output moves by less than this share of the swing
+HOLD_GLITCH = 0.2
+SEARCH_STEPS = 13
+SEARCH_RESOLUTION = 1e-12
+START = 0.2e-9
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def ramp(slew_ns):
+    return slew_ns * 1e-9 * RAMP_PER_SLEW
+
+
+def settle(ramp_s, load_pf):
+    # output edges of a 1x cell take about 25 ps per fF to finish at the slow corner
+    return 0.5e-9 + 2 * ramp_s + 25e-12 * load_pf * 1e3
+
+
+def check_index(name, values, largest):
+    values = list(values)
+    if len(values) < 2:
+        raise CharacteriseError(f"{name}: an index needs two points or more")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise CharacteriseError(f"{name}: index values must increase")
+    if values[0] <= 0:
+        raise CharacteriseError(f"{name}: index value {values[0]} is not positive")
+    if values[-1] > largest:
+        raise CharacteriseError(f"{name}: index value {values[-1]} is past the limit {largest}")
+    return values
+
+
+class Stimulus:
+    def __init__(self, vdd, levels):
+        self.vdd = vdd
+        self.levels = dict(levels)
+        self.points = {pin: [(0.0, level * vdd)] for pin, level in levels.items()}
+
+    def edge(self, pin, centre, slew_ns):
+        width = ramp(slew_ns)
+        start, end = centre - width / 2, centre + width / 2
+        last = self.points[pin][-1][0]
+        if start <= last:
+            raise CharacteriseError(f"edges of {pin} overlap at {start:.4g} s")
+        old = self.levels[pin]
+        self.levels[pin] = 1 - old
+        self.points[pin] += [(start, old * self.vdd), (end, (1 - old) * self.vdd)]
+        return start
+
+    def pulse(self, pin, centre, width, slew_ns):
+        # a pulse narrower than its ramp is a triangle that still crosses 50% width apart
+        full = ramp(slew_ns)
+        start = centre - full / 2
+        last = self.points[pin][-1][0]
+        if start <= last or width <= 0:
+            raise CharacteriseError(f"pulse on {pin} at {start:.4g} s does not fit")
+        old = self.levels[pin]
+        new = 1 - old
+        if width >= full:
+            shape = [(start, old), (centre + full / 2, new), (centre + width - full / 2, new),
+                     (centre + width + full / 2, old)]
+        else:
+            peak = (full + width) / (2 * full)
+            level = old + (new - old) * peak
+            shape = [(start, old), (start + (full + width) / 2, level),
+                     (centre + width + full / 2, old)]
+        self.points[pin] += [(t, level * self.vdd) for t, level in shape]
+        return start
+
+    def sources(self, stop):
+        return {pin: points + [(stop + 1e-9, self.levels[pin] * self.vdd)]
+                for pin, points in self.points.items()}
+
+
+def worst(values):
+    values = list(values)
+    if not values:
+        raise CharacteriseError("no figure to take the worst of")
+    return max(values)
+
+
+@dataclass
+class Window:
+    start: float
+    stop: float
+    state: str
+
+
+@dataclass
+class Search:
+    name: str
+    make: object
+    passes: object
+    low: float
+    high: float
+
+
+def bisect(bench, searches, steps=SEARCH_STEPS, resolution=SEARCH_RESOLUTION):
+    """Smallest passing value of each search, all searches stepped together, one batch a step."""
+    if not searches:
+        return {}
+    for search in searches:
+        if search.high - search.low > resolution * 2 ** steps * (1 + 1e-9):
+            raise CharacteriseError(
+                f"{search.name}: {steps} steps cannot bring {search.high - search.low:.4g} s "
+                f"down to {resolution:.1g} s, so the search would not converge")
+
+    runs = []
+    for search in searches:
+        runs += [search.make(search.low), search.make(search.high)]
+    waves = bench.simulate(runs)
+    for index, search in enumerate(searches):
+        if search.passes(waves[2 * index], search.low):
+            raise CharacteriseError(f"{search.name}: passes at {search.low:.4g} s, the low end")
+        if not search.passes(waves[2 * index + 1], search.high):
+            raise CharacteriseError(f"{search.name}: fails at {search.high:.4g} s, the high end")
+
+    bounds = {search.name: [search.low, search.high] for search in searches}
+    for _ in range(steps):
+        open_searches = [s for s in searches
+                         if bounds[s.name][1] - bounds[s.name][0] > resolution * (1 + 1e-9)]
+        if not open_searches:
+            break
+        points = [0.5 * sum(bounds[s.name]) for s in open_searches]
+        waves = bench.simulate([s.make(x) for s, x in zip(open_searches, points)])
+        for search, x, wave in zip(open_searches, points, waves):
+            bounds[search.name][1 if search.passes(wave, x) else 0] = x
+
+    for search in searches:
+        low, high = bounds[search.name]
+        if high - low > resolution * (1 + 1e-9):
+            raise CharacteriseError(f"{search.name}: still {high - low:.4g} s wide after "
+                                    f"{steps} steps")
+    return {search.name: bounds[search.name][1] for search in searches}
+
+
+class Latch:
+    """A level-sensitive D latch: data, enable (transparent at open_level) and one output."""
+
+    kind = "latch"
+
+    def __init__(self, data="D", enable="CLK", output="Q", open_level=1):
+        self.data = data
+        self.enable = enable
+        self.output = output
+        self.open_level = open_level
+        self.sharp = SLEWS[0]
+
+    # state names in Liberty's when syntax
+    def state(self, data, enable, output):
+        def term(pin, level):
+            return pin if level else f"!{pin}"
+        return "&".join([term(self.data, data), term(self.enable, enable),
+                         term(self.output, output)])
+
+    def start(self, vdd, data):
+        return Stimulus(vdd, {self.data: data, self.enable: self.open_level})
+
+    def closed(self):
+        return 1 - self.open_level
+
+    # runs
+    def data_to_output(self, vdd, slew, load):
+        stimulus = self.start(vdd, 0)
+        width = ramp(slew)
+        wait = settle(width, load)
+        rise = START + width / 2
+        fall = rise + width + wait
+        stop = fall + width / 2 + wait
+        rise_start = stimulus.edge(self.data, rise, slew)
+        fall_start = stimulus.edge(self.data, fall, slew)
+        windows = [Window(rise_start, fall_start, self.state(1, self.open_level, 1)),
+                   Window(fall_start, stop, self.state(0, self.open_level, 0))]
+        return Run(stimulus.sources(stop), stop, {self.output: load * 1e-12}), windows
+
+    def enable_to_output(self, vdd, slew, load):
+        stimulus = self.start(vdd, 0)
+        width = ramp(slew)
+        sharp = ramp(self.sharp)
+        wait = settle(width, load)
+        t = START + width / 2
+        stimulus.edge(self.enable, t, slew)
+        t += width / 2 + 0.3e-9 + sharp / 2
+        stimulus.edge(self.data, t, self.sharp)
+        t += sharp / 2 + 0.5e-9 + width / 2
+        rise = t
+        rise_start = stimulus.edge(self.enable, rise, slew)
+        t += width + wait
+        stimulus.edge(self.enable, t, slew)
+        t += width / 2 + 0.3e-9 + sharp / 2
+        stimulus.edge(self.data, t, self.sharp)
+        t += sharp / 2 + 0.5e-9 + width / 2
+        fall = t
+        fall_start = stimulus.edge(self.enable, fall, slew)
+        stop = fall + width / 2 + wait
+        rise_end = rise + width / 2 + wait
+        windows = [Window(rise_start, rise_end, self.state(1, self.open_level, 1)),
+                   Window(fall_start, stop, self.state(0, self.open_level, 0))]
+        return (Run(stimulus.sources(stop), stop, {self.output: load * 1e-12}), windows,
+                (rise, fall))
+
+    def data_passive(self, vdd, slew):
+        stimulus = self.start(vdd, 0)
+        width = ramp(slew)
+        sharp = ramp(self.sharp)
+        quiet = 1.5e-9 + width
+        closed = self.closed()
+        t = START + sharp / 2
+        stimulus.edge(self.enable, t, self.sharp)
+        t += sharp / 2 + 0.3e-9 + width / 2
+        windows = []
+        start = stimulus.edge(self.data, t, slew)
+        t += width + quiet
+        windows.append(Window(start, t - width / 2, self.state(1, closed, 0)))
+        start = stimulus.edge(self.data, t, slew)
+        t += width / 2 + quiet + sharp / 2
+        windows.append(Window(start, t - sharp / 2, self.state(0, closed, 0)))
+        stimulus.edge(self.data, t, self.sharp)
+        t += sharp + 0.5e-9
+        stimulus.edge(self.enable, t, self.sharp)
+        t += sharp + 0.5e-9
+        stimulus.edge(self.enable, t, self.sharp)
+        t += sharp / 2 + 0.3e-9 + width / 2
+        start = stimulus.edge(self.data, t, slew)
+        t += width + quiet
+        windows.append(Window(start, t - width / 2, self.state(0, closed, 1)))
+        start = stimulus.edge(self.data, t, slew)
+        stop = t + width / 2 + quiet
+        windows.append(Window(start, stop, self.state(1, closed, 1)))
+        return Run(stimulus.sources(stop), stop, {self.output: LOADS[0] * 1e-12}), windows
+
+    def enable_passive(self, vdd, slew):
+        stimulus = self.start(vdd, 0)
+        width = ramp(slew)
+        sharp = ramp(self.sharp)
+        quiet = 1.5e-9 + width
+        windows = []
+        t = START + width / 2
+        for data in (0, 1):
+            start = stimulus.edge(self.enable, t, slew)
+            t += width + quiet
+            windows.append(Window(start, t - width / 2, self.state(data, self.closed(), data)))
+            start = stimulus.edge(self.enable, t, slew)
+            if data == 0:
+                t += width / 2 + quiet + sharp / 2
+                windows.append(Window(start, t - sharp / 2,
+                                      self.state(data, self.open_level, data)))
+                stimulus.edge(self.data, t, self.sharp)
+                t += sharp / 2 + 0.5e-9 + width / 2
+        stop = t + width / 2 + quiet
+        windows.append(Window(start, stop, self.state(1, self.open_level, 1)))
+        return Run(stimulus.sources(stop), stop, {self.output: LOADS[0] * 1e-12}), windows
+
+    def leakage_run(self, vdd):
+        stimulus = self.start(vdd, 0)
+        quiet = 5e-9
+        sharp = ramp(self.sharp)
+        closed = self.closed()
+        t = START
+        steps = [(None, self.state(0, self.open_level, 0)),
+                 (self.enable, self.state(0, closed, 0)),
+                 (self.data, self.state(1, closed, 0)),
+                 (self.enable, self.state(1, self.open_level, 1)),
+                 (self.enable, self.state(1, closed, 1)),
+                 (self.data, self.state(0, closed, 1))]
+        windows = []
+        for pin, state in steps:
+            if pin:
+                stimulus.edge(pin, t, self.sharp)
+            t += quiet
+            windows.append(Window(t - 1e-9, t - 0.5e-9, state))
+        run = Run(stimulus.sources(t), t, {self.output: LOADS[0] * 1e-12}, max_step=50e-12,
+                  probes=True)
+        return run, windows
+
+    def constraint_run(self, vdd, kind, rising, enable_slew, data_slew, value):
+        old = 0 if rising else 1
+        stimulus = self.start(vdd, old)
+        enable_width = ramp(enable_slew)
+        data_width = ramp(data_slew)
+        base = START + enable_width / 2 + data_width / 2 + abs(value) + 0.2e-9
+        if kind == "setup":
+            data_time, enable_time = base, base + value
+        else:
+            enable_time, data_time = base, base + value
+        stimulus.edge(self.enable, enable_time, enable_slew)
+        stimulus.edge(self.data, data_time, data_slew)
+        stop = max(data_time, enable_time) + enable_width + data_width + 1.0e-9
+        return Run(stimulus.sources(stop), stop, {self.output: LOADS[0] * 1e-12})
+
+    def width_run(self, vdd, slew, value, data):
+        stimulus = self.start(vdd, 1 - data)
+        width = ramp(slew)
+        sharp = ramp(self.sharp)
+        t = START + width / 2
+        stimulus.edge(self.enable, t, slew)
+        t += width / 2 + 0.3e-9 + sharp / 2
+        stimulus.edge(self.data, t, self.sharp)
+        t += sharp / 2 + 0.5e-9 + width / 2
+        stimulus.pulse(self.enable, t, value, slew)
+        stop = t + value + width + 1.5e-9
+        return Run(stimulus.sources(stop), stop, {self.output: LOADS[0] * 1e-12})
+
+    def output_moves(self, wave, vdd, level):
+        output = wave[f"v({self.output.lower()})"]
+        return float(abs(output - level * vdd).max()) / vdd
+
+    def output_level(self, wave, vdd):
+        end = wave.time[-1]
+        return measure.settled(wave.time, wave[f"v({self.output.lower()})"], vdd, end - 0.3e-9, end)
+
+
+class Characterisation:
+    def __init__(self, bench, cell_model, area):
+        self.bench = bench
+        self.cell = cell_model
+        self.area = area
+        self.vdd = bench.corner.vdd
+        self.supply = f"i(v{bench.supplies[0].lower()})"
+
+    def leakage(self):
+        # the transient sets each state up, and an operating point with those voltages as
+        # nodesets gives its static power, because uncontacted series nodes take
+        # milliseconds to settle by leakage alone
+        latch = self.cell
+        run, windows = latch.leakage_run(self.vdd)
+        wave = self.bench.simulate([run])[0]
+        nodes = [name for name in wave.signals if name.startswith("v(xdut.")]
+        states = []
+        for window in windows:
+            at = window.stop
+            levels = {}
+            for pin in (latch.data, latch.enable):
+                volts = measure.value_at(wave.time, wave[f"v({pin.lower()})"], at)
+                levels[pin] = round(volts / self.vdd)
+            nodeset = {name[2:-1]: measure.value_at(wave.time, wave[name], at) for name in nodes}
+            output = latch.output.lower()
+            nodeset[output] = measure.value_at(wave.time, wave[f"v({output})"], at)
+            states.append((levels, nodeset))
+        powers = self.bench.leakage(states)
+        leakage = {}
+        for window, power in zip(windows, powers):
+            if power <= 0:
+                raise CharacteriseError(f"leakage in {window.state} is {power:.3g} W")
+            leakage[window.state] = power * 1e12
+        return leakage
+
+    def energy(self, wave, window, leakage):
+        time = wave.time
+        supplied = -self.vdd * measure.integral(time, wave[self.supply], window.start, window.stop)
+        return supplied - leakage[window.state] * 1e-12 * (window.stop - window.start)
+
+    def charge(self, wave, pin, window):
+        return abs(measure.integral(wave.time, wave[f"i(v{pin.lower()})"], window.start,
+                                    window.stop))
+
+    def run(self):
+        latch = self.cell
+        vdd = self.vdd
+        check_index("slew", SLEWS, MAX_SLEW)
+        check_index("load", LOADS, MAX_LOAD)
+        check_index("constraint slew", CONSTRAINT_SLEWS, MAX_SLEW)
+        check_index("width slew", WIDTH_SLEWS, MAX_SLEW)
+
+        leakage = self.leakage()
+
+        # one batch for every fixed run
+        runs, plan = [], []
+        for i, slew in enumerate(SLEWS):
+            for j, load in enumerate(LOADS):
+                run, windows = latch.data_to_output(vdd, slew, load)
+                runs.append(run)
+                plan.append(("data", (i, j), windows))
+                run, windows, edges = latch.enable_to_output(vdd, slew, load)
+                runs.append(run)
+                plan.append(("enable", (i, j), (windows, edges)))
+            run, windows = latch.data_passive(vdd, slew)
+            runs.append(run)
+            plan.append(("data_passive", i, windows))
+            run, windows = latch.enable_passive(vdd, slew)
+            runs.append(run)
+            plan.append(("enable_passive", i, windows))
+        waves = self.bench.simulate(runs)
+
+        size = (len(SLEWS), len(LOADS))
+        tables = {name: [[None] * size[1] for _ in range(size[0])] for name in (
+            "data_rise", "data_fall", "data_rise_slew", "data_fall_slew",
+            "data_rise_energy", "data_fall_energy",
+            "enable_rise", "enable_fall", "enable_rise_slew", "enable_fall_slew",
+            "enable_rise_energy", "enable_fall_energy")}
+        passive = {}
+        charges = {latch.data: {"rise": [], "fall": []}, latch.enable: {"rise": [], "fall": []}}
+        out = latch.output.lower()
+        for (kind, key, detail), wave in zip(plan, waves):
+            try:
+                self.collect(kind, key, detail, wave, tables, passive, charges, leakage, out)
+            except MeasureError as error:
+                raise CharacteriseError(f"{kind} run at {key}: {error}") from None
+
+        constraints = self.constraints()
+        return self.model(leakage, tables, passive, charges, constraints)
+
+    def collect(self, kind, key, detail, wave, tables, passive, charges, leakage, out):
+        latch = self.cell
+        vdd = self.vdd
+        time = wave.time
+        if kind == "data":
+            i, j = key
+            rise, fall = detail
+            load = LOADS[j] * 1e-12
+            d = wave[f"v({latch.data.lower()})"]
+            q = wave[f"v({out})"]
+            tables["data_rise"][i][j] = measure.delay(time, d, q, vdd, True, True, rise.start,
+                                                      rise.stop)
+            tables["data_fall"][i][j] = measure.delay(time, d, q, vdd, False, False, fall.start,
+                                                      fall.stop)
+            tables["data_rise_slew"][i][j] = measure.transition(time, q, vdd, True, rise.start,
+                                                                rise.stop)
+            tables["data_fall_slew"][i][j] = measure.transition(time, q, vdd, False, fall.start,
+                                                                fall.stop)
+            tables["data_rise_energy"][i][j] = self.energy(wave, rise, leakage) - load * vdd ** 2
+            tables["data_fall_energy"][i][j] = self.energy(wave, fall, leakage)
+            if j == 0:
+                charges[latch.data]["rise"].append(self.charge(wave, latch.data, rise))
+                charges[latch.data]["fall"].append(self.charge(wave, latch.data, fall))
+        elif kind == "enable":
+            i, j = key
+            (rise, fall), (rise_edge, fall_edge) = detail
+            load = LOADS[j] * 1e-12
+            clock = wave[f"v({latch.enable.lower()})"]
+            q = wave[f"v({out})"]
+            sense = latch.open_level == 1
+            tables["enable_rise"][i][j] = measure.delay(time, clock, q, vdd, sense, True,
+                                                        rise.start, rise.stop)
+            tables["enable_fall"][i][j] = measure.delay(time, clock, q, vdd, sense, False,
+                                                        fall.start, fall.stop)
+            tables["enable_rise_slew"][i][j] = measure.transition(time, q, vdd, True, rise.start,
+                                                                  rise.stop)
+            tables["enable_fall_slew"][i][j] = measure.transition(time, q, vdd, False,
+                                                                  fall.start, fall.stop)
+            tables["enable_rise_energy"][i][j] = self.energy(wave, rise, leakage) \
+                - load * vdd ** 2
+            tables["enable_fall_energy"][i][j] = self.energy(wave, fall, leakage)
+            if j == 0:
+                edge = "rise" if sense else "fall"
+                charges[latch.enable][edge] += [self.charge(wave, latch.enable, rise),
+                                                self.charge(wave, latch.enable, fall)]
+        else:
+            pin = latch.data if kind == "data_passive" else latch.enable
+            for window in detail:
+                level = measure.value_at(time, wave[f"v({pin.lower()})"], window.stop)
+                edge = "rise" if level > vdd / 2 else "fall"
+                when = window.state
+                energy = self.energy(wave, window, leakage)
+                passive.setdefault(pin, {}).setdefault(self.passive_when(pin, when), {}) \
+                    .setdefault(edge, [None] * len(SLEWS))[key] = energy
+                charges[pin][edge].append(self.charge(wave, pin, window))
+
+    def passive_when(self, pin, state):
+        # a pin's own level is the edge, so it drops out of the when
+        return "&".join(term for term in state.split("&") if term.lstrip("!") != pin)
+
+    def constraints(self):
+        latch = self.cell
+        vdd = self.vdd
+        searches = []
+
+        def capture_search(kind, rising, enable_slew, data_slew):
+            new = 1 if rising else 0
+            old = 1 - new
+
+            def make(value):
+                return latch.constraint_run(vdd, kind, rising, enable_slew, data_slew, value)
+
+            def passes(wave, value):
+                if kind == "setup":
+                    return latch.output_level(wave, vdd) == new
+                return latch.output_moves(wave, vdd, old) < HOLD_GLITCH
+
+            reach = ramp(enable_slew) + ramp(data_slew) + 0.6e-9
+            name = f"{kind}/{'rise' if rising else 'fall'}/{enable_slew}/{data_slew}"
+            return Search(name, make, passes, -reach, reach)
+
+        for kind in ("setup", "hold"):
+            for rising in (True, False):
+                for enable_slew in CONSTRAINT_SLEWS:
+                    for data_slew in CONSTRAINT_SLEWS:
+                        searches.append(capture_search(kind, rising, enable_slew, data_slew))
+
+        for slew in WIDTH_SLEWS:
+            for data in (0, 1):
+                def make(value, slew=slew, data=data):
+                    return latch.width_run(vdd, slew, value, data)
+
+                def passes(wave, value, data=data):
+                    return latch.output_level(wave, vdd) == data
+
+                searches.append(Search(f"width/{slew}/{data}", make, passes, 1e-12,
+                                       ramp(slew) + 1.0e-9))
+
+        found = bisect(self.bench, searches)
+        for slew in WIDTH_SLEWS:
+            found[f"width/{slew}"] = worst(found.pop(f"width/{slew}/{data}") for data in (0, 1))
+        return found
+
+    def model(self, leakage, tables, passive, charges, constraints):
+        latch = self.cell
+        ns = 1e9
+        pj = 1e12
+        pf = 1e12
+
+        def scaled(name, factor):
+            return [[value * factor for value in row] for row in tables[name]]
+
+        def constraint_table(kind, edge):
+            return [[constraints[f"{kind}/{edge}/{enable}/{data}"] * ns
+                     for data in CONSTRAINT_SLEWS] for enable in CONSTRAINT_SLEWS]
+
+        def capacitance(pin):
+            rise = measure.middle(charges[pin]["rise"]) / self.vdd * pf
+            fall = measure.middle(charges[pin]["fall"]) / self.vdd * pf
+            every = measure.middle(charges[pin]["rise"] + charges[pin]["fall"]) / self.vdd * pf
+            return {"capacitance": every, "rise_capacitance": rise, "fall_capacitance": fall}
+
+        def passive_groups(pin):
+            groups = []
+            for when, edges in sorted(passive[pin].items()):
+                groups.append({"when": when,
+                               "rise_power": [e * pj for e in edges["rise"]],
+                               "fall_power": [e * pj for e in edges["fall"]]})
+            return groups
+
+        enable_type = "rising_edge" if latch.open_level == 1 else "falling_edge"
+        closing = "falling" if latch.open_level == 1 else "rising"
+        states = sorted(leakage)
+        return {
+            "cell": self.bench.cell,
+            "corner": self.bench.corner.name,
+            "kind": latch.kind,
+            "area": self.area,
+            "leakage": {state: leakage[state] for state in states},
+            "runs": self.bench.runs,
+            "latch": {"enable": latch.enable if latch.open_level == 1 else f"!{latch.enable}",
+                      "data_in": latch.data},
+            "pins": [
+                {"name": latch.output, "direction": "output", "function": "IQ",
+                 "max_capacitance": MAX_LOAD,
+                 "timing": [
+                     {"related_pin": latch.data, "timing_sense": "positive_unate",
+                      "timing_type": "combinational",
+                      "cell_rise": scaled("data_rise", ns),
+                      "rise_transition": scaled("data_rise_slew", ns),
+                      "cell_fall": scaled("data_fall", ns),
+                      "fall_transition": scaled("data_fall_slew", ns)},
+                     {"related_pin": latch.enable, "timing_sense": "non_unate",
+                      "timing_type": enable_type,
+                      "cell_rise": scaled("enable_rise", ns),
+                      "rise_transition": scaled("enable_rise_slew", ns),
+                      "cell_fall": scaled("enable_fall", ns),
+                      "fall_transition": scaled("enable_fall_slew", ns)}],
+                 "internal_power": [
+                     {"related_pin": latch.data,
+                      "rise_power": scaled("data_rise_energy", pj),
+                      "fall_power": scaled("data_fall_energy", pj)},
+                     {"related_pin": latch.enable,
+                      "rise_power": scaled("enable_rise_energy", pj),
+                      "fall_power": scaled("enable_fall_energy", pj)}]},
+                {"name": latch.data, "direction": "input", **capacitance(latch.data),
+                 "timing": [
+                     {"related_pin": latch.enable, "timing_type": f"setup_{closing}",
+                      "rise_constraint": constraint_table("setup", "rise"),
+                      "fall_constraint": constraint_table("setup", "fall")},
+                     {"related_pin": latch.enable, "timing_type": f"hold_{closing}",
+                      "rise_constraint": constraint_table("hold", "rise"),
+                      "fall_constraint": constraint_table("hold", "fall")}],
+                 "internal_power": passive_groups(latch.data)},
+                {"name": latch.enable, "direction": "input", "clock": True,
+                 **capacitance(latch.enable),
+                 "timing": [
+                     {"related_pin": latch.enable, "timing_type": "min_pulse_width",
+                      ("rise_constraint" if latch.open_level == 1 else "fall_constraint"):
+                          [constraints[f"width/{slew}"] * ns for slew in WIDTH_SLEWS]}],
+                 "internal_power": passive_groups(latch.enable)},
+            ],
+        }
+
+
+CELLS = {
+    "apvet_latchp_1": lambda: Latch("D", "CLK", "Q", open_level=1),
+}
+
+
+def characterise(cell, corner_name, build=BUILD, netlist=None):
+    if cell not in CELLS:
+        raise CharacteriseError(f"no timing recipe for {cell}")
+    corners = load_corners()
+    if corner_name not in corners:
+        raise CharacteriseError(f"no corner {corner_name}; known: {' '.join(corners)}")
+    corner = corners[corner_name]
+    entry = load_template().cell(cell)
+    area = round(entry.width * entry.height, 4)
+    netlist = Path(netlist) if netlist else build / "extracted" / f"{cell}.spice"
+    run_dir = build / "characterise" / corner.name / cell
+    bench = Bench(netlist, cell, corner, run_dir)
+    result = Characterisation(bench, CELLS[cell](), area).run()
+    target = build / "characterise" / corner.name / f"{cell}.json"
+    target.write_text(json.dumps(result, indent=1) + "\n")
+    return target
+
+
+# liberty
+TEMPLATES = {
+    "delay_7x7": ("lu_table_template", ["input_net_transition", "total_output_net_capacitance"],
+                  [SLEWS, LOADS]),
+    "energy_7x7": ("power_lut_template", ["input_transition_time",
+                                          "total_output_net_capacitance"], [SLEWS, LOADS]),
+    "energy_7": ("power_lut_template", ["input_transition_time"], [SLEWS]),
+    "constraint_3x3": ("lu_table_template", ["related_pin_transition",
+                                             "constrained_pin_transition"],
+                       [CONSTRAINT_SLEWS, CONSTRAINT_SLEWS]),
+    "width_3": ("lu_table_template", ["related_pin_transition"], [WIDTH_SLEWS]),
+}
+TABLE_TEMPLATE = {
+    "cell_rise": "delay_7x7", "cell_fall": "delay_7x7", "rise_transition": "delay_7x7",
+    "fall_transition": "delay_7x7", "rise_constraint": "constraint_3x3",
+    "fall_constraint": "constraint_3x3",
+}
+
+
+def number(value):
+    if not math.isfinite(value):
+        raise CharacteriseError(f"a figure is not finite: {value}")
+    return f"{value:.6g}"
+
+
+def index_text(values):
+    return '"' + ", ".join(number(v) for v in values) + '"'
+
+
+def table_lines(name, template, values, indent):
+    pad = " " * indent
+    _, _, indices = TEMPLATES[template]
+    lines = [f"{pad}{name} ({template}) {{"]
+    for k, index in enumerate(indices, start=1):
+        lines.append(f"{pad}  index_{k} ({index_text(index)});")
+    if isinstance(values[0], list):
+        if len(values) != len(indices[0]) or any(len(row) != len(indices[1]) for row in values):
+            raise CharacteriseError(f"{name}: table size does not match {template}")
+        rows = [index_text(row) for row in values]
+        lines.append(f"{pad}  values ( \\")
+        lines += [f"{pad}    {row}{', ' if k < len(rows) - 1 else ''}\\" for k, row in
+                  enumerate(rows)]
+        lines.append(f"{pad}  );")
+    else:
+        if len(values) != len(indices[0]) or len(indices) != 1:
+            raise CharacteriseError(f"{name}: table size does not match {template}")
+        lines.append(f"{pad}  values ({index_text(values)});")
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def library_name(corner):
+    return f"{LIBRARY}_{corner.name}"
+
+
+def liberty_text(corner, cells):
+    name = library_name(corner)
+    lines = [
+        f"library ({name}) {{",
+        '  comment : "written by apvet.characterise from the netlists of signoff extract";',
+        "  delay_model : table_lookup;",
+        "  time_unit : \"1ns\";",
+        "  voltage_unit : \"1V\";",
+        "  current_unit : \"1uA\";",
+        "  capacitive_load_unit (1, pf);",
+        "  leakage_power_unit : \"1pW\";",
+        "  pulling_resistance_unit : \"1kohm\";",
+        "  input_threshold_pct_rise : 50;",
+        "  input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_derate_from_library : 1;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        f"  default_max_transition : {number(MAX_SLEW)};",
+        "  default_fanout_load : 1;",
+        "  default_input_pin_cap : 0;",
+        "  default_output_pin_cap : 0;",
+        "  default_inout_pin_cap : 0;",
+        "  default_leakage_power_density : 0;",
+        "  default_cell_leakage_power : 0;",
+        f"  operating_conditions ({name}) {{",
+        "    process : 1;",
+        f"    temperature : {corner.temp:g};",
+        f"    voltage : {corner.vdd:g};",
+        "  }",
+        f"  default_operating_conditions : {name};",
+    ]
+    for template, (group, variables, indices) in TEMPLATES.items():
+        lines.append(f"  {group} ({template}) {{")
+        for k, variable in enumerate(variables, start=1):
+            lines.append(f"    variable_{k} : {variable};")
+        for k, index in enumerate(indices, start=1):
+            lines.append(f"    index_{k} ({index_text(index)});")
+        lines.append("  }")
+
+    for cell in cells:
+        lines += cell_lines(cell)
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+def cell_lines(cell):
+    lines = [f"  cell ({cell['cell']}) {{", f"    area : {number(cell['area'])};"]
+    leakage = cell["leakage"]
+    lines.append(f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};")
+    for when, value in leakage.items():
+        lines += ["    leakage_power () {", f'      when : "{when}";',
+                  f"      value : {number(value)};", "    }"]
+    for pin in cell["pins"]:
+        lines.append(f"    pin ({pin['name']}) {{")
+        if pin.get("clock"):
+            lines.append("      clock : true;")
+        lines.append(f"      direction : {pin['direction']};")
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+            if key in pin:
+                lines.append(f"      {key} : {number(pin[key])};")
+        if "function" in pin:
+            lines.append(f'      function : "{pin["function"]}";')
+        if "max_capacitance" in pin or pin["direction"] == "input":
+            lines.append(f"      max_transition : {number(MAX_SLEW)};")
+        for arc in pin.get("timing", []):
+            lines.append("      timing () {")
+            lines.append(f'        related_pin : "{arc["related_pin"]}";')
+            if "timing_sense" in arc:
+                lines.append(f"        timing_sense : {arc['timing_sense']};")
+            lines.append(f"        timing_type : {arc['timing_type']};")
+            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                        "rise_constraint", "fall_constraint"):
+                if key in arc:
+                    template = "width_3" if arc["timing_type"] == "min_pulse_width" \
+                        else TABLE_TEMPLATE[key]
+                    lines += table_lines(key, template, arc[key], 8)
+            lines.append("      }")
+        for group in pin.get("internal_power", []):
+            lines.append("      internal_power () {")
+            if "related_pin" in group:
+                lines.append(f'        related_pin : "{group["related_pin"]}";')
+            if "when" in group:
+                lines.append(f'        when : "{group["when"]}";')
+            for key in ("rise_power", "fall_power"):
+                values = group[key]
+                template = "energy_7x7" if isinstance(values[0], list) else "energy_7"
+                lines += table_lines(key, template, values, 8)
+            lines.append("      }")
+        lines.append("    }")
+    if "latch" in cell:
+        lines += ["    latch (IQ, IQN) {", f'      enable : "{cell["latch"]["enable"]}";',
+                  f'      data_in : "{cell["latch"]["data_in"]}";', "    }"]
+    lines.append("  }")
+    return lines
+
+
+def write_liberty(corner_name, cells, build=BUILD):
+    corners = load_corners()
+    if corner_name not in corners:
+        raise CharacteriseError(f"no corner {corner_name}")
+    corner = corners[corner_name]
+    models = []
+    for cell in cells:
+        path = build / "characterise" / corner.name / f"{cell}.json"
+        if not path.is_file():
+            raise CharacteriseError(f"{cell} is not characterised at {corner.name}: no {path}")
+        try:
+            model = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise CharacteriseError(f"{path}: {error}") from None
+        if model.get("cell") != cell or model.get("corner") != corner.name:
+            raise CharacteriseError(f"{path} holds another cell or corner")
+        models.append(model)
+    target = build / "lib" / f"{library_name(corner)}.lib"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(liberty_text(corner, models))
+    return target
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="apvet.characterise")
+    parser.add_argument("--build", type=Path, default=BUILD)
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("run")
+    run.add_argument("cell")
+    run.add_argument("--corner", required=True)
+    liberty = commands.add_parser("liberty")
+    liberty.add_argument("cells", nargs="+")
+    liberty.add_argument("--corner", required=True)
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "run":
+            target = characterise(args.cell, args.corner, args.build)
+        else:
+            target = write_liberty(args.corner, args.cells, args.build)
+    except (CharacteriseError, SimulationError, TemplateError) as error:
+        print(f"apvet.characterise: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

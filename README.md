@@ -9,7 +9,7 @@ standard cells in ordinary rows.
 
 | cell | function | status |
 |---|---|---|
-| apvet_latchp_1 | positive-level D latch, Q+ = D.CLK + CLK'.Q | drawn, DRC, abutment, LVS, extraction, LEF and logic clean in `signoff` |
+| apvet_latchp_1 | positive-level D latch, Q+ = D.CLK + CLK'.Q | drawn, DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs clean in `signoff` at both corners; datasheet in `doc/datasheets/` |
 | apvet_tap | NWell and substrate ties for the tapless row cells | drawn, DRC, abutment, LVS and LEF clean in `signoff` |
 
 Every other cell, deck, bench and planted fault of the plan is listed in
@@ -47,12 +47,32 @@ Every stage writes only below `build/`:
 | `make layout` | `build/tcl/CELL.tcl`, from `cells/CELL/layout.py` |
 | `make draw` | `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/mag/CELL.mag`, one Magic process and run folder (`build/magic/CELL`) for each cell |
 | `make extract` | `build/extracted/CELL.spice`, from `signoff extract` |
+| `make lib` | `build/lib/apvet_typ_1p20V_25C.lib` and `build/lib/apvet_slow_1p08V_125C.lib`, from `apvet.characterise`, one worker and run folder (`build/characterise/CORNER/CELL`) for each cell and corner |
+| `make verilog` | `build/verilog/CELL.v`, the behavioural model with a specify block read from the typical Liberty |
+| `make datasheets` | `build/datasheets/CELL.png`, the layout picture, and the datasheet page from `lib/` |
+| `make kit-check` | `build/kit_check/kit_dlhq.out`, the PDK's sg13g2_dlhq_1 simulated at the datasheet's index point |
 | `make setup-slew` | `build/setup_slew/setup_slew.out`, the setup experiment of `benches/setup_slew.sp` |
 
-The committed views (`cells/CELL/CELL.tcl`, `lef/CELL.lef`) are copied from
-`build/` by `make views`, and the template page is regenerated there too. The
-build never writes them, and CI fails when `git status --porcelain` is not empty
-after `make`.
+The committed views (`cells/CELL/CELL.tcl`, `lef/CELL.lef`, `lib/`,
+`verilog/CELL.v`) are copied from `build/` by `make views`, and the template page
+and the datasheets are regenerated there too. The build never writes them, and
+CI fails when `git status --porcelain` is not empty after `make`.
+
+## Characterisation
+
+`apvet.characterise` simulates the netlist that `signoff extract` writes, with
+the PDK's corner libraries and one ngspice thread a run. Delays and slews are
+7 x 7 tables in input slew (0.01 to 0.8 ns) and load (1 to 100 fF), measured
+with straight-ramp inputs at the thresholds the Liberty header states (50% for
+delay, 20% and 80% for slew). Setup and hold of D against the closing clock
+edge are 3 x 3 tables in the clock's and the data's slew (0.01, 0.1 and
+0.8 ns), because a slow data ramp needs more setup than a sharp one. Setup is
+met when Q settles at the new value, and hold while Q moves by less than 20% of
+its swing. The minimum clock pulse width is the larger of the widths that
+capture a 1 and a 0. Every search is a bisection of 13 steps to 1 ps, and a
+bracket that 13 steps cannot close, or whose ends do not pass and fail, stops
+the run. Leakage is an operating point of each state, with the nodes of a
+transient that set the state up as nodesets.
 
 ## Continuous integration
 
