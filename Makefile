@@ -12,7 +12,7 @@ RESULTS := $(foreach corner,$(CORNERS),$(TIMED:%=build/characterise/$(corner)/%.
 LIB := $(CORNERS:%=build/lib/apvet_%.lib)
 results = $(TIMED:%=build/characterise/$(1)/%.json)
 VERILOG := $(CELLS:%=build/verilog/%.v)
-PACKAGE := $(wildcard apvet/*.py apvet/views/*.py) template/slice.toml
+LAYOUT := apvet/cli.py apvet/magic.py apvet/template.py apvet/views/lef.py template/slice.toml
 CHARACTERISER := apvet/characterise.py apvet/ngspice.py apvet/measure.py signoff/apvet.limits.toml
 
 .PHONY: all layout draw extract lib verilog views setup signoff test setup-slew kit-check datasheets clean
@@ -27,14 +27,18 @@ extract: $(SPICE)
 lib: $(LIB)
 verilog: $(VERILOG)
 
-build/tcl/%.tcl: cells/$$*/layout.py $(PACKAGE)
+build/tcl/%.tcl: cells/$$*/layout.py $(LAYOUT)
 	$(PYTHON) -m apvet.cli layout $*
 
-build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl $(PACKAGE)
+build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl $(LAYOUT)
 	$(PYTHON) -m apvet.cli draw $*
 
+# an unchanged netlist keeps its old time, so the characterisation after it is not redone
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
+	if [ -f $@ ]; then cp -p $@ $@.before; fi
 	signoff extract $(CONFIG) $*
+	if [ -f $@.before ] && cmp -s $@ $@.before; then touch -r $@.before $@; fi
+	rm -f $@.before
 
 # one worker and run folder a cell and corner
 build/characterise/%.json: build/extracted/$$(notdir $$*).spice $(CHARACTERISER) template/slice.toml

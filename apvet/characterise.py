@@ -16,8 +16,8 @@ LIBRARY = "apvet"
 # index grids, in ns and pF; the routed block's nets sit near the middle of both
 SLEWS = (0.01, 0.025, 0.05, 0.1, 0.2, 0.4, 0.8)
 LOADS = (0.001, 0.003, 0.006, 0.012, 0.025, 0.05, 0.1)
-CONSTRAINT_SLEWS = (0.01, 0.1, 0.8)
-WIDTH_SLEWS = (0.01, 0.05, 0.2)
+CONSTRAINT_SLEWS = (0.01, 0.04, 0.12, 0.35, 0.8)
+WIDTH_SLEWS = CONSTRAINT_SLEWS
 MAX_SLEW = 0.8
 MAX_LOAD = 0.1
 
@@ -27,6 +27,10 @@ RAMP_PER_SLEW = 1 / 0.6
 HOLD_GLITCH = 0.2
 SEARCH_STEPS = 13
 SEARCH_RESOLUTION = 1e-12
+SEARCH_WIDENINGS = 4
+BETWEEN_SHARE = 0.05
+BETWEEN_FLOOR = 2e-12
+SEED_HALF = 16e-12
 START = 0.2e-9
 
 
@@ -98,6 +102,34 @@ class Stimulus:
                 for pin, points in self.points.items()}
 
 
+def between(index):
+    """The grid points and the midpoints between them."""
+    points = []
+    for low, high in zip(index, index[1:]):
+        points += [low, round(0.5 * (low + high), 6)]
+    return points + [index[-1]]
+
+
+def interpolate(index, table, x, y=None):
+    def bracket(point):
+        if not index[0] <= point <= index[-1]:
+            raise CharacteriseError(f"{point} lies outside the index {index[0]} to {index[-1]}")
+        upper = next(k for k in range(1, len(index)) if point <= index[k])
+        share = (point - index[upper - 1]) / (index[upper] - index[upper - 1])
+        return upper - 1, upper, share
+
+    row_low, row_high, row_share = bracket(x)
+    if y is None:
+        return table[row_low][0] + row_share * (table[row_high][0] - table[row_low][0])
+    column_low, column_high, column_share = bracket(y)
+
+    def across(row):
+        return table[row][column_low] + column_share * (table[row][column_high]
+                                                        - table[row][column_low])
+
+    return across(row_low) + row_share * (across(row_high) - across(row_low))
+
+
 def worst(values):
     values = list(values)
     if not values:
@@ -121,27 +153,55 @@ class Search:
     high: float
 
 
-def bisect(bench, searches, steps=SEARCH_STEPS, resolution=SEARCH_RESOLUTION):
-    """Smallest passing value of each search, all searches stepped together, one batch a step."""
+def bisect(bench, searches, steps=SEARCH_STEPS, resolution=SEARCH_RESOLUTION,
+           widenings=SEARCH_WIDENINGS):
+    """Smallest passing value of each search, all searches stepped together, one batch a step.
+
+    An end on the wrong side moves outward and the bracket doubles, at most widenings times.
+    """
     if not searches:
         return {}
-    for search in searches:
-        if search.high - search.low > resolution * 2 ** steps * (1 + 1e-9):
+
+    def converges(search, low, high):
+        if high - low > resolution * 2 ** steps * (1 + 1e-9):
             raise CharacteriseError(
-                f"{search.name}: {steps} steps cannot bring {search.high - search.low:.4g} s "
-                f"down to {resolution:.1g} s, so the search would not converge")
+                f"{search.name}: {steps} steps cannot bring {high - low:.4g} s down to "
+                f"{resolution:.1g} s, so the search would not converge")
 
-    runs = []
     for search in searches:
-        runs += [search.make(search.low), search.make(search.high)]
-    waves = bench.simulate(runs)
-    for index, search in enumerate(searches):
-        if search.passes(waves[2 * index], search.low):
-            raise CharacteriseError(f"{search.name}: passes at {search.low:.4g} s, the low end")
-        if not search.passes(waves[2 * index + 1], search.high):
-            raise CharacteriseError(f"{search.name}: fails at {search.high:.4g} s, the high end")
-
+        converges(search, search.low, search.high)
     bounds = {search.name: [search.low, search.high] for search in searches}
+    ends = [(search, search.low, "low") for search in searches]
+    ends += [(search, search.high, "high") for search in searches]
+    for attempt in range(widenings + 1):
+        waves = bench.simulate([search.make(x) for search, x, _ in ends])
+        wrong = {}
+        for (search, x, end), wave in zip(ends, waves):
+            if search.passes(wave, x) == (end == "low"):
+                wrong.setdefault(search.name, []).append((search, end))
+        ends = []
+        for name, sides in wrong.items():
+            search = sides[0][0]
+            if len(sides) == 2:
+                raise CharacteriseError(f"{name}: passes at its low end and fails at its "
+                                        "high end")
+            low, high = bounds[name]
+            width = high - low
+            if sides[0][1] == "low":
+                bounds[name] = [low - 2 * width, low]
+                ends.append((search, low - 2 * width, "low"))
+            else:
+                bounds[name] = [high, high + 2 * width]
+                ends.append((search, high + 2 * width, "high"))
+        if not ends:
+            break
+        if attempt == widenings:
+            names = ", ".join(sorted(wrong))
+            raise CharacteriseError(f"{names}: no passing and failing ends after {widenings} "
+                                    "widenings")
+    for search in searches:
+        converges(search, *bounds[search.name])
+
     for _ in range(steps):
         open_searches = [s for s in searches
                          if bounds[s.name][1] - bounds[s.name][0] > resolution * (1 + 1e-9)]
@@ -158,6 +218,34 @@ def bisect(bench, searches, steps=SEARCH_STEPS, resolution=SEARCH_RESOLUTION):
             raise CharacteriseError(f"{search.name}: still {high - low:.4g} s wide after "
                                     f"{steps} steps")
     return {search.name: bounds[search.name][1] for search in searches}
+
+
+def extrapolate(index, values, position):
+    """The value at index[position] from the one or two values before it, and the step taken."""
+    if position == 1:
+        return values[0], 0.0
+    x0, x1, x2 = index[position - 2:position + 1]
+    step = (values[1] - values[0]) * (x2 - x1) / (x1 - x0)
+    return values[1] + step, step
+
+
+def seed_grid(index, table, row, column):
+    """A bracket for grid point (row, column) from the points of table found before it.
+
+    Beside a found row the change along the other axis is carried over from it; on an edge of
+    the grid the values before are extrapolated along the edge.
+    """
+    if row > 0 and column > 0:
+        step = table[row - 1, column] - table[row - 1, column - 1]
+        centre = table[row, column - 1] + step
+    elif row == 0:
+        centre, step = extrapolate(index, [table[0, j] for j in
+                                           range(max(0, column - 2), column)], column)
+    else:
+        centre, step = extrapolate(index, [table[i, 0] for i in
+                                           range(max(0, row - 2), row)], row)
+    half = max(SEED_HALF, 0.25 * abs(step))
+    return centre - half, centre + half
 
 
 class Latch:
@@ -486,48 +574,115 @@ class Characterisation:
         # a pin's own level is the edge, so it drops out of the when
         return "&".join(term for term in state.split("&") if term.lstrip("!") != pin)
 
-    def constraints(self):
+    def constraint_probe(self, kind, rising, enable_slew, data_slew):
         latch = self.cell
         vdd = self.vdd
-        searches = []
+        new = 1 if rising else 0
+        old = 1 - new
 
-        def capture_search(kind, rising, enable_slew, data_slew):
-            new = 1 if rising else 0
-            old = 1 - new
+        def make(value):
+            return latch.constraint_run(vdd, kind, rising, enable_slew, data_slew, value)
 
-            def make(value):
-                return latch.constraint_run(vdd, kind, rising, enable_slew, data_slew, value)
+        def passes(wave, value):
+            if kind == "setup":
+                return latch.output_level(wave, vdd) == new
+            return latch.output_moves(wave, vdd, old) < HOLD_GLITCH
 
-            def passes(wave, value):
-                if kind == "setup":
-                    return latch.output_level(wave, vdd) == new
-                return latch.output_moves(wave, vdd, old) < HOLD_GLITCH
+        return make, passes
 
-            reach = ramp(enable_slew) + ramp(data_slew) + 0.6e-9
-            name = f"{kind}/{'rise' if rising else 'fall'}/{enable_slew}/{data_slew}"
-            return Search(name, make, passes, -reach, reach)
+    def width_probe(self, slew, data):
+        latch = self.cell
+        vdd = self.vdd
 
-        for kind in ("setup", "hold"):
-            for rising in (True, False):
-                for enable_slew in CONSTRAINT_SLEWS:
-                    for data_slew in CONSTRAINT_SLEWS:
-                        searches.append(capture_search(kind, rising, enable_slew, data_slew))
+        def make(value):
+            return latch.width_run(vdd, slew, value, data)
 
-        for slew in WIDTH_SLEWS:
-            for data in (0, 1):
-                def make(value, slew=slew, data=data):
-                    return latch.width_run(vdd, slew, value, data)
+        def passes(wave, value):
+            return latch.output_level(wave, vdd) == data
 
-                def passes(wave, value, data=data):
-                    return latch.output_level(wave, vdd) == data
+        return make, passes
 
-                searches.append(Search(f"width/{slew}/{data}", make, passes, 1e-12,
-                                       ramp(slew) + 1.0e-9))
+    def constraints(self):
+        # the grid is searched one anti-diagonal at a time, and each point is seeded from the
+        # points already found beside it, so most searches start a few tens of ps wide
+        found = {}
+        size = len(CONSTRAINT_SLEWS)
+        for diagonal in range(2 * size - 1):
+            searches = []
+            for kind in ("setup", "hold"):
+                for edge in ("rise", "fall"):
+                    for row in range(max(0, diagonal - size + 1), min(diagonal, size - 1) + 1):
+                        column = diagonal - row
+                        enable_slew = CONSTRAINT_SLEWS[row]
+                        data_slew = CONSTRAINT_SLEWS[column]
+                        make, passes = self.constraint_probe(kind, edge == "rise", enable_slew,
+                                                             data_slew)
+                        if diagonal == 0:
+                            reach = ramp(enable_slew) + ramp(data_slew) + 0.6e-9
+                            low, high = -reach, reach
+                        else:
+                            table = {(i, j): found[f"{kind}/{edge}/{CONSTRAINT_SLEWS[i]}/"
+                                                   f"{CONSTRAINT_SLEWS[j]}"]
+                                     for i in range(size) for j in range(size)
+                                     if i + j < diagonal}
+                            low, high = seed_grid(CONSTRAINT_SLEWS, table, row, column)
+                        searches.append(Search(f"{kind}/{edge}/{enable_slew}/{data_slew}",
+                                               make, passes, low, high))
+            if diagonal < len(WIDTH_SLEWS):
+                slew = WIDTH_SLEWS[diagonal]
+                for data in (0, 1):
+                    make, passes = self.width_probe(slew, data)
+                    if diagonal == 0:
+                        low, high = 1e-12, ramp(slew) + 1.0e-9
+                    else:
+                        table = {(i, 0): found[f"width/{WIDTH_SLEWS[i]}/{data}"]
+                                 for i in range(diagonal)}
+                        low, high = seed_grid(WIDTH_SLEWS, table, diagonal, 0)
+                    searches.append(Search(f"width/{slew}/{data}", make, passes, low, high))
+            found.update(bisect(self.bench, searches))
 
-        found = bisect(self.bench, searches)
+        self.check_between(found)
         for slew in WIDTH_SLEWS:
             found[f"width/{slew}"] = worst(found.pop(f"width/{slew}/{data}") for data in (0, 1))
         return found
+
+    def check_between(self, found):
+        # a timing tool interpolates between grid points, so the cell must also work halfway
+        # between them, where a curved constraint is most optimistic, within the same 5% or
+        # 2 ps that a grid point is allowed
+        probes, where = [], []
+        halves = between(CONSTRAINT_SLEWS)
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                table = [[found[f"{kind}/{edge}/{enable}/{data}"] for data in CONSTRAINT_SLEWS]
+                         for enable in CONSTRAINT_SLEWS]
+                for enable_slew in halves:
+                    for data_slew in halves:
+                        if enable_slew in CONSTRAINT_SLEWS and data_slew in CONSTRAINT_SLEWS:
+                            continue
+                        value = interpolate(CONSTRAINT_SLEWS, table, enable_slew, data_slew)
+                        probes.append(self.constraint_probe(kind, edge == "rise", enable_slew,
+                                                            data_slew) + (value,))
+                        where.append(f"{kind}/{edge} at CLK {enable_slew:g} ns, "
+                                     f"D {data_slew:g} ns")
+        for data in (0, 1):
+            table = [[found[f"width/{slew}/{data}"]] for slew in WIDTH_SLEWS]
+            for slew in halves:
+                if slew in WIDTH_SLEWS:
+                    continue
+                value = interpolate(WIDTH_SLEWS, table, slew)
+                probes.append(self.width_probe(slew, data) + (value,))
+                where.append(f"width capturing {data} at CLK {slew:g} ns")
+
+        probes = [(make, passes, value + max(BETWEEN_SHARE * abs(value), BETWEEN_FLOOR))
+                  for make, passes, value in probes]
+        waves = self.bench.simulate([make(value) for make, _, value in probes])
+        misses = [f"{place} ({value * 1e12:.1f} ps)"
+                  for (_, passes, value), place, wave in zip(probes, where, waves)
+                  if not passes(wave, value)]
+        if misses:
+            raise CharacteriseError("the cell fails at values interpolated between grid "
+                                    f"points: {'; '.join(misses)}")
 
     def model(self, leakage, tables, passive, charges, constraints):
         latch = self.cell
@@ -641,15 +796,15 @@ TEMPLATES = {
     "energy_7x7": ("power_lut_template", ["input_transition_time",
                                           "total_output_net_capacitance"], [SLEWS, LOADS]),
     "energy_7": ("power_lut_template", ["input_transition_time"], [SLEWS]),
-    "constraint_3x3": ("lu_table_template", ["related_pin_transition",
+    "constraint_5x5": ("lu_table_template", ["related_pin_transition",
                                              "constrained_pin_transition"],
                        [CONSTRAINT_SLEWS, CONSTRAINT_SLEWS]),
-    "width_3": ("lu_table_template", ["related_pin_transition"], [WIDTH_SLEWS]),
+    "width_5": ("lu_table_template", ["related_pin_transition"], [WIDTH_SLEWS]),
 }
 TABLE_TEMPLATE = {
     "cell_rise": "delay_7x7", "cell_fall": "delay_7x7", "rise_transition": "delay_7x7",
-    "fall_transition": "delay_7x7", "rise_constraint": "constraint_3x3",
-    "fall_constraint": "constraint_3x3",
+    "fall_transition": "delay_7x7", "rise_constraint": "constraint_5x5",
+    "fall_constraint": "constraint_5x5",
 }
 
 
@@ -769,7 +924,7 @@ def cell_lines(cell):
             for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                         "rise_constraint", "fall_constraint"):
                 if key in arc:
-                    template = "width_3" if arc["timing_type"] == "min_pulse_width" \
+                    template = "width_5" if arc["timing_type"] == "min_pulse_width" \
                         else TABLE_TEMPLATE[key]
                     lines += table_lines(key, template, arc[key], 8)
             lines.append("      }")

@@ -48,15 +48,15 @@ library (apvet_slow_1p08V_125C) {
     variable_1 : input_transition_time;
     index_1 ("0.01, 0.025, 0.05, 0.1, 0.2, 0.4, 0.8");
   }
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_5x5) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.01, 0.1, 0.8");
-    index_2 ("0.01, 0.1, 0.8");
+    index_1 ("0.01, 0.04, 0.12, 0.35, 0.8");
+    index_2 ("0.01, 0.04, 0.12, 0.35, 0.8");
   }
-  lu_table_template (width_3) {
+  lu_table_template (width_5) {
     variable_1 : related_pin_transition;
-    index_1 ("0.01, 0.05, 0.2");
+    index_1 ("0.01, 0.04, 0.12, 0.35, 0.8");
   }
   cell (apvet_latchp_1) {
     area : 18.144;
@@ -272,44 +272,52 @@ library (apvet_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.01, 0.1, 0.8");
-          index_2 ("0.01, 0.1, 0.8");
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.8");
+          index_2 ("0.01, 0.04, 0.12, 0.35, 0.8");
           values ( \
-            "0.158952, 0.196598, 0.43418", \
-            "0.186654, 0.224219, 0.454761", \
-            "0.443701, 0.477319, 0.661947"\
+            "0.158952, 0.172952, 0.204285, 0.294368, 0.434129", \
+            "0.165952, 0.178952, 0.211285, 0.301368, 0.438945", \
+            "0.194618, 0.207618, 0.239952, 0.328628, 0.461368", \
+            "0.291201, 0.304201, 0.335534, 0.414511, 0.534807", \
+            "0.443996, 0.456996, 0.48333, 0.551817, 0.662715"\
           );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.01, 0.1, 0.8");
-          index_2 ("0.01, 0.1, 0.8");
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.8");
+          index_2 ("0.01, 0.04, 0.12, 0.35, 0.8");
           values ( \
-            "0.141634, 0.176709, 0.369434", \
-            "0.112451, 0.147656, 0.337866", \
-            "0.0980713, 0.134326, 0.289502"\
+            "0.141634, 0.154634, 0.183301, 0.259279, 0.369026", \
+            "0.128634, 0.141634, 0.170301, 0.246872, 0.357477", \
+            "0.108967, 0.121967, 0.150634, 0.226009, 0.333157", \
+            "0.0954258, 0.109426, 0.137092, 0.206579, 0.30703", \
+            "0.0979312, 0.113931, 0.140598, 0.199227, 0.289476"\
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.01, 0.1, 0.8");
-          index_2 ("0.01, 0.1, 0.8");
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.8");
+          index_2 ("0.01, 0.04, 0.12, 0.35, 0.8");
           values ( \
-            "-0.121842, -0.15988, -0.380859", \
-            "-0.15376, -0.192318, -0.404004", \
-            "-0.403711, -0.436816, -0.60931"\
+            "-0.121842, -0.134842, -0.167509, -0.255556, -0.381391", \
+            "-0.129842, -0.142842, -0.175509, -0.26218, -0.385066", \
+            "-0.162176, -0.176176, -0.208842, -0.292805, -0.40993", \
+            "-0.260218, -0.273218, -0.302884, -0.377008, -0.484982", \
+            "-0.404084, -0.416084, -0.44275, -0.507029, -0.609099"\
           );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.01, 0.1, 0.8");
-          index_2 ("0.01, 0.1, 0.8");
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.8");
+          index_2 ("0.01, 0.04, 0.12, 0.35, 0.8");
           values ( \
-            "-0.103906, -0.139225, -0.319922", \
-            "-0.0772624, -0.111198, -0.286084", \
-            "-0.0552246, -0.0943359, -0.229688"\
+            "-0.103906, -0.116906, -0.145573, -0.220263, -0.319588", \
+            "-0.0909062, -0.103906, -0.132573, -0.207263, -0.306588", \
+            "-0.0742396, -0.0882396, -0.115906, -0.187095, -0.280988", \
+            "-0.0593229, -0.0743229, -0.10099, -0.165505, -0.252062", \
+            "-0.0551381, -0.0711381, -0.0998048, -0.154743, -0.229129"\
           );
         }
       }
@@ -346,9 +354,9 @@ library (apvet_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (width_3) {
-          index_1 ("0.01, 0.05, 0.2");
-          values ("0.179535, 0.180684, 0.280738");
+        rise_constraint (width_5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.8");
+          values ("0.179535, 0.180535, 0.22017, 0.369913, 0.55474");
         }
       }
       internal_power () {

@@ -48,15 +48,15 @@ library (apvet_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.01, 0.025, 0.05, 0.1, 0.2, 0.4, 0.8");
   }
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_5x5) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("0.01, 0.1, 0.8");
-    index_2 ("0.01, 0.1, 0.8");
+    index_1 ("0.01, 0.04, 0.12, 0.35, 0.8");
+    index_2 ("0.01, 0.04, 0.12, 0.35, 0.8");
   }
-  lu_table_template (width_3) {
+  lu_table_template (width_5) {
     variable_1 : related_pin_transition;
-    index_1 ("0.01, 0.05, 0.2");
+    index_1 ("0.01, 0.04, 0.12, 0.35, 0.8");
   }
   cell (apvet_latchp_1) {
     area : 18.144;
@@ -272,44 +272,52 @@ library (apvet_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.01, 0.1, 0.8");
-          index_2 ("0.01, 0.1, 0.8");
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.8");
+          index_2 ("0.01, 0.04, 0.12, 0.35, 0.8");
           values ( \
-            "0.0971029, 0.131576, 0.311353", \
-            "0.127751, 0.16224, 0.330176", \
-            "0.333252, 0.359912, 0.496061"\
+            "0.0971029, 0.109103, 0.139103, 0.21255, 0.311345", \
+            "0.105103, 0.117103, 0.147103, 0.219403, 0.315882", \
+            "0.135436, 0.148436, 0.177436, 0.245217, 0.335666", \
+            "0.221282, 0.232282, 0.257282, 0.315002, 0.396971", \
+            "0.333473, 0.344473, 0.365473, 0.417193, 0.495961"\
           );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.01, 0.1, 0.8");
-          index_2 ("0.01, 0.1, 0.8");
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.8");
+          index_2 ("0.01, 0.04, 0.12, 0.35, 0.8");
           values ( \
-            "0.090918, 0.121631, 0.260889", \
-            "0.0703776, 0.101172, 0.235327", \
-            "0.0761719, 0.103564, 0.205762"\
+            "0.090918, 0.102918, 0.127918, 0.188001, 0.261472", \
+            "0.079918, 0.091918, 0.116918, 0.178001, 0.250324", \
+            "0.0685846, 0.0805846, 0.105585, 0.162668, 0.232166", \
+            "0.0660013, 0.0770013, 0.0990013, 0.150084, 0.215239", \
+            "0.075947, 0.088947, 0.107947, 0.15103, 0.205495"\
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.01, 0.1, 0.8");
-          index_2 ("0.01, 0.1, 0.8");
+        rise_constraint (constraint_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.8");
+          index_2 ("0.01, 0.04, 0.12, 0.35, 0.8");
           values ( \
-            "-0.0736003, -0.108626, -0.269458", \
-            "-0.109391, -0.143099, -0.292236", \
-            "-0.306592, -0.333252, -0.46097"\
+            "-0.0736003, -0.0856003, -0.1156, -0.183657, -0.269479", \
+            "-0.0836003, -0.0966003, -0.1256, -0.19153, -0.275341", \
+            "-0.117267, -0.130267, -0.158267, -0.219046, -0.297619", \
+            "-0.199691, -0.210691, -0.233691, -0.28747, -0.360518", \
+            "-0.306781, -0.316781, -0.337781, -0.38756, -0.461179"\
           );
         }
-        fall_constraint (constraint_3x3) {
-          index_1 ("0.01, 0.1, 0.8");
-          index_2 ("0.01, 0.1, 0.8");
+        fall_constraint (constraint_5x5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.8");
+          index_2 ("0.01, 0.04, 0.12, 0.35, 0.8");
           values ( \
-            "-0.0667969, -0.0971517, -0.223755", \
-            "-0.0474284, -0.0783854, -0.194824", \
-            "-0.0476074, -0.0779297, -0.160303"\
+            "-0.0667969, -0.0777969, -0.10213, -0.160064, -0.223824", \
+            "-0.0557969, -0.0677969, -0.0921302, -0.148064, -0.210824", \
+            "-0.0454635, -0.0584635, -0.0827969, -0.133731, -0.19149", \
+            "-0.0427552, -0.0547552, -0.0750885, -0.119023, -0.171782", \
+            "-0.0474563, -0.0614563, -0.0817896, -0.117724, -0.160483"\
           );
         }
       }
@@ -346,9 +354,9 @@ library (apvet_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (width_3) {
-          index_1 ("0.01, 0.05, 0.2");
-          values ("0.112089, 0.116209, 0.207876");
+        rise_constraint (width_5) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.8");
+          values ("0.112089, 0.115089, 0.163967, 0.270701, 0.398772");
         }
       }
       internal_power () {

@@ -49,14 +49,46 @@ def test_bisect_refuses_a_bracket_one_step_too_wide():
         bisect(EchoBench(), [threshold_search("a", 3e-12, 0.0, fits + 1e-15)], steps=steps)
 
 
-def test_bisect_fails_when_the_low_end_passes():
-    with pytest.raises(CharacteriseError, match="low end"):
-        bisect(EchoBench(), [threshold_search("a", -200e-12)])
+def test_bisect_widens_past_a_passing_low_end():
+    found = bisect(EchoBench(), [threshold_search("a", -400e-12)], widenings=1)
+    assert found["a"] == pytest.approx(-400e-12, abs=1.01e-12)
 
 
-def test_bisect_fails_when_the_high_end_fails():
-    with pytest.raises(CharacteriseError, match="high end"):
-        bisect(EchoBench(), [threshold_search("a", 200e-12)])
+def test_bisect_fails_one_widening_short():
+    with pytest.raises(CharacteriseError, match="after 0 widenings"):
+        bisect(EchoBench(), [threshold_search("a", -400e-12)], widenings=0)
+
+
+def test_bisect_widens_past_a_failing_high_end():
+    found = bisect(EchoBench(), [threshold_search("a", 290e-12)], widenings=1)
+    assert found["a"] == pytest.approx(290e-12, abs=1.01e-12)
+    with pytest.raises(CharacteriseError, match="widenings"):
+        bisect(EchoBench(), [threshold_search("a", 510e-12)], widenings=1)
+
+
+def test_bisect_refuses_a_bracket_that_passes_low_and_fails_high():
+    search = Search("a", lambda value: value, lambda wave, value: value < 0, -100e-12, 100e-12)
+    with pytest.raises(CharacteriseError, match="passes at its low end and fails"):
+        bisect(EchoBench(), [search])
+
+
+def test_seed_of_the_second_point_centres_on_the_first():
+    low, high = characterise.seed_grid((0.01, 0.1, 0.3), {(0, 0): 100e-12}, 0, 1)
+    assert (low, high) == pytest.approx((84e-12, 116e-12))
+
+
+def test_seed_along_an_edge_extrapolates_the_two_before():
+    # 130 ps plus 30 ps * 0.2 / 0.09, and a quarter of that step to either side
+    table = {(0, 0): 100e-12, (1, 0): 130e-12}
+    low, high = characterise.seed_grid((0.01, 0.1, 0.3), table, 2, 0)
+    step = 30e-12 * 0.2 / 0.09
+    assert (low, high) == pytest.approx((130e-12 + 0.75 * step, 130e-12 + 1.25 * step))
+
+
+def test_seed_inside_the_grid_carries_the_row_above():
+    table = {(0, 0): 100e-12, (0, 1): 180e-12, (1, 0): 140e-12}
+    low, high = characterise.seed_grid((0.01, 0.1, 0.3), table, 1, 1)
+    assert (low, high) == pytest.approx((200e-12, 240e-12))
 
 
 def test_bisect_closes_with_exactly_enough_steps():
@@ -111,42 +143,60 @@ def test_worst_takes_the_larger_in_either_order(values):
 
 
 class StubLatch(Latch):
-    """Runs are (kind, data, value) tuples, and the cell's answers are set thresholds."""
+    """Runs are tuples, and the cell's answers are set thresholds in the slews."""
 
-    def __init__(self, width_zero, width_one):
+    def __init__(self, width_zero, width_one, setup=None):
         super().__init__()
         self.widths = {0: width_zero, 1: width_one}
+        self.setup = setup or (lambda enable_slew, data_slew: 90e-12)
 
     def constraint_run(self, vdd, kind, rising, enable_slew, data_slew, value):
-        return (kind, rising, value)
+        return (kind, rising, value, enable_slew, data_slew)
 
     def width_run(self, vdd, slew, value, data):
-        return ("width", data, value)
+        return ("width", data, value, slew, None)
 
     def output_level(self, wave, vdd):
-        kind, detail, value = wave
+        kind, detail, value, enable_slew, data_slew = wave
         if kind == "width":
             return detail if value >= self.widths[detail] else 1 - detail
         new = 1 if detail else 0
-        return new if value >= 90e-12 else 1 - new
+        return new if value >= self.setup(enable_slew, data_slew) else 1 - new
 
     def output_moves(self, wave, vdd, level):
-        kind, detail, value = wave
-        return 0.0 if value >= -85e-12 else 1.0
+        return 0.0 if wave[2] >= -85e-12 else 1.0
 
 
-@pytest.mark.parametrize("widths", [(120e-12, 150e-12), (150e-12, 120e-12)])
-def test_pulse_width_is_the_larger_of_both_data_levels(widths):
-    stub = StubLatch(*widths)
+def stub_characterisation(stub):
     characterisation = Characterisation.__new__(Characterisation)
     characterisation.bench = EchoBench()
     characterisation.cell = stub
     characterisation.vdd = 1.2
-    found = characterisation.constraints()
+    return characterisation
+
+
+@pytest.mark.parametrize("widths", [(120e-12, 150e-12), (150e-12, 120e-12)])
+def test_pulse_width_is_the_larger_of_both_data_levels(widths):
+    found = stub_characterisation(StubLatch(*widths)).constraints()
     for slew in characterise.WIDTH_SLEWS:
         assert found[f"width/{slew}"] == pytest.approx(150e-12, abs=1.01e-12)
     assert found["setup/rise/0.01/0.01"] == pytest.approx(90e-12, abs=1.01e-12)
     assert found["hold/fall/0.8/0.8"] == pytest.approx(-85e-12, abs=1.01e-12)
+
+
+def test_setup_linear_in_the_slews_interpolates_safely():
+    stub = StubLatch(100e-12, 100e-12, lambda enable, data: 80e-12 + 300e-12 * data)
+    found = stub_characterisation(stub).constraints()
+    slews = characterise.CONSTRAINT_SLEWS
+    assert found[f"setup/rise/{slews[2]}/{slews[-1]}"] == pytest.approx(320e-12, abs=1.01e-12)
+
+
+def test_setup_curved_in_the_slews_is_refused_between_points():
+    # setup that levels off between the first two data slews is underestimated halfway
+    stub = StubLatch(100e-12, 100e-12,
+                     lambda enable, data: 80e-12 + 200e-12 * min(1.0, data / 0.02))
+    with pytest.raises(CharacteriseError, match="interpolated between grid points"):
+        stub_characterisation(stub).constraints()
 
 
 # stimulus

@@ -16,8 +16,8 @@ module apvet_latchp_1 (D, CLK, Q);
   specify
     (D => Q) = (0.192655, 0.183946);
     (posedge CLK => (Q : D)) = (0.180791, 0.210497);
-    $setuphold(negedge CLK, posedge D, 0.16224, -0.143099);
-    $setuphold(negedge CLK, negedge D, 0.101172, -0.0783854);
-    $width(posedge CLK, 0.116209);
+    $setuphold(negedge CLK, posedge D, 0.177436, -0.158267);
+    $setuphold(negedge CLK, negedge D, 0.105585, -0.0827969);
+    $width(posedge CLK, 0.163967);
   endspecify
 endmodule
