@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from apvet import measure
+from apvet.liberty import Table, lookup
 from apvet.measure import MeasureError
 from apvet.ngspice import Bench, Run, SimulationError, load_corners
 from apvet.template import TemplateError, load_template
@@ -108,26 +109,6 @@ def between(index):
     for low, high in zip(index, index[1:]):
         points += [low, round(0.5 * (low + high), 6)]
     return points + [index[-1]]
-
-
-def interpolate(index, table, x, y=None):
-    def bracket(point):
-        if not index[0] <= point <= index[-1]:
-            raise CharacteriseError(f"{point} lies outside the index {index[0]} to {index[-1]}")
-        upper = next(k for k in range(1, len(index)) if point <= index[k])
-        share = (point - index[upper - 1]) / (index[upper] - index[upper - 1])
-        return upper - 1, upper, share
-
-    row_low, row_high, row_share = bracket(x)
-    if y is None:
-        return table[row_low][0] + row_share * (table[row_high][0] - table[row_low][0])
-    column_low, column_high, column_share = bracket(y)
-
-    def across(row):
-        return table[row][column_low] + column_share * (table[row][column_high]
-                                                        - table[row][column_low])
-
-    return across(row_low) + row_share * (across(row_high) - across(row_low))
 
 
 def worst(values):
@@ -660,7 +641,8 @@ class Characterisation:
                     for data_slew in halves:
                         if enable_slew in CONSTRAINT_SLEWS and data_slew in CONSTRAINT_SLEWS:
                             continue
-                        value = interpolate(CONSTRAINT_SLEWS, table, enable_slew, data_slew)
+                        grid = Table(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, table)
+                        value = lookup(grid, enable_slew, data_slew)
                         probes.append(self.constraint_probe(kind, edge == "rise", enable_slew,
                                                             data_slew) + (value,))
                         where.append(f"{kind}/{edge} at CLK {enable_slew:g} ns, "
@@ -670,7 +652,7 @@ class Characterisation:
             for slew in halves:
                 if slew in WIDTH_SLEWS:
                     continue
-                value = interpolate(WIDTH_SLEWS, table, slew)
+                value = lookup(Table(WIDTH_SLEWS, [], table), slew)
                 probes.append(self.width_probe(slew, data) + (value,))
                 where.append(f"width capturing {data} at CLK {slew:g} ns")
 

@@ -100,6 +100,9 @@ The figure is ``apvet_latchp_1.area_um2`` from ``signoff run signoff/apvet.toml`
 Note that sg13g2_dlhq_1 ties its wells under its rails, while apvet_latchp_1
 relies on ``apvet_tap`` in the row.
 
+Delays, setup and hold, pulse width, energy and leakage at both corners, beside
+those of sg13g2_dlhq_1, are given in the apvet_latchp_1 datasheet.
+
 apvet_tap
 ---------
 

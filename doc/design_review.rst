@@ -126,9 +126,9 @@ Second review of the plan
        arrive 80 to 100 ps (rising) and 60 to 80 ps (falling) before CLK falls,
        and with a 1 ns ramp 240 to 260 ps and 200 to 220 ps, about 150 ps more.
        The case's own estimate, a tenth of the ramp between the 50% point and a
-       switching point at 0.40 VDD, gives 100 ps. The arcs check and the
-       characteriser's tests cover the tables once they exist
-       (``plan:characterise:two_dimensional``).
+       switching point at 0.40 VDD, gives 100 ps. Built as 5 x 5 tables (L1
+       below). signoff's arcs check passes a point of each table at both
+       corners, and ``tests/test_characterise.py`` covers the searches.
    * - S2
      - medium
      - A two-row CML block has a bias track in each row, and joining them crosses
@@ -227,8 +227,7 @@ ties under the rails (D), and the rules taken from S1 to S4 (E to H).
        2 cores against the Liberty line of 14 min.
      - Recount the Liberty budget, or seed each search from its neighbouring
        grid point.
-     - The CI stage timer. Not built
-       (``plan:characterise:two_dimensional``).
+     - The CI stage timer. Open (``plan:budget:liberty``, L5 below).
    * - A5
      - low
      - A storage spacing above 1.03 um pushes the output inverter's supply
@@ -282,3 +281,122 @@ uses two-dimensional constraint tables, which OpenSTA reads; the single bias
 track at 1.79 to 1.99 um clears every rail band and is the Metal3 minimum width.
 The reader did not run the PDK's LVS on the tap, the flow, ``make`` or
 ``signoff``.
+
+Changes made for the timing views
+---------------------------------
+
+The characteriser changes the plan in four places, and each was reviewed by one
+fresh reader who saw the requirements and the change.
+The reader ran the characteriser's own searches at points off the grid, and the
+latch at the values that the tables interpolate there, on copies of the
+extracted netlist at both corners.
+
+The changes are these.
+``apvet.characterise`` keeps one worker and one run folder for each cell and
+corner, but the worker runs ngspice many times in sequence (one batch of every
+fixed transient, a leakage transient and operating point, then one batch for
+each bisection step of every search of the cell and corner), and Python judges
+each step from the waveforms.
+Setup is met when Q settles at the new value, hold while Q moves by less than
+20% of its swing, and the minimum pulse width is the larger of the widths that
+capture a 1 and a 0.
+Leakage is an operating point of each state, with the final voltages of the
+transient that set the state up as nodesets.
+The plan's 3 x 3 setup and hold tables became 5 x 5 after the first finding
+below, and the searches are seeded from their neighbours to pay for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - L1
+     - high
+     - Setup grows ever more slowly with the slews, so a 3 x 3 table on 0.01,
+       0.1 and 0.8 ns interpolates up to 26 ps short between points (D rising,
+       CLK 0.4 ns, D 0.4 ns, typical corner: 313 ps against 339 ps). At the
+       interpolated value the latch did not capture D at either corner.
+     - 5 x 5 tables on 0.01, 0.04, 0.12, 0.35 and 0.8 ns, and a check in the
+       characteriser that runs the cell at every value interpolated halfway
+       between grid points, raised by 5% or 2 ps, and fails when the cell does
+       not work there.
+     - Fixed. ``tests/test_characterise.py`` refuses a setup that levels off
+       between two points and takes one that is linear. A 4 x 4 grid on 0.01,
+       0.1, 0.3 and 0.8 ns failed the check at one point (hold, D falling,
+       CLK 0.055 ns), because hold with D falling has a hump in the clock's slew.
+   * - L2
+     - medium
+     - Hold with D falling has a hump in the clock's slew (-47.4, -42.6 and
+       -47.6 ps at 0.1, 0.4 and 0.8 ns), which three points miss by up to
+       9.5 ps.
+     - As L1.
+     - As L1.
+   * - L3
+     - medium
+     - The pulse-width table stopped at 0.2 ns while max_transition is 0.8 ns.
+       At 0.8 ns the true width is 398 ps (typical) and 555 ps (slow), and a
+       tool holding the last value uses 208 or 281 ps.
+     - The width table uses the constraint grid, up to 0.8 ns.
+     - Fixed. Covered by the between-points check.
+   * - L4
+     - medium
+     - Setup is judged on Q's final value alone, so close to the setup limit
+       the delay from D to Q is longer than the D to Q table (typical corner,
+       CLK 0.8 ns, D 0.01 ns: 250 ps against 105 ps). With a sharp clock the
+       push-out is under 1 ps.
+     - Kept. The PDK's own latch tables show the same single capture boundary
+       (setup and hold of nearly equal size and opposite sign), and a push-out
+       criterion would make the table larger than the point at which signoff
+       finds the cell disturbed. The push-out is a known limit of the tables.
+     - Not covered by a test.
+   * - L5
+     - medium
+     - The Liberty stage runs over the plan's budget. The five timed row cells
+       at about 4 min each (3 x 3) would take about 19 min on 2 cores against
+       14 to 16 min, before the 5 x 5 tables.
+     - Searches seeded from the neighbouring points on anti-diagonals, with a
+       bracket that widens at most 4 times.
+     - Open (``plan:budget:liberty``). ``tests/test_characterise.py`` covers the
+       seeds and the widening one step each side of its limit.
+   * - L6
+     - low
+     - Hold is set by a glitch of 20% of the swing, while signoff finds the cell
+       disturbed 30% short of it. At some points the latch then keeps its value
+       with only a glitch.
+     - Kept, on the cautious side for timing tools. signoff's arcs check passes
+       at both corners.
+     - ``signoff run signoff/apvet.toml``, check arcs.
+   * - L7
+     - low
+     - The CLK capacitance, the geometric mean over every edge, lies below every
+       edge that does not switch Q.
+     - Kept. The figure lies within signoff's factor of 1.35 at both corners.
+     - ``signoff run signoff/apvet.toml``, check arcs.
+   * - L8
+     - low
+     - The D pin's energy with CLK low is a small difference of about -1.34 fJ
+       rising and +1.35 to 1.38 fJ falling, and its sum depends on how long the
+       series nodes are left to settle.
+     - The quiet time after a passive edge went from 0.5 ns to 1.5 ns, which
+       moved the typical sum from 0.009 fJ to 0.034 fJ against signoff's
+       0.052 fJ.
+     - Known limit. signoff passes it at both corners.
+   * - L9
+     - low
+     - Any edit to ``signoff/apvet.toml`` or to a module of the package redid the
+       extraction and so the whole characterisation.
+     - The layout rules depend on the layout modules alone, and an extracted
+       netlist that signoff rewrites unchanged keeps its old time.
+     - Fixed in the Makefile. Not covered by a test.
+
+Checked by the reader and found to hold: every leakage state lands in the
+intended state; the model sections and netlist equal signoff's own; ngspice
+runs on one thread; a bracket that 13 steps cannot close is refused; no limit
+is a time; a pulse narrower than its ramp crosses 50% its width apart; at 5%
+above every grid value the cell works and at 30% short every setup and width
+fails; D's slew moves setup by 214 ps (typical) and 275 ps (slow) at a sharp
+clock, which is why the tables are two-dimensional.

@@ -65,14 +65,17 @@ the PDK's corner libraries and one ngspice thread a run. Delays and slews are
 7 x 7 tables in input slew (0.01 to 0.8 ns) and load (1 to 100 fF), measured
 with straight-ramp inputs at the thresholds the Liberty header states (50% for
 delay, 20% and 80% for slew). Setup and hold of D against the closing clock
-edge are 3 x 3 tables in the clock's and the data's slew (0.01, 0.1 and
-0.8 ns), because a slow data ramp needs more setup than a sharp one. Setup is
-met when Q settles at the new value, and hold while Q moves by less than 20% of
-its swing. The minimum clock pulse width is the larger of the widths that
-capture a 1 and a 0. Every search is a bisection of 13 steps to 1 ps, and a
-bracket that 13 steps cannot close, or whose ends do not pass and fail, stops
-the run. Leakage is an operating point of each state, with the nodes of a
-transient that set the state up as nodesets.
+edge are 5 x 5 tables in the clock's and the data's slew (0.01, 0.04, 0.12, 0.35
+and 0.8 ns), because a slow data ramp needs more setup than a sharp one and
+because three points interpolate up to 26 ps short between them. Setup is met
+when Q settles at the new value, and hold while Q moves by less than 20% of its
+swing. The minimum clock pulse width is the larger of the widths that capture a
+1 and a 0. Every search is a bisection of at most 13 steps to 1 ps, seeded from
+the grid points already found, and a bracket whose ends still do not pass and
+fail after 4 widenings stops the run. The cell is then run at every value that
+the tables interpolate halfway between grid points, raised by 5% or 2 ps, and a
+failure there stops the run too. Leakage is an operating point of each state,
+with the nodes of a transient that set the state up as nodesets.
 
 ## Continuous integration
 
@@ -80,16 +83,19 @@ transient that set the state up as nodesets.
 `make`, then `signoff run signoff/apvet.toml`, then `make test`, prints each
 stage's wall time and prints `signoff/pending`. It runs with an empty `HOME`.
 
-Stage times of `.ci/run` on clean clones of commit 2c97809, on a machine of
-8 cores, once with all 8 and once limited to 2 with `taskset -c 0,1`:
+Stage times of `.ci/run` on a clean clone of commit b526098, on a machine of
+8 cores limited to 2 with `taskset -c 0,1`:
 
-| stage | 8 cores | 2 cores |
-|---|---|---|
-| setup (pip) | 10 s | 11 s |
-| build (2 cells: Tcl, Magic, extraction) | 4 s | 5 s |
-| signoff run, whole, with one planted fault | 40 s | 58 s |
-| tests (with the pip step of `make test`) | 13 s | 11 s |
-| total | 67 s | 85 s |
+| stage | 2 cores |
+|---|---|
+| setup (pip) | 10 s |
+| build (2 cells: Tcl, Magic, extraction; Liberty of apvet_latchp_1 at both corners) | 415 s |
+| signoff run, whole, with one planted fault | 68 s |
+| tests | 11 s |
+| total | 504 s |
+
+Nearly all of the build is the characterisation of apvet_latchp_1, 1,216
+transients at the typical corner and 1,233 at the slow one.
 
 The plan's budget for the whole signoff run on 2 cores is 30 minutes, and for
 Magic layout and LEF of 11 cells 2 minutes.
