@@ -269,30 +269,26 @@ class Latch:
         return Run(stimulus.sources(stop), stop, {self.output: load * 1e-12}), windows
 
     def enable_to_output(self, vdd, slew, load):
+        # close, set D while closed, then open and let Q follow: once for a 1, once for a 0
         stimulus = self.start(vdd, 0)
         width = ramp(slew)
         sharp = ramp(self.sharp)
         wait = settle(width, load)
+        windows, edges = [], []
         t = START + width / 2
-        stimulus.edge(self.enable, t, slew)
-        t += width / 2 + 0.3e-9 + sharp / 2
-        stimulus.edge(self.data, t, self.sharp)
-        t += sharp / 2 + 0.5e-9 + width / 2
-        rise = t
-        rise_start = stimulus.edge(self.enable, rise, slew)
-        t += width + wait
-        stimulus.edge(self.enable, t, slew)
-        t += width / 2 + 0.3e-9 + sharp / 2
-        stimulus.edge(self.data, t, self.sharp)
-        t += sharp / 2 + 0.5e-9 + width / 2
-        fall = t
-        fall_start = stimulus.edge(self.enable, fall, slew)
-        stop = fall + width / 2 + wait
-        rise_end = rise + width / 2 + wait
-        windows = [Window(rise_start, rise_end, self.state(1, self.open_level, 1)),
-                   Window(fall_start, stop, self.state(0, self.open_level, 0))]
+        for data in (1, 0):
+            stimulus.edge(self.enable, t, slew)
+            t += width / 2 + 0.3e-9 + sharp / 2
+            stimulus.edge(self.data, t, self.sharp)
+            t += sharp / 2 + 0.5e-9 + width / 2
+            start = stimulus.edge(self.enable, t, slew)
+            edges.append(t)
+            end = t + width / 2 + wait
+            windows.append(Window(start, end, self.state(data, self.open_level, data)))
+            t = end + width / 2
+        stop = windows[-1].stop
         return (Run(stimulus.sources(stop), stop, {self.output: load * 1e-12}), windows,
-                (rise, fall))
+                tuple(edges))
 
     def data_passive(self, vdd, slew):
         stimulus = self.start(vdd, 0)
