@@ -17,6 +17,7 @@ CHARACTERISER := apvet/characterise.py apvet/ngspice.py apvet/measure.py signoff
 
 .PHONY: all layout draw extract lib verilog views setup signoff test setup-slew kit-check datasheets clean
 .DELETE_ON_ERROR:
+.PRECIOUS: build/extracted/%.stamp
 .SECONDEXPANSION:
 
 all: layout draw extract lib verilog
@@ -33,12 +34,20 @@ build/tcl/%.tcl: cells/$$*/layout.py $(LAYOUT)
 build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl $(LAYOUT)
 	$(PYTHON) -m apvet.cli draw $*
 
-# an unchanged netlist keeps its old time, so the characterisation after it is not redone
-build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
-	if [ -f $@ ]; then cp -p $@ $@.before; fi
+# an unchanged netlist keeps its old time, so the characterisation after it is not redone;
+# the stamp records the extraction, because the netlist itself may stay older than its GDS
+build/extracted/%.stamp: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
+	rm -f build/extracted/$*.spice.before
+	if [ -f build/extracted/$*.spice ]; then \
+	  cp -p build/extracted/$*.spice build/extracted/$*.spice.before; fi
 	signoff extract $(CONFIG) $*
-	if [ -f $@.before ] && cmp -s $@ $@.before; then touch -r $@.before $@; fi
-	rm -f $@.before
+	if [ -f build/extracted/$*.spice.before ] && \
+	  cmp -s build/extracted/$*.spice build/extracted/$*.spice.before; then \
+	  touch -r build/extracted/$*.spice.before build/extracted/$*.spice; fi
+	rm -f build/extracted/$*.spice.before
+	touch $@
+
+build/extracted/%.spice: build/extracted/%.stamp ;
 
 # one worker and run folder a cell and corner
 build/characterise/%.json: build/extracted/$$(notdir $$*).spice $(CHARACTERISER) template/slice.toml

@@ -400,3 +400,56 @@ is a time; a pulse narrower than its ramp crosses 50% its width apart; at 5%
 above every grid value the cell works and at 30% short every setup and width
 fails; D's slew moves setup by 214 ps (typical) and 275 ps (slow) at a sharp
 clock, which is why the tables are two-dimensional.
+
+The 5 x 5 grids, the seeded searches, the between-points check and the Makefile
+change were then reviewed by a second fresh reader, who ran wide-bracket
+searches at 17 points off the grid and at 24 grid points, and swept pass and
+fail across whole brackets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - L10
+     - medium
+     - The between-points check allows the 5% or 2 ps that signoff allows a
+       grid point, and the tables use it. Setup with D rising, CLK 0.575 ns and
+       D 0.575 ns (typical): 406.3 ps in the table, 412.9 ps simulated. Of the
+       224 values the check visits, 53 fail at 1 ps above the interpolation.
+       Off the grid, setup with D rising is 2.7 to 6.6 ps optimistic
+       everywhere.
+     - Kept. The margin is signoff's own arc error limit (5% or 2 ps), and a
+       tighter one would need more grid points or grid values raised past the
+       point that signoff finds 30% short.
+     - Known limit, not covered by a test.
+   * - L11
+     - low
+     - Only midpoints are checked, so a bend between them can hide about twice
+       the optimism that the midpoint shows. On this latch the reader's scans
+       found no sharper bend than 1.8 ps.
+     - Kept.
+     - Known limit, not covered by a test.
+   * - L12
+     - low
+     - A netlist that kept its old time stayed older than its GDS, so every
+       later ``make`` extracted again.
+     - The extraction writes a stamp, and the netlist depends on the stamp.
+     - Fixed in the Makefile. Not covered by a test.
+   * - L13
+     - low
+     - A copy of the netlist left behind by a failed extraction could match a
+       later one and keep a Liberty built from another netlist.
+     - The extraction removes any such copy before it starts.
+     - Fixed in the Makefile. Not covered by a test.
+
+The second reader also found that the seeded searches reach the same boundary
+as wide ones within 0.7 ps at 24 grid points, that pass and fail change once
+across every bracket swept (so the hold criterion gives one boundary), that the
+check runs the same stimulus and criterion as the searches, that it refuses the
+earlier 3 x 3 tables at 15 of 68 midpoints, and that the typical Liberty is
+reproduced byte for byte from the committed code.

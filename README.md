@@ -74,7 +74,8 @@ swing. The minimum clock pulse width is the larger of the widths that capture a
 the grid points already found, and a bracket whose ends still do not pass and
 fail after 4 widenings stops the run. The cell is then run at every value that
 the tables interpolate halfway between grid points, raised by 5% or 2 ps, and a
-failure there stops the run too. Leakage is an operating point of each state,
+failure there stops the run too, so a table may lie short between grid points
+by no more than the 5% or 2 ps that signoff allows at a grid point. Leakage is an operating point of each state,
 with the nodes of a transient that set the state up as nodesets.
 
 ## Continuous integration
