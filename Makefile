@@ -56,7 +56,7 @@ build/characterise/%.json: build/extracted/$$(notdir $$*).spice $(CHARACTERISER)
 build/lib/apvet_%.lib: $$(call results,$$*) $(CHARACTERISER)
 	$(PYTHON) -m apvet.characterise liberty --corner $* $(TIMED)
 
-build/verilog/%.v: build/lib/apvet_typ_1p20V_25C.lib cells/$$*/$$*.cdl apvet/views/verilog.py apvet/liberty.py
+build/verilog/%.v: build/lib/apvet_typ_1p20V_25C.lib cells/$$*/$$*.cdl apvet/views/verilog.py apvet/liberty.py apvet/ngspice.py
 	$(PYTHON) -m apvet.views.verilog --liberty build/lib/apvet_typ_1p20V_25C.lib --out-dir build/verilog $*
 
 # committed views are copied from build/, never written by the build

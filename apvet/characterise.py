@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from apvet import measure
-from apvet.liberty import Table, lookup
+from apvet.liberty import LibertyError, Table, lookup
 from apvet.measure import MeasureError
 from apvet.ngspice import Bench, Run, SimulationError, load_corners
 from apvet.template import TemplateError, load_template
@@ -274,7 +274,7 @@ class Latch:
         width = ramp(slew)
         sharp = ramp(self.sharp)
         wait = settle(width, load)
-        windows, edges = [], []
+        windows = []
         t = START + width / 2
         for data in (1, 0):
             stimulus.edge(self.enable, t, slew)
@@ -282,13 +282,11 @@ class Latch:
             stimulus.edge(self.data, t, self.sharp)
             t += sharp / 2 + 0.5e-9 + width / 2
             start = stimulus.edge(self.enable, t, slew)
-            edges.append(t)
             end = t + width / 2 + wait
             windows.append(Window(start, end, self.state(data, self.open_level, data)))
             t = end + width / 2
         stop = windows[-1].stop
-        return (Run(stimulus.sources(stop), stop, {self.output: load * 1e-12}), windows,
-                tuple(edges))
+        return Run(stimulus.sources(stop), stop, {self.output: load * 1e-12}), windows
 
     def data_passive(self, vdd, slew):
         stimulus = self.start(vdd, 0)
@@ -462,9 +460,9 @@ class Characterisation:
                 run, windows = latch.data_to_output(vdd, slew, load)
                 runs.append(run)
                 plan.append(("data", (i, j), windows))
-                run, windows, edges = latch.enable_to_output(vdd, slew, load)
+                run, windows = latch.enable_to_output(vdd, slew, load)
                 runs.append(run)
-                plan.append(("enable", (i, j), (windows, edges)))
+                plan.append(("enable", (i, j), windows))
             run, windows = latch.data_passive(vdd, slew)
             runs.append(run)
             plan.append(("data_passive", i, windows))
@@ -516,7 +514,7 @@ class Characterisation:
                 charges[latch.data]["fall"].append(self.charge(wave, latch.data, fall))
         elif kind == "enable":
             i, j = key
-            (rise, fall), (rise_edge, fall_edge) = detail
+            rise, fall = detail
             load = LOADS[j] * 1e-12
             clock = wave[f"v({latch.enable.lower()})"]
             q = wave[f"v({out})"]
@@ -964,7 +962,8 @@ def main(argv=None):
             target = characterise(args.cell, args.corner, args.build)
         else:
             target = write_liberty(args.corner, args.cells, args.build)
-    except (CharacteriseError, SimulationError, TemplateError) as error:
+    except (CharacteriseError, SimulationError, MeasureError, LibertyError,
+            TemplateError) as error:
         print(f"apvet.characterise: {error}", file=sys.stderr)
         return 1
     print(f"wrote {target}")

@@ -91,32 +91,34 @@ def pdk_root():
     return Path(root)
 
 
-def subckt_ports(netlist, cell):
+def subckt(netlist, cell):
+    """The words of a cell's .subckt line and the lines of its body, continuations joined."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SimulationError(f"no netlist {netlist}")
-    text = netlist.read_text()
+    text = re.sub(r"\n\+", " ", netlist.read_text())
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.I | re.M)
     if not match:
         raise SimulationError(f"{netlist}: no .subckt {cell}")
-    ports = match.group(1).split()
+    end = re.search(r"^\.ends", text[match.end():], re.I | re.M)
+    if not end:
+        raise SimulationError(f"{netlist}: .subckt {cell} has no .ends")
+    return match.group(1).split(), text[match.end():match.end() + end.start()].splitlines()
+
+
+def subckt_ports(netlist, cell):
+    ports, _ = subckt(netlist, cell)
     if not ports or any("=" in port for port in ports):
         raise SimulationError(f"{netlist}: cannot read the ports of {cell}")
-    if not re.search(r"^\.ends", text[match.end():], re.I | re.M):
-        raise SimulationError(f"{netlist}: .subckt {cell} has no .ends")
     return ports
 
 
 def internal_nodes(netlist, cell):
-    text = Path(netlist).read_text()
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.I | re.M)
-    body = text[match.end():]
-    body = body[:re.search(r"^\.ends", body, re.I | re.M).start()]
-    ports = {port.lower() for port in match.group(1).split()}
+    ports, body = subckt(netlist, cell)
     nodes = set()
-    for line in body.splitlines():
+    for line in body:
         words = line.split()
-        if not words or words[0][0] in "*+":
+        if not words or words[0][0] == "*":
             continue
         kind = words[0][0].lower()
         if kind in "crl":
@@ -128,7 +130,7 @@ def internal_nodes(netlist, cell):
         else:
             raise SimulationError(f"{netlist}: cannot read the nodes of {words[0]}")
         nodes.update(word.lower() for word in terminals)
-    return sorted(nodes - ports - {"0", "gnd"})
+    return sorted(nodes - {port.lower() for port in ports} - {"0", "gnd"})
 
 
 @dataclass

@@ -3,8 +3,9 @@ import re
 import sys
 from pathlib import Path
 
-from apvet import liberty
+from apvet import liberty, ngspice
 from apvet.liberty import LibertyError
+from apvet.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 SUPPLIES = ("VDD", "VSS")
@@ -27,15 +28,10 @@ class VerilogError(RuntimeError):
 
 def subckt_ports(cdl_path, cell):
     try:
-        text = Path(cdl_path).read_text()
-    except OSError as error:
-        raise VerilogError(f"{cdl_path}: cannot be read ({error.strerror})") from None
-    text = re.sub(r"\n\+", " ", text)
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].upper() == ".SUBCKT" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word]
-    raise VerilogError(f"{cdl_path}: no .SUBCKT {cell}")
+        words, _ = ngspice.subckt(cdl_path, cell)
+    except SimulationError as error:
+        raise VerilogError(str(error)) from None
+    return [word for word in words if "=" not in word]
 
 
 # function expressions
