@@ -1,8 +1,9 @@
 PYTHON ?= python3
-CELLS := apvet_tap apvet_latchp_1
-TIMED := apvet_latchp_1
+CELLS := apvet_tap apvet_latchp_1 apvet_clkgate_1 apvet_clkmux2_1
+TIMED := apvet_latchp_1 apvet_clkgate_1 apvet_clkmux2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/apvet.toml
+KIT_REFERENCES := sg13g2_dlhq_1 sg13g2_lgcp_1 sg13g2_mux2_1
 
 TCL := $(CELLS:%=build/tcl/%.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -69,7 +70,9 @@ views: layout draw lib verilog
 	mkdir -p lib
 	cp $(LIB) lib/
 	$(PYTHON) -m apvet.template rst -o doc/slice_template.rst
-	$(PYTHON) -m apvet.views.datasheet apvet_latchp_1 --out doc/datasheets/apvet_latchp_1.rst
+	for cell in $(TIMED); do \
+	  $(PYTHON) -m apvet.views.datasheet $$cell --out doc/datasheets/$$cell.rst; \
+	done
 
 # one install a build tree, so CI's test stage does not repeat the setup stage
 setup: build/setup.stamp
@@ -81,8 +84,8 @@ build/setup.stamp: pyproject.toml
 signoff: setup all
 	signoff run $(CONFIG)
 
-# the kit-check test simulates the PDK's latch from its extracted netlist
-test: setup build/extracted/sg13g2_dlhq_1.spice
+# the kit-check tests simulate the PDK's reference cells from their extracted netlists
+test: setup $(KIT_REFERENCES:%=build/extracted/%.spice)
 	$(PYTHON) -m pytest -q
 
 # setup against a slow data ramp, one ngspice process on one thread
@@ -108,10 +111,12 @@ kit-check: build/extracted/sg13g2_dlhq_1.spice benches/kit_dlhq.sp
 	sed -n '/^point_slew/,/^d_q_rise/p' build/kit_check/kit_dlhq.log | tee build/kit_check/kit_dlhq.out
 
 # the pattern rule above wants a GDS of our own, and a PDK cell has none
-build/extracted/sg13g2_dlhq_1.spice: $(CONFIG)
-	signoff extract $(CONFIG) sg13g2_dlhq_1 --out build/kit_check/extract
+build/extracted/sg13g2_%.spice: $(CONFIG)
+	signoff extract $(CONFIG) sg13g2_$* --out build/kit_check/extract
 
-# the latch's picture from its GDS and its page from the Liberty in lib/
-datasheets: build/gds/apvet_latchp_1.gds
-	$(PYTHON) -m apvet.views.picture build/gds/apvet_latchp_1.gds build/datasheets/apvet_latchp_1.png
-	$(PYTHON) -m apvet.views.datasheet apvet_latchp_1 --out doc/datasheets/apvet_latchp_1.rst
+# each timed cell's picture from its GDS and its page from the Liberty in lib/
+datasheets: $(TIMED:%=build/gds/%.gds)
+	for cell in $(TIMED); do \
+	  $(PYTHON) -m apvet.views.picture build/gds/$$cell.gds build/datasheets/$$cell.png && \
+	  $(PYTHON) -m apvet.views.datasheet $$cell --out doc/datasheets/$$cell.rst || exit 1; \
+	done

@@ -5,6 +5,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 from apvet import measure
 from apvet.liberty import LibertyError, Table, lookup
 from apvet.measure import MeasureError
@@ -19,6 +21,9 @@ SLEWS = (0.01, 0.025, 0.05, 0.1, 0.2, 0.4, 0.8)
 LOADS = (0.001, 0.003, 0.006, 0.012, 0.025, 0.05, 0.1)
 CONSTRAINT_SLEWS = (0.01, 0.04, 0.12, 0.35, 0.8)
 WIDTH_SLEWS = CONSTRAINT_SLEWS
+# the clock gate's hold bends between 0.12 and 0.35 ns of clock slew at the slow corner,
+# where a 5 x 5 grid interpolates more than 5% short, so its clock axis has one more point
+GATE_CLOCK_SLEWS = (0.01, 0.04, 0.12, 0.2, 0.35, 0.8)
 MAX_SLEW = 0.8
 MAX_LOAD = 0.1
 
@@ -118,6 +123,23 @@ def worst(values):
     return max(values)
 
 
+def worst_tables(sets):
+    """Entry by entry, the worst of several sets of equally named tables."""
+    if not sets:
+        raise CharacteriseError("no tables to take the worst of")
+    names = sorted(sets[0])
+    if any(sorted(tables) != names for tables in sets):
+        raise CharacteriseError("side states measured different tables")
+    worst_of = {}
+    for name in names:
+        shape = [len(row) for row in sets[0][name]]
+        if any([len(row) for row in tables[name]] != shape for tables in sets):
+            raise CharacteriseError(f"{name}: side states measured tables of unequal size")
+        worst_of[name] = [[worst(tables[name][i][j] for tables in sets)
+                           for j in range(columns)] for i, columns in enumerate(shape)]
+    return worst_of
+
+
 @dataclass
 class Window:
     start: float
@@ -210,18 +232,20 @@ def extrapolate(index, values, position):
     return values[1] + step, step
 
 
-def seed_grid(index, table, row, column):
+def seed_grid(index, table, row, column, columns=None):
     """A bracket for grid point (row, column) from the points of table found before it.
 
     Beside a found row the change along the other axis is carried over from it; on an edge of
-    the grid the values before are extrapolated along the edge.
+    the grid the values before are extrapolated along the edge. The rows follow index and the
+    columns follow columns, or index too.
     """
+    columns = index if columns is None else columns
     if row > 0 and column > 0:
         step = table[row - 1, column] - table[row - 1, column - 1]
         centre = table[row, column - 1] + step
     elif row == 0:
-        centre, step = extrapolate(index, [table[0, j] for j in
-                                           range(max(0, column - 2), column)], column)
+        centre, step = extrapolate(columns, [table[0, j] for j in
+                                             range(max(0, column - 2), column)], column)
     else:
         centre, step = extrapolate(index, [table[i, 0] for i in
                                            range(max(0, row - 2), row)], row)
@@ -233,6 +257,8 @@ class Latch:
     """A level-sensitive D latch: data, enable (transparent at open_level) and one output."""
 
     kind = "latch"
+    # the data pin drives the output while the latch is open
+    transparent = True
 
     def __init__(self, data="D", enable="CLK", output="Q", open_level=1):
         self.data = data
@@ -240,6 +266,21 @@ class Latch:
         self.output = output
         self.open_level = open_level
         self.sharp = SLEWS[0]
+        self.clock_slews = CONSTRAINT_SLEWS
+        self.data_slews = CONSTRAINT_SLEWS
+
+    @property
+    def inputs(self):
+        return (self.data, self.enable)
+
+    @property
+    def outputs(self):
+        return (self.output,)
+
+    def enable_edges(self):
+        """The enable's direction in the output's rise window and in its fall window."""
+        opening = self.open_level == 1
+        return opening, opening
 
     # state names in Liberty's when syntax
     def state(self, data, enable, output):
@@ -398,6 +439,167 @@ class Latch:
         end = wave.time[-1]
         return measure.settled(wave.time, wave[f"v({self.output.lower()})"], vdd, end - 0.3e-9, end)
 
+    def constraint_passes(self, kind, wave, vdd, old, new):
+        if kind == "setup":
+            return self.output_level(wave, vdd) == new
+        return self.output_moves(wave, vdd, old) < HOLD_GLITCH
+
+
+class ClockGate(Latch):
+    """A latch-based clock gate: the enable is latched while the clock is low and the gated
+    clock is the clock and the latched enable."""
+
+    kind = "clock_gate"
+    transparent = False
+
+    def __init__(self, data="EN", enable="CLK", output="GCLK"):
+        super().__init__(data, enable, output, open_level=0)
+        self.clock_slews = GATE_CLOCK_SLEWS
+
+    def state(self, data, enable, stored):
+        def term(pin, level):
+            return pin if level else f"!{pin}"
+        return "&".join([term(self.data, data), term(self.enable, enable),
+                         term(self.output, enable and stored)])
+
+    def enable_edges(self):
+        return True, False
+
+    def enable_to_output(self, vdd, slew, load):
+        # the enable stays high, so the gated clock follows both clock edges
+        stimulus = self.start(vdd, 1)
+        width = ramp(slew)
+        wait = settle(width, load)
+        rise = START + 0.3e-9 + width / 2
+        fall = rise + width + wait
+        stop = fall + width / 2 + wait
+        rise_start = stimulus.edge(self.enable, rise, slew)
+        fall_start = stimulus.edge(self.enable, fall, slew)
+        windows = [Window(rise_start, fall_start, self.state(1, 1, 1)),
+                   Window(fall_start, stop, self.state(1, 0, 1))]
+        return Run(stimulus.sources(stop), stop, {self.output: load * 1e-12}), windows
+
+    def data_passive(self, vdd, slew):
+        # the enable toggles while the clock is low, then while it is high over a stored 0
+        # and a stored 1; the gated clock never moves
+        stimulus = self.start(vdd, 0)
+        width = ramp(slew)
+        sharp = ramp(self.sharp)
+        quiet = 1.5e-9 + width
+        windows = []
+        t = START + width / 2
+        for stored in (None, 0, 1):
+            if stored is not None:
+                if stored == 1:
+                    stimulus.edge(self.enable, t, self.sharp)
+                    t += sharp + 0.5e-9
+                    stimulus.edge(self.data, t, self.sharp)
+                    t += sharp + 0.5e-9
+                stimulus.edge(self.enable, t, self.sharp)
+                t += sharp / 2 + 0.5e-9 + width / 2
+            clock = 0 if stored is None else 1
+            kept = 0 if stored is None else stored
+            level = stimulus.levels[self.data]
+            for _ in range(2):
+                level = 1 - level
+                start = stimulus.edge(self.data, t, slew)
+                t += width + quiet
+                windows.append(Window(start, t - width / 2,
+                                      self.state(level, clock, level if stored is None else kept)))
+            t += sharp
+        stop = t
+        return Run(stimulus.sources(stop), stop, {self.output: LOADS[0] * 1e-12}), windows
+
+    def enable_passive(self, vdd, slew):
+        # the enable stays low, so the gated clock stays low through both clock edges
+        stimulus = self.start(vdd, 0)
+        width = ramp(slew)
+        quiet = 1.5e-9 + width
+        windows = []
+        t = START + 0.3e-9 + width / 2
+        for clock in (1, 0):
+            start = stimulus.edge(self.enable, t, slew)
+            t += width + quiet
+            windows.append(Window(start, t - width / 2, self.state(0, clock, 0)))
+        stop = t
+        return Run(stimulus.sources(stop), stop, {self.output: LOADS[0] * 1e-12}), windows
+
+    def constraint_passes(self, kind, wave, vdd, old, new):
+        # the gated clock must be clean, not just end right: a stored 0 lets it rise by less
+        # than the glitch share, and a stored 1 holds it above the same share of the rail once
+        # it has got there
+        expected = new if kind == "setup" else old
+        gated = wave[f"v({self.output.lower()})"]
+        if expected == 0:
+            return float(gated.max()) < HOLD_GLITCH * vdd
+        high = numpy.nonzero(gated >= (1 - HOLD_GLITCH) * vdd)[0]
+        return high.size > 0 and bool(numpy.all(gated[high[0]:] >= (1 - HOLD_GLITCH) * vdd))
+
+
+@dataclass
+class Arc:
+    pin: str
+    sense: str
+    sides: list
+    when: str = None
+
+
+class Combinational:
+    """A gate whose output is a function of its inputs alone, timed arc by arc over every
+    side state that lets the arc through."""
+
+    kind = "combinational"
+
+    def __init__(self, inputs, output, function, arcs, passive):
+        self.inputs = tuple(inputs)
+        self.output = output
+        self.function = function
+        self.arcs = arcs
+        self.passive = passive
+        self.sharp = SLEWS[0]
+
+    @property
+    def outputs(self):
+        return (self.output,)
+
+    def state(self, levels):
+        return "&".join(pin if levels[pin] else f"!{pin}" for pin in self.inputs)
+
+    def toggle(self, vdd, pin, side, slew, load):
+        # the pin rises and falls once with the other inputs held at the side state
+        stimulus = Stimulus(vdd, {**side, pin: 0})
+        width = ramp(slew)
+        wait = settle(width, load)
+        rise = START + width / 2
+        fall = rise + width + wait
+        stop = fall + width / 2 + wait
+        rise_start = stimulus.edge(pin, rise, slew)
+        fall_start = stimulus.edge(pin, fall, slew)
+        windows = [Window(rise_start, fall_start, self.state({**side, pin: 1})),
+                   Window(fall_start, stop, self.state({**side, pin: 0}))]
+        return Run(stimulus.sources(stop), stop, {self.output: load * 1e-12}), windows
+
+    def leakage_run(self, vdd):
+        # every input state once, one input changing at a time
+        stimulus = Stimulus(vdd, {pin: 0 for pin in self.inputs})
+        quiet = 5e-9
+        t = START
+        windows = []
+        count = len(self.inputs)
+        previous = 0
+        for step in range(2 ** count):
+            code = step ^ (step >> 1)
+            changed = code ^ previous
+            if changed:
+                pin = self.inputs[count - changed.bit_length()]
+                stimulus.edge(pin, t, self.sharp)
+            previous = code
+            t += quiet
+            windows.append(Window(t - 1e-9, t - 0.5e-9, self.state(dict(stimulus.levels))))
+        run = Run(stimulus.sources(t), t, {self.output: LOADS[0] * 1e-12}, max_step=50e-12,
+                  probes=True)
+        return run, windows
+
 
 class Characterisation:
     def __init__(self, bench, cell_model, area):
@@ -419,12 +621,13 @@ class Characterisation:
         for window in windows:
             at = window.stop
             levels = {}
-            for pin in (latch.data, latch.enable):
+            for pin in latch.inputs:
                 volts = measure.value_at(wave.time, wave[f"v({pin.lower()})"], at)
                 levels[pin] = round(volts / self.vdd)
             nodeset = {name[2:-1]: measure.value_at(wave.time, wave[name], at) for name in nodes}
-            output = latch.output.lower()
-            nodeset[output] = measure.value_at(wave.time, wave[f"v({output})"], at)
+            for output in latch.outputs:
+                output = output.lower()
+                nodeset[output] = measure.value_at(wave.time, wave[f"v({output})"], at)
             states.append((levels, nodeset))
         powers = self.bench.leakage(states)
         leakage = {}
@@ -444,11 +647,14 @@ class Characterisation:
                                     window.stop))
 
     def run(self):
+        if self.cell.kind == "combinational":
+            return self.run_combinational()
         latch = self.cell
         vdd = self.vdd
         check_index("slew", SLEWS, MAX_SLEW)
         check_index("load", LOADS, MAX_LOAD)
-        check_index("constraint slew", CONSTRAINT_SLEWS, MAX_SLEW)
+        check_index("constraint clock slew", latch.clock_slews, MAX_SLEW)
+        check_index("constraint data slew", latch.data_slews, MAX_SLEW)
         check_index("width slew", WIDTH_SLEWS, MAX_SLEW)
 
         leakage = self.leakage()
@@ -457,9 +663,10 @@ class Characterisation:
         runs, plan = [], []
         for i, slew in enumerate(SLEWS):
             for j, load in enumerate(LOADS):
-                run, windows = latch.data_to_output(vdd, slew, load)
-                runs.append(run)
-                plan.append(("data", (i, j), windows))
+                if latch.transparent:
+                    run, windows = latch.data_to_output(vdd, slew, load)
+                    runs.append(run)
+                    plan.append(("data", (i, j), windows))
                 run, windows = latch.enable_to_output(vdd, slew, load)
                 runs.append(run)
                 plan.append(("enable", (i, j), windows))
@@ -488,6 +695,124 @@ class Characterisation:
 
         constraints = self.constraints()
         return self.model(leakage, tables, passive, charges, constraints)
+
+    def run_combinational(self):
+        gate = self.cell
+        vdd = self.vdd
+        check_index("slew", SLEWS, MAX_SLEW)
+        check_index("load", LOADS, MAX_LOAD)
+        leakage = self.leakage()
+
+        runs, plan = [], []
+        for number_, arc in enumerate(gate.arcs):
+            for side in arc.sides:
+                for i, slew in enumerate(SLEWS):
+                    for j, load in enumerate(LOADS):
+                        run, windows = gate.toggle(vdd, arc.pin, side, slew, load)
+                        runs.append(run)
+                        plan.append((number_, (i, j), windows))
+        for pin, side in gate.passive:
+            for i, slew in enumerate(SLEWS):
+                run, windows = gate.toggle(vdd, pin, side, slew, LOADS[0])
+                runs.append(run)
+                plan.append((None, (pin, i), windows))
+        waves = self.bench.simulate(runs)
+
+        size = (len(SLEWS), len(LOADS))
+        names = ("rise", "fall", "rise_slew", "fall_slew", "rise_energy", "fall_energy")
+        # one table set an arc and side state, the worst of them taken afterwards
+        found = {}
+        passive = {}
+        charges = {pin: {"rise": [], "fall": []} for pin in gate.inputs}
+        out = gate.output.lower()
+        for (number_, key, windows), wave in zip(plan, waves):
+            time = wave.time
+            try:
+                if number_ is None:
+                    pin, i = key
+                    for window, edge in zip(windows, ("rise", "fall")):
+                        passive.setdefault(pin, {}).setdefault(
+                            self.passive_when(pin, window.state), {}).setdefault(
+                            edge, [None] * len(SLEWS))[i] = self.energy(wave, window, leakage)
+                        charges[pin][edge].append(self.charge(wave, pin, window))
+                    continue
+                arc = gate.arcs[number_]
+                i, j = key
+                side = windows[0].state
+                tables = found.setdefault((number_, side), {
+                    name: [[None] * size[1] for _ in range(size[0])] for name in names})
+                load = LOADS[j] * 1e-12
+                cause = wave[f"v({arc.pin.lower()})"]
+                effect = wave[f"v({out})"]
+                positive = arc.sense == "positive_unate"
+                for window, cause_rising in zip(windows, (True, False)):
+                    edge = "rise" if cause_rising == positive else "fall"
+                    tables[edge][i][j] = measure.delay(time, cause, effect, vdd, cause_rising,
+                                                       edge == "rise", window.start, window.stop)
+                    tables[f"{edge}_slew"][i][j] = measure.transition(
+                        time, effect, vdd, edge == "rise", window.start, window.stop)
+                    energy = self.energy(wave, window, leakage)
+                    if edge == "rise":
+                        energy -= load * vdd ** 2
+                    tables[f"{edge}_energy"][i][j] = energy
+                    if j == 0:
+                        charges[arc.pin]["rise" if cause_rising else "fall"].append(
+                            self.charge(wave, arc.pin, window))
+            except MeasureError as error:
+                raise CharacteriseError(f"{arc.pin if number_ is not None else key[0]} run at "
+                                        f"{key}: {error}") from None
+
+        arcs = []
+        for number_, arc in enumerate(gate.arcs):
+            sets = [tables for (index, _), tables in found.items() if index == number_]
+            if len(sets) != len(arc.sides):
+                raise CharacteriseError(f"arc from {arc.pin}: {len(sets)} side states measured "
+                                        f"of {len(arc.sides)}")
+            arcs.append(worst_tables(sets))
+        return self.combinational_model(leakage, arcs, passive, charges)
+
+    def combinational_model(self, leakage, arcs, passive, charges):
+        gate = self.cell
+        ns = 1e9
+        pj = 1e12
+        pf = 1e12
+
+        def scaled(table, factor):
+            return [[value * factor for value in row] for row in table]
+
+        timing, power = [], []
+        for arc, tables in zip(gate.arcs, arcs):
+            group = {"related_pin": arc.pin, "timing_sense": arc.sense,
+                     "timing_type": "combinational",
+                     "cell_rise": scaled(tables["rise"], ns),
+                     "rise_transition": scaled(tables["rise_slew"], ns),
+                     "cell_fall": scaled(tables["fall"], ns),
+                     "fall_transition": scaled(tables["fall_slew"], ns)}
+            energy = {"related_pin": arc.pin,
+                      "rise_power": scaled(tables["rise_energy"], pj),
+                      "fall_power": scaled(tables["fall_energy"], pj)}
+            if arc.when:
+                group["when"] = arc.when
+                energy["when"] = arc.when
+            timing.append(group)
+            power.append(energy)
+
+        pins = [{"name": gate.output, "direction": "output", "function": gate.function,
+                 "max_capacitance": MAX_LOAD, "timing": timing, "internal_power": power}]
+        for pin in gate.inputs:
+            rise = measure.middle(charges[pin]["rise"]) / self.vdd * pf
+            fall = measure.middle(charges[pin]["fall"]) / self.vdd * pf
+            every = measure.middle(charges[pin]["rise"] + charges[pin]["fall"]) / self.vdd * pf
+            groups = [{"when": when, "rise_power": [e * pj for e in edges["rise"]],
+                       "fall_power": [e * pj for e in edges["fall"]]}
+                      for when, edges in sorted(passive.get(pin, {}).items())]
+            pins.append({"name": pin, "direction": "input", "capacitance": every,
+                         "rise_capacitance": rise, "fall_capacitance": fall,
+                         "internal_power": groups})
+        states = sorted(leakage)
+        return {"cell": self.bench.cell, "corner": self.bench.corner.name, "kind": gate.kind,
+                "area": self.area, "leakage": {state: leakage[state] for state in states},
+                "runs": self.bench.runs, "pins": pins}
 
     def collect(self, kind, key, detail, wave, tables, passive, charges, leakage, out):
         latch = self.cell
@@ -518,10 +843,10 @@ class Characterisation:
             load = LOADS[j] * 1e-12
             clock = wave[f"v({latch.enable.lower()})"]
             q = wave[f"v({out})"]
-            sense = latch.open_level == 1
-            tables["enable_rise"][i][j] = measure.delay(time, clock, q, vdd, sense, True,
+            rise_cause, fall_cause = latch.enable_edges()
+            tables["enable_rise"][i][j] = measure.delay(time, clock, q, vdd, rise_cause, True,
                                                         rise.start, rise.stop)
-            tables["enable_fall"][i][j] = measure.delay(time, clock, q, vdd, sense, False,
+            tables["enable_fall"][i][j] = measure.delay(time, clock, q, vdd, fall_cause, False,
                                                         fall.start, fall.stop)
             tables["enable_rise_slew"][i][j] = measure.transition(time, q, vdd, True, rise.start,
                                                                   rise.stop)
@@ -531,9 +856,10 @@ class Characterisation:
                 - load * vdd ** 2
             tables["enable_fall_energy"][i][j] = self.energy(wave, fall, leakage)
             if j == 0:
-                edge = "rise" if sense else "fall"
-                charges[latch.enable][edge] += [self.charge(wave, latch.enable, rise),
-                                                self.charge(wave, latch.enable, fall)]
+                charges[latch.enable]["rise" if rise_cause else "fall"].append(
+                    self.charge(wave, latch.enable, rise))
+                charges[latch.enable]["rise" if fall_cause else "fall"].append(
+                    self.charge(wave, latch.enable, fall))
         else:
             pin = latch.data if kind == "data_passive" else latch.enable
             for window in detail:
@@ -559,9 +885,7 @@ class Characterisation:
             return latch.constraint_run(vdd, kind, rising, enable_slew, data_slew, value)
 
         def passes(wave, value):
-            if kind == "setup":
-                return latch.output_level(wave, vdd) == new
-            return latch.output_moves(wave, vdd, old) < HOLD_GLITCH
+            return latch.constraint_passes(kind, wave, vdd, old, new)
 
         return make, passes
 
@@ -581,26 +905,28 @@ class Characterisation:
         # the grid is searched one anti-diagonal at a time, and each point is seeded from the
         # points already found beside it, so most searches start a few tens of ps wide
         found = {}
-        size = len(CONSTRAINT_SLEWS)
-        for diagonal in range(2 * size - 1):
+        clock_slews = self.cell.clock_slews
+        data_slews = self.cell.data_slews
+        rows, columns = len(clock_slews), len(data_slews)
+        for diagonal in range(rows + columns - 1):
             searches = []
             for kind in ("setup", "hold"):
                 for edge in ("rise", "fall"):
-                    for row in range(max(0, diagonal - size + 1), min(diagonal, size - 1) + 1):
+                    for row in range(max(0, diagonal - columns + 1), min(diagonal, rows - 1) + 1):
                         column = diagonal - row
-                        enable_slew = CONSTRAINT_SLEWS[row]
-                        data_slew = CONSTRAINT_SLEWS[column]
+                        enable_slew = clock_slews[row]
+                        data_slew = data_slews[column]
                         make, passes = self.constraint_probe(kind, edge == "rise", enable_slew,
                                                              data_slew)
                         if diagonal == 0:
                             reach = ramp(enable_slew) + ramp(data_slew) + 0.6e-9
                             low, high = -reach, reach
                         else:
-                            table = {(i, j): found[f"{kind}/{edge}/{CONSTRAINT_SLEWS[i]}/"
-                                                   f"{CONSTRAINT_SLEWS[j]}"]
-                                     for i in range(size) for j in range(size)
+                            table = {(i, j): found[f"{kind}/{edge}/{clock_slews[i]}/"
+                                                   f"{data_slews[j]}"]
+                                     for i in range(rows) for j in range(columns)
                                      if i + j < diagonal}
-                            low, high = seed_grid(CONSTRAINT_SLEWS, table, row, column)
+                            low, high = seed_grid(clock_slews, table, row, column, data_slews)
                         searches.append(Search(f"{kind}/{edge}/{enable_slew}/{data_slew}",
                                                make, passes, low, high))
             if diagonal < len(WIDTH_SLEWS):
@@ -626,29 +952,30 @@ class Characterisation:
         # between them, where a curved constraint is most optimistic, within the same 5% or
         # 2 ps that a grid point is allowed
         probes, where = [], []
-        halves = between(CONSTRAINT_SLEWS)
+        clock_slews = self.cell.clock_slews
+        data_slews = self.cell.data_slews
         for kind in ("setup", "hold"):
             for edge in ("rise", "fall"):
-                table = [[found[f"{kind}/{edge}/{enable}/{data}"] for data in CONSTRAINT_SLEWS]
-                         for enable in CONSTRAINT_SLEWS]
-                for enable_slew in halves:
-                    for data_slew in halves:
-                        if enable_slew in CONSTRAINT_SLEWS and data_slew in CONSTRAINT_SLEWS:
+                table = [[found[f"{kind}/{edge}/{enable}/{data}"] for data in data_slews]
+                         for enable in clock_slews]
+                for enable_slew in between(clock_slews):
+                    for data_slew in between(data_slews):
+                        if enable_slew in clock_slews and data_slew in data_slews:
                             continue
-                        grid = Table(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, table)
+                        grid = Table(clock_slews, data_slews, table)
                         value = lookup(grid, enable_slew, data_slew)
                         probes.append(self.constraint_probe(kind, edge == "rise", enable_slew,
                                                             data_slew) + (value,))
-                        where.append(f"{kind}/{edge} at CLK {enable_slew:g} ns, "
-                                     f"D {data_slew:g} ns")
+                        where.append(f"{kind}/{edge} at {self.cell.enable} {enable_slew:g} ns, "
+                                     f"{self.cell.data} {data_slew:g} ns")
         for data in (0, 1):
             table = [[found[f"width/{slew}/{data}"]] for slew in WIDTH_SLEWS]
-            for slew in halves:
+            for slew in between(WIDTH_SLEWS):
                 if slew in WIDTH_SLEWS:
                     continue
                 value = lookup(Table(WIDTH_SLEWS, [], table), slew)
                 probes.append(self.width_probe(slew, data) + (value,))
-                where.append(f"width capturing {data} at CLK {slew:g} ns")
+                where.append(f"width capturing {data} at {self.cell.enable} {slew:g} ns")
 
         probes = [(make, passes, value + max(BETWEEN_SHARE * abs(value), BETWEEN_FLOOR))
                   for make, passes, value in probes]
@@ -671,7 +998,9 @@ class Characterisation:
 
         def constraint_table(kind, edge):
             return [[constraints[f"{kind}/{edge}/{enable}/{data}"] * ns
-                     for data in CONSTRAINT_SLEWS] for enable in CONSTRAINT_SLEWS]
+                     for data in latch.data_slews] for enable in latch.clock_slews]
+
+        constraint_template = constraint_name(latch.clock_slews, latch.data_slews)
 
         def capacitance(pin):
             rise = measure.middle(charges[pin]["rise"]) / self.vdd * pf
@@ -689,8 +1018,9 @@ class Characterisation:
 
         enable_type = "rising_edge" if latch.open_level == 1 else "falling_edge"
         closing = "falling" if latch.open_level == 1 else "rising"
+        width_key = "rise_constraint" if latch.open_level == 1 else "fall_constraint"
         states = sorted(leakage)
-        return {
+        model = {
             "cell": self.bench.cell,
             "corner": self.bench.corner.name,
             "kind": latch.kind,
@@ -699,7 +1029,44 @@ class Characterisation:
             "runs": self.bench.runs,
             "latch": {"enable": latch.enable if latch.open_level == 1 else f"!{latch.enable}",
                       "data_in": latch.data},
-            "pins": [
+        }
+        if latch.kind == "clock_gate":
+            model["attributes"] = {"clock_gating_integrated_cell": "latch_posedge"}
+            model["pins"] = [
+                {"name": latch.output, "direction": "output", "function": f"{latch.enable}&IQ",
+                 "flags": ["clock_gate_out_pin"], "max_capacitance": MAX_LOAD,
+                 "timing": [
+                     {"related_pin": latch.enable, "timing_sense": "positive_unate",
+                      "timing_type": "combinational",
+                      "cell_rise": scaled("enable_rise", ns),
+                      "rise_transition": scaled("enable_rise_slew", ns),
+                      "cell_fall": scaled("enable_fall", ns),
+                      "fall_transition": scaled("enable_fall_slew", ns)}],
+                 "internal_power": [
+                     {"related_pin": latch.enable,
+                      "rise_power": scaled("enable_rise_energy", pj),
+                      "fall_power": scaled("enable_fall_energy", pj)}]},
+                {"name": latch.data, "direction": "input", "flags": ["clock_gate_enable_pin"],
+                 **capacitance(latch.data),
+                 "timing": [
+                     {"related_pin": latch.enable, "timing_type": f"setup_{closing}",
+                      "template": constraint_template,
+                      "rise_constraint": constraint_table("setup", "rise"),
+                      "fall_constraint": constraint_table("setup", "fall")},
+                     {"related_pin": latch.enable, "timing_type": f"hold_{closing}",
+                      "template": constraint_template,
+                      "rise_constraint": constraint_table("hold", "rise"),
+                      "fall_constraint": constraint_table("hold", "fall")}],
+                 "internal_power": passive_groups(latch.data)},
+                {"name": latch.enable, "direction": "input", "clock": True,
+                 "flags": ["clock_gate_clock_pin"], **capacitance(latch.enable),
+                 "timing": [
+                     {"related_pin": latch.enable, "timing_type": "min_pulse_width",
+                      width_key: [constraints[f"width/{slew}"] * ns for slew in WIDTH_SLEWS]}],
+                 "internal_power": passive_groups(latch.enable)},
+            ]
+            return model
+        model["pins"] = [
                 {"name": latch.output, "direction": "output", "function": "IQ",
                  "max_capacitance": MAX_LOAD,
                  "timing": [
@@ -725,9 +1092,11 @@ class Characterisation:
                 {"name": latch.data, "direction": "input", **capacitance(latch.data),
                  "timing": [
                      {"related_pin": latch.enable, "timing_type": f"setup_{closing}",
+                      "template": constraint_template,
                       "rise_constraint": constraint_table("setup", "rise"),
                       "fall_constraint": constraint_table("setup", "fall")},
                      {"related_pin": latch.enable, "timing_type": f"hold_{closing}",
+                      "template": constraint_template,
                       "rise_constraint": constraint_table("hold", "rise"),
                       "fall_constraint": constraint_table("hold", "fall")}],
                  "internal_power": passive_groups(latch.data)},
@@ -735,15 +1104,24 @@ class Characterisation:
                  **capacitance(latch.enable),
                  "timing": [
                      {"related_pin": latch.enable, "timing_type": "min_pulse_width",
-                      ("rise_constraint" if latch.open_level == 1 else "fall_constraint"):
-                          [constraints[f"width/{slew}"] * ns for slew in WIDTH_SLEWS]}],
+                      width_key: [constraints[f"width/{slew}"] * ns for slew in WIDTH_SLEWS]}],
                  "internal_power": passive_groups(latch.enable)},
-            ],
-        }
+        ]
+        return model
 
 
 CELLS = {
     "apvet_latchp_1": lambda: Latch("D", "CLK", "Q", open_level=1),
+    "apvet_clkgate_1": lambda: ClockGate("EN", "CLK", "GCLK"),
+    "apvet_clkmux2_1": lambda: Combinational(
+        ("A0", "A1", "S"), "X", "(!S&A0)|(S&A1)",
+        [Arc("A0", "positive_unate", [{"S": 0, "A1": 0}, {"S": 0, "A1": 1}]),
+         Arc("A1", "positive_unate", [{"S": 1, "A0": 0}, {"S": 1, "A0": 1}]),
+         Arc("S", "positive_unate", [{"A0": 0, "A1": 1}], when="!A0&A1"),
+         Arc("S", "negative_unate", [{"A0": 1, "A1": 0}], when="A0&!A1")],
+        [("A0", {"S": 1, "A1": 0}), ("A0", {"S": 1, "A1": 1}),
+         ("A1", {"S": 0, "A0": 0}), ("A1", {"S": 0, "A0": 1}),
+         ("S", {"A0": 0, "A1": 0}), ("S", {"A0": 1, "A1": 1})]),
 }
 
 
@@ -775,6 +1153,9 @@ TEMPLATES = {
     "constraint_5x5": ("lu_table_template", ["related_pin_transition",
                                              "constrained_pin_transition"],
                        [CONSTRAINT_SLEWS, CONSTRAINT_SLEWS]),
+    "constraint_6x5": ("lu_table_template", ["related_pin_transition",
+                                             "constrained_pin_transition"],
+                       [GATE_CLOCK_SLEWS, CONSTRAINT_SLEWS]),
     "width_5": ("lu_table_template", ["related_pin_transition"], [WIDTH_SLEWS]),
 }
 TABLE_TEMPLATE = {
@@ -782,6 +1163,14 @@ TABLE_TEMPLATE = {
     "fall_transition": "delay_7x7", "rise_constraint": "constraint_5x5",
     "fall_constraint": "constraint_5x5",
 }
+
+
+def constraint_name(clock_slews, data_slews):
+    for name, (_, variables, indices) in TEMPLATES.items():
+        if name.startswith("constraint_") and indices == [tuple(clock_slews), tuple(data_slews)]:
+            return name
+    raise CharacteriseError("no constraint template has the index "
+                            f"{list(clock_slews)} x {list(data_slews)}")
 
 
 def number(value):
@@ -874,6 +1263,8 @@ def liberty_text(corner, cells):
 
 def cell_lines(cell):
     lines = [f"  cell ({cell['cell']}) {{", f"    area : {number(cell['area'])};"]
+    for key, value in cell.get("attributes", {}).items():
+        lines.append(f'    {key} : "{value}";')
     leakage = cell["leakage"]
     lines.append(f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};")
     for when, value in leakage.items():
@@ -883,6 +1274,8 @@ def cell_lines(cell):
         lines.append(f"    pin ({pin['name']}) {{")
         if pin.get("clock"):
             lines.append("      clock : true;")
+        for flag in pin.get("flags", []):
+            lines.append(f"      {flag} : true;")
         lines.append(f"      direction : {pin['direction']};")
         for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
             if key in pin:
@@ -894,14 +1287,18 @@ def cell_lines(cell):
         for arc in pin.get("timing", []):
             lines.append("      timing () {")
             lines.append(f'        related_pin : "{arc["related_pin"]}";')
+            if "when" in arc:
+                lines.append(f'        when : "{arc["when"]}";')
             if "timing_sense" in arc:
                 lines.append(f"        timing_sense : {arc['timing_sense']};")
             lines.append(f"        timing_type : {arc['timing_type']};")
             for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                         "rise_constraint", "fall_constraint"):
                 if key in arc:
-                    template = "width_5" if arc["timing_type"] == "min_pulse_width" \
-                        else TABLE_TEMPLATE[key]
+                    if arc["timing_type"] == "min_pulse_width":
+                        template = "width_5"
+                    else:
+                        template = arc.get("template", TABLE_TEMPLATE[key])
                     lines += table_lines(key, template, arc[key], 8)
             lines.append("      }")
         for group in pin.get("internal_power", []):

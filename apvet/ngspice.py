@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -210,7 +211,7 @@ class Bench:
                 lines.append(f"alter @v{self.node(pin)}[pwl] = [ {points} ]")
             for pin in outputs:
                 lines.append(f"alter cload_{self.node(pin)} = {run.loads[pin]:.6e}")
-            lines.append(f"tran {run.max_step:.4e} {run.stop:.6e} 0 {run.max_step:.4e}")
+            lines.append(f"tran {run.max_step:.4e} {tran_stop(run):.6e} 0 {run.max_step:.4e}")
             lines.append(f"wrdata {tag}.{index}.txt {' '.join(vectors)}")
             lines.append("destroy all")
         lines += ["quit", ".endc", ".end", ""]
@@ -294,6 +295,13 @@ class Bench:
 
         self.ngspice_run(deck)
         return [read_wrdata(self.run_dir / f"{tag}.{index}.txt") for index in range(len(runs))]
+
+
+def tran_stop(run):
+    # a stop time off the max-step grid can leave a last step of 1e-24 s, which ngspice
+    # refuses as too small, so the run goes on to the next whole step
+    steps = math.ceil(run.stop / run.max_step * (1 - 1e-9))
+    return steps * run.max_step
 
 
 def check_log(text, returncode, deck):

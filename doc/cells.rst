@@ -103,6 +103,164 @@ relies on ``apvet_tap`` in the row.
 Delays, setup and hold, pulse width, energy and leakage at both corners, beside
 those of sg13g2_dlhq_1, are given in the apvet_latchp_1 datasheet.
 
+apvet_clkgate_1
+---------------
+
+A latch-based clock gate: GCLK is CLK while the enable captured during the
+last low phase of CLK is high, and stays low otherwise
+(GCLK = CLK . EN latched while CLK is low).
+EN may change while CLK is high without a glitch on GCLK, because the latch
+is closed for the whole high phase.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Track
+     - Function
+   * - CLK
+     - input
+     - 1
+     - clock
+   * - EN
+     - input
+     - 2
+     - enable, captured while CLK is low
+   * - GCLK
+     - output
+     - 11
+     - gated clock
+   * - VDD, VSS
+     - supply
+     - rails
+     -
+
+The enable latch is the clocked-inverter latch of apvet_latchp_1 with its clock
+sense swapped, so it is transparent while CLK is low.
+Its forward inverter drives ``store``, the latched enable, into a NAND2 with
+CLK, and an output inverter drives GCLK.
+CLK drives the NAND2 input next to its output node, so the GCLK edges follow
+CLK through two stages.
+
+.. list-table:: Devices (L = 0.13 um throughout)
+   :header-rows: 1
+
+   * - Stage
+     - NMOS W (um)
+     - PMOS W (um)
+   * - clock inverter
+     - 0.42
+     - 0.84
+   * - input clocked inverter, two in series
+     - 0.42
+     - 0.84
+   * - feedback clocked inverter, two in series
+     - 0.42
+     - 0.84
+   * - forward inverter
+     - 0.42
+     - 0.84
+   * - NAND2, two NMOS in series
+     - 0.64
+     - 0.84
+   * - output inverter
+     - 0.66
+     - 1.00
+
+The latch is drawn as in apvet_latchp_1, with the clock phases of the poly Z
+exchanged, and the generator's ``storage_spacing`` sets the edge-to-edge
+distance between ``store`` and ``store_n`` in both rows in the same way.
+It accepts 0.95 um to 1.04 um.
+The NAND2 and the output inverter share one diffusion at the right-hand end,
+and CLK crosses the cell in Metal1 to reach the NAND2.
+The two ``store`` drains of the forward inverter are joined through the poly of
+the NAND2's ``store`` gate rather than by Metal1, which leaves room for that
+crossing.
+
+Area is 5.76 um by 3.78 um (12 sites, 21.77 um2), against 27.22 um2 for
+sg13g2_lgcp_1.
+
+Setup and hold of EN are taken against the rising edge of CLK, where the latch
+closes.
+They are judged on GCLK itself: a stored 0 must keep GCLK below 20% of the
+supply, and a stored 1 must keep it above 80% once it has got there.
+A late enable therefore never shows as a clipped or glitching GCLK pulse within
+the setup and hold that the Liberty gives.
+
+apvet_clkmux2_1
+---------------
+
+A 2:1 clock mux: X is A0 while S is low and A1 while S is high
+(X = S ? A1 : A0).
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Track
+     - Function
+   * - A0
+     - input
+     - 3
+     - clock input, selected while S is low
+   * - A1
+     - input
+     - 5
+     - clock input, selected while S is high
+   * - S
+     - input
+     - 2
+     - select
+   * - X
+     - output
+     - 9
+     - selected clock
+   * - VDD, VSS
+     - supply
+     - rails
+     -
+
+Two equal transmission gates pass A0 or A1 to the internal node ``mux``, and
+an inverter pair drives X from it.
+The select inverter drives the gate of each transmission gate that S does not
+drive, so both gates are on or off together.
+A0 and A1 see the same devices in the same order.
+The two transmission gates share their drain diffusion and its contact column
+(the node ``mux``, on track 4), and their diffusions, gates, contacts and the A0
+and A1 pin strips are mirror images about it.
+Only the S and ``s_n`` wiring, which must cross itself and ``mux``, is not
+mirrored.
+Note that the select inverter drives the NMOS of the A0 gate and the PMOS of
+the A1 gate, while S drives the other two directly, so the two paths are not
+quite equal even on the schematic.
+The difference grows with edge rate, to about 6% at 0.01 ns and 1 fF.
+Area is 4.80 um by 3.78 um (10 sites, 18.14 um2), the same as sg13g2_mux2_1.
+
+The Liberty's A0 and A1 delays must agree within 5% at the typical corner's
+middle index point (0.1 ns, 12 fF); ``python -m apvet.skew`` reads them from
+the Liberty and the test suite applies the limit to ``lib/``.
+
+.. list-table:: Devices (L = 0.13 um throughout)
+   :header-rows: 1
+
+   * - Stage
+     - NMOS W (um)
+     - PMOS W (um)
+   * - select inverter
+     - 0.42
+     - 0.84
+   * - A0 and A1 transmission gates
+     - 0.42
+     - 0.84
+   * - first output inverter
+     - 0.42
+     - 0.84
+   * - output inverter
+     - 0.66
+     - 1.00
+
 apvet_tap
 ---------
 

@@ -134,3 +134,15 @@ The x of a pin is the centre of its track, snapped to the grid.
      - 4.8
      - yes
      - ``D`` 2 (1.2), ``CLK`` 1 (0.72), ``Q`` 9 (4.56)
+   * - ``apvet_clkgate_1``
+     - row
+     - 12
+     - 5.76
+     - yes
+     - ``CLK`` 1 (0.72), ``EN`` 2 (1.2), ``GCLK`` 11 (5.52)
+   * - ``apvet_clkmux2_1``
+     - row
+     - 10
+     - 4.8
+     - no
+     - ``A0`` 3 (1.68), ``A1`` 5 (2.64), ``S`` 2 (1.2), ``X`` 9 (4.56)

@@ -4,14 +4,15 @@ import numpy
 import pytest
 
 from apvet import characterise, liberty, measure, ngspice
-from apvet.characterise import (CharacteriseError, Characterisation, Latch, Search, Stimulus,
-                                bisect, check_index, worst)
+from apvet.characterise import (Arc, CharacteriseError, Characterisation, ClockGate, Combinational,
+                                Latch, Search, Stimulus, bisect, check_index, worst, worst_tables)
 from apvet.measure import MeasureError
 from apvet.ngspice import Bench, SimulationError, check_log, read_wrdata, subckt_ports
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
-KIT_NETLIST = ROOT / "build" / "extracted" / "sg13g2_dlhq_1.spice"
+EXTRACTED = ROOT / "build" / "extracted"
+KIT_NETLIST = EXTRACTED / "sg13g2_dlhq_1.spice"
 TYP = ngspice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 KIT_LIBERTY = (ngspice.pdk_root() / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
                / "sg13g2_stdcell_typ_1p20V_25C.lib")
@@ -140,6 +141,67 @@ def test_the_grids_fit_their_limits():
 @pytest.mark.parametrize("values", [(80e-12, 95e-12), (95e-12, 80e-12)])
 def test_worst_takes_the_larger_in_either_order(values):
     assert worst(values) == 95e-12
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_tables_takes_each_entry_from_the_slower_side(order):
+    first = {"rise": [[1.0, 4.0], [5.0, 2.0]]}
+    second = {"rise": [[3.0, 2.0], [1.0, 6.0]]}
+    assert worst_tables([first, second][::order]) == {"rise": [[3.0, 4.0], [5.0, 6.0]]}
+
+
+def test_worst_tables_of_unequal_size_are_refused():
+    with pytest.raises(CharacteriseError, match="unequal size"):
+        worst_tables([{"rise": [[1.0, 2.0]]}, {"rise": [[1.0]]}])
+
+
+def test_worst_tables_of_nothing_are_refused():
+    with pytest.raises(CharacteriseError, match="no tables"):
+        worst_tables([])
+
+
+class Wave:
+    def __init__(self, gated):
+        self.signals = {"v(gclk)": numpy.array(gated)}
+
+    def __getitem__(self, name):
+        return self.signals[name]
+
+
+GLITCH = characterise.HOLD_GLITCH * 1.2
+
+
+@pytest.mark.parametrize("peak, passes", [(GLITCH - 0.01, True), (GLITCH + 0.01, False)])
+def test_gated_clock_held_low_allows_a_glitch_below_the_share(peak, passes):
+    wave = Wave([0.0, peak, 0.0, 0.0])
+    gate = ClockGate()
+    assert gate.constraint_passes("setup", wave, 1.2, 1, 0) is passes
+    assert gate.constraint_passes("hold", wave, 1.2, 0, 1) is passes
+
+
+@pytest.mark.parametrize("dip, passes", [(1.2 - GLITCH + 0.01, True), (1.2 - GLITCH - 0.01, False)])
+def test_gated_clock_held_high_must_not_dip_once_high(dip, passes):
+    wave = Wave([0.0, 0.6, 1.2, dip, 1.2])
+    gate = ClockGate()
+    assert gate.constraint_passes("setup", wave, 1.2, 0, 1) is passes
+    assert gate.constraint_passes("hold", wave, 1.2, 1, 0) is passes
+
+
+def test_gated_clock_that_never_rises_fails_a_stored_one():
+    assert not ClockGate().constraint_passes("hold", Wave([0.0, 0.5, 0.9, 0.9]), 1.2, 1, 0)
+
+
+def test_clock_gate_states_name_the_gated_clock_only_while_the_clock_is_high():
+    gate = ClockGate()
+    assert gate.state(1, 0, 1) == "EN&!CLK&!GCLK"
+    assert gate.state(0, 1, 1) == "!EN&CLK&GCLK"
+
+
+def test_leakage_run_visits_every_input_state_once():
+    gate = Combinational(("A", "B", "C"), "Y", "A&B&C", [], [])
+    _, windows = gate.leakage_run(1.2)
+    states = [window.state for window in windows]
+    assert len(states) == 8 and len(set(states)) == 8
 
 
 class StubLatch(Latch):
@@ -364,3 +426,70 @@ def test_one_transparent_run_on_the_pdk_latch(tmp_path):
     assert abs(kit_rise / kit_fall - 1) > 0.05
     assert rise_delay == pytest.approx(kit_rise, rel=0.1)
     assert fall_delay == pytest.approx(kit_fall, rel=0.1)
+
+
+# the characteriser's own stimulus on the PDK's mux and clock gate, against their Liberty
+
+def kit_arc(cell, output, related, when=None):
+    library = liberty.read(KIT_LIBERTY)
+    arcs = [timing for timing in library.find("cell", cell).find("pin", output).all("timing")
+            if timing.attrs["related_pin"] == related and timing.attrs.get("when") == when]
+    assert len(arcs) == 1
+    return (liberty.lookup(arcs[0].find("cell_rise"), 0.1, 0.012) * 1e-9,
+            liberty.lookup(arcs[0].find("cell_fall"), 0.1, 0.012) * 1e-9)
+
+
+def test_one_toggle_on_the_pdk_mux(tmp_path):
+    netlist = EXTRACTED / "sg13g2_mux2_1.spice"
+    assert netlist.is_file(), "make build/extracted/sg13g2_mux2_1.spice first"
+    bench = Bench(netlist, "sg13g2_mux2_1", TYP, tmp_path / "run")
+    gate = Combinational(("A0", "A1", "S"), "X", "(!S&A0)|(S&A1)",
+                         [Arc("S", "negative_unate", [{"A0": 1, "A1": 0}], "A0&!A1")], [])
+    run, (rise, fall) = gate.toggle(1.2, "S", {"A0": 1, "A1": 0}, 0.1, 0.012)
+    wave = bench.simulate([run])[0]
+    s, x = wave["v(s)"], wave["v(x)"]
+    # S rising makes X fall
+    fall_delay = measure.delay(wave.time, s, x, 1.2, True, False, rise.start, rise.stop)
+    rise_delay = measure.delay(wave.time, s, x, 1.2, False, True, fall.start, fall.stop)
+    kit_rise, kit_fall = kit_arc("sg13g2_mux2_1", "X", "S", "(A0 * !A1)")
+    assert abs(kit_rise / kit_fall - 1) > 0.05
+    assert rise_delay == pytest.approx(kit_rise, rel=0.1)
+    assert fall_delay == pytest.approx(kit_fall, rel=0.1)
+
+
+def test_one_clock_run_on_the_pdk_clock_gate(tmp_path):
+    netlist = EXTRACTED / "sg13g2_lgcp_1.spice"
+    assert netlist.is_file(), "make build/extracted/sg13g2_lgcp_1.spice first"
+    bench = Bench(netlist, "sg13g2_lgcp_1", TYP, tmp_path / "run")
+    gate = ClockGate("GATE", "CLK", "GCLK")
+    run, (rise, fall) = gate.enable_to_output(1.2, 0.1, 0.012)
+    wave = bench.simulate([run])[0]
+    clock, gated = wave["v(clk)"], wave["v(gclk)"]
+    rise_delay = measure.delay(wave.time, clock, gated, 1.2, True, True, rise.start, rise.stop)
+    fall_delay = measure.delay(wave.time, clock, gated, 1.2, False, False, fall.start, fall.stop)
+    kit_rise, kit_fall = kit_arc("sg13g2_lgcp_1", "GCLK", "CLK")
+    assert abs(kit_rise / kit_fall - 1) > 0.05
+    assert rise_delay == pytest.approx(kit_rise, rel=0.1)
+    assert fall_delay == pytest.approx(kit_fall, rel=0.1)
+
+
+def test_a_grid_with_one_more_clock_slew_is_searched_whole():
+    stub = StubLatch(100e-12, 100e-12, lambda enable, data: 80e-12 + 100e-12 * enable)
+    stub.clock_slews = characterise.GATE_CLOCK_SLEWS
+    found = stub_characterisation(stub).constraints()
+    rows = len(characterise.GATE_CLOCK_SLEWS)
+    setups = [key for key in found if key.startswith("setup/rise/")]
+    assert len(setups) == rows * len(characterise.CONSTRAINT_SLEWS)
+    assert found["setup/rise/0.2/0.8"] == pytest.approx(100e-12, abs=1.01e-12)
+
+
+def test_a_constraint_index_with_no_template_is_refused():
+    with pytest.raises(CharacteriseError, match="no constraint template"):
+        characterise.constraint_name((0.01, 0.2, 0.8), characterise.CONSTRAINT_SLEWS)
+
+
+@pytest.mark.parametrize("stop, expected", [(3.618232e-9, 3.62e-9), (3.62e-9, 3.62e-9),
+                                            (3.6200001e-9, 3.625e-9)])
+def test_tran_stops_on_the_max_step_grid(stop, expected):
+    run = ngspice.Run({}, stop, max_step=5e-12)
+    assert ngspice.tran_stop(run) == pytest.approx(expected, abs=1e-18)

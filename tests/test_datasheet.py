@@ -1,4 +1,6 @@
 import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -118,3 +120,230 @@ def test_corner_without_a_kit_liberty_fails(tmp_path):
     path.write_text(case_text().replace("apvet_typ_1p20V_25C", "apvet_fast_0p90V_0C"))
     with pytest.raises(DatasheetError, match="no PDK Liberty for corner fast_0p90V_0C"):
         datasheet.load(CELL, [path])
+
+
+CLOCK_CASE = CASES / "datasheet_clock_cells.lib"
+SUPPLIES = CASES / "datasheet_supplies.lef"
+GATE = "apvet_clkgate_1"
+MUX = "apvet_clkmux2_1"
+CLOCK_POINT = Point(slew=0.1, load=0.01, clock_slew=0.1, data_slew=0.1, pulse_slew=0.1)
+
+S_ARCS = ('when : "!A0&A1";\n        timing_sense : positive_unate;',
+          'when : "A0&!A1";\n        timing_sense : negative_unate;')
+A0_POWER = '''      internal_power () {
+        when : "S";
+        rise_power (energy_3) {
+          values ("0.1, 0.001, 0.1");
+        }
+        fall_power (energy_3) {
+          values ("0.1, 0.002, 0.1");
+        }
+      }
+'''
+
+
+@pytest.fixture(scope="module")
+def kit_library():
+    return liberty.read(Path(os.environ["PDK_ROOT"]) / KIT_TYP)
+
+
+def kit(library, cell):
+    reference, pins = datasheet.REFERENCES[cell]
+    return Side(datasheet.find_cell(library, reference), pins, Path(library.source))
+
+
+def clock_side(cell, tmp_path, text=None):
+    path = tmp_path / "clock.lib"
+    path.write_text(CLOCK_CASE.read_text() if text is None else text)
+    return Side(datasheet.find_cell(liberty.read(path), cell), {}, path)
+
+
+def clock_page(cell, tmp_path, text=None):
+    path = tmp_path / "clock.lib"
+    path.write_text(CLOCK_CASE.read_text() if text is None else text)
+    out = datasheet.write(cell, tmp_path / "doc" / f"{cell}.rst", [path], lef=SUPPLIES,
+                          picture=tmp_path / "build" / f"{cell}.png")
+    return out.read_text(encoding="utf-8").splitlines()
+
+
+def table_row(lines, label):
+    first = lines.index(f"   * - {label}")
+    row = []
+    for line in lines[first + 1:]:
+        if not line.startswith("     - ") and line != "     -":
+            break
+        row.append(line[len("     -"):].strip())
+    return row
+
+
+def test_clock_gate_middle_point(tmp_path):
+    side = clock_side(GATE, tmp_path)
+    assert datasheet.ClockGatePage.middle_point(side) == CLOCK_POINT
+
+
+def test_clock_gate_figures_at_the_middle(tmp_path):
+    side = clock_side(GATE, tmp_path)
+    assert datasheet.delay(side, CLOCK_POINT, "GCLK", "CLK", "combinational", "rise") == 0.22
+    assert datasheet.delay(side, CLOCK_POINT, "GCLK", "CLK", "combinational", "fall") == 2.22
+    checks = {(check, edge): datasheet.constraint(side, CLOCK_POINT, "EN", "CLK",
+                                                  f"{check}_rising", edge)
+              for check in ("setup", "hold") for edge in ("rise", "fall")}
+    assert checks == pytest.approx({("setup", "rise"): 4.22, ("setup", "fall"): 5.22,
+                                    ("hold", "rise"): 6.22, ("hold", "fall"): 7.22})
+    assert datasheet.pulse_width(side, CLOCK_POINT, "CLK", "fall") == pytest.approx(0.82)
+    assert datasheet.output_energy(side, "GCLK", "CLK", CLOCK_POINT) == pytest.approx(0.020)
+    # the mean of the two EN states, without the default group
+    assert datasheet.input_energy(side, "EN", CLOCK_POINT) == pytest.approx(
+        ((0.002 + 0.003) + (0.0005 + 0.0005)) / 2)
+
+
+def test_mux_figures_at_the_middle(tmp_path):
+    side = clock_side(MUX, tmp_path)
+    assert datasheet.MultiplexerPage.middle_point(side) == Point(slew=0.1, load=0.01)
+    assert datasheet.select_states(side) == ["!A0&A1", "A0&!A1"]
+    assert datasheet.delay(side, CLOCK_POINT, "X", "A1", "combinational", "rise") == 4.22
+    assert datasheet.delay(side, CLOCK_POINT, "X", "S", "combinational", "rise",
+                           "!A0&A1") == 8.22
+    assert datasheet.delay(side, CLOCK_POINT, "X", "S", "combinational", "fall",
+                           "A0&!A1") == 14.22
+    # the mean of the two S states
+    assert datasheet.output_energy(side, "X", "S", CLOCK_POINT) == pytest.approx(
+        ((0.015 + 0.013) + (0.017 + 0.015)) / 2)
+
+
+# the two S arcs swap their conditions, so each table follows its when and not its place
+@pytest.mark.parametrize("swapped", [False, True])
+def test_mux_arcs_follow_their_when(tmp_path, swapped):
+    text = CLOCK_CASE.read_text()
+    if swapped:
+        first, second = S_ARCS
+        text = text.replace(first, "@").replace(second, first).replace("@", second)
+    side = clock_side(MUX, tmp_path, text)
+    rises = [datasheet.delay(side, CLOCK_POINT, "X", "S", "combinational", "rise", when)
+             for when in ("!A0&A1", "A0&!A1")]
+    assert rises == ([12.22, 8.22] if swapped else [8.22, 12.22])
+
+
+def test_kit_arcs_matched_by_their_truth_table(kit_library):
+    side = kit(kit_library, MUX)
+    assert datasheet.arc(side, "X", "S", "combinational", "!A0&A1").attrs["when"] == "(!A0 * A1)"
+    assert datasheet.arc(side, "X", "S", "combinational", "A1 & !A0").attrs["when"] == "(!A0 * A1)"
+    assert datasheet.arc(side, "X", "S", "combinational", "A0&!A1").attrs["when"] == "(A0 * !A1)"
+    assert "when" not in datasheet.arc(side, "X", "S", "combinational").attrs
+    with pytest.raises(datasheet.Absent, match="no combinational arc from S to X when A0&A1"):
+        datasheet.arc(side, "X", "S", "combinational", "A0&A1")
+
+
+def test_kit_clock_gate_reads_gate_and_clk(kit_library):
+    side = kit(kit_library, GATE)
+    setup = datasheet.arc(side, "EN", "CLK", "setup_rising")
+    assert setup.parent.args == ["GATE"]
+    width = datasheet.arc(side, "CLK", "CLK", "min_pulse_width").find("fall_constraint")
+    assert datasheet.pulse_width(side, CLOCK_POINT, "CLK", "fall") == pytest.approx(
+        liberty.lookup(width, 0.1))
+
+
+def test_clock_gate_page(tmp_path, kit_library):
+    lines = clock_page(GATE, tmp_path)
+    width = datasheet.arc(kit(kit_library, GATE), "CLK", "CLK", "min_pulse_width")
+    kit_width = liberty.lookup(width.find("fall_constraint"), 0.1) * 1e3
+    assert table_row(lines, "CLK low, minimum (ps)") == ["820.0", f"{kit_width:.1f}"]
+    assert table_row(lines, "EN toggled, GCLK held (fJ)")[0] == "3.00"
+    assert table_row(lines, "CLK") == ["EN", "GCLK", "Latched enable"]
+    assert datasheet.NO_COUNTERPART not in "\n".join(lines)
+    assert not any("A dash marks" in line for line in lines)
+
+
+def test_mux_page_shows_a_dash_for_missing_kit_figures(tmp_path):
+    lines = clock_page(MUX, tmp_path)
+    assert table_row(lines, "A0 toggled, X held (fJ)") == ["3.00", datasheet.NO_COUNTERPART]
+    assert table_row(lines, "A1 toggled, X held (fJ)") == ["4.00", datasheet.NO_COUNTERPART]
+    assert table_row(lines, "S to X, fall, when ``A0&!A1`` (ps)")[0] == "14220.0"
+    assert any("A dash marks a figure for which ``sg13g2_mux2_1`` has no arc" in line
+               for line in lines)
+
+
+@pytest.mark.parametrize("cell, old, new, message", [
+    (GATE, 'cell_fall (delay_3x4) { values ("2.11', 'cell_fell (delay_3x4) { values ("2.11',
+     "timing has no cell_fall"),
+    (GATE, "timing_type : hold_rising;", "timing_type : hold_falling;",
+     "apvet_clkgate_1 has no hold_rising arc from CLK to EN"),
+    (GATE, "fall_constraint (width_3)", "rise_constraint (width_3)",
+     "timing has no fall_constraint"),
+    (MUX, A0_POWER, "", "apvet_clkmux2_1 has no internal power on A0"),
+])
+def test_missing_figure_of_our_cell_fails(tmp_path, cell, old, new, message):
+    # the first match is taken, and the clock gate comes first in the case
+    text = CLOCK_CASE.read_text()
+    assert old in text
+    with pytest.raises(DatasheetError, match=message):
+        clock_page(cell, tmp_path, text.replace(old, new, 1))
+
+
+def test_when_missing_at_the_second_corner_fails(tmp_path):
+    slow = tmp_path / "slow.lib"
+    slow.write_text(CLOCK_CASE.read_text().replace("apvet_typ_1p20V_25C", "apvet_slow_1p08V_125C")
+                    .replace(S_ARCS[1], S_ARCS[1].replace("A0&!A1", "A0&A1")))
+    with pytest.raises(DatasheetError, match="apvet_clkmux2_1 has no combinational arc from S "
+                                             "to X when A0&!A1"):
+        datasheet.write(MUX, tmp_path / "page.rst", [CLOCK_CASE, slow], lef=SUPPLIES)
+
+
+def test_missing_table_fails_from_the_command(tmp_path, capsys):
+    path = tmp_path / "clock.lib"
+    path.write_text(CLOCK_CASE.read_text().replace('cell_rise (delay_3x4) { values ("8.11',
+                                                   'cell_rose (delay_3x4) { values ("8.11'))
+    out = tmp_path / "page.rst"
+    assert datasheet.main([MUX, "--out", str(out), "--lib", str(path),
+                           "--lef", str(SUPPLIES)]) == 1
+    assert "timing has no cell_rise" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_garbled_when_fails(tmp_path):
+    text = CLOCK_CASE.read_text().replace(S_ARCS[1], S_ARCS[1].replace("A0&!A1", "A0&&!A1"))
+    with pytest.raises(DatasheetError, match=r"when: cannot convert 'A0&&!A1', unexpected '&'"):
+        clock_page(MUX, tmp_path, text)
+
+
+@pytest.mark.parametrize("cell, old, new, message", [
+    (GATE, 'enable : "!CLK";', 'enable : "CLK";', "latch enable: 'CLK' is not !CLK"),
+    (GATE, 'function : "CLK&IQ";', 'function : "CLK|IQ";', "GCLK function: 'CLK|IQ' is not"),
+    (GATE, 'clock_gating_integrated_cell : "latch_posedge";', "",
+     "has clock_gating_integrated_cell None, not latch_posedge"),
+    (MUX, 'function : "(!S&A0)|(S&A1)";', 'function : "(S&A0)|(!S&A1)";',
+     r"X function: '\(S&A0\)\|\(!S&A1\)' is not"),
+])
+def test_function_of_our_cell_is_checked(tmp_path, cell, old, new, message):
+    text = CLOCK_CASE.read_text()
+    assert text.count(old) == 1
+    with pytest.raises(DatasheetError, match=message):
+        clock_page(cell, tmp_path, text.replace(old, new))
+
+
+def test_equivalent_function_is_accepted(tmp_path):
+    text = CLOCK_CASE.read_text().replace('function : "(!S&A0)|(S&A1)";',
+                                          'function : "(A1*S)+(A0*S\')";')
+    lines = clock_page(MUX, tmp_path, text)
+    assert "apvet_clkmux2_1" in lines
+
+
+def test_kit_arc_without_its_table_fails_and_shows_no_dash(tmp_path, monkeypatch):
+    text = (Path(os.environ["PDK_ROOT"]) / KIT_TYP).read_text()
+    table = text.index("cell_fall", text.index("cell (sg13g2_lgcp_1)"))
+    copy = tmp_path / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    copy.write_text(text[:table] + "cell_fell" + text[table + len("cell_fall"):])
+    monkeypatch.setattr(datasheet, "kit_path", lambda corner: copy)
+    with pytest.raises(DatasheetError, match="timing has no cell_fall"):
+        clock_page(GATE, tmp_path)
+
+
+@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not installed")
+def test_opensta_reads_the_clock_case(tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {CLOCK_CASE}\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "Warning" not in result.stdout + result.stderr
+    assert "Error" not in result.stdout + result.stderr

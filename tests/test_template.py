@@ -58,7 +58,9 @@ def test_pin_track_range(tmp_path):
 
 
 def test_fractional_sites(tmp_path):
-    assert_fails(variant(tmp_path, "sites = 10", "sites = 10.5"), "cells.apvet_latchp_1.sites")
+    assert_fails(variant(tmp_path, "[cells.apvet_latchp_1]\nkind = \"row\"\nsites = 10",
+                         "[cells.apvet_latchp_1]\nkind = \"row\"\nsites = 10.5"),
+                 "cells.apvet_latchp_1.sites")
 
 
 def test_rst_lists_every_cell():

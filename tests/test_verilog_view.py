@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -6,9 +7,10 @@ import pytest
 
 from apvet import liberty
 from apvet.views import verilog
-from apvet.views.verilog import VerilogError, expression, render
+from apvet.views.verilog import VerilogError, condition, expression, render
 
 CASES = Path(__file__).parent / "cases"
+CLOCK_CASE = ("liberty_clock_cells.lib", "verilog_clock_cells.cdl")
 TAP_CDL = Path(__file__).parent.parent / "cells" / "apvet_tap" / "apvet_tap.cdl"
 
 
@@ -56,12 +58,88 @@ def test_mux_and_clock_gate():
     assert body(mux, "  specify", "  endspecify") == [
         "    (A0 => X) = (0.15, 0.14);",
         "    (A1 => X) = (0.15, 0.14);",
-        "    if (~A0 & A1) (S => X) = (0.16, 0.145);",
+        "    if (!A0 && A1) (S => X) = (0.16, 0.145);",
     ]
     gate = model("case_gate", "liberty_gates.lib", "gates.cdl")
     assert body(gate, "  always @(*)", "") == ["    if (~CLK)", "      IQ = GATE;"]
     assert "  assign GCLK = CLK & IQ;" in gate.splitlines()
     assert "specify" not in gate
+
+
+def test_clock_gate_model():
+    text = model("case_clkgate", *CLOCK_CASE)
+    assert body(text, "module case_clkgate (CLK, EN, GCLK);", "  reg IQ;") == [
+        "  input CLK;", "  input EN;", "  output GCLK;"]
+    assert body(text, "  always @(*)", "") == ["    if (~CLK)", "      IQ = EN;"]
+    assert "  assign GCLK = CLK & IQ;" in text.splitlines()
+    # the width table is one-dimensional, so its middle entry is [1]
+    assert body(text, "  specify", "  endspecify") == [
+        "    (CLK => GCLK) = (0.23, 2.23);",
+        "    $width(negedge CLK, 0.82);",
+        "    $setuphold(posedge CLK, posedge EN, 4.22, 6.22);",
+        "    $setuphold(posedge CLK, negedge EN, 5.22, 7.22);",
+    ]
+
+
+def test_clock_mux_model():
+    text = model("case_clkmux", *CLOCK_CASE)
+    assert "reg" not in text and "always" not in text
+    assert "  assign X = (~S & A0) | (S & A1);" in text.splitlines()
+    assert body(text, "  specify", "  endspecify") == [
+        "    (A0 => X) = (0.23, 2.23);",
+        "    (A1 => X) = (4.23, 6.23);",
+        "    if (!A0 && A1) (S => X) = (8.23, 10.23);",
+        "    if (A0 && !A1) (S -=> X) = (12.23, 14.23);",
+    ]
+
+
+@pytest.mark.parametrize("sense, path", [
+    ("positive_unate", "(S => X)"),
+    ("negative_unate", "(S -=> X)"),
+    ("non_unate", "(S => X)"),
+    (None, "(S => X)"),
+])
+def test_path_polarity(sense, path):
+    text = (CASES / CLOCK_CASE[0]).read_text()
+    old = 'when : "A0&!A1";\n        timing_sense : negative_unate;'
+    assert old in text
+    new = 'when : "A0&!A1";' + (f"\n        timing_sense : {sense};" if sense else "")
+    lines = model("case_clkmux", *CLOCK_CASE, text=text.replace(old, new)).splitlines()
+    assert f"    if (A0 && !A1) {path} = (12.23, 14.23);" in lines
+    assert not any("*>" in line or "+=>" in line for line in lines)
+
+
+def test_unknown_timing_sense():
+    text = (CASES / CLOCK_CASE[0]).read_text().replace("negative_unate", "negativ_unate")
+    with pytest.raises(VerilogError, match="X has timing_sense 'negativ_unate', not "
+                                           "positive_unate, negative_unate or non_unate"):
+        model("case_clkmux", *CLOCK_CASE, text=text)
+
+
+@pytest.mark.parametrize("when, message", [
+    ("A0&&!A1", "unexpected '&'"),
+    ("A0&!(A1", "a parenthesis is not closed"),
+    ("A0&!A2", "A2 is neither a pin nor a latch state"),
+    ("", "it is empty"),
+])
+def test_garbled_when(when, message):
+    text = (CASES / CLOCK_CASE[0]).read_text()
+    assert text.count('when : "A0&!A1";') == 1
+    text = text.replace('when : "A0&!A1";', f'when : "{when}";')
+    with pytest.raises(VerilogError, match=rf"case_clkmux\) X from S when: cannot convert "
+                                           rf"'{re.escape(when)}', .*{message}"):
+        model("case_clkmux", *CLOCK_CASE, text=text)
+
+
+@pytest.mark.parametrize("when, wanted", [
+    ("(!A0 * A1)", "!A0 && A1"),
+    ("A0 + B'", "A0 || !B"),
+    ("A0 ^ !B", "A0 ^ !B"),
+    ("!(A0 | B) & IQN", "!(A0 || B) && !IQ"),
+])
+def test_condition_conversion(when, wanted):
+    names = {"A0": "A0", "A1": "A1", "B": "B", "IQN": "~IQ"}
+    assert condition(when, names, "case") == wanted
 
 
 @pytest.mark.parametrize("function, wanted", [
@@ -131,9 +209,59 @@ def test_icarus_reads_the_models(tmp_path):
     files = []
     for cell, case, cdl in (("case_latch", "liberty_latch.lib", "latch.cdl"),
                             ("case_mux2", "liberty_gates.lib", "gates.cdl"),
-                            ("case_gate", "liberty_gates.lib", "gates.cdl")):
+                            ("case_gate", "liberty_gates.lib", "gates.cdl"),
+                            ("case_clkgate", *CLOCK_CASE),
+                            ("case_clkmux", *CLOCK_CASE)):
         files.append(tmp_path / f"{cell}.v")
         files[-1].write_text(model(cell, case, cdl))
     command = ["iverilog", "-gspecify", "-o", str(tmp_path / "models"), *map(str, files)]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
+                    reason="Icarus Verilog is not installed")
+def test_clock_cells_simulate(tmp_path):
+    files = []
+    for cell in ("case_clkgate", "case_clkmux"):
+        files.append(tmp_path / f"{cell}.v")
+        files[-1].write_text(model(cell, *CLOCK_CASE))
+    compiled = tmp_path / "bench"
+    command = ["iverilog", "-o", str(compiled), str(CASES / "verilog_clock_bench.v"),
+               *map(str, files)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    result = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "FAIL" not in result.stdout
+    assert "DONE" in result.stdout
+
+
+# without -specify, yosys skips specify blocks with a reduced grammar that lexes the -= of -=>
+# as an assignment operator. With -specify it reads -=> but rejects $width, so neither mode
+# reads every model.
+NEGATIVE_PATH_MISS = pytest.mark.xfail(
+    strict=True, reason="known miss: plain read_verilog rejects -=> (lexed as -= then >)")
+
+
+@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not installed")
+@pytest.mark.parametrize("cell, case, cdl", [
+    ("case_latch", "liberty_latch.lib", "latch.cdl"),
+    ("case_clkgate", *CLOCK_CASE),
+    pytest.param("case_clkmux", *CLOCK_CASE, marks=NEGATIVE_PATH_MISS),
+])
+def test_yosys_reads_the_models(tmp_path, cell, case, cdl):
+    path = tmp_path / f"{cell}.v"
+    path.write_text(model(cell, case, cdl))
+    result = subprocess.run(["yosys", "-q", "-p", f"read_verilog {path}"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not installed")
+def test_yosys_reads_the_negative_path_with_specify(tmp_path):
+    path = tmp_path / "case_clkmux.v"
+    path.write_text(model("case_clkmux", *CLOCK_CASE))
+    result = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify {path}"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

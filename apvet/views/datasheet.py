@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import os
 import re
 import sys
@@ -7,13 +8,22 @@ from pathlib import Path
 
 from apvet import liberty
 from apvet.liberty import LibertyError
+from apvet.views import verilog
+from apvet.views.verilog import VerilogError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 LIBS = ("apvet_typ_1p20V_25C.lib", "apvet_slow_1p08V_125C.lib")
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 
 # the PDK cell of the same function, and its names for our pins
-REFERENCES = {"apvet_latchp_1": ("sg13g2_dlhq_1", {"D": "D", "CLK": "GATE", "Q": "Q"})}
+REFERENCES = {
+    "apvet_latchp_1": ("sg13g2_dlhq_1", {"D": "D", "CLK": "GATE", "Q": "Q"}),
+    "apvet_clkgate_1": ("sg13g2_lgcp_1", {"CLK": "CLK", "EN": "GATE", "GCLK": "GCLK"}),
+    "apvet_clkmux2_1": ("sg13g2_mux2_1", {"A0": "A0", "A1": "A1", "S": "S", "X": "X"}),
+}
+
+# an em dash, because a bare "-" in a list-table cell is read as an empty bullet list
+NO_COUNTERPART = "\u2014"
 
 TIME_UNITS = {"1ps": 1.0, "1ns": 1e3}
 CAPACITANCE_UNITS = {"ff": 1.0, "pf": 1e3}
@@ -22,6 +32,10 @@ LEAKAGE_UNITS = {"1pW": 1.0, "1nW": 1e3, "1uW": 1e6}
 
 class DatasheetError(RuntimeError):
     pass
+
+
+class Absent(DatasheetError):
+    """The cell has no arc or power group for a figure."""
 
 
 @dataclass
@@ -40,6 +54,10 @@ class Side:
         if group is None:
             raise DatasheetError(f"{self.cell.where()}: cell {self.cell.args[0]} has no pin {own}")
         return group
+
+    def names(self):
+        ours = {own: name for name, own in self.pins.items()}
+        return {pin.args[0]: ours.get(pin.args[0], pin.args[0]) for pin in self.cell.all("pin")}
 
 
 @dataclass
@@ -115,6 +133,51 @@ def operating_conditions(library):
     return float(group.attrs["voltage"]), float(group.attrs["temperature"])
 
 
+# boolean functions
+
+def evaluate(tree, values):
+    operator, operand = tree
+    if operator == "name":
+        return values[operand]
+    if operator == "~":
+        return not evaluate(operand, values)
+    results = [evaluate(term, values) for term in operand]
+    if operator == "&":
+        return all(results)
+    if operator == "|":
+        return any(results)
+    return sum(results) % 2 == 1
+
+
+def truth_table(text, names, variables, where):
+    try:
+        tree = verilog.parse_function(text, names, where)
+    except VerilogError as error:
+        raise DatasheetError(str(error)) from None
+    values = {"1'b0": False, "1'b1": True}
+    rows = []
+    for row in itertools.product((False, True), repeat=len(variables)):
+        values.update(zip(variables, row))
+        rows.append(evaluate(tree, values))
+    return tuple(rows)
+
+
+def same_function(side, text, wanted, where, states=()):
+    """Whether an expression in the side's own pin names equals one in our pin names."""
+    names = side.names()
+    names.update((state, state) for state in states)
+    ours = {name: name for name in names.values()}
+    variables = sorted(ours)
+    return (truth_table(text, names, variables, where)
+            == truth_table(wanted, ours, variables, where))
+
+
+def same_state(side, group, when):
+    if "when" not in group.attrs or when is None:
+        return "when" not in group.attrs and when is None
+    return same_function(side, group.attrs["when"], when, f"{group.where()} when")
+
+
 # tables
 
 def template_variables(group):
@@ -154,29 +217,37 @@ def child(group, kind):
     return found
 
 
-def arc(side, pin, related, timing_type):
+def arc(side, pin, related, timing_type, when=None):
+    """The timing group of one arc, matching a when in our pin names by its truth table."""
     related = side.pins.get(related, related)
     for timing in side.pin(pin).all("timing"):
-        if (timing.attrs.get("related_pin") == related
-                and timing.attrs.get("timing_type", "combinational") == timing_type):
+        if (related in timing.attrs.get("related_pin", "").split()
+                and timing.attrs.get("timing_type", "combinational") == timing_type
+                and same_state(side, timing, when)):
             return timing
-    raise DatasheetError(f"{side.cell.where()}: {side.cell.args[0]} has no {timing_type} arc "
-                         f"from {related} to {side.pins.get(pin, pin)}")
+    condition = f" when {when}" if when else ""
+    raise Absent(f"{side.cell.where()}: {side.cell.args[0]} has no {timing_type} arc "
+                 f"from {related} to {side.pins.get(pin, pin)}{condition}")
 
 
-def middle_point(side):
-    delay = middle(child(arc(side, "Q", "CLK", "rising_edge"), "cell_rise"))
-    constraint = middle(child(arc(side, "D", "CLK", "setup_falling"), "rise_constraint"))
-    width = middle(child(arc(side, "CLK", "CLK", "min_pulse_width"), "rise_constraint"))
+def middle_point(side, delay_arc=("Q", "CLK", "rising_edge"),
+                 setup_arc=("D", "CLK", "setup_falling"), width=("CLK", "rise")):
+    delay = middle(child(arc(side, *delay_arc), "cell_rise"))
     try:
-        return Point(slew=delay["input_net_transition"],
-                     load=delay["total_output_net_capacitance"],
-                     clock_slew=constraint["related_pin_transition"],
-                     data_slew=constraint["constrained_pin_transition"],
-                     pulse_slew=next(iter(width.values())))
+        point = Point(slew=delay["input_net_transition"],
+                      load=delay["total_output_net_capacitance"])
+        if setup_arc:
+            constraint = middle(child(arc(side, *setup_arc), "rise_constraint"))
+            point.clock_slew = constraint["related_pin_transition"]
+            point.data_slew = constraint["constrained_pin_transition"]
+        if width:
+            clock, edge = width
+            table = child(arc(side, clock, clock, "min_pulse_width"), f"{edge}_constraint")
+            point.pulse_slew = next(iter(middle(table).values()))
     except KeyError as error:
         raise DatasheetError(f"{side.cell.where()}: a table of {side.cell.args[0]} is not "
                              f"indexed by {error.args[0]}") from None
+    return point
 
 
 # figures, in the units of the Liberty file
@@ -214,38 +285,53 @@ def constraints(side, point):
     }
 
 
-def pulse_width(side, point):
-    width = arc(side, "CLK", "CLK", "min_pulse_width")
-    return at(child(width, "rise_constraint"), point.width())
+def pulse_width(side, point, clock="CLK", edge="rise"):
+    width = arc(side, clock, clock, "min_pulse_width")
+    return at(child(width, f"{edge}_constraint"), point.width())
+
+
+def delay(side, point, output, related, timing_type, edge, when=None):
+    timing = arc(side, output, related, timing_type, when)
+    return at(child(timing, f"cell_{edge}"), point.delay())
+
+
+def constraint(side, point, pin, related, timing_type, edge):
+    timing = arc(side, pin, related, timing_type)
+    return at(child(timing, f"{edge}_constraint"), point.constraint())
 
 
 def cycle_energy(group, point):
     return at(child(group, "rise_power"), point) + at(child(group, "fall_power"), point)
 
 
-def output_energy(side, related, point):
+def mean_energy(groups, point):
+    # the default group without a when is left out where the pin has states
+    chosen = [group for group in groups if "when" in group.attrs] or groups
+    return sum(cycle_energy(group, point.delay()) for group in chosen) / len(chosen)
+
+
+def output_energy(side, output, related, point):
     related = side.pins.get(related, related)
-    for group in side.pin("Q").all("internal_power"):
-        if group.attrs.get("related_pin") == related:
-            return cycle_energy(group, point.delay())
-    raise DatasheetError(f"{side.cell.where()}: {side.cell.args[0]} has no internal power "
-                         f"on Q from {related}")
+    groups = [group for group in side.pin(output).all("internal_power")
+              if related in group.attrs.get("related_pin", "").split()]
+    if not groups:
+        raise Absent(f"{side.cell.where()}: {side.cell.args[0]} has no internal power "
+                     f"on {side.pins.get(output, output)} from {related}")
+    return mean_energy(groups, point)
 
 
 def input_energy(side, pin, point):
     groups = side.pin(pin).all("internal_power")
-    conditional = [group for group in groups if "when" in group.attrs]
-    chosen = conditional or groups
-    if not chosen:
-        raise DatasheetError(f"{side.cell.where()}: {side.cell.args[0]} has no internal power "
-                             f"on {side.pins.get(pin, pin)}")
-    return sum(cycle_energy(group, point.delay()) for group in chosen) / len(chosen)
+    if not groups:
+        raise Absent(f"{side.cell.where()}: {side.cell.args[0]} has no internal power "
+                     f"on {side.pins.get(pin, pin)}")
+    return mean_energy(groups, point)
 
 
 def energies(side, point):
     return {
-        "Q switched from CLK": output_energy(side, "CLK", point),
-        "Q switched from D": output_energy(side, "D", point),
+        "Q switched from CLK": output_energy(side, "Q", "CLK", point),
+        "Q switched from D": output_energy(side, "Q", "D", point),
         "D toggled, Q held": input_energy(side, "D", point),
         "CLK toggled, Q held": input_energy(side, "CLK", point),
     }
@@ -292,6 +378,42 @@ def latch(side):
     return not enable.startswith("!")
 
 
+def clock_gate(side):
+    cell = side.cell
+    kind = cell.attrs.get("clock_gating_integrated_cell")
+    if kind != "latch_posedge":
+        raise DatasheetError(f"{cell.where()}: {cell.args[0]} has clock_gating_integrated_cell "
+                             f"{kind!r}, not latch_posedge")
+    group = child(cell, "latch")
+    state = group.args[0] if group.args else ""
+    checks = (("latch enable", group.attrs.get("enable"), "!CLK"),
+              ("latch data_in", group.attrs.get("data_in"), "EN"),
+              ("GCLK function", side.pin("GCLK").attrs.get("function"), f"CLK&{state}"))
+    for what, text, wanted in checks:
+        where = f"{group.where()} {what}"
+        if text is None or not same_function(side, text, wanted, where, states=(state,)):
+            raise DatasheetError(f"{where}: {text!r} is not {wanted}")
+
+
+def multiplexer(side):
+    pin = side.pin("X")
+    function = pin.attrs.get("function")
+    wanted = "(!S&A0)|(S&A1)"
+    where = f"{pin.where()} X function"
+    if function is None or not same_function(side, function, wanted, where):
+        raise DatasheetError(f"{where}: {function!r} is not {wanted}")
+
+
+def select_states(side, output="X", select="S"):
+    whens = [timing.attrs.get("when") for timing in side.pin(output).all("timing")
+             if select in timing.attrs.get("related_pin", "").split()
+             and timing.attrs.get("timing_type", "combinational") == "combinational"]
+    if not whens:
+        raise DatasheetError(f"{side.cell.where()}: {side.cell.args[0]} has no combinational arc "
+                             f"from {select} to {output}")
+    return whens
+
+
 def supplies(cell, lef):
     pg_pins = [(group.args[0], group.attrs.get("pg_type", "supply").replace("primary_", ""))
                for group in cell.all("pg_pin")]
@@ -322,7 +444,7 @@ class Corner:
 
 
 def load(cell, libs):
-    if cell not in REFERENCES:
+    if cell not in REFERENCES or cell not in PAGES:
         raise DatasheetError(f"no PDK reference cell is known for {cell}")
     reference, kit_pins = REFERENCES[cell]
     corners = []
@@ -336,7 +458,8 @@ def load(cell, libs):
             if units(side.library) != units(ours.library):
                 raise DatasheetError(f"{side.path} and {ours.path} use different units")
         voltage, temperature = operating_conditions(library)
-        corners.append(Corner(name, ours, kit, middle_point(ours), voltage, temperature))
+        corners.append(Corner(name, ours, kit, PAGES[cell].middle_point(ours), voltage,
+                              temperature))
     if not corners:
         raise DatasheetError("no Liberty file given")
     return corners
@@ -368,12 +491,35 @@ def number(value, digits=1):
 
 
 class Page:
+    output = None
+    pin_order = ()
+    check = None
+    width = None
+    switched = ()
+    toggled = ()
+    delay_note = ""
+
     def __init__(self, cell, corners, picture):
         self.cell = cell
         self.corners = corners
         self.picture = picture
-        self.reference = REFERENCES[cell][0]
+        self.reference, self.kit_pins = REFERENCES[cell]
         self.scale = units(corners[0].ours.library)
+        self.dashes = False
+
+    @classmethod
+    def middle_point(cls, side):
+        related, timing_type, _ = cls.delay_arcs(side)[0]
+        setup = None
+        if cls.check:
+            data, edge = cls.check
+            setup = (data, "CLK", f"setup_{edge}")
+        width = ("CLK", "rise" if cls.width == "high" else "fall") if cls.width else None
+        return middle_point(side, (cls.output, related, timing_type), setup, width)
+
+    @classmethod
+    def delay_arcs(cls, side):
+        raise NotImplementedError
 
     def header(self):
         columns = []
@@ -389,7 +535,15 @@ class Page:
         values = []
         for corner in self.corners:
             for side in (corner.ours, corner.kit):
-                values.append(number(figure(corner, side) * self.scale[unit], digits))
+                try:
+                    value = figure(corner, side)
+                except Absent:
+                    if side is corner.ours:
+                        raise
+                    self.dashes = True
+                    values.append(NO_COUNTERPART)
+                    continue
+                values.append(number(value * self.scale[unit], digits))
         return [f"{label} ({unit})", *values]
 
     def state_row(self, label, key):
@@ -414,24 +568,17 @@ class Page:
                     for corner in self.corners)
         run = (" (``make lib``, apvet.characterise on the netlist from ``signoff extract``)"
                if built else "")
+        dashes = (f" A dash marks a figure for which ``{self.reference}`` has no arc or power "
+                  "group." if self.dashes else "")
         return [f"Every figure of ``{self.cell}`` on this page is read from {ours}{run}. "
                 f"Those of ``{self.reference}`` are read from the PDK's own Liberty ({kit}), "
-                "interpolated at the same index point where a table is involved.", ""]
+                f"interpolated at the same index point where a table is involved.{dashes}", ""]
 
     def title(self):
         return [self.cell, "=" * len(self.cell), ""]
 
     def function(self):
-        positive = latch(self.corners[0].ours)
-        active, idle = ("1", "0") if positive else ("0", "1")
-        level = "high" if positive else "low"
-        other = "low" if positive else "high"
-        lines = [f"``{self.cell}`` is a {'positive' if positive else 'negative'}-level D latch. "
-                 f"Q follows D while CLK is {level} and holds its value while CLK is {other}. "
-                 f"It is compared with ``{self.reference}``, the PDK's latch of the same function, "
-                 f"whose enable pin is named {REFERENCES[self.cell][1]['CLK']}.", ""]
-        rows = [(active, "0", "0"), (active, "1", "1"), (idle, "x", "Q (held)")]
-        return lines + list_table("Function", (30, 30, 40), ("CLK", "D", "Q"), rows)
+        raise NotImplementedError
 
     def layout(self):
         ours = self.corners[0].ours
@@ -444,7 +591,7 @@ class Page:
 
     def pins(self, lef):
         rows = []
-        for name in ("D", "CLK", "Q"):
+        for name in self.pin_order:
             group = self.corners[0].ours.pin(name)
             direction = group.attrs.get("direction", "")
             values = []
@@ -461,60 +608,81 @@ class Page:
         widths = [10, 10] + [80 // (2 * len(self.corners))] * (2 * len(self.corners))
         return (list_table("Pins", widths, ("Pin", "Direction", *columns), rows))
 
-    def timing(self):
-        def delay(label):
-            return lambda corner, side: delays(side, corner.point)[label]
-
-        def check(label):
-            return lambda corner, side: constraints(side, corner.point)[label]
-
-        delay_rows = [self.point_row("Input slew, 20 to 80 %", lambda point: point.slew, "ps"),
-                      self.point_row("Load", lambda point: point.load, "fF")]
-        delay_rows += [self.row(label, delay(label), "ps")
-                       for label in ("CLK to Q, rise", "CLK to Q, fall", "D to Q, rise",
-                                     "D to Q, fall")]
-        check_rows = [self.point_row("CLK slew", lambda point: point.clock_slew, "ps"),
-                      self.point_row("D slew", lambda point: point.data_slew, "ps")]
-        check_rows += [self.row(label, check(label), "ps")
-                       for label in ("setup, D rising", "setup, D falling", "hold, D rising",
-                                     "hold, D falling")]
-        width_rows = [self.point_row("CLK slew", lambda point: point.pulse_slew, "ps"),
-                      self.row("CLK high, minimum",
-                               lambda corner, side: pulse_width(side, corner.point), "ps")]
+    def delays(self):
+        rows = [self.point_row("Input slew, 20 to 80 %", lambda point: point.slew, "ps"),
+                self.point_row("Load", lambda point: point.load, "fF")]
+        for related, timing_type, when in self.delay_arcs(self.corners[0].ours):
+            for edge in ("rise", "fall"):
+                label = f"{related} to {self.output}, {edge}"
+                if when:
+                    label += f", when ``{when}``"
+                figure = (lambda corner, side, related=related, timing_type=timing_type,
+                          edge=edge, when=when:
+                          delay(side, corner.point, self.output, related, timing_type, edge, when))
+                rows.append(self.row(label, figure, "ps"))
         return (["Delays", "------", "",
                  "Delays are taken at the middle point of the delay tables of "
-                 f"``{self.cell}``, whose input slew and Q load are given in the first two rows. "
-                 "A delay runs from 50 % of the input swing to 50 % of the output swing.", ""]
-                + self.comparison("Delays", delay_rows)
-                + ["Setup and hold", "--------------", "",
-                   "D is checked against CLK falling, the edge on which the latch closes. "
-                   "The figures are taken at the middle point of the constraint tables, "
-                   "and a negative hold time means D may change before CLK falls.", ""]
-                + self.comparison("Setup and hold against CLK falling", check_rows)
-                + ["Minimum pulse width", "-------------------", "",
-                   "CLK must stay high at least this long for the latch to take D.", ""]
-                + self.comparison("Minimum CLK pulse width", width_rows))
+                 f"``{self.cell}``, whose input slew and {self.output} load are given in the "
+                 "first two rows. A delay runs from 50 % of the input swing to 50 % of the "
+                 f"output swing.{self.delay_note}", ""]
+                + self.comparison("Delays", rows))
+
+    def checks(self):
+        if not self.check:
+            return []
+        data, edge = self.check
+        moves = "falls" if edge == "falling" else "rises"
+        rows = [self.point_row("CLK slew", lambda point: point.clock_slew, "ps"),
+                self.point_row(f"{data} slew", lambda point: point.data_slew, "ps")]
+        for check in ("setup", "hold"):
+            for data_edge, moving in (("rise", "rising"), ("fall", "falling")):
+                figure = (lambda corner, side, check=check, data_edge=data_edge:
+                          constraint(side, corner.point, data, "CLK", f"{check}_{edge}",
+                                     data_edge))
+                rows.append(self.row(f"{check}, {data} {moving}", figure, "ps"))
+        return (["Setup and hold", "--------------", "",
+                 f"{data} is checked against CLK {edge}, the edge on which the latch closes. "
+                 "The figures are taken at the middle point of the constraint tables, "
+                 f"and a negative hold time means {data} may change before CLK {moves}.", ""]
+                + self.comparison(f"Setup and hold against CLK {edge}", rows))
+
+    def pulse_widths(self):
+        if not self.width:
+            return []
+        edge = "rise" if self.width == "high" else "fall"
+        data = self.check[0]
+        rows = [self.point_row("CLK slew", lambda point: point.pulse_slew, "ps"),
+                self.row(f"CLK {self.width}, minimum",
+                         lambda corner, side: pulse_width(side, corner.point, "CLK", edge), "ps")]
+        return (["Minimum pulse width", "-------------------", "",
+                 f"CLK must stay {self.width} at least this long for the latch to take {data}.",
+                 ""]
+                + self.comparison("Minimum CLK pulse width", rows))
+
+    def timing(self):
+        return self.delays() + self.checks() + self.pulse_widths()
 
     def power(self):
-        def energy(label):
-            return lambda corner, side: energies(side, corner.point)[label]
-
         def leak(key):
             return lambda corner, side: leakage(side)[key]
 
         energy_rows = [self.point_row("Input slew, 20 to 80 %", lambda point: point.slew, "ps"),
-                       self.point_row("Load on Q", lambda point: point.load, "fF")]
-        energy_rows += [self.row(label, energy(label), "fJ", 2)
-                        for label in ("Q switched from CLK", "Q switched from D",
-                                      "D toggled, Q held", "CLK toggled, Q held")]
+                       self.point_row(f"Load on {self.output}", lambda point: point.load, "fF")]
+        for related in self.switched:
+            figure = (lambda corner, side, related=related:
+                      output_energy(side, self.output, related, corner.point))
+            energy_rows.append(self.row(f"{self.output} switched from {related}", figure, "fJ", 2))
+        for pin in self.toggled:
+            figure = lambda corner, side, pin=pin: input_energy(side, pin, corner.point)
+            energy_rows.append(self.row(f"{pin} toggled, {self.output} held", figure, "fJ", 2))
         leakage_rows = [self.row("cell_leakage_power", leak("cell"), "pW"),
                         self.row("Mean over the states", leak("mean"), "pW"),
                         self.state_row("Lowest state", "lowest"),
                         self.state_row("Highest state", "highest")]
         return (["Internal energy", "---------------", "",
                  "Each figure is the rise energy plus the fall energy, so it is the internal "
-                 "energy of one full cycle of the pin, without the charge of the load on Q. "
-                 "Where a pin has several states, the figure is their mean.", ""]
+                 "energy of one full cycle of the pin, without the charge of the load on "
+                 f"{self.output}. Where a pin has several states, the figure is their mean.", ""]
                 + self.comparison("Internal energy per cycle", energy_rows)
                 + ["Leakage", "-------", "",
                    "The cell_leakage_power is the Liberty's own figure for the cell. "
@@ -523,15 +691,96 @@ class Page:
                 + self.comparison("Leakage", leakage_rows))
 
     def render(self, lef):
+        # the figures come first, because the source paragraph says whether a dash is shown
+        figures = [*self.timing(), *self.power()]
         ours = files(corner.ours.path for corner in self.corners)
         first = (f".. Generated by python -m apvet.views.datasheet from {ours} and the PDK's "
                  "Liberty. Do not edit.")
         lines = [first, "", *self.title(), *self.function(), *self.source(), "Pins", "----", "",
-                 *self.pins(lef), "Layout", "------", "", *self.layout(), *self.timing(),
-                 *self.power()]
+                 *self.pins(lef), "Layout", "------", "", *self.layout(), *figures]
         while lines[-1] == "":
             lines.pop()
         return "\n".join(lines) + "\n"
+
+
+class LatchPage(Page):
+    output = "Q"
+    pin_order = ("D", "CLK", "Q")
+    check = ("D", "falling")
+    width = "high"
+    switched = ("CLK", "D")
+    toggled = ("D", "CLK")
+
+    @classmethod
+    def delay_arcs(cls, side):
+        return [("CLK", "rising_edge", None), ("D", "combinational", None)]
+
+    def function(self):
+        positive = latch(self.corners[0].ours)
+        active, idle = ("1", "0") if positive else ("0", "1")
+        level = "high" if positive else "low"
+        other = "low" if positive else "high"
+        lines = [f"``{self.cell}`` is a {'positive' if positive else 'negative'}-level D latch. "
+                 f"Q follows D while CLK is {level} and holds its value while CLK is {other}. "
+                 f"It is compared with ``{self.reference}``, the PDK's latch of the same function, "
+                 f"whose enable pin is named {self.kit_pins['CLK']}.", ""]
+        rows = [(active, "0", "0"), (active, "1", "1"), (idle, "x", "Q (held)")]
+        return lines + list_table("Function", (30, 30, 40), ("CLK", "D", "Q"), rows)
+
+
+class ClockGatePage(Page):
+    output = "GCLK"
+    pin_order = ("CLK", "EN", "GCLK")
+    check = ("EN", "rising")
+    width = "low"
+    switched = ("CLK",)
+    toggled = ("EN", "CLK")
+
+    @classmethod
+    def delay_arcs(cls, side):
+        return [("CLK", "combinational", None)]
+
+    def function(self):
+        clock_gate(self.corners[0].ours)
+        lines = [f"``{self.cell}`` is a latch-based integrated clock gate. EN is taken by a latch "
+                 "that is transparent while CLK is low, and GCLK is the AND of CLK and the "
+                 "latched enable. A change of EN while CLK is high reaches GCLK only after CLK "
+                 "has gone low again, which keeps GCLK free of glitches and shortened pulses. "
+                 f"It is compared with ``{self.reference}``, the PDK's clock gate of the same "
+                 f"function, whose enable pin is named {self.kit_pins['EN']}.", ""]
+        rows = [("0", "0", "0", "0"), ("0", "1", "0", "1"), ("1", "x", "0", "0 (held)"),
+                ("1", "x", "1", "1 (held)")]
+        return lines + list_table("Function", (20, 20, 20, 40),
+                                  ("CLK", "EN", "GCLK", "Latched enable"), rows)
+
+
+class MultiplexerPage(Page):
+    output = "X"
+    pin_order = ("A0", "A1", "S", "X")
+    switched = ("A0", "A1", "S")
+    toggled = ("A0", "A1", "S")
+    delay_note = (" S to X is given once for each when condition of its arcs, because S "
+                  "switches X only where A0 and A1 differ.")
+
+    @classmethod
+    def delay_arcs(cls, side):
+        arcs = [("A0", "combinational", None), ("A1", "combinational", None)]
+        return arcs + [("S", "combinational", when) for when in select_states(side)]
+
+    def function(self):
+        multiplexer(self.corners[0].ours)
+        renamed = [f"{ours} as {kit}" for ours, kit in self.kit_pins.items() if ours != kit]
+        names = f"which names {', '.join(renamed)}" if renamed else "whose pins have the same names"
+        lines = [f"``{self.cell}`` is a 2:1 clock multiplexer. X follows A0 while S is low and A1 "
+                 f"while S is high. It is compared with ``{self.reference}``, the PDK's "
+                 f"multiplexer of the same function, {names}.", ""]
+        rows = [("0", "0", "x", "0"), ("0", "1", "x", "1"), ("1", "x", "0", "0"),
+                ("1", "x", "1", "1")]
+        return lines + list_table("Function", (25, 25, 25, 25), ("S", "A0", "A1", "X"), rows)
+
+
+PAGES = {"apvet_latchp_1": LatchPage, "apvet_clkgate_1": ClockGatePage,
+         "apvet_clkmux2_1": MultiplexerPage}
 
 
 def write(cell, out, libs=None, lef=None, picture=None):
@@ -541,7 +790,7 @@ def write(cell, out, libs=None, lef=None, picture=None):
     picture = Path(picture) if picture else ROOT / "build" / "datasheets" / f"{cell}.png"
     relative = os.path.relpath(picture.resolve(), out.resolve().parent)
     lef = Path(lef) if lef else ROOT / "lef" / f"{cell}.lef"
-    text = Page(cell, corners, Path(relative).as_posix()).render(lef)
+    text = PAGES[cell](cell, corners, Path(relative).as_posix()).render(lef)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text, encoding="utf-8")
     return out
@@ -549,7 +798,7 @@ def write(cell, out, libs=None, lef=None, picture=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m apvet.views.datasheet",
-                                     description="Write a latch's datasheet from its Liberty files.")
+                                     description="Write a cell's datasheet from its Liberty files.")
     parser.add_argument("cell")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--lib", type=Path, action="append",

@@ -15,6 +15,7 @@ DEFAULT_OUT = Path("build/verilog")
 DELAY_TYPES = ("combinational", "combinational_rise", "combinational_fall", "clear", "preset")
 EDGES = (("rise_constraint", "posedge"), ("fall_constraint", "negedge"))
 EDGE_TYPES = {"rising_edge": "posedge", "falling_edge": "negedge"}
+POLARITIES = {"positive_unate": "", "negative_unate": "-", "non_unate": ""}
 CHECK_PAIRS = {"setup": ("setuphold", 0), "hold": ("setuphold", 1),
                "recovery": ("recrem", 0), "removal": ("recrem", 1)}
 LATCH_KEYS = {"enable", "data_in", "clear", "preset", "clear_preset_var1", "clear_preset_var2"}
@@ -129,7 +130,10 @@ class _ExpressionParser:
         if kind == "name":
             if value not in self.names:
                 self.fail(f"{value} is neither a pin nor a latch state of the cell")
-            return ("name", self.names[value])
+            target = self.names[value]
+            if target.startswith("~"):
+                return ("~", ("name", target[1:]))
+            return ("name", target)
         if kind == "constant":
             return ("name", f"1'b{value}")
         if value == "(":
@@ -140,19 +144,33 @@ class _ExpressionParser:
         self.fail("it ends too early" if kind is None else f"unexpected {value!r}")
 
 
-def _emit(tree, top=True):
+BITWISE = {"~": "~", "&": "&", "|": "|", "^": "^"}
+LOGICAL = {"~": "!", "&": "&&", "|": "||", "^": "^"}
+
+
+def _emit(tree, operators, top=True):
     operator, operand = tree
     if operator == "name":
         return operand
     if operator == "~":
-        return "~" + _emit(operand, top=False)
-    text = f" {operator} ".join(_emit(term, top=False) for term in operand)
+        return operators["~"] + _emit(operand, operators, top=False)
+    text = f" {operators[operator]} ".join(_emit(term, operators, top=False) for term in operand)
     return text if top else f"({text})"
+
+
+def parse_function(text, names, where):
+    """Liberty function as a tree of ("name", x), ("~", tree) and (operator, [trees])."""
+    return _ExpressionParser(text, names, where).parse()
 
 
 def expression(text, names, where):
     """Liberty function as a Verilog expression over the given name map."""
-    return _emit(_ExpressionParser(text, names, where).parse())
+    return _emit(parse_function(text, names, where), BITWISE)
+
+
+def condition(text, names, where):
+    """Liberty when as the condition of a state-dependent path."""
+    return _emit(parse_function(text, names, where), LOGICAL)
 
 
 # numbers
@@ -259,6 +277,14 @@ def _delay_pair(timing, scale):
     return values[0] if len(values) == 1 else f"({values[0]}, {values[1]})"
 
 
+def _polarity(timing, output, where):
+    sense = timing.attrs.get("timing_sense", "non_unate")
+    if sense not in POLARITIES:
+        raise VerilogError(f"{where}: {output} has timing_sense {sense!r}, not positive_unate, "
+                           "negative_unate or non_unate")
+    return POLARITIES[sense]
+
+
 def _paths(pin, names, data_source, scale, where):
     lines = []
     output = pin.args[0]
@@ -267,16 +293,19 @@ def _paths(pin, names, data_source, scale, where):
         delay = _delay_pair(timing, scale)
         if delay is None:
             raise VerilogError(f"{where}: {output} timing ({kind}) has no cell_rise or cell_fall")
-        condition = ""
+        related_pins = _related(timing, where)
+        polarity = _polarity(timing, output, where)
+        guard = ""
         if "when" in timing.attrs:
-            condition = f"if ({expression(timing.attrs['when'], names, where + ' when')}) "
-        for related in _related(timing, where):
+            label = f"{where} {output} from {' '.join(related_pins)} when"
+            guard = f"if ({condition(timing.attrs['when'], names, label)}) "
+        for related in related_pins:
             if kind in DELAY_TYPES:
-                lines.append(f"    {condition}({related} => {output}) = {delay};")
+                lines.append(f"    {guard}({related} {polarity}=> {output}) = {delay};")
             elif kind in EDGE_TYPES:
                 if data_source is None:
                     raise VerilogError(f"{where}: {kind} arc to {output} but the cell has no latch")
-                lines.append(f"    {condition}({EDGE_TYPES[kind]} {related} => "
+                lines.append(f"    {guard}({EDGE_TYPES[kind]} {related} => "
                              f"({output} : {data_source})) = {delay};")
             else:
                 raise VerilogError(f"{where}: timing_type {kind} on {output} is not supported")

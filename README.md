@@ -10,6 +10,8 @@ standard cells in ordinary rows.
 | cell | function | status |
 |---|---|---|
 | apvet_latchp_1 | positive-level D latch, Q+ = D.CLK + CLK'.Q | drawn, DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs clean in `signoff` at both corners; datasheet in `doc/datasheets/` |
+| apvet_clkgate_1 | latch-based clock gate, GCLK = CLK . EN latched while CLK is low | as apvet_latchp_1 |
+| apvet_clkmux2_1 | 2:1 clock mux, X = S ? A1 : A0 | as apvet_latchp_1 |
 | apvet_tap | NWell and substrate ties for the tapless row cells | drawn, DRC, abutment, LVS and LEF clean in `signoff` |
 
 Every other cell, deck, bench and planted fault of the plan is listed in
@@ -77,6 +79,16 @@ the tables interpolate halfway between grid points, raised by 5% or 2 ps, and a
 failure there stops the run too, so a table may lie short between grid points
 by no more than the 5% or 2 ps that signoff allows at a grid point. Leakage is an operating point of each state,
 with the nodes of a transient that set the state up as nodesets.
+
+The clock gate's setup and hold of EN against the rising clock are judged on
+GCLK: a stored 0 must keep GCLK below 20% of the supply and a stored 1 must keep
+it above 80% once it has got there, so no enable within the tables clips or
+glitches a GCLK pulse. Its clock axis has a sixth point at 0.2 ns, because at
+the slow corner its hold bends between 0.12 and 0.35 ns of clock slew and five
+points failed the halfway check there. The mux's arcs are measured at every
+side state that lets them through, and each table entry is the slowest of them.
+The S arcs are split by their `when` (A0 low and A1 high, S to X rising with S;
+A0 high and A1 low, falling).
 
 ## Continuous integration
 
