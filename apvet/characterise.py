@@ -31,6 +31,9 @@ MAX_LOAD = 0.1
 RAMP_PER_SLEW = 1 / 0.6
 # a hold is met while the stored output moves by less than this share of the swing
 HOLD_GLITCH = 0.2
+# a clock gate's enable is in time while the gated clock edge it lets through is late by
+# no more than this share of the clock to gated clock delay with the enable long settled
+PUSH_OUT = 0.10
 SEARCH_STEPS = 13
 SEARCH_RESOLUTION = 1e-12
 SEARCH_WIDENINGS = 4
@@ -439,10 +442,19 @@ class Latch:
         end = wave.time[-1]
         return measure.settled(wave.time, wave[f"v({self.output.lower()})"], vdd, end - 0.3e-9, end)
 
-    def constraint_passes(self, kind, wave, vdd, old, new):
+    def constraint_passes(self, kind, wave, vdd, old, new, enable_slew):
         if kind == "setup":
             return self.output_level(wave, vdd) == new
         return self.output_moves(wave, vdd, old) < HOLD_GLITCH
+
+    def width_passes(self, wave, vdd, data, slew):
+        return self.output_level(wave, vdd) == data
+
+    def reference_runs(self, vdd, slews):
+        return []
+
+    def take_references(self, slews, waves, vdd):
+        pass
 
 
 class ClockGate(Latch):
@@ -455,6 +467,7 @@ class ClockGate(Latch):
     def __init__(self, data="EN", enable="CLK", output="GCLK"):
         super().__init__(data, enable, output, open_level=0)
         self.clock_slews = GATE_CLOCK_SLEWS
+        self.nominal = {}
 
     def state(self, data, enable, stored):
         def term(pin, level):
@@ -466,17 +479,27 @@ class ClockGate(Latch):
         return True, False
 
     def enable_to_output(self, vdd, slew, load):
-        # the enable stays high, so the gated clock follows both clock edges
+        # the gated clock follows a clock pulse with the enable high, then falls once more
+        # after the enable has dropped while the clock was high, the other side state of the
+        # fall
         stimulus = self.start(vdd, 1)
         width = ramp(slew)
+        sharp = ramp(self.sharp)
         wait = settle(width, load)
         rise = START + 0.3e-9 + width / 2
         fall = rise + width + wait
-        stop = fall + width / 2 + wait
+        again = fall + width + wait
+        drop = again + width / 2 + wait + sharp / 2
+        late_fall = drop + sharp / 2 + 0.5e-9 + width / 2
+        stop = late_fall + width / 2 + wait
         rise_start = stimulus.edge(self.enable, rise, slew)
         fall_start = stimulus.edge(self.enable, fall, slew)
+        again_start = stimulus.edge(self.enable, again, slew)
+        stimulus.edge(self.data, drop, self.sharp)
+        late_start = stimulus.edge(self.enable, late_fall, slew)
         windows = [Window(rise_start, fall_start, self.state(1, 1, 1)),
-                   Window(fall_start, stop, self.state(1, 0, 1))]
+                   Window(fall_start, again_start, self.state(1, 0, 1)),
+                   Window(late_start, stop, self.state(0, 0, 0))]
         return Run(stimulus.sources(stop), stop, {self.output: load * 1e-12}), windows
 
     def data_passive(self, vdd, slew):
@@ -524,16 +547,53 @@ class ClockGate(Latch):
         stop = t
         return Run(stimulus.sources(stop), stop, {self.output: LOADS[0] * 1e-12}), windows
 
-    def constraint_passes(self, kind, wave, vdd, old, new):
-        # the gated clock must be clean, not just end right: a stored 0 lets it rise by less
-        # than the glitch share, and a stored 1 holds it above the same share of the rail once
-        # it has got there
+    def constraint_passes(self, kind, wave, vdd, old, new, enable_slew):
         expected = new if kind == "setup" else old
+        return self.gated_clean(wave, vdd, expected, enable_slew)
+
+    def width_passes(self, wave, vdd, data, slew):
+        return self.gated_clean(wave, vdd, data, slew)
+
+    def gated_clean(self, wave, vdd, expected, slew):
+        # after the last clock rise the gated clock must be clean, not just end right: a
+        # stored 0 lets it rise by less than the glitch share, and a stored 1 brings it up in
+        # time and holds it above the same share of the rail once it has got there
+        time = wave.time
         gated = wave[f"v({self.output.lower()})"]
+        rise = self.last_clock_rise(wave, vdd)
+        after = time >= rise
         if expected == 0:
-            return float(gated.max()) < HOLD_GLITCH * vdd
-        high = numpy.nonzero(gated >= (1 - HOLD_GLITCH) * vdd)[0]
-        return high.size > 0 and bool(numpy.all(gated[high[0]:] >= (1 - HOLD_GLITCH) * vdd))
+            return float(gated[after].max()) < HOLD_GLITCH * vdd
+        high = numpy.nonzero(after & (gated >= (1 - HOLD_GLITCH) * vdd))[0]
+        if high.size == 0 or not numpy.all(gated[high[0]:] >= (1 - HOLD_GLITCH) * vdd):
+            return False
+        late = measure.crossing(time, gated, 0.5 * vdd, True, rise) - rise
+        return late <= self.nominal_delay(slew) * (1 + PUSH_OUT)
+
+    def last_clock_rise(self, wave, vdd):
+        clock = wave[f"v({self.enable.lower()})"]
+        above = clock >= 0.5 * vdd
+        edges = numpy.nonzero(~above[:-1] & above[1:])[0]
+        if edges.size == 0:
+            raise MeasureError(f"{self.enable} never rises")
+        return measure.crossing(wave.time, clock, 0.5 * vdd, True, float(wave.time[edges[-1]]))
+
+    def nominal_delay(self, slew):
+        if slew not in self.nominal:
+            raise CharacteriseError(f"no settled {self.enable} to {self.output} delay at "
+                                    f"{slew:g} ns to judge a late edge by")
+        return self.nominal[slew]
+
+    def reference_runs(self, vdd, slews):
+        # the enable settles long before the clock rises, once for every clock slew searched
+        return [self.constraint_run(vdd, "setup", True, slew, self.sharp, 1.0e-9)
+                for slew in slews]
+
+    def take_references(self, slews, waves, vdd):
+        for slew, wave in zip(slews, waves):
+            rise = self.last_clock_rise(wave, vdd)
+            self.nominal[slew] = measure.crossing(
+                wave.time, wave[f"v({self.output.lower()})"], 0.5 * vdd, True, rise) - rise
 
 
 @dataclass
@@ -839,19 +899,21 @@ class Characterisation:
                 charges[latch.data]["fall"].append(self.charge(wave, latch.data, fall))
         elif kind == "enable":
             i, j = key
-            rise, fall = detail
+            rise, fall = detail[:2]
             load = LOADS[j] * 1e-12
             clock = wave[f"v({latch.enable.lower()})"]
             q = wave[f"v({out})"]
             rise_cause, fall_cause = latch.enable_edges()
             tables["enable_rise"][i][j] = measure.delay(time, clock, q, vdd, rise_cause, True,
                                                         rise.start, rise.stop)
-            tables["enable_fall"][i][j] = measure.delay(time, clock, q, vdd, fall_cause, False,
-                                                        fall.start, fall.stop)
+            tables["enable_fall"][i][j] = worst(
+                measure.delay(time, clock, q, vdd, fall_cause, False, window.start, window.stop)
+                for window in detail[1:])
             tables["enable_rise_slew"][i][j] = measure.transition(time, q, vdd, True, rise.start,
                                                                   rise.stop)
-            tables["enable_fall_slew"][i][j] = measure.transition(time, q, vdd, False,
-                                                                  fall.start, fall.stop)
+            tables["enable_fall_slew"][i][j] = worst(
+                measure.transition(time, q, vdd, False, window.start, window.stop)
+                for window in detail[1:])
             tables["enable_rise_energy"][i][j] = self.energy(wave, rise, leakage) \
                 - load * vdd ** 2
             tables["enable_fall_energy"][i][j] = self.energy(wave, fall, leakage)
@@ -885,7 +947,7 @@ class Characterisation:
             return latch.constraint_run(vdd, kind, rising, enable_slew, data_slew, value)
 
         def passes(wave, value):
-            return latch.constraint_passes(kind, wave, vdd, old, new)
+            return latch.constraint_passes(kind, wave, vdd, old, new, enable_slew)
 
         return make, passes
 
@@ -897,7 +959,7 @@ class Characterisation:
             return latch.width_run(vdd, slew, value, data)
 
         def passes(wave, value):
-            return latch.output_level(wave, vdd) == data
+            return latch.width_passes(wave, vdd, data, slew)
 
         return make, passes
 
@@ -908,6 +970,10 @@ class Characterisation:
         clock_slews = self.cell.clock_slews
         data_slews = self.cell.data_slews
         rows, columns = len(clock_slews), len(data_slews)
+        slews = sorted(set(between(clock_slews)) | set(between(WIDTH_SLEWS)))
+        references = self.cell.reference_runs(self.vdd, slews)
+        if references:
+            self.cell.take_references(slews, self.bench.simulate(references), self.vdd)
         for diagonal in range(rows + columns - 1):
             searches = []
             for kind in ("setup", "hold"):

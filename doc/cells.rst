@@ -183,10 +183,13 @@ sg13g2_lgcp_1.
 
 Setup and hold of EN are taken against the rising edge of CLK, where the latch
 closes.
-They are judged on GCLK itself: a stored 0 must keep GCLK below 20% of the
-supply, and a stored 1 must keep it above 80% once it has got there.
-A late enable therefore never shows as a clipped or glitching GCLK pulse within
-the setup and hold that the Liberty gives.
+They are judged on GCLK itself.
+A stored 0 must keep GCLK below 20% of the supply.
+A stored 1 must bring GCLK through 50% no more than 10% later than with EN long
+settled, and keep it above 80% once it has got there.
+A late enable therefore never shows as a clipped, delayed or glitching GCLK
+pulse within the setup and hold that the Liberty gives.
+The shortest low pulse of CLK is judged the same way.
 
 apvet_clkmux2_1
 ---------------

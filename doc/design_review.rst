@@ -453,3 +453,66 @@ across every bracket swept (so the hold criterion gives one boundary), that the
 check runs the same stimulus and criterion as the searches, that it refuses the
 earlier 3 x 3 tables at 15 of 68 midpoints, and that the typical Liberty is
 reproduced byte for byte from the committed code.
+
+Clock cells
+-----------
+
+The clock gate's and the clock mux's timing recipes (the clock gate's setup,
+hold and pulse width judged on GCLK, its 6 x 5 constraint grid, and the mux's
+arcs taken at the slowest side state) were reviewed by one fresh reader, who
+ran the characteriser's own stimuli on the extracted netlists and read the
+Liberty into OpenSTA and Yosys.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - G1
+     - high
+     - Setup of a rising EN and hold of a falling EN were found where the latch
+       stops taking the 1, so the GCLK edge that the enable lets through came
+       late by far more than the CLK to GCLK table (typical, sharp edges: 164.7
+       ps at 5% above the setup, against 55.4 ps with EN settled). A timing
+       tool would accept the enable and see no late clock. The window between
+       setup and hold was 0.6 ps, against about 38 ps in sg13g2_lgcp_1.
+     - A stored 1 must also bring GCLK through 50% no more than 10% later than
+       with EN long settled, measured at the same clock slew before the
+       searches.
+     - ``tests/test_characterise.py`` (an edge just inside and just past 10%,
+       and a missing settled delay). ``signoff run signoff/apvet.toml``, check
+       arcs.
+   * - G2
+     - medium
+     - The shortest low pulse of CLK that takes a 1 was judged on the final
+       level alone, with the same late GCLK edge (88.3 ps pulse, 235.8 ps to
+       GCLK against 55.4 ps).
+     - The same 10% bound on the GCLK edge after the pulse.
+     - As G1.
+   * - G3
+     - low
+     - The CLK to GCLK fall was measured with EN high, while EN dropped during
+       the high phase makes GCLK fall up to 2.6 ps later (slow corner, 0.1 ns,
+       50 fF).
+     - The fall is also measured after EN has dropped, and the table takes the
+       later of the two.
+     - ``tests/test_characterise.py``, on sg13g2_lgcp_1.
+   * - G4
+     - low
+     - The select inverter drives the NMOS of the A0 gate and the PMOS of the
+       A1 gate, while S drives the other two directly, so A0 and A1 to X part
+       by about 6% at 0.01 ns and 1 fF, against under 2% at the middle point.
+     - Kept. The limit is set at the middle point (0.1 ns, 12 fF), where the
+       typical Liberty gives 1.4%.
+     - ``tests/test_skew.py``: the middle point passes, and the fastest point is
+       a listed miss.
+
+The reader also found that the Liberty of both cells reads into OpenSTA and
+Yosys without a warning, that every state in which X depends on S has an S
+arc, that the A0 and A1 arcs differ by under 0.03 ps between their side states,
+and that the 6 x 5 grid passes 96 extra probes at 5% above the table between
+0.13 and 0.33 ns of clock slew at the slow corner.

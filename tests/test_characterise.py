@@ -161,8 +161,12 @@ def test_worst_tables_of_nothing_are_refused():
 
 
 class Wave:
-    def __init__(self, gated):
-        self.signals = {"v(gclk)": numpy.array(gated)}
+    """A clock rising through 0.6 V at 100 ps and a gated clock given sample by sample."""
+
+    def __init__(self, gated, step=10e-12):
+        self.time = numpy.arange(len(gated)) * step
+        clock = numpy.clip((self.time - 90e-12) / 20e-12, 0, 1) * 1.2
+        self.signals = {"v(clk)": clock, "v(gclk)": numpy.array(gated, dtype=float)}
 
     def __getitem__(self, name):
         return self.signals[name]
@@ -171,24 +175,59 @@ class Wave:
 GLITCH = characterise.HOLD_GLITCH * 1.2
 
 
+def gate_with_nominal(delay=50e-12):
+    gate = ClockGate()
+    gate.nominal[0.1] = delay
+    return gate
+
+
+def rising_at(crossing, samples=40, step=10e-12):
+    # a gated clock crossing 0.6 V at the given time, a 20 ps ramp
+    time = numpy.arange(samples) * step
+    return list(numpy.clip((time - crossing + 10e-12) / 20e-12, 0, 1) * 1.2)
+
+
 @pytest.mark.parametrize("peak, passes", [(GLITCH - 0.01, True), (GLITCH + 0.01, False)])
 def test_gated_clock_held_low_allows_a_glitch_below_the_share(peak, passes):
-    wave = Wave([0.0, peak, 0.0, 0.0])
-    gate = ClockGate()
-    assert gate.constraint_passes("setup", wave, 1.2, 1, 0) is passes
-    assert gate.constraint_passes("hold", wave, 1.2, 0, 1) is passes
+    wave = Wave([0.0] * 12 + [peak] + [0.0] * 10)
+    gate = gate_with_nominal()
+    assert gate.constraint_passes("setup", wave, 1.2, 1, 0, 0.1) is passes
+    assert gate.constraint_passes("hold", wave, 1.2, 0, 1, 0.1) is passes
 
 
 @pytest.mark.parametrize("dip, passes", [(1.2 - GLITCH + 0.01, True), (1.2 - GLITCH - 0.01, False)])
 def test_gated_clock_held_high_must_not_dip_once_high(dip, passes):
-    wave = Wave([0.0, 0.6, 1.2, dip, 1.2])
-    gate = ClockGate()
-    assert gate.constraint_passes("setup", wave, 1.2, 0, 1) is passes
-    assert gate.constraint_passes("hold", wave, 1.2, 1, 0) is passes
+    gated = rising_at(140e-12)
+    gated[30] = dip
+    gate = gate_with_nominal()
+    assert gate.constraint_passes("setup", Wave(gated), 1.2, 0, 1, 0.1) is passes
+    assert gate.constraint_passes("hold", Wave(gated), 1.2, 1, 0, 0.1) is passes
+
+
+@pytest.mark.parametrize("late, passes", [(54e-12, True), (56e-12, False)])
+def test_gated_clock_edge_late_by_the_push_out_share(late, passes):
+    # 50 ps settled, so 10% later is the last edge in time
+    gate = gate_with_nominal(50e-12)
+    wave = Wave(rising_at(100e-12 + late))
+    assert gate.constraint_passes("setup", wave, 1.2, 0, 1, 0.1) is passes
+    assert gate.width_passes(wave, 1.2, 1, 0.1) is passes
 
 
 def test_gated_clock_that_never_rises_fails_a_stored_one():
-    assert not ClockGate().constraint_passes("hold", Wave([0.0, 0.5, 0.9, 0.9]), 1.2, 1, 0)
+    wave = Wave([0.0] * 12 + [0.5, 0.9] + [0.9] * 10)
+    assert not gate_with_nominal().constraint_passes("hold", wave, 1.2, 1, 0, 0.1)
+
+
+def test_a_late_edge_cannot_be_judged_without_the_settled_delay():
+    with pytest.raises(CharacteriseError, match="settled CLK to GCLK delay"):
+        ClockGate().constraint_passes("setup", Wave(rising_at(150e-12)), 1.2, 0, 1, 0.2)
+
+
+def test_a_clock_that_never_rises_fails():
+    wave = Wave([0.0] * 20)
+    wave.signals["v(clk)"] = numpy.zeros(20)
+    with pytest.raises(MeasureError, match="never rises"):
+        gate_with_nominal().constraint_passes("setup", wave, 1.2, 0, 1, 0.1)
 
 
 def test_clock_gate_states_name_the_gated_clock_only_while_the_clock_is_high():
@@ -462,15 +501,19 @@ def test_one_clock_run_on_the_pdk_clock_gate(tmp_path):
     assert netlist.is_file(), "make build/extracted/sg13g2_lgcp_1.spice first"
     bench = Bench(netlist, "sg13g2_lgcp_1", TYP, tmp_path / "run")
     gate = ClockGate("GATE", "CLK", "GCLK")
-    run, (rise, fall) = gate.enable_to_output(1.2, 0.1, 0.012)
+    run, (rise, fall, late_fall) = gate.enable_to_output(1.2, 0.1, 0.012)
     wave = bench.simulate([run])[0]
     clock, gated = wave["v(clk)"], wave["v(gclk)"]
+    # the fall with the enable dropped is the other side state, and no faster
+    late = measure.delay(wave.time, clock, gated, 1.2, False, False, late_fall.start,
+                         late_fall.stop)
     rise_delay = measure.delay(wave.time, clock, gated, 1.2, True, True, rise.start, rise.stop)
     fall_delay = measure.delay(wave.time, clock, gated, 1.2, False, False, fall.start, fall.stop)
     kit_rise, kit_fall = kit_arc("sg13g2_lgcp_1", "GCLK", "CLK")
     assert abs(kit_rise / kit_fall - 1) > 0.05
     assert rise_delay == pytest.approx(kit_rise, rel=0.1)
     assert fall_delay == pytest.approx(kit_fall, rel=0.1)
+    assert late >= fall_delay - 1e-12
 
 
 def test_a_grid_with_one_more_clock_slew_is_searched_whole():

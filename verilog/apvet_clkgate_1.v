@@ -14,9 +14,9 @@ module apvet_clkgate_1 (CLK, EN, GCLK);
   assign GCLK = CLK & IQ;
 
   specify
-    (CLK => GCLK) = (0.128908, 0.115131);
-    $width(negedge CLK, 0.13369);
-    $setuphold(posedge CLK, posedge EN, 0.0727005, -0.0717487);
-    $setuphold(posedge CLK, negedge EN, 0.17397, -0.173352);
+    (CLK => GCLK) = (0.128908, 0.115565);
+    $width(negedge CLK, 0.166779);
+    $setuphold(posedge CLK, posedge EN, 0.146549, -0.0717487);
+    $setuphold(posedge CLK, negedge EN, 0.17397, -0.163223);
   endspecify
 endmodule

@@ -80,10 +80,12 @@ failure there stops the run too, so a table may lie short between grid points
 by no more than the 5% or 2 ps that signoff allows at a grid point. Leakage is an operating point of each state,
 with the nodes of a transient that set the state up as nodesets.
 
-The clock gate's setup and hold of EN against the rising clock are judged on
-GCLK: a stored 0 must keep GCLK below 20% of the supply and a stored 1 must keep
-it above 80% once it has got there, so no enable within the tables clips or
-glitches a GCLK pulse. Its clock axis has a sixth point at 0.2 ns, because at
+The clock gate's setup and hold of EN against the rising clock, and its
+shortest low clock pulse, are judged on GCLK after the clock rises. A stored 0
+must keep GCLK below 20% of the supply. A stored 1 must bring GCLK through 50%
+no more than 10% later than with EN long settled, and keep it above 80% once it
+has got there, so no enable within the tables clips, delays or glitches a GCLK
+pulse. Its clock axis has a sixth point at 0.2 ns, because at
 the slow corner its hold bends between 0.12 and 0.35 ns of clock slew and five
 points failed the halfway check there. The mux's arcs are measured at every
 side state that lets them through, and each table entry is the slowest of them.
