@@ -1085,96 +1085,61 @@ class Characterisation:
         enable_type = "rising_edge" if latch.open_level == 1 else "falling_edge"
         closing = "falling" if latch.open_level == 1 else "rising"
         width_key = "rise_constraint" if latch.open_level == 1 else "fall_constraint"
-        states = sorted(leakage)
+        gate = latch.kind == "clock_gate"
+
+        def arc(related, sense, timing_type, prefix):
+            return {"related_pin": related, "timing_sense": sense, "timing_type": timing_type,
+                    "cell_rise": scaled(f"{prefix}_rise", ns),
+                    "rise_transition": scaled(f"{prefix}_rise_slew", ns),
+                    "cell_fall": scaled(f"{prefix}_fall", ns),
+                    "fall_transition": scaled(f"{prefix}_fall_slew", ns)}
+
+        def energy(related, prefix):
+            return {"related_pin": related,
+                    "rise_power": scaled(f"{prefix}_rise_energy", pj),
+                    "fall_power": scaled(f"{prefix}_fall_energy", pj)}
+
+        if gate:
+            output = {"name": latch.output, "direction": "output",
+                      "function": f"{latch.enable}&IQ", "flags": ["clock_gate_out_pin"],
+                      "max_capacitance": MAX_LOAD,
+                      "timing": [arc(latch.enable, "positive_unate", "combinational", "enable")],
+                      "internal_power": [energy(latch.enable, "enable")]}
+        else:
+            output = {"name": latch.output, "direction": "output", "function": "IQ",
+                      "max_capacitance": MAX_LOAD,
+                      "timing": [arc(latch.data, "positive_unate", "combinational", "data"),
+                                 arc(latch.enable, "non_unate", enable_type, "enable")],
+                      "internal_power": [energy(latch.data, "data"),
+                                         energy(latch.enable, "enable")]}
+        checks = [{"related_pin": latch.enable, "timing_type": f"{kind}_{closing}",
+                   "template": constraint_template,
+                   "rise_constraint": constraint_table(kind, "rise"),
+                   "fall_constraint": constraint_table(kind, "fall")} for kind in ("setup", "hold")]
+        width = {"related_pin": latch.enable, "timing_type": "min_pulse_width",
+                 width_key: [constraints[f"width/{slew}"] * ns for slew in WIDTH_SLEWS]}
+        data = {"name": latch.data, "direction": "input", **capacitance(latch.data),
+                "timing": checks, "internal_power": passive_groups(latch.data)}
+        enable = {"name": latch.enable, "direction": "input", "clock": True,
+                  **capacitance(latch.enable), "timing": [width],
+                  "internal_power": passive_groups(latch.enable)}
+
         model = {
             "cell": self.bench.cell,
             "corner": self.bench.corner.name,
             "kind": latch.kind,
             "area": self.area,
-            "leakage": {state: leakage[state] for state in states},
+            "leakage": {state: leakage[state] for state in sorted(leakage)},
             "runs": self.bench.runs,
             "latch": {"enable": latch.enable if latch.open_level == 1 else f"!{latch.enable}",
                       "data_in": latch.data},
+            "pins": [output, data, enable],
         }
-        if latch.kind == "clock_gate":
+        if gate:
             model["attributes"] = {"clock_gating_integrated_cell": "latch_posedge"}
-            model["pins"] = [
-                {"name": latch.output, "direction": "output", "function": f"{latch.enable}&IQ",
-                 "flags": ["clock_gate_out_pin"], "max_capacitance": MAX_LOAD,
-                 "timing": [
-                     {"related_pin": latch.enable, "timing_sense": "positive_unate",
-                      "timing_type": "combinational",
-                      "cell_rise": scaled("enable_rise", ns),
-                      "rise_transition": scaled("enable_rise_slew", ns),
-                      "cell_fall": scaled("enable_fall", ns),
-                      "fall_transition": scaled("enable_fall_slew", ns)}],
-                 "internal_power": [
-                     {"related_pin": latch.enable,
-                      "rise_power": scaled("enable_rise_energy", pj),
-                      "fall_power": scaled("enable_fall_energy", pj)}]},
-                {"name": latch.data, "direction": "input", "flags": ["clock_gate_enable_pin"],
-                 **capacitance(latch.data),
-                 "timing": [
-                     {"related_pin": latch.enable, "timing_type": f"setup_{closing}",
-                      "template": constraint_template,
-                      "rise_constraint": constraint_table("setup", "rise"),
-                      "fall_constraint": constraint_table("setup", "fall")},
-                     {"related_pin": latch.enable, "timing_type": f"hold_{closing}",
-                      "template": constraint_template,
-                      "rise_constraint": constraint_table("hold", "rise"),
-                      "fall_constraint": constraint_table("hold", "fall")}],
-                 "internal_power": passive_groups(latch.data)},
-                {"name": latch.enable, "direction": "input", "clock": True,
-                 "flags": ["clock_gate_clock_pin"], **capacitance(latch.enable),
-                 "timing": [
-                     {"related_pin": latch.enable, "timing_type": "min_pulse_width",
-                      width_key: [constraints[f"width/{slew}"] * ns for slew in WIDTH_SLEWS]}],
-                 "internal_power": passive_groups(latch.enable)},
-            ]
-            return model
-        model["pins"] = [
-                {"name": latch.output, "direction": "output", "function": "IQ",
-                 "max_capacitance": MAX_LOAD,
-                 "timing": [
-                     {"related_pin": latch.data, "timing_sense": "positive_unate",
-                      "timing_type": "combinational",
-                      "cell_rise": scaled("data_rise", ns),
-                      "rise_transition": scaled("data_rise_slew", ns),
-                      "cell_fall": scaled("data_fall", ns),
-                      "fall_transition": scaled("data_fall_slew", ns)},
-                     {"related_pin": latch.enable, "timing_sense": "non_unate",
-                      "timing_type": enable_type,
-                      "cell_rise": scaled("enable_rise", ns),
-                      "rise_transition": scaled("enable_rise_slew", ns),
-                      "cell_fall": scaled("enable_fall", ns),
-                      "fall_transition": scaled("enable_fall_slew", ns)}],
-                 "internal_power": [
-                     {"related_pin": latch.data,
-                      "rise_power": scaled("data_rise_energy", pj),
-                      "fall_power": scaled("data_fall_energy", pj)},
-                     {"related_pin": latch.enable,
-                      "rise_power": scaled("enable_rise_energy", pj),
-                      "fall_power": scaled("enable_fall_energy", pj)}]},
-                {"name": latch.data, "direction": "input", **capacitance(latch.data),
-                 "timing": [
-                     {"related_pin": latch.enable, "timing_type": f"setup_{closing}",
-                      "template": constraint_template,
-                      "rise_constraint": constraint_table("setup", "rise"),
-                      "fall_constraint": constraint_table("setup", "fall")},
-                     {"related_pin": latch.enable, "timing_type": f"hold_{closing}",
-                      "template": constraint_template,
-                      "rise_constraint": constraint_table("hold", "rise"),
-                      "fall_constraint": constraint_table("hold", "fall")}],
-                 "internal_power": passive_groups(latch.data)},
-                {"name": latch.enable, "direction": "input", "clock": True,
-                 **capacitance(latch.enable),
-                 "timing": [
-                     {"related_pin": latch.enable, "timing_type": "min_pulse_width",
-                      width_key: [constraints[f"width/{slew}"] * ns for slew in WIDTH_SLEWS]}],
-                 "internal_power": passive_groups(latch.enable)},
-        ]
+            data["flags"] = ["clock_gate_enable_pin"]
+            enable["flags"] = ["clock_gate_clock_pin"]
         return model
-
 
 CELLS = {
     "apvet_latchp_1": lambda: Latch("D", "CLK", "Q", open_level=1),
