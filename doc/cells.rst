@@ -191,6 +191,9 @@ A late enable therefore never shows as a clipped, delayed or glitching GCLK
 pulse within the setup and hold that the Liberty gives.
 The shortest low pulse of CLK is judged the same way.
 
+Delays, setup and hold, pulse width, energy and leakage at both corners, beside
+those of sg13g2_lgcp_1, are given in the apvet_clkgate_1 datasheet.
+
 apvet_clkmux2_1
 ---------------
 
@@ -244,6 +247,9 @@ Area is 4.80 um by 3.78 um (10 sites, 18.14 um2), the same as sg13g2_mux2_1.
 The Liberty's A0 and A1 delays must agree within 5% at the typical corner's
 middle index point (0.1 ns, 12 fF); ``python -m apvet.skew`` reads them from
 the Liberty and the test suite applies the limit to ``lib/``.
+
+Delays, energy and leakage at both corners, beside those of sg13g2_mux2_1, are
+given in the apvet_clkmux2_1 datasheet.
 
 .. list-table:: Devices (L = 0.13 um throughout)
    :header-rows: 1

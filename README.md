@@ -98,19 +98,21 @@ A0 high and A1 low, falling).
 `make`, then `signoff run signoff/apvet.toml`, then `make test`, prints each
 stage's wall time and prints `signoff/pending`. It runs with an empty `HOME`.
 
-Stage times of `.ci/run` on a clean clone of commit b526098, on a machine of
+Stage times of `.ci/run` on a clean clone of commit 2b2c5b6, on a machine of
 8 cores limited to 2 with `taskset -c 0,1`:
 
 | stage | 2 cores |
 |---|---|
-| setup (pip) | 10 s |
-| build (2 cells: Tcl, Magic, extraction; Liberty of apvet_latchp_1 at both corners) | 415 s |
+| setup (pip) | 11 s |
+| build (4 cells: Tcl, Magic, extraction; Liberty of apvet_latchp_1, apvet_clkgate_1 and apvet_clkmux2_1 at both corners) | 783 s |
 | signoff run, whole, with one planted fault | 68 s |
-| tests | 11 s |
-| total | 504 s |
+| tests | 18 s |
+| total | 880 s |
 
-Nearly all of the build is the characterisation of apvet_latchp_1, 1,216
-transients at the typical corner and 1,233 at the slow one.
+Nearly all of the build is the characterisation, one worker a cell and corner.
+The transients at the typical and the slow corner number 1,216 and 1,233 for
+apvet_latchp_1, 1,361 and 1,390 for apvet_clkgate_1 and 337 each for
+apvet_clkmux2_1.
 
 The plan's budget for the whole signoff run on 2 cores is 30 minutes, and for
 Magic layout and LEF of 11 cells 2 minutes.
