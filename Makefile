@@ -13,7 +13,7 @@ RESULTS := $(foreach corner,$(CORNERS),$(TIMED:%=build/characterise/$(corner)/%.
 LIB := $(CORNERS:%=build/lib/apvet_%.lib)
 results = $(TIMED:%=build/characterise/$(1)/%.json)
 VERILOG := $(CELLS:%=build/verilog/%.v)
-LAYOUT := apvet/cli.py apvet/magic.py apvet/template.py apvet/views/lef.py template/slice.toml
+LAYOUT := apvet/cli.py apvet/magic.py apvet/row.py apvet/template.py apvet/views/lef.py template/slice.toml
 CHARACTERISER := apvet/characterise.py apvet/ngspice.py apvet/measure.py signoff/apvet.limits.toml
 
 .PHONY: all layout draw extract lib verilog views setup signoff test setup-slew kit-check datasheets clean

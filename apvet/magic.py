@@ -71,6 +71,12 @@ class Script:
         self.rect("metal1", cut.x0 - metal_x, cut.y0 - metal_y, cut.x1 + metal_x, cut.y1 + metal_y)
         return cut
 
+    def strip(self, x, bottom, top, contacts):
+        """Diffusion contacts on one column, (kind, y) each, joined by a Metal1 strip."""
+        for kind, y in contacts:
+            self.diff_contact(kind, x, y, metal_x=0)
+        self.rect("metal1", x - 0.08, bottom, x + 0.08, top)
+
     def poly_contact(self, cx, cy, pad_x0=None, metal_x=METAL_ENCLOSURE, metal_y=0.0):
         """Poly contact with its 0.30 um pad; pad_x0 shifts the pad sideways."""
         cut = square(cx, cy)

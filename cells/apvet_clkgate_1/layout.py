@@ -1,26 +1,14 @@
 from apvet.magic import Box, Script, pmos_fits, row_frame, snap
+from apvet.row import (ENDCAP, GATE, N_BOTTOM, N_DRAIN_Y, N_SOURCE_Y, N_WIDTH, OUT_N_CONTACTS,
+                       OUT_N_WIDTH, OUT_P_CONTACTS, OUT_P_WIDTH, P_HIGH_Y, P_LOW_Y, P_TOP, P_WIDTH)
 
 CELL = "apvet_clkgate_1"
 
 # device rows
-N_BOTTOM = 0.48
-N_WIDTH = 0.42
-P_TOP = 3.30
-P_WIDTH = 0.84
 NAND_N_WIDTH = 0.64
-OUT_N_WIDTH = 0.66
-OUT_P_WIDTH = 1.00
-GATE = 0.13
-ENDCAP = 0.18
 
 # contact rows
-N_SOURCE_Y = 0.63
-N_DRAIN_Y = 0.73
-P_LOW_Y = 2.61
-P_HIGH_Y = 3.15
 GATE_N_LOW_Y = 0.97
-OUT_N_CONTACTS = (0.63, 0.99)
-OUT_P_CONTACTS = (2.45, 2.80, 3.15)
 
 # channel between the device rows
 STORE_N_LOW = 1.07
@@ -144,19 +132,14 @@ def build(template, storage_spacing=None):
     script.rect("metal1", supply_x - 0.13, P_HIGH_Y - 0.08, supply_x + 0.13, height)
 
     # drain strips
-    def strip(x, bottom, top, contacts):
-        for kind, y in contacts:
-            script.diff_contact(kind, x, y, metal_x=0)
-        script.rect("metal1", x - 0.08, bottom, x + 0.08, top)
-
     drains = [("n", N_DRAIN_Y), ("p", P_LOW_Y), ("p", P_HIGH_Y)]
     clkb_x = snap(left + 0.15)
-    strip(clkb_x, N_DRAIN_Y - 0.13, P_HIGH_Y + 0.13, drains)
+    script.strip(clkb_x, N_DRAIN_Y - 0.13, P_HIGH_Y + 0.13, drains)
     x_x = snap(x_contact + 0.08)
-    strip(x_x, N_DRAIN_Y - 0.13, STORE_N_LOW + 0.08, drains[:1])
-    strip(x_x, P_LOW_Y - 0.13, P_HIGH_Y + 0.13, drains[1:])
+    script.strip(x_x, N_DRAIN_Y - 0.13, STORE_N_LOW + 0.08, drains[:1])
+    script.strip(x_x, P_LOW_Y - 0.13, P_HIGH_Y + 0.13, drains[1:])
     gclk_contacts = [("n", y) for y in OUT_N_CONTACTS] + [("p", y) for y in OUT_P_CONTACTS]
-    strip(gclk_x, OUT_N_CONTACTS[0] - 0.13, OUT_P_CONTACTS[-1] + 0.13, gclk_contacts)
+    script.strip(gclk_x, OUT_N_CONTACTS[0] - 0.13, OUT_P_CONTACTS[-1] + 0.13, gclk_contacts)
 
     # CLK_N: inverter drain to the foot of the Z
     script.rect("metal1", clkb_x - 0.08, LOW_TRACK - 0.08, clkb_cut.x1, LOW_TRACK + 0.08)

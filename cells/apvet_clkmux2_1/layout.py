@@ -1,16 +1,8 @@
 from apvet.magic import Box, Script, pmos_fits, row_frame, snap
+from apvet.row import (ENDCAP, GATE, N_BOTTOM, N_DRAIN_Y, N_SOURCE_Y, N_WIDTH, OUT_N_CONTACTS,
+                       OUT_N_WIDTH, OUT_P_CONTACTS, OUT_P_WIDTH, P_HIGH_Y, P_LOW_Y, P_TOP, P_WIDTH)
 
 CELL = "apvet_clkmux2_1"
-
-# device rows
-N_BOTTOM = 0.48
-N_WIDTH = 0.42
-P_TOP = 3.30
-P_WIDTH = 0.84
-OUT_N_WIDTH = 0.66
-OUT_P_WIDTH = 1.00
-GATE = 0.13
-ENDCAP = 0.18
 
 # the transmission gates sit higher in the N row and lower in the P row than the other
 # devices, so that mux leaves on a Metal1 track under them and s_n crosses on one over
@@ -21,14 +13,8 @@ UNDER_TRACK = 0.52
 OVER_TRACK = 3.26
 
 # contact rows
-N_SOURCE_Y = 0.63
-N_DRAIN_Y = 0.73
-P_LOW_Y = 2.61
-P_HIGH_Y = 3.15
 GATE_N_Y = 0.86
 GATE_P_CONTACTS = (2.55, 2.89)
-OUT_N_CONTACTS = (0.63, 0.99)
-OUT_P_CONTACTS = (2.45, 2.80, 3.15)
 
 # channel between the device rows
 SN_LOW = 1.26
