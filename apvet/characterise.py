@@ -126,6 +126,11 @@ def worst(values):
     return max(values)
 
 
+def when(terms):
+    """Liberty's when text of (pin, level) pairs."""
+    return "&".join(pin if level else f"!{pin}" for pin, level in terms)
+
+
 def worst_tables(sets):
     """Entry by entry, the worst of several sets of equally named tables."""
     if not sets:
@@ -286,11 +291,12 @@ class Latch:
         return opening, opening
 
     # state names in Liberty's when syntax
-    def state(self, data, enable, output):
-        def term(pin, level):
-            return pin if level else f"!{pin}"
-        return "&".join([term(self.data, data), term(self.enable, enable),
-                         term(self.output, output)])
+    def state(self, data, enable, stored):
+        return when([(self.data, data), (self.enable, enable),
+                     (self.output, self.output_of(enable, stored))])
+
+    def output_of(self, enable, stored):
+        return stored
 
     def start(self, vdd, data):
         return Stimulus(vdd, {self.data: data, self.enable: self.open_level})
@@ -450,10 +456,7 @@ class Latch:
     def width_passes(self, wave, vdd, data, slew):
         return self.output_level(wave, vdd) == data
 
-    def reference_runs(self, vdd, slews):
-        return []
-
-    def take_references(self, slews, waves, vdd):
+    def settle_references(self, bench, vdd, slews):
         pass
 
 
@@ -469,11 +472,8 @@ class ClockGate(Latch):
         self.clock_slews = GATE_CLOCK_SLEWS
         self.nominal = {}
 
-    def state(self, data, enable, stored):
-        def term(pin, level):
-            return pin if level else f"!{pin}"
-        return "&".join([term(self.data, data), term(self.enable, enable),
-                         term(self.output, enable and stored)])
+    def output_of(self, enable, stored):
+        return enable and stored
 
     def enable_edges(self):
         return True, False
@@ -567,8 +567,11 @@ class ClockGate(Latch):
         high = numpy.nonzero(after & (gated >= (1 - HOLD_GLITCH) * vdd))[0]
         if high.size == 0 or not numpy.all(gated[high[0]:] >= (1 - HOLD_GLITCH) * vdd):
             return False
-        late = measure.crossing(time, gated, 0.5 * vdd, True, rise) - rise
-        return late <= self.nominal_delay(slew) * (1 + PUSH_OUT)
+        return self.gated_delay(wave, vdd, rise) <= self.nominal_delay(slew) * (1 + PUSH_OUT)
+
+    def gated_delay(self, wave, vdd, rise):
+        gated = wave[f"v({self.output.lower()})"]
+        return measure.crossing(wave.time, gated, 0.5 * vdd, True, rise) - rise
 
     def last_clock_rise(self, wave, vdd):
         clock = wave[f"v({self.enable.lower()})"]
@@ -584,16 +587,12 @@ class ClockGate(Latch):
                                     f"{slew:g} ns to judge a late edge by")
         return self.nominal[slew]
 
-    def reference_runs(self, vdd, slews):
+    def settle_references(self, bench, vdd, slews):
         # the enable settles long before the clock rises, once for every clock slew searched
-        return [self.constraint_run(vdd, "setup", True, slew, self.sharp, 1.0e-9)
+        runs = [self.constraint_run(vdd, "setup", True, slew, self.sharp, 1.0e-9)
                 for slew in slews]
-
-    def take_references(self, slews, waves, vdd):
-        for slew, wave in zip(slews, waves):
-            rise = self.last_clock_rise(wave, vdd)
-            self.nominal[slew] = measure.crossing(
-                wave.time, wave[f"v({self.output.lower()})"], 0.5 * vdd, True, rise) - rise
+        for slew, wave in zip(slews, bench.simulate(runs)):
+            self.nominal[slew] = self.gated_delay(wave, vdd, self.last_clock_rise(wave, vdd))
 
 
 @dataclass
@@ -623,7 +622,7 @@ class Combinational:
         return (self.output,)
 
     def state(self, levels):
-        return "&".join(pin if levels[pin] else f"!{pin}" for pin in self.inputs)
+        return when((pin, levels[pin]) for pin in self.inputs)
 
     def toggle(self, vdd, pin, side, slew, load):
         # the pin rises and falls once with the other inputs held at the side state
@@ -702,6 +701,19 @@ class Characterisation:
         supplied = -self.vdd * measure.integral(time, wave[self.supply], window.start, window.stop)
         return supplied - leakage[window.state] * 1e-12 * (window.stop - window.start)
 
+    def capacitance(self, charges, pin):
+        pf = 1e12
+        rise = measure.middle(charges[pin]["rise"]) / self.vdd * pf
+        fall = measure.middle(charges[pin]["fall"]) / self.vdd * pf
+        every = measure.middle(charges[pin]["rise"] + charges[pin]["fall"]) / self.vdd * pf
+        return {"capacitance": every, "rise_capacitance": rise, "fall_capacitance": fall}
+
+    def passive_groups(self, passive, pin):
+        pj = 1e12
+        return [{"when": when, "rise_power": [e * pj for e in edges["rise"]],
+                 "fall_power": [e * pj for e in edges["fall"]]}
+                for when, edges in sorted(passive[pin].items())]
+
     def charge(self, wave, pin, window):
         return abs(measure.integral(wave.time, wave[f"i(v{pin.lower()})"], window.start,
                                     window.stop))
@@ -764,13 +776,13 @@ class Characterisation:
         leakage = self.leakage()
 
         runs, plan = [], []
-        for number_, arc in enumerate(gate.arcs):
+        for arc_index, arc in enumerate(gate.arcs):
             for side in arc.sides:
                 for i, slew in enumerate(SLEWS):
                     for j, load in enumerate(LOADS):
                         run, windows = gate.toggle(vdd, arc.pin, side, slew, load)
                         runs.append(run)
-                        plan.append((number_, (i, j), windows))
+                        plan.append((arc_index, (i, j), windows))
         for pin, side in gate.passive:
             for i, slew in enumerate(SLEWS):
                 run, windows = gate.toggle(vdd, pin, side, slew, LOADS[0])
@@ -785,10 +797,10 @@ class Characterisation:
         passive = {}
         charges = {pin: {"rise": [], "fall": []} for pin in gate.inputs}
         out = gate.output.lower()
-        for (number_, key, windows), wave in zip(plan, waves):
+        for (arc_index, key, windows), wave in zip(plan, waves):
             time = wave.time
             try:
-                if number_ is None:
+                if arc_index is None:
                     pin, i = key
                     for window, edge in zip(windows, ("rise", "fall")):
                         passive.setdefault(pin, {}).setdefault(
@@ -796,10 +808,10 @@ class Characterisation:
                             edge, [None] * len(SLEWS))[i] = self.energy(wave, window, leakage)
                         charges[pin][edge].append(self.charge(wave, pin, window))
                     continue
-                arc = gate.arcs[number_]
+                arc = gate.arcs[arc_index]
                 i, j = key
                 side = windows[0].state
-                tables = found.setdefault((number_, side), {
+                tables = found.setdefault((arc_index, side), {
                     name: [[None] * size[1] for _ in range(size[0])] for name in names})
                 load = LOADS[j] * 1e-12
                 cause = wave[f"v({arc.pin.lower()})"]
@@ -819,12 +831,12 @@ class Characterisation:
                         charges[arc.pin]["rise" if cause_rising else "fall"].append(
                             self.charge(wave, arc.pin, window))
             except MeasureError as error:
-                raise CharacteriseError(f"{arc.pin if number_ is not None else key[0]} run at "
+                raise CharacteriseError(f"{arc.pin if arc_index is not None else key[0]} run at "
                                         f"{key}: {error}") from None
 
         arcs = []
-        for number_, arc in enumerate(gate.arcs):
-            sets = [tables for (index, _), tables in found.items() if index == number_]
+        for arc_index, arc in enumerate(gate.arcs):
+            sets = [tables for (index, _), tables in found.items() if index == arc_index]
             if len(sets) != len(arc.sides):
                 raise CharacteriseError(f"arc from {arc.pin}: {len(sets)} side states measured "
                                         f"of {len(arc.sides)}")
@@ -835,7 +847,6 @@ class Characterisation:
         gate = self.cell
         ns = 1e9
         pj = 1e12
-        pf = 1e12
 
         def scaled(table, factor):
             return [[value * factor for value in row] for row in table]
@@ -860,15 +871,8 @@ class Characterisation:
         pins = [{"name": gate.output, "direction": "output", "function": gate.function,
                  "max_capacitance": MAX_LOAD, "timing": timing, "internal_power": power}]
         for pin in gate.inputs:
-            rise = measure.middle(charges[pin]["rise"]) / self.vdd * pf
-            fall = measure.middle(charges[pin]["fall"]) / self.vdd * pf
-            every = measure.middle(charges[pin]["rise"] + charges[pin]["fall"]) / self.vdd * pf
-            groups = [{"when": when, "rise_power": [e * pj for e in edges["rise"]],
-                       "fall_power": [e * pj for e in edges["fall"]]}
-                      for when, edges in sorted(passive.get(pin, {}).items())]
-            pins.append({"name": pin, "direction": "input", "capacitance": every,
-                         "rise_capacitance": rise, "fall_capacitance": fall,
-                         "internal_power": groups})
+            pins.append({"name": pin, "direction": "input", **self.capacitance(charges, pin),
+                         "internal_power": self.passive_groups(passive, pin)})
         states = sorted(leakage)
         return {"cell": self.bench.cell, "corner": self.bench.corner.name, "kind": gate.kind,
                 "area": self.area, "leakage": {state: leakage[state] for state in states},
@@ -971,9 +975,7 @@ class Characterisation:
         data_slews = self.cell.data_slews
         rows, columns = len(clock_slews), len(data_slews)
         slews = sorted(set(between(clock_slews)) | set(between(WIDTH_SLEWS)))
-        references = self.cell.reference_runs(self.vdd, slews)
-        if references:
-            self.cell.take_references(slews, self.bench.simulate(references), self.vdd)
+        self.cell.settle_references(self.bench, self.vdd, slews)
         for diagonal in range(rows + columns - 1):
             searches = []
             for kind in ("setup", "hold"):
@@ -1057,7 +1059,6 @@ class Characterisation:
         latch = self.cell
         ns = 1e9
         pj = 1e12
-        pf = 1e12
 
         def scaled(name, factor):
             return [[value * factor for value in row] for row in tables[name]]
@@ -1067,20 +1068,6 @@ class Characterisation:
                      for data in latch.data_slews] for enable in latch.clock_slews]
 
         constraint_template = constraint_name(latch.clock_slews, latch.data_slews)
-
-        def capacitance(pin):
-            rise = measure.middle(charges[pin]["rise"]) / self.vdd * pf
-            fall = measure.middle(charges[pin]["fall"]) / self.vdd * pf
-            every = measure.middle(charges[pin]["rise"] + charges[pin]["fall"]) / self.vdd * pf
-            return {"capacitance": every, "rise_capacitance": rise, "fall_capacitance": fall}
-
-        def passive_groups(pin):
-            groups = []
-            for when, edges in sorted(passive[pin].items()):
-                groups.append({"when": when,
-                               "rise_power": [e * pj for e in edges["rise"]],
-                               "fall_power": [e * pj for e in edges["fall"]]})
-            return groups
 
         enable_type = "rising_edge" if latch.open_level == 1 else "falling_edge"
         closing = "falling" if latch.open_level == 1 else "rising"
@@ -1118,11 +1105,11 @@ class Characterisation:
                    "fall_constraint": constraint_table(kind, "fall")} for kind in ("setup", "hold")]
         width = {"related_pin": latch.enable, "timing_type": "min_pulse_width",
                  width_key: [constraints[f"width/{slew}"] * ns for slew in WIDTH_SLEWS]}
-        data = {"name": latch.data, "direction": "input", **capacitance(latch.data),
-                "timing": checks, "internal_power": passive_groups(latch.data)}
+        data = {"name": latch.data, "direction": "input", **self.capacitance(charges, latch.data),
+                "timing": checks, "internal_power": self.passive_groups(passive, latch.data)}
         enable = {"name": latch.enable, "direction": "input", "clock": True,
-                  **capacitance(latch.enable), "timing": [width],
-                  "internal_power": passive_groups(latch.enable)}
+                  **self.capacitance(charges, latch.enable), "timing": [width],
+                  "internal_power": self.passive_groups(passive, latch.enable)}
 
         model = {
             "cell": self.bench.cell,
