@@ -241,7 +241,9 @@ mirrored.
 Note that the select inverter drives the NMOS of the A0 gate and the PMOS of
 the A1 gate, while S drives the other two directly, so the two paths are not
 quite equal even on the schematic.
-The difference grows with edge rate, to about 6% at 0.01 ns and 1 fF.
+The difference grows with edge rate, to 6.7% (typical) and 7.4% (slow) at
+0.01 ns and 1 fF in the Liberty.
+
 Area is 4.80 um by 3.78 um (10 sites, 18.14 um2), the same as sg13g2_mux2_1.
 
 The Liberty's A0 and A1 delays must agree within 5% at the typical corner's

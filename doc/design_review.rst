@@ -505,7 +505,8 @@ Liberty into OpenSTA and Yosys.
      - low
      - The select inverter drives the NMOS of the A0 gate and the PMOS of the
        A1 gate, while S drives the other two directly, so A0 and A1 to X part
-       by about 6% at 0.01 ns and 1 fF, against under 2% at the middle point.
+       by 6.7% (typical) and 7.4% (slow) at 0.01 ns and 1 fF, against under 2%
+       at the middle point.
      - Kept. The limit is set at the middle point (0.1 ns, 12 fF), where the
        typical Liberty gives 1.4%.
      - ``tests/test_skew.py``: the middle point passes, and the fastest point is

@@ -56,8 +56,8 @@ def test_the_clock_mux_is_balanced_at_the_typical_corner():
 
 
 # a known miss: the select inverter drives the A0 gate's NMOS and the A1 gate's PMOS while S
-# drives the other two directly, so the two paths part by about 6% with the sharpest edges
-@pytest.mark.xfail(strict=True, reason="A0 and A1 differ by about 6% at 0.01 ns and 1 fF")
+# drives the other two directly, so the two paths part by 6.7% (typical) with the sharpest edges
+@pytest.mark.xfail(strict=True, reason="A0 and A1 differ by 6.7% at 0.01 ns and 1 fF")
 def test_the_clock_mux_is_balanced_at_the_fastest_point():
     library = liberty.read(ROOT / "lib" / "apvet_typ_1p20V_25C.lib")
     worst, _, _ = skew(library, "apvet_clkmux2_1", "X", "A0", "A1", (0.01, 0.001))
