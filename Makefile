@@ -1,5 +1,7 @@
 PYTHON ?= python3
-CELLS := apvet_tap apvet_latchp_1 apvet_clkgate_1 apvet_clkmux2_1
+ROW_CELLS := apvet_tap apvet_latchp_1 apvet_clkgate_1 apvet_clkmux2_1
+BLOCKS := apvet_cmlbias
+CELLS := $(ROW_CELLS) $(BLOCKS)
 TIMED := apvet_latchp_1 apvet_clkgate_1 apvet_clkmux2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/apvet.toml
@@ -12,20 +14,24 @@ SPICE := $(CELLS:%=build/extracted/%.spice)
 RESULTS := $(foreach corner,$(CORNERS),$(TIMED:%=build/characterise/$(corner)/%.json))
 LIB := $(CORNERS:%=build/lib/apvet_%.lib)
 results = $(TIMED:%=build/characterise/$(1)/%.json)
-VERILOG := $(CELLS:%=build/verilog/%.v)
-LAYOUT := apvet/cli.py apvet/magic.py apvet/row.py apvet/template.py apvet/views/lef.py template/slice.toml
+VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
+CML := build/cml/ucox.toml build/cml/cml_sizes.sp
+LAYOUT := apvet/cli.py apvet/magic.py apvet/row.py apvet/template.py apvet/views/lef.py template/slice.toml \
+  apvet/cml.py benches/ucox.toml
 CHARACTERISER := apvet/characterise.py apvet/ngspice.py apvet/measure.py signoff/apvet.limits.toml
 BLOCK_SOURCES := $(wildcard block/*) $(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/apvet_%.lib) \
   apvet/template.py template/slice.toml
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/slice_column/base
 
-.PHONY: all layout draw extract lib verilog block views setup signoff test setup-slew kit-check \
+.PHONY: all cml layout draw extract lib verilog block views setup signoff test setup-slew kit-check \
   datasheets clean
 .DELETE_ON_ERROR:
 .PRECIOUS: build/extracted/%.stamp
 .SECONDEXPANSION:
 
-all: layout draw extract lib verilog block
+all: cml layout draw extract lib verilog block
+
+cml: $(CML)
 
 layout: $(TCL)
 draw: $(GDS) $(LEF)
@@ -33,6 +39,15 @@ extract: $(SPICE)
 lib: $(LIB)
 verilog: $(VERILOG)
 block: build/block/6_final.odb build/block/6_final.gds
+
+# uCox of the PDK's models at each corner; the sizes read the committed copy, so a change
+# of models shows as a rebuilt difference before it moves any layout
+build/cml/ucox.toml: benches/ucox.sp build/extracted/apvet_cmlbias.spice apvet/cml.py apvet/ngspice.py \
+  signoff/apvet.limits.toml
+	$(PYTHON) -m apvet.cml ucox --out $@ --run-dir build/cml/ucox
+
+build/cml/cml_sizes.sp: benches/ucox.toml apvet/cml.py
+	$(PYTHON) -m apvet.cml params --out $@
 
 build/tcl/%.tcl: cells/$$*/layout.py $(LAYOUT)
 	$(PYTHON) -m apvet.cli layout $*
@@ -77,12 +92,13 @@ build/block/6_final.odb build/block/6_final.gds &: $(BLOCK_SOURCES)
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
 # committed views are copied from build/, never written by the build
-views: layout draw lib verilog
+views: cml layout draw lib verilog
 	for cell in $(CELLS); do \
 	  cp build/tcl/$$cell.tcl cells/$$cell/$$cell.tcl; \
 	  cp build/lef/$$cell.lef lef/$$cell.lef; \
-	  cp build/verilog/$$cell.v verilog/$$cell.v; \
 	done
+	for cell in $(ROW_CELLS); do cp build/verilog/$$cell.v verilog/$$cell.v; done
+	cp $(CML) benches/
 	mkdir -p lib
 	cp $(LIB) lib/
 	$(PYTHON) -m apvet.template rst -o doc/slice_template.rst

@@ -259,26 +259,10 @@ class Bench:
         return [found[index] for index in range(len(states))]
 
     def ngspice_run(self, deck):
-        env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-        try:
-            result = subprocess.run([self.ngspice, "-b", deck.name], cwd=self.run_dir, env=env,
-                                    capture_output=True, text=True)
-        except FileNotFoundError:
-            raise SimulationError(f"{self.ngspice} is not on the PATH") from None
-        text = result.stdout + "\n" + result.stderr
-        deck.with_suffix(".out").write_text(text)
-        check_log(text, result.returncode, deck)
-        return text
+        return run_deck(deck, self.run_dir, self.ngspice)
 
     def prepare(self):
-        self.run_dir.mkdir(parents=True, exist_ok=True)
-        init = self.run_dir / ".spiceinit"
-        source = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-        if not source.is_file():
-            raise SimulationError(f"no {source}")
-        shutil.copyfile(source, init)
-        with init.open("a") as stream:
-            stream.write("set num_threads=1\n")
+        prepare_run_dir(self.run_dir)
 
     def simulate(self, runs):
         if not runs:
@@ -295,6 +279,34 @@ class Bench:
 
         self.ngspice_run(deck)
         return [read_wrdata(self.run_dir / f"{tag}.{index}.txt") for index in range(len(runs))]
+
+
+def prepare_run_dir(run_dir):
+    """A run folder with the PDK's .spiceinit, limited to one thread."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    source = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not source.is_file():
+        raise SimulationError(f"no {source}")
+    init = run_dir / ".spiceinit"
+    shutil.copyfile(source, init)
+    with init.open("a") as stream:
+        stream.write("set num_threads=1\n")
+
+
+def run_deck(deck, run_dir, program="ngspice"):
+    """One batch ngspice run in its folder; the log is checked and returned."""
+    deck = Path(deck)
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([program, "-b", deck.name], cwd=run_dir, env=env,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError(f"{program} is not on the PATH") from None
+    text = result.stdout + "\n" + result.stderr
+    deck.with_suffix(".out").write_text(text)
+    check_log(text, result.returncode, deck)
+    return text
 
 
 def tran_stop(run):

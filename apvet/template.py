@@ -65,10 +65,12 @@ class Template:
     pin_min_cover: float
     cml_height: float
     cml_rows: int
+    cml_nwell_reach: float
     bias_layer: str
     bias_width: float
     bias_y: float
     bias_tracks: int
+    bias_pin: str
     tap_cell: str
     end_cell: str
     tap_max_pitch: float
@@ -170,10 +172,12 @@ class _Reader:
             pin_min_cover=self.length("pins", "min_cover"),
             cml_height=self.length("cml", "height", positive=True),
             cml_rows=self.count("cml", "rows"),
+            cml_nwell_reach=self.length("cml", "nwell_reach", positive=True),
             bias_layer=self.text("bias_track", "layer"),
             bias_width=self.length("bias_track", "width", positive=True),
             bias_y=self.length("bias_track", "y"),
             bias_tracks=self.count("bias_track", "per_block"),
+            bias_pin=self.text("bias_track", "pin"),
             tap_cell=self.text("taps", "cell"),
             end_cell=self.text("taps", "end_cell"),
             tap_max_pitch=self.length("taps", "max_pitch", positive=True),
@@ -202,6 +206,10 @@ class _Reader:
         if _grid_units(template.psd_bottom_min, self.grid) < nwell_units:
             self.fail(("psd", "bottom_min"), f"must be at or above nwell.bottom, not {template.psd_bottom_min}")
 
+        if _grid_units(template.cml_nwell_reach, self.grid) >= site_units - nwell_units:
+            self.fail(("cml", "nwell_reach"),
+                      f"must keep the band above nwell.bottom, not {template.cml_nwell_reach}")
+
     def cell(self, template, name):
         kind = self.text("cells", name, "kind")
         if kind not in CELL_KINDS:
@@ -217,6 +225,8 @@ class _Reader:
                 self.fail(("cells", name, "pins", pin), f"track must be an integer, not {track!r}")
             if not 0 <= track < sites:
                 self.fail(("cells", name, "pins", pin), f"track {track} is outside 0..{sites - 1}")
+            if pin == template.bias_pin:
+                self.fail(("cells", name, "pins", pin), "is on the bias track, not on a pin track")
 
         return Cell(name, kind, sites, sequential, dict(pins), template)
 
@@ -281,10 +291,13 @@ def _item_rows(template):
         ("Pin cover, minimum", "pins.min_cover", um(template.pin_min_cover)),
         ("CML block height", "cml.height", um(template.cml_height)),
         ("CML block rows", "cml.rows", str(template.cml_rows)),
+        ("CML NWell band, reach either side of the VDD rail", "cml.nwell_reach",
+         um(template.cml_nwell_reach)),
         ("Bias track layer", "bias_track.layer", template.bias_layer),
         ("Bias track width", "bias_track.width", um(template.bias_width)),
         ("Bias track position (y)", "bias_track.y", um(template.bias_y)),
         ("Bias tracks in a CML block", "bias_track.per_block", str(template.bias_tracks)),
+        ("Pin on the bias track", "bias_track.pin", f"``{template.bias_pin}``"),
         ("Tap cell", "taps.cell", f"``{template.tap_cell}``"),
         ("End cell", "taps.end_cell", f"``{template.end_cell}``"),
         ("Tap pitch, maximum", "taps.max_pitch", um(template.tap_max_pitch)),

@@ -7,6 +7,7 @@ Each generator writes one Magic Tcl script, and Magic writes the GDS, the
 The cells use the rails, wells, pin tracks and widths of the slice template,
 so they abut the PDK's own standard cells.
 They carry no well ties, and ``apvet_tap`` is placed along every row for that.
+The CML blocks, two rows tall, are described on the page "CML cells".
 
 apvet_latchp_1
 --------------

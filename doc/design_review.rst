@@ -260,7 +260,10 @@ ties under the rails (D), and the rules taken from S1 to S4 (E to H).
      - The template pins blocks on Metal2 while the bias track is on Metal3, so a
        VBN pin on the track fails the LEF check.
      - The template names VBN's pin layer.
-     - Not built (``plan:cells:apvet_cmllatch``).
+     - Built with apvet_cmlbias. ``bias_track.pin`` in the template names the
+       bias track as VBN's pin, and ``apvet.views.lef`` wants a block's VBN on
+       Metal3 and its other signal pins on Metal2 (``tests/test_lef.py``,
+       signoff's lef check of apvet_cmlbias).
    * - A10
      - low
      - The keep-alive latch's two always-on sources are gated by VBN but are not
@@ -597,3 +600,99 @@ DIV4 at a quarter of the clock, that every apvet instance survives the flow
 (the resizer swaps only cells of one footprint, and the row cells have none),
 that only sg13g2_fill_1 and sg13g2_fill_2 fill the rows, and that the row
 cells in ``6_final.gds`` equal those in ``build/gds``.
+
+CML sizing and bias
+-------------------
+
+The CML sizing and the bias block changed the plan in five places: uCox is
+fitted on fingers of the width that the cells draw and every device is a whole
+number of them, the bias block takes VBN from its diode through a series
+device so that IREF and VBN are two nets, a CML block's NWell is a band about
+its middle VDD rail, the template names VBN's pin, and the steer row is left
+unmet.
+One fresh reader reviewed them with the plan, its first review, the reference
+chapter and the issue.
+The reader reran ``benches/ucox.sp`` and ``benches/steer.sp``, compared the
+extracted bias block with a plain diode in ngspice (impedance, a step on one
+tail's drain, start-up with eight tails, clocked latches), and ran the PDK's
+``run_drc.py`` on the block between PDK cells.
+The reader did not run ``signoff``.
+The block as first reviewed had a 77 fF NMOS capacitor on VBN behind a
+0.42 um by 0.5 um series device, and its guard ring 0.48 um from its sides.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - C1
+     - medium
+     - The guard ring breaks NW.f beside sg13g2_dlhq_1, whose NWell reaches
+       0.30 um past its side, against the template's 0.24 um. The PDK's DRC of
+       the block between sg13g2_dlhq_1 and sg13g2_inv_1 gives one NW.f.
+     - The ring keeps 0.30 um plus NW.f (0.54 um) from each side edge
+       (``NEIGHBOUR_NWELL_REACH`` in ``apvet.magic``).
+     - Fixed. ``tests/test_cmlbias_layout.py`` reads every PDK cell and fails if
+       one reaches further, and runs the PDK's ``run_drc.py`` on the block
+       between sg13g2_dlhq_1 and sg13g2_slgcp_1 in both rows and flipped. With
+       the old 0.24 um the same assembly gives NW.f and pSD.b (run by hand).
+   * - C2
+     - medium
+     - The series device and capacitor made VBN softer and gave nothing back:
+       8.8 and 18.5 kohm at 1 MHz (typ, slow) against 1.4 and 1.8 kohm for a
+       plain diode, 141 ns to settle within 1% at start-up with eight tails
+       (plain 17 ns), and the same ripple under clocking, because one block's
+       tail gates (195 fF) swamp the 77 fF capacitor.
+     - The capacitor is dropped, and the series device is a strap of eight
+       1.0 um fingers at L = 0.13 um, about 0.5 kohm, so it only keeps IREF
+       and VBN apart.
+     - Fixed. The stretch row ``bias_start`` prints how far VBN still lies below
+       its final value 20 ns after IREF turns on with eight tails on the track.
+       The bias rows pass at both corners.
+   * - C3
+     - medium
+     - ``doc/cml.rst`` was missing.
+     - The page is written.
+     - Fixed.
+   * - C4
+     - low
+     - The bias generator drew two fingers a unit whatever ``apvet.cml``
+       computed, so a slower model that rounds the unit to three fingers would
+       draw a diode unlike the tail.
+     - The generator draws ``tail_unit_fingers`` fingers of the fitted width a
+       unit.
+     - Fixed. ``tests/test_cmlbias_layout.py`` counts the diode's fingers and
+       their width against ``apvet.cml``.
+   * - C5
+     - low
+     - The tail unit runs at 4 uA/um, outside the 13 to 26 uA/um of its fit, so
+       its overdrive is 0.108 V (typ) and 0.142 V (slow) against the
+       threshold of the fit, not the 0.16 V it was sized for.
+     - Kept, and stated. The bias rows check the mirror itself over the
+       tail's drain range.
+     - ``doc/cml.rst`` gives both overdrives.
+   * - C6
+     - low
+     - The steer note named the weak-inversion limit as the cause. With an
+       ideal 200 uA tail and equal drains the pair reaches 99.0% at 0.2 V at
+       the slow corner with 135 fingers. With the loads and the clock device no
+       width reaches 99% (97.7% slow, 98.9% typical at 200 fingers), and L =
+       0.26 or 0.5 um reaches 97.2% and 96.2%. 99% needs 0.31 V (slow) or
+       0.28 V (typ) across the pair.
+     - The note in ``signoff/pending`` gives these figures. The row stays at
+       the specification's 99% and unmet, until an architecture change alters
+       the sizing rule or the row.
+     - Open (``apvet:spec:steer``).
+
+Checked by the same reader and found to hold: the steer bench's levels, sides,
+clock device and loads match the plan, and its figures were reproduced; the
+bias rows pass and the block equals a plain diode at DC; ``benches/ucox.sp``
+reproduces the committed fit, and the narrow-finger shift of 39 to 48 mV is
+real; the sizes follow from the formulas; the diode's fingers match the
+benches' tail; the block alone is DRC clean; the LEF has CLASS BLOCK, SYMMETRY
+Y, VBN on Metal3 and IREF on Metal2; the Magic log filter passes the real logs
+of all five cells.

@@ -75,6 +75,9 @@ Lengths are in micrometres, and every length is a whole number of grid steps.
    * - CML block rows
      - ``cml.rows``
      - 2
+   * - CML NWell band, reach either side of the VDD rail
+     - ``cml.nwell_reach``
+     - 0.39 um
    * - Bias track layer
      - ``bias_track.layer``
      - Metal3
@@ -87,6 +90,9 @@ Lengths are in micrometres, and every length is a whole number of grid steps.
    * - Bias tracks in a CML block
      - ``bias_track.per_block``
      - 1
+   * - Pin on the bias track
+     - ``bias_track.pin``
+     - ``VBN``
    * - Tap cell
      - ``taps.cell``
      - ``apvet_tap``
@@ -146,3 +152,9 @@ The x of a pin is the centre of its track, snapped to the grid.
      - 4.8
      - no
      - ``A0`` 3 (1.68), ``A1`` 5 (2.64), ``S`` 2 (1.2), ``X`` 9 (4.56)
+   * - ``apvet_cmlbias``
+     - block
+     - 34
+     - 16.32
+     - no
+     - ``IREF`` 17 (8.4)

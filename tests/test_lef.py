@@ -6,7 +6,9 @@ from apvet.template import load_template
 from apvet.views.lef import LefError, check, finish
 
 LEF = Path(__file__).parent.parent / "lef"
+CASES = Path(__file__).parent / "cases"
 CELL = "apvet_latchp_1"
+BLOCK = "apvet_cmlbias"
 
 
 def committed(cell=CELL):
@@ -24,7 +26,7 @@ def replaced(old, new):
     return text.replace(old, new)
 
 
-@pytest.mark.parametrize("cell", ["apvet_latchp_1", "apvet_tap"])
+@pytest.mark.parametrize("cell", ["apvet_latchp_1", "apvet_tap", BLOCK])
 def test_committed_lef_passes(cell):
     check(committed(cell), load_template(), cell)
 
@@ -76,3 +78,28 @@ def test_supply_without_its_use():
 
 def test_row_cell_without_x_symmetry():
     assert_fails(replaced("SYMMETRY X Y ;", "SYMMETRY Y ;"), "SYMMETRY Y")
+
+
+# blocks
+
+def test_block_with_vbn_on_the_bias_track():
+    check((CASES / "lef_block.lef").read_text(), load_template(), BLOCK)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("lef_block_vbn_metal2.lef", r"pin VBN is on \['Metal2'\], the template wants Metal3"),
+    ("lef_block_no_vbn.lef", "has no PIN VBN"),
+    ("lef_block_symmetry_xy.lef", "has SYMMETRY X Y, the template wants Y"),
+    ("lef_block_two_vss.lef", "more than one PIN VSS"),
+])
+def test_block_case_fails(case, message):
+    with pytest.raises(LefError, match=message):
+        check((CASES / case).read_text(), load_template(), BLOCK)
+
+
+def test_block_signal_pin_off_metal2():
+    text = (CASES / "lef_block.lef").read_text()
+    old = "      LAYER Metal2 ;\n        RECT 8.270"
+    assert text.count(old) == 1
+    with pytest.raises(LefError, match=r"pin IREF is on \['Metal3'\]"):
+        check(text.replace(old, "      LAYER Metal3 ;\n        RECT 8.270"), load_template(), BLOCK)

@@ -3,12 +3,14 @@ import shutil
 import klayout.db as kdb
 import pytest
 
-from apvet.magic import (ACTIV, PSD, Box, MagicError, Script, finish_gds, pmos_fits, run_magic,
-                         snap)
+from apvet.magic import (ACTIV, NEIGHBOUR_NWELL_REACH, PSD, Box, MagicError, Script, block_frame,
+                         finish_gds, guard_ring_box, pmos_fits, rail_via_x, run_magic, snap)
 from apvet.template import load_template
 
 CELL = "apvet_latchp_1"
 DBU = 0.001
+# NW.f, the PDK's least space from NWell to a substrate tie
+NW_F = 0.24
 
 
 @pytest.fixture
@@ -201,3 +203,57 @@ def test_pmos_fits_the_band():
     lowest = template.psd_bottom_min + template.psd_gate_enclosure
     assert pmos_fits(template, lowest)
     assert not pmos_fits(template, lowest - template.grid)
+
+
+# CML blocks
+
+def test_metal3_pin_takes_an_upper_via_pad():
+    script = Script("nokit_cell", "tests/test_magic.py")
+    script.port("VBN", "metal3", Box(0, 0, 2.0, 0.20), 1, "output")
+    with pytest.raises(ValueError, match="cannot take a Via1 pad"):
+        script.port("A", "metal2", Box(0, 0, 2.0, 0.20), 2, "input")
+    with pytest.raises(ValueError, match="cannot take a via pad of 0.2 x 0.29 um"):
+        script.port("B", "metal3", Box(0, 0, 2.0, 0.195), 3, "input")
+
+
+def test_port_made_on_the_label_in_the_box():
+    script = Script("nokit_cell", "tests/test_magic.py")
+    script.port("VSS", "metal1", Box(0, 0, 1, 0.44), 4, "inout", use="ground", by_name=False)
+    assert script.lines[-3:] == ["port make 4", "port class inout", "port use ground"]
+
+
+def test_block_frame_places_the_ring_clear_of_the_nwell():
+    template = load_template()
+    width = 4.8
+    script = Script("nokit_block", "tests/test_magic.py")
+    hole = block_frame(script, template, width, 1, "input", 2, 3)
+    ring = guard_ring_box(template, width)
+    band_bottom = template.site_height - template.cml_nwell_reach
+    assert ring.x0 == NEIGHBOUR_NWELL_REACH + NW_F
+    assert NEIGHBOUR_NWELL_REACH >= template.nwell_side_overhang
+    assert ring.x1 == snap(width - ring.x0)
+    assert ring.y1 == snap(band_bottom - NW_F)
+    assert hole.x0 > ring.x0 and hole.x1 < ring.x1 and hole.y1 < ring.y1
+
+
+def test_rail_vias_go_on_site_edges():
+    template = load_template()
+    assert rail_via_x(template, 1.58) == 1.44
+    assert rail_via_x(template, 20.49) == 20.64
+
+
+def test_block_has_one_vss_pin_on_both_rails(tmp_path, magic):
+    template = load_template()
+    width = 4.8
+    script = Script("nokit_block", "tests/test_magic.py")
+    block_frame(script, template, width, bias_index=1, bias_direction="input", vdd_index=2,
+                vss_index=3)
+    tcl = tmp_path / "nokit_block.tcl"
+    tcl.write_text(script.text())
+    run = tmp_path / "run"
+    run_magic(tcl, run, [run / "nokit_block.lef"])
+    text = (run / "nokit_block.lef").read_text()
+    assert "CLASS BLOCK ;" in text and "SYMMETRY Y ;" in text and "SITE" not in text
+    assert text.count("PIN VSS") == 1
+    vss = text.split("PIN VSS")[1].split("END VSS")[0]
+    assert vss.count("PORT") == 2

@@ -86,3 +86,28 @@ def test_rst_lists_every_cell():
 def test_committed_page_is_current():
     # regenerate with python -m apvet.template rst -o doc/slice_template.rst
     assert DOC.read_text() == render_rst(load_template())
+
+
+def test_cml_block():
+    template = load_template()
+    block = template.cell("apvet_cmlbias")
+    assert block.kind == "block"
+    assert block.height == template.cml_height
+    assert template.bias_pin == "VBN"
+    assert template.cml_nwell_reach == 0.39
+
+
+def test_missing_nwell_reach(tmp_path):
+    assert_fails(variant(tmp_path, "nwell_reach = 0.39\n", ""), "cml.nwell_reach")
+
+
+def test_nwell_band_stays_above_the_row_nwell(tmp_path):
+    # the band may reach down to one grid step above nwell.bottom, 1.75 um
+    assert load_template(variant(tmp_path, "nwell_reach = 0.39", "nwell_reach = 2.025"))
+    assert_fails(variant(tmp_path, "nwell_reach = 0.39", "nwell_reach = 2.03"),
+                 "cml.nwell_reach")
+
+
+def test_bias_pin_on_a_pin_track(tmp_path):
+    assert_fails(variant(tmp_path, "pins = {IREF = 17}", "pins = {IREF = 17, VBN = 7}"),
+                 "cells.apvet_cmlbias.pins.VBN")

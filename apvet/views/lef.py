@@ -44,20 +44,31 @@ def check(text, template, cell, source="LEF"):
     if abs(width - entry.width) > template.grid / 2 or abs(height - entry.height) > template.grid / 2:
         raise LefError(f"{source}: {cell} is {width} by {height} um, the template wants "
                        f"{entry.width} by {entry.height} um")
+    names = re.findall(r"^\s*PIN (\S+)$", body, re.M)
+    # magic writes a port it was given twice as two pins of one name
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise LefError(f"{source}: {cell} has more than one PIN {', '.join(twice)}")
     for supply, use in (("VDD", "POWER"), ("VSS", "GROUND")):
         block = re.search(rf"^\s*PIN {supply}\n(.*?)^\s*END {supply}$", body, re.S | re.M)
         if block is None or f"USE {use} ;" not in block.group(1):
             raise LefError(f"{source}: {cell} has no {supply} pin of USE {use}")
-    pin_layer = template.pin_row_layer if entry.kind == "row" else template.pin_block_layer
-    for pin in entry.pins:
+    if entry.kind == "row":
+        wanted = {pin: template.pin_row_layer for pin in entry.pins}
+    else:
+        # a block's bias pin is its track, and every other signal pin is on the block layer
+        others = set(names) - {"VDD", "VSS"}
+        wanted = {pin: template.pin_block_layer for pin in sorted(others | set(entry.pins))}
+        wanted[template.bias_pin] = template.bias_layer
+    for pin, layer in wanted.items():
         block = re.search(rf"^\s*PIN {re.escape(pin)}\n(.*?)^\s*END {re.escape(pin)}$", body,
                           re.S | re.M)
         if block is None:
             raise LefError(f"{source}: {cell} has no PIN {pin}")
         layers = set(re.findall(r"LAYER (\S+) ;", block.group(1)))
-        if layers != {pin_layer}:
+        if layers != {layer}:
             raise LefError(f"{source}: {cell} pin {pin} is on {sorted(layers)}, the template "
-                           f"wants {pin_layer}")
+                           f"wants {layer}")
 
 
 def finish(raw, final, template, cell):

@@ -27,19 +27,19 @@ property LEFsite CoreSite
 property LEFsymmetry "X Y"
 box 0.000um -0.150um 0.960um 0.150um
 paint psd
-box 0.000um 3.630um 0.960um 3.930um
-paint nsd
 box 0.160um -0.080um 0.320um 0.080um
 paint psc
 box 0.160um -0.080um 0.320um 0.080um
 paint metal1
+box 0.640um -0.080um 0.800um 0.080um
+paint psc
+box 0.640um -0.080um 0.800um 0.080um
+paint metal1
+box 0.000um 3.630um 0.960um 3.930um
+paint nsd
 box 0.160um 3.700um 0.320um 3.860um
 paint nsc
 box 0.160um 3.700um 0.320um 3.860um
-paint metal1
-box 0.640um -0.080um 0.800um 0.080um
-paint psc
-box 0.640um -0.080um 0.800um 0.080um
 paint metal1
 box 0.640um 3.700um 0.800um 3.860um
 paint nsc

@@ -1,0 +1,322 @@
+import argparse
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from apvet import ngspice
+
+REPO_ROOT = Path(__file__).resolve().parent.parent
+BENCH = REPO_ROOT / "benches" / "ucox.sp"
+UCOX = REPO_ROOT / "benches" / "ucox.toml"
+
+# currents
+IEE = 200e-6
+UNIT = 10e-6
+IREF = 50e-6
+
+# swings, single-ended
+STATED_SWING = 0.25
+STEER_SHARE = 0.8
+# the load is sized for 0.33 V at the full tail current, so the stated swing still holds
+# with rppd at its low corner and part of the current lost to the off clock device in hold
+LOAD_SWING = 0.33
+
+PAIR_LENGTH = 0.13e-6
+TAIL_LENGTH = 0.5e-6
+KEEPER_RATIO = 2
+CLOCK_RATIO = 2
+# about half the tail's lowest drain voltage of 0.30 V, which leaves the unit two whole fingers
+TAIL_OVERDRIVE = 0.16
+
+
+class CmlError(Exception):
+    pass
+
+
+def _positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value <= 0:
+        raise CmlError(f"{name} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def square_law_width(current, length, ucox, voltage):
+    """W = 2 I L / (uCox V^2).
+
+    For a pair, I is IEE and V the input that steers all of it (vo); for a single device,
+    I is its current and V its overdrive.
+    """
+    current = _positive("current", current)
+    length = _positive("L", length)
+    ucox = _positive("uCox", ucox)
+    voltage = _positive("voltage", voltage)
+    return 2 * current * length / (ucox * voltage ** 2)
+
+
+def load_resistance(swing, iee):
+    """RL = vo / IEE."""
+    return _positive("swing", swing) / _positive("current", iee)
+
+
+def fingers(width, finger):
+    """The fewest whole fingers of the fitted width that reach a width."""
+    width = _positive("width", width)
+    finger = _positive("finger", finger)
+    # the small allowance keeps a width of exactly n fingers from taking one more
+    return max(1, math.ceil(width / finger - 1e-6))
+
+
+def units(current, unit=UNIT):
+    count = _positive("current", current) / _positive("unit current", unit)
+    if abs(count - round(count)) > 1e-9:
+        raise CmlError(f"{current * 1e6:g} uA is not a whole number of {unit * 1e6:g} uA units")
+    return round(count)
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    length_um: float
+    finger_um: float
+    ucox_ua_v2: float
+    vth_v: float
+    peak_ucox_ua_v2: float
+
+
+def read_ucox(path=UCOX):
+    path = Path(path)
+    if not path.is_file():
+        raise CmlError(f"no uCox file {path}; write it with python -m apvet.cml ucox")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CmlError(f"{path}: not valid TOML ({error})") from None
+    entries = data.get("point")
+    if not isinstance(entries, list) or not entries:
+        raise CmlError(f"{path}: no [[point]] entries")
+    points = []
+    for index, entry in enumerate(entries):
+        try:
+            corner = entry["corner"]
+            values = [_positive(key, entry[key])
+                      for key in ("length_um", "finger_um", "ucox_ua_v2", "vth_v",
+                                  "peak_ucox_ua_v2")]
+        except KeyError as error:
+            raise CmlError(f"{path}: point {index} has no {error.args[0]}") from None
+        except CmlError as error:
+            raise CmlError(f"{path}: point {index}: {error}") from None
+        if not isinstance(corner, str) or not corner:
+            raise CmlError(f"{path}: point {index} has no corner name")
+        points.append(Point(corner, *values))
+    if len({point.finger_um for point in points}) != 1:
+        raise CmlError(f"{path}: the points were fitted on fingers of different widths")
+    return points
+
+
+def least_ucox(points, length):
+    """The lowest uCox over the corners at one length, in A/V^2, and its corner."""
+    found = [point for point in points if abs(point.length_um * 1e-6 - length) < 1e-12]
+    if not found:
+        raise CmlError(f"no uCox at L = {length * 1e6:g} um")
+    worst = min(found, key=lambda point: point.ucox_ua_v2)
+    return worst.ucox_ua_v2 * 1e-6, worst.corner
+
+
+@dataclass(frozen=True)
+class Sizes:
+    finger: float
+    pair_fingers: int
+    pair_w: float
+    keeper_w: float
+    clock_w: float
+    pair_l: float
+    pair_ucox: float
+    pair_corner: str
+    tail_unit_fingers: int
+    tail_unit_w: float
+    tail_l: float
+    tail_ucox: float
+    tail_corner: str
+    tail_units: int
+    bias_units: int
+    load: float
+    steer_swing: float
+
+
+def sizes(path=UCOX):
+    points = read_ucox(path)
+    steer_swing = STEER_SHARE * STATED_SWING
+    pair_ucox, pair_corner = least_ucox(points, PAIR_LENGTH)
+    tail_ucox, tail_corner = least_ucox(points, TAIL_LENGTH)
+    finger = points[0].finger_um * 1e-6
+    pair = fingers(square_law_width(IEE, PAIR_LENGTH, pair_ucox, steer_swing), finger)
+    unit = fingers(square_law_width(UNIT, TAIL_LENGTH, tail_ucox, TAIL_OVERDRIVE), finger)
+    return Sizes(
+        finger=finger,
+        pair_fingers=pair,
+        pair_w=round(pair * finger, 12),
+        keeper_w=round(KEEPER_RATIO * pair * finger, 12),
+        clock_w=round(CLOCK_RATIO * pair * finger, 12),
+        pair_l=PAIR_LENGTH,
+        pair_ucox=pair_ucox,
+        pair_corner=pair_corner,
+        tail_unit_fingers=unit,
+        tail_unit_w=round(unit * finger, 12),
+        tail_l=TAIL_LENGTH,
+        tail_ucox=tail_ucox,
+        tail_corner=tail_corner,
+        tail_units=units(IEE),
+        bias_units=units(IREF),
+        load=load_resistance(LOAD_SWING, IEE),
+        steer_swing=steer_swing,
+    )
+
+
+def params(found):
+    """ngspice .param lines of the sizes, for the benches."""
+    values = {
+        "finger": f"{found.finger * 1e6:.3f}u",
+        "pair_fingers": str(found.pair_fingers),
+        "keeper_fingers": str(KEEPER_RATIO * found.pair_fingers),
+        "clock_fingers": str(CLOCK_RATIO * found.pair_fingers),
+        "tail_unit_fingers": str(found.tail_unit_fingers),
+        "pair_w": f"{found.pair_w * 1e6:.3f}u",
+        "pair_l": f"{found.pair_l * 1e6:.3f}u",
+        "keeper_w": f"{found.keeper_w * 1e6:.3f}u",
+        "clock_w": f"{found.clock_w * 1e6:.3f}u",
+        "tail_unit_w": f"{found.tail_unit_w * 1e6:.3f}u",
+        "tail_l": f"{found.tail_l * 1e6:.3f}u",
+        "tail_units": str(found.tail_units),
+        "bias_units": str(found.bias_units),
+        "iee": f"{IEE * 1e6:g}u",
+        "iref": f"{IREF * 1e6:g}u",
+        "rl": f"{found.load:g}",
+        "steer_swing": f"{found.steer_swing:g}",
+        "steer_share": f"{STEER_SHARE:g}",
+    }
+    lines = ["* generated by python -m apvet.cml params from benches/ucox.toml; edit apvet/cml.py"]
+    lines += [f".param {name}={value}" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+# the ucox bench at each corner
+
+FIGURE = re.compile(r"^(ucox|vth|peak_ucox)_l(\d+)_(ua_v2|v)\s*=\s*(\S+)", re.M)
+FINGER = re.compile(r"^finger_um\s*=\s*(\S+)", re.M)
+
+
+def ucox_deck(corner, bench=BENCH):
+    """The bench as signoff runs it: models, temperature and supply set, $ROOT the project's."""
+    text = Path(bench).read_text().replace("$ROOT", str(REPO_ROOT))
+    title, _, body = text.partition("\n")
+    lines = [title, *corner.model_lines(ngspice.pdk_root()), f".temp {corner.temp:g}",
+             f".param vdd={corner.vdd:g}", body]
+    return "\n".join(lines)
+
+
+def parse_figures(text, source):
+    found = {}
+    for kind, nanometres, _, value in FIGURE.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            raise CmlError(f"{source}: {kind} at {nanometres} nm reads {value!r}") from None
+        found.setdefault(int(nanometres), {})[kind] = number
+    if not found:
+        raise CmlError(f"{source}: the bench printed no uCox")
+    for nanometres, pair in found.items():
+        if set(pair) != {"ucox", "vth", "peak_ucox"}:
+            raise CmlError(f"{source}: L = {nanometres} nm lacks its uCox, threshold or peak")
+    return found
+
+
+def parse_finger(text, source):
+    match = FINGER.search(text)
+    if match is None:
+        raise CmlError(f"{source}: the bench printed no finger width")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise CmlError(f"{source}: finger width reads {match.group(1)!r}") from None
+
+
+def measure(run_dir, corners=None, bench=BENCH, program="ngspice"):
+    """Run the ucox bench at each locked corner and return the committed file's text."""
+    corners = corners or ngspice.load_corners()
+    run_dir = Path(run_dir)
+    lines = [
+        "# generated by python -m apvet.cml ucox from benches/ucox.sp; do not edit",
+        "# sg13_lv_nmos fingers, diode connected, square-law secant between 13 and 26 uA/um",
+        "",
+    ]
+    for corner in corners.values():
+        folder = run_dir / corner.name
+        ngspice.prepare_run_dir(folder)
+        deck = folder / "ucox.sp"
+        deck.write_text(ucox_deck(corner, bench))
+        text = ngspice.run_deck(deck, folder, program)
+        finger = parse_finger(text, deck)
+        for nanometres, fit in sorted(parse_figures(text, deck).items()):
+            lines += [
+                "[[point]]",
+                f'corner = "{corner.name}"',
+                f"length_um = {nanometres / 1000:g}",
+                f"finger_um = {finger:g}",
+                f"ucox_ua_v2 = {fit['ucox']:.2f}",
+                f"vth_v = {fit['vth']:.4f}",
+                f"peak_ucox_ua_v2 = {fit['peak_ucox']:.2f}",
+                "",
+            ]
+    return "\n".join(lines)
+
+
+def describe(found):
+    return "\n".join([
+        f"pair W {found.pair_w * 1e6:.2f} um ({found.pair_fingers} fingers of "
+        f"{found.finger * 1e6:g} um), L {found.pair_l * 1e6:g} um "
+        f"(uCox {found.pair_ucox * 1e6:.1f} uA/V^2 at {found.pair_corner})",
+        f"keeper W {found.keeper_w * 1e6:.2f} um, clock pair W {found.clock_w * 1e6:.2f} um",
+        f"tail unit W {found.tail_unit_w * 1e6:.2f} um ({found.tail_unit_fingers} fingers), "
+        f"L {found.tail_l * 1e6:g} um "
+        f"(uCox {found.tail_ucox * 1e6:.1f} uA/V^2 at {found.tail_corner}), "
+        f"{found.tail_units} units in a tail, {found.bias_units} in the bias diode",
+        f"RL {found.load:.0f} ohm",
+    ])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m apvet.cml")
+    commands = parser.add_subparsers(dest="command", required=True)
+    ucox = commands.add_parser("ucox", help="run benches/ucox.sp at each corner")
+    ucox.add_argument("--out", type=Path, required=True)
+    ucox.add_argument("--run-dir", type=Path, default=Path("build/cml/ucox"))
+    sized = commands.add_parser("params", help="write the sizes as ngspice .param lines")
+    sized.add_argument("--out", type=Path, required=True)
+    sized.add_argument("--ucox", type=Path, default=UCOX)
+    show = commands.add_parser("show", help="print the sizes")
+    show.add_argument("--ucox", type=Path, default=UCOX)
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "ucox":
+            text = measure(args.run_dir)
+            args.out.parent.mkdir(parents=True, exist_ok=True)
+            args.out.write_text(text)
+            print(f"wrote {args.out}")
+        elif args.command == "params":
+            text = params(sizes(args.ucox))
+            args.out.parent.mkdir(parents=True, exist_ok=True)
+            args.out.write_text(text)
+            print(f"wrote {args.out}")
+        else:
+            print(describe(sizes(args.ucox)))
+    except (CmlError, ngspice.SimulationError) as error:
+        print(f"apvet.cml: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

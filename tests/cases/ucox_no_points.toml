@@ -1,0 +1,1 @@
+window_ua_um = [13, 26]

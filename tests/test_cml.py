@@ -1,0 +1,156 @@
+from pathlib import Path
+
+import pytest
+
+from apvet import cml
+from apvet.cml import CmlError, Point
+
+CASES = Path(__file__).parent / "cases"
+
+
+# the hand calculation of doc/cml.rst: 2 x 200 uA x 0.13 um / (115.89 uA/V^2 x 0.2 V x 0.2 V)
+def test_pair_hand_point():
+    assert cml.square_law_width(200e-6, 0.13e-6, 115.89e-6, 0.20) == pytest.approx(11.2175e-6, rel=1e-4)
+
+
+def test_load_hand_point():
+    assert cml.load_resistance(0.33, 200e-6) == pytest.approx(1650)
+
+
+def test_tail_unit_hand_point():
+    # 2 x 10 uA x 0.5 um / (172.12 uA/V^2 x 0.16 V x 0.16 V)
+    assert cml.square_law_width(10e-6, 0.5e-6, 172.12e-6, 0.16) == pytest.approx(2.2695e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("swing", [0, -0.2, float("nan")])
+def test_width_refuses_swing(swing):
+    with pytest.raises(CmlError, match="voltage"):
+        cml.square_law_width(200e-6, 0.13e-6, 127e-6, swing)
+
+
+@pytest.mark.parametrize("current", [0, -200e-6])
+def test_width_refuses_current(current):
+    with pytest.raises(CmlError, match="current"):
+        cml.square_law_width(current, 0.13e-6, 127e-6, 0.2)
+
+
+def test_load_refuses_zero_current():
+    with pytest.raises(CmlError, match="current"):
+        cml.load_resistance(0.33, 0)
+
+
+def test_fingers():
+    assert cml.fingers(11.2175e-6, 1.25e-6) == 9
+    assert cml.fingers(11.25e-6, 1.25e-6) == 9
+    assert cml.fingers(11.2501e-6, 1.25e-6) == 10
+    with pytest.raises(CmlError, match="finger"):
+        cml.fingers(11e-6, 0)
+
+
+def test_units():
+    assert cml.units(200e-6) == 20
+    assert cml.units(50e-6) == 5
+    with pytest.raises(CmlError, match="whole number"):
+        cml.units(205e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_ucox_either_order(order):
+    points = [Point("typ_1p20V_25C", 0.13, 1.25, 146.07, 0.415, 207.2),
+              Point("slow_1p08V_125C", 0.13, 1.25, 115.89, 0.401, 142.7),
+              Point("slow_1p08V_125C", 0.5, 1.25, 100.0, 0.248, 181.1)][::order]
+    assert cml.least_ucox(points, 0.13e-6) == (pytest.approx(115.89e-6), "slow_1p08V_125C")
+
+
+def test_least_ucox_needs_the_length():
+    with pytest.raises(CmlError, match="L = 1 um"):
+        cml.least_ucox([Point("typ_1p20V_25C", 0.13, 1.25, 146.07, 0.415, 207.2)], 1e-6)
+
+
+def test_sizes_from_case():
+    found = cml.sizes(CASES / "ucox_two_corners.toml")
+    assert (found.pair_fingers, found.pair_w) == (9, pytest.approx(11.25e-6))
+    assert found.keeper_w == pytest.approx(22.5e-6)
+    assert found.clock_w == pytest.approx(22.5e-6)
+    assert found.pair_corner == "slow_1p08V_125C"
+    assert (found.tail_unit_fingers, found.tail_unit_w) == (2, pytest.approx(2.5e-6))
+    assert (found.tail_units, found.bias_units) == (20, 5)
+    assert found.load == pytest.approx(1650)
+    text = cml.params(found)
+    assert ".param pair_w=11.250u" in text
+    assert ".param tail_unit_w=2.500u" in text
+    assert ".param steer_swing=0.2" in text
+
+
+@pytest.mark.parametrize("case, message", [
+    ("ucox_missing.toml", "no uCox file"),
+    ("ucox_garbled.toml", "not valid TOML"),
+    ("ucox_no_ucox.toml", "point 0 has no ucox_ua_v2"),
+    ("ucox_zero.toml", "must be a positive number"),
+    ("ucox_mixed_fingers.toml", "fingers of different widths"),
+    ("ucox_no_points.toml", "no \\[\\[point\\]\\]"),
+])
+def test_bad_ucox_file(case, message):
+    with pytest.raises(CmlError, match=message):
+        cml.sizes(CASES / case)
+
+
+def test_committed_file_reads():
+    assert cml.sizes().pair_w > 0
+
+
+# the bench's printed figures
+
+def test_parse_figures():
+    text = ("ucox_l130_ua_v2     =  1.15887e+02\nvth_l130_v          =  4.01003e-01\n"
+            "slope130            =  7.407384e-02 at=  7.670000e-01\n"
+            "peak_ucox_l130_ua_v2=  1.42660e+02\n")
+    assert cml.parse_figures(text, "case") == {
+        130: {"ucox": 115.887, "vth": 0.401003, "peak_ucox": 142.66}}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Total analysis time (seconds) = 0.05\n", "printed no uCox"),
+    ("ucox_l130_ua_v2 = 1.27e+02\npeak_ucox_l130_ua_v2 = 1.4e+02\n", "lacks its uCox"),
+    ("ucox_l130_ua_v2 = 1.27e+02\nvth_l130_v = 0.4\n", "lacks its uCox, threshold or peak"),
+    ("ucox_l130_ua_v2 = 1.27e+02\nvth_l130_v = nokit\npeak_ucox_l130_ua_v2 = 1.4e+02\n",
+     "reads 'nokit'"),
+])
+def test_parse_figures_refuses(text, message):
+    with pytest.raises(CmlError, match=message):
+        cml.parse_figures(text, "case")
+
+
+def test_parse_finger():
+    assert cml.parse_finger("finger_um           =  1.25000e+00\n", "case") == 1.25
+    with pytest.raises(CmlError, match="no finger width"):
+        cml.parse_finger("ucox_l130_ua_v2 = 1.27e+02\n", "case")
+    with pytest.raises(CmlError, match="reads 'nokit'"):
+        cml.parse_finger("finger_um = nokit\n", "case")
+
+
+# a second simulation of the committed fit: a current forced into a diode-connected device of
+# another width, in a deck of its own, against Vth + sqrt(2 I L / (uCox W)); a uCox off by a
+# factor of 2 moves Vgs by about 60 mV, and the two corners' fits differ by 4 mV or more
+
+@pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "slow_1p08V_125C"])
+@pytest.mark.parametrize("length, count", [(0.13e-6, 9), (0.5e-6, 2)])
+def test_fit_predicts_a_second_simulation(tmp_path, corner_name, length, count):
+    from apvet import ngspice
+    corner = ngspice.load_corners()[corner_name]
+    point = [p for p in cml.read_ucox() if p.corner == corner_name
+             and abs(p.length_um * 1e-6 - length) < 1e-12][0]
+    width = count * point.finger_um * 1e-6
+    current = 19.5 * width
+    predicted = point.vth_v + (2 * current * length / (point.ucox_ua_v2 * 1e-6 * width)) ** 0.5
+    deck = tmp_path / "second.sp"
+    deck.write_text("\n".join([
+        "* forced current into a diode-connected sg13_lv_nmos",
+        *corner.model_lines(ngspice.pdk_root()), f".temp {corner.temp:g}",
+        f"iforce 0 drain {current:.6e}",
+        f"xm drain drain 0 0 sg13_lv_nmos w={point.finger_um:g}u l={length:.4e} m={count}",
+        ".control", "op", "print v(drain)", ".endc", ".end", ""]))
+    ngspice.prepare_run_dir(tmp_path)
+    text = ngspice.run_deck(deck, tmp_path)
+    simulated = float(text.split("v(drain) =")[1].split()[0])
+    assert simulated == pytest.approx(predicted, abs=0.002)

@@ -13,12 +13,14 @@ standard cells in ordinary rows.
 | apvet_clkgate_1 | latch-based clock gate, GCLK = CLK . EN latched while CLK is low | as apvet_latchp_1 |
 | apvet_clkmux2_1 | 2:1 clock mux, X = S ? A1 : A0 | as apvet_latchp_1 |
 | apvet_tap | NWell and substrate ties for the tapless row cells | drawn, DRC, abutment, LVS and LEF clean in `signoff`; at both ends of every row of slice_column |
+| apvet_cmlbias | CML bias block: a 5-unit NMOS diode fed by IREF, giving VBN on the bias track | drawn, DRC, LVS, extraction and LEF clean in `signoff`; signed off by the bias bench at both corners; described in `doc/cml.rst` |
 
 `block/` holds slice_column, a divide-by-four and 4:1 serialiser column that
 uses every row cell, placed and routed by OpenROAD-flow-scripts on the PDK's
 platform. Every other cell, deck, bench and planted fault of the plan is listed
 in `signoff/pending` with the reason it is open. `doc/cells.rst` describes the
-cells, `doc/slice_template.rst` the template they are drawn on,
+row cells, `doc/cml.rst` the CML sizing and bias, `doc/slice_template.rst` the
+template they are drawn on,
 `doc/routed_block.rst` the block, and `doc/design_review.rst` the review
 findings and how each is covered.
 
@@ -49,6 +51,7 @@ Every stage writes only below `build/`:
 
 | target | writes |
 |---|---|
+| `make cml` | `build/cml/ucox.toml`, the uCox and threshold of `benches/ucox.sp` at each corner, and `build/cml/cml_sizes.sp`, the CML sizes of `apvet.cml` as ngspice parameters for the benches |
 | `make layout` | `build/tcl/CELL.tcl`, from `cells/CELL/layout.py` |
 | `make draw` | `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/mag/CELL.mag`, one Magic process and run folder (`build/magic/CELL`) for each cell |
 | `make extract` | `build/extracted/CELL.spice`, from `signoff extract` |
@@ -60,7 +63,8 @@ Every stage writes only below `build/`:
 | `make setup-slew` | `build/setup_slew/setup_slew.out`, the setup experiment of `benches/setup_slew.sp` |
 
 The committed views (`cells/CELL/CELL.tcl`, `lef/CELL.lef`, `lib/`,
-`verilog/CELL.v`) are copied from `build/` by `make views`, and the template page
+`verilog/CELL.v`, `benches/ucox.toml` and `benches/cml_sizes.sp`) are copied
+from `build/` by `make views`, and the template page
 and the datasheets are regenerated there too. The build never writes them, and
 CI fails when `git status --porcelain` is not empty after `make`.
 
