@@ -61,7 +61,7 @@ The bench also prints the peak slope of sqrt(Id), from a copy of each device
      - 181.09
 
 ``benches/ucox.toml`` is written by ``make cml`` (``python -m apvet.cml ucox``)
-and copied by ``make views``.
+and copied by ``make views``, and the figures above are those of commit c97091f.
 ``signoff run signoff/apvet.toml`` runs the same bench and prints the same
 figures as stretch rows, and ``[[rebuilt]]`` holds the committed file to the
 one just built.
@@ -188,7 +188,7 @@ Measured
 --------
 
 The figures below are from ``signoff run signoff/apvet.toml`` on the extracted
-netlists at commit 0000000, at both corners.
+netlists, in ``.ci/run`` on a clean clone of commit c97091f, at both corners.
 
 .. list-table:: Bias and steering, extracted
    :header-rows: 1

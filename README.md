@@ -107,23 +107,26 @@ missing (the flow times its steps with it), installs the package, runs
 `make`, then `signoff run signoff/apvet.toml`, then `make test`, prints each
 stage's wall time and prints `signoff/pending`. It runs with an empty `HOME`.
 
-Stage times of `.ci/run` on a clean clone of commit 210f4fb, on a machine of
+Stage times of `.ci/run` on a clean clone of commit c97091f, on a machine of
 8 cores limited to 2 with `taskset -c 0,1`:
 
 | stage | 2 cores |
 |---|---|
 | setup (pip) | 10 s |
-| build (4 cells: Tcl, Magic, extraction; Liberty of apvet_latchp_1, apvet_clkgate_1 and apvet_clkmux2_1 at both corners; slice_column through the flow) | 856 s |
-| signoff run, whole, with one planted fault | 75 s |
-| tests | 17 s |
-| total | 958 s |
+| build (5 cells: Tcl, Magic, extraction; the uCox fit; Liberty of apvet_latchp_1, apvet_clkgate_1 and apvet_clkmux2_1 at both corners; slice_column through the flow) | 1189 s |
+| signoff run, whole, with one planted fault | 144 s |
+| tests | 126 s |
+| total | 1469 s |
 
 Nearly all of the build is the characterisation, one worker a cell and corner.
-The flow of slice_column runs beside it, and alone took 84 s on the same 2
-cores against the plan's budget of 6 minutes.
-The transients at the typical and the slow corner number 1,218 and 1,234 for
-apvet_latchp_1, 1,361 and 1,390 for apvet_clkgate_1 and 337 each for
-apvet_clkmux2_1.
+In the same run the transients at the typical and the slow corner number 1,218
+and 1,234 for apvet_latchp_1, 1,361 and 1,390 for apvet_clkgate_1 and 337 each
+for apvet_clkmux2_1, as at commit 210f4fb, where the build took 856 s on 2
+cores.
+The flow of slice_column runs beside the characterisation, and alone took 84 s
+on 2 cores at commit 210f4fb against the plan's budget of 6 minutes.
+The tests include one run of the PDK's DRC deck on apvet_cmlbias between PDK
+cells, about 90 s of the 126 s.
 
 The plan's budget for the whole signoff run on 2 cores is 30 minutes, and for
 Magic layout and LEF of 11 cells 2 minutes.
