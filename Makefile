@@ -16,8 +16,7 @@ LIB := $(CORNERS:%=build/lib/apvet_%.lib)
 results = $(TIMED:%=build/characterise/$(1)/%.json)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 CML := build/cml/ucox.toml build/cml/cml_sizes.sp
-LAYOUT := apvet/cli.py apvet/magic.py apvet/row.py apvet/template.py apvet/views/lef.py template/slice.toml \
-  apvet/cml.py benches/ucox.toml
+LAYOUT := apvet/cli.py apvet/magic.py apvet/row.py apvet/template.py apvet/views/lef.py template/slice.toml
 CHARACTERISER := apvet/characterise.py apvet/ngspice.py apvet/measure.py signoff/apvet.limits.toml
 BLOCK_SOURCES := $(wildcard block/*) $(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/apvet_%.lib) \
   apvet/template.py template/slice.toml
@@ -51,6 +50,9 @@ build/cml/cml_sizes.sp: benches/ucox.toml apvet/cml.py
 
 build/tcl/%.tcl: cells/$$*/layout.py $(LAYOUT)
 	$(PYTHON) -m apvet.cli layout $*
+
+# only the blocks take their sizes from apvet.cml
+$(BLOCKS:%=build/tcl/%.tcl): apvet/cml.py benches/ucox.toml
 
 build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl $(LAYOUT)
 	$(PYTHON) -m apvet.cli draw $*

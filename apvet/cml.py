@@ -129,6 +129,8 @@ def least_ucox(points, length):
 class Sizes:
     finger: float
     pair_fingers: int
+    keeper_fingers: int
+    clock_fingers: int
     pair_w: float
     keeper_w: float
     clock_w: float
@@ -157,6 +159,8 @@ def sizes(path=UCOX):
     return Sizes(
         finger=finger,
         pair_fingers=pair,
+        keeper_fingers=KEEPER_RATIO * pair,
+        clock_fingers=CLOCK_RATIO * pair,
         pair_w=round(pair * finger, 12),
         keeper_w=round(KEEPER_RATIO * pair * finger, 12),
         clock_w=round(CLOCK_RATIO * pair * finger, 12),
@@ -180,8 +184,8 @@ def params(found):
     values = {
         "finger": f"{found.finger * 1e6:.3f}u",
         "pair_fingers": str(found.pair_fingers),
-        "keeper_fingers": str(KEEPER_RATIO * found.pair_fingers),
-        "clock_fingers": str(CLOCK_RATIO * found.pair_fingers),
+        "keeper_fingers": str(found.keeper_fingers),
+        "clock_fingers": str(found.clock_fingers),
         "tail_unit_fingers": str(found.tail_unit_fingers),
         "pair_w": f"{found.pair_w * 1e6:.3f}u",
         "pair_l": f"{found.pair_l * 1e6:.3f}u",

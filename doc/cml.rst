@@ -147,7 +147,8 @@ through a strap, an NMOS of eight 1.0 um fingers at L = 0.13 um whose gate is
 VDD.
 The strap carries no DC current, so VBN equals the diode's gate voltage, and
 it keeps IREF and VBN two nets that LVS can tell apart.
-Its resistance, about 0.5 kohm at the slow corner, adds to the diode's 1.8 kohm.
+Its on-resistance adds to the diode's own impedance on the track, and the
+start-up figure below shows what that costs.
 
 .. list-table:: Pins
    :header-rows: 1

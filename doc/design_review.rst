@@ -648,8 +648,9 @@ The block as first reviewed had a 77 fF NMOS capacitor on VBN behind a
        (plain 17 ns), and the same ripple under clocking, because one block's
        tail gates (195 fF) swamp the 77 fF capacitor.
      - The capacitor is dropped, and the series device is a strap of eight
-       1.0 um fingers at L = 0.13 um, about 0.5 kohm, so it only keeps IREF
-       and VBN apart.
+       1.0 um fingers at L = 0.13 um, 0.26 kohm (typical) and 0.61 kohm (slow)
+       in an operating point of the strap alone, so it only keeps IREF and VBN
+       apart.
      - Fixed. The stretch row ``bias_start`` prints how far VBN still lies below
        its final value 20 ns after IREF turns on with eight tails on the track.
        The bias rows pass at both corners.

@@ -70,6 +70,7 @@ def test_least_ucox_needs_the_length():
 def test_sizes_from_case():
     found = cml.sizes(CASES / "ucox_two_corners.toml")
     assert (found.pair_fingers, found.pair_w) == (9, pytest.approx(11.25e-6))
+    assert (found.keeper_fingers, found.clock_fingers) == (18, 18)
     assert found.keeper_w == pytest.approx(22.5e-6)
     assert found.clock_w == pytest.approx(22.5e-6)
     assert found.pair_corner == "slow_1p08V_125C"

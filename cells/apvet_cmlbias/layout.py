@@ -7,8 +7,8 @@ from apvet.row import ENDCAP
 
 CELL = "apvet_cmlbias"
 
-# the strap only keeps IREF and VBN apart, so it is wide and short: about 0.5 kohm at the
-# slow corner, against the diode's 1.8 kohm
+# the strap only keeps IREF and VBN apart, so it is wide and short, about 0.6 kohm at the
+# slow corner
 STRAP_FINGERS = 8
 STRAP_HEIGHT = 1.00
 
