@@ -1,7 +1,9 @@
 PYTHON ?= python3
 ROW_CELLS := apvet_tap apvet_latchp_1 apvet_clkgate_1 apvet_clkmux2_1
-BLOCKS := apvet_cmlbias
+BLOCKS := apvet_cmlbias apvet_cmllatch
 CELLS := $(ROW_CELLS) $(BLOCKS)
+# abutted blocks, drawn from the blocks' own GDS
+ARRAYS := apvet_cmlrow
 TIMED := apvet_latchp_1 apvet_clkgate_1 apvet_clkmux2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/apvet.toml
@@ -9,6 +11,7 @@ KIT_REFERENCES := sg13g2_dlhq_1 sg13g2_lgcp_1 sg13g2_mux2_1
 
 TCL := $(CELLS:%=build/tcl/%.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
+ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 SPICE := $(CELLS:%=build/extracted/%.spice)
 RESULTS := $(foreach corner,$(CORNERS),$(TIMED:%=build/characterise/$(corner)/%.json))
@@ -33,7 +36,7 @@ all: cml layout draw extract lib verilog block
 cml: $(CML)
 
 layout: $(TCL)
-draw: $(GDS) $(LEF)
+draw: $(GDS) $(LEF) $(ARRAY_GDS)
 extract: $(SPICE)
 lib: $(LIB)
 verilog: $(VERILOG)
@@ -52,10 +55,14 @@ build/tcl/%.tcl: cells/$$*/layout.py $(LAYOUT)
 	$(PYTHON) -m apvet.cli layout $*
 
 # only the blocks take their sizes from apvet.cml
-$(BLOCKS:%=build/tcl/%.tcl): apvet/cml.py benches/ucox.toml
+$(BLOCKS:%=build/tcl/%.tcl): apvet/cml.py apvet/blocks.py benches/ucox.toml
 
 build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl $(LAYOUT)
 	$(PYTHON) -m apvet.cli draw $*
+
+build/gds/apvet_cmlrow.gds: cells/apvet_cmlrow/layout.py build/gds/apvet_cmlbias.gds \
+  build/gds/apvet_cmllatch.gds apvet/cli.py apvet/template.py template/slice.toml
+	$(PYTHON) -m apvet.cli array apvet_cmlrow
 
 # an unchanged netlist keeps its old time, so the characterisation after it is not redone;
 # the stamp records the extraction, because the netlist itself may stay older than its GDS

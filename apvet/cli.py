@@ -50,6 +50,16 @@ def draw(cells, build):
         print(f"wrote {build / 'gds' / cell}.gds and {build / 'lef' / cell}.lef")
 
 
+def array(cells, build):
+    """Abut built blocks into an array cell, for sign-off of their junctions."""
+    template = load_template()
+    for cell in cells:
+        layout = generator(cell).build(template, build / "gds")
+        target = build / "gds" / f"{cell}.gds"
+        layout.write(str(target))
+        print(f"wrote {target}")
+
+
 def verilog_models(cells, liberty_path, out_dir):
     library = read(liberty_path)
     for cell in cells:
@@ -62,7 +72,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="apvet")
     parser.add_argument("--build", type=Path, default=BUILD)
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("layout", "draw"):
+    for name in ("layout", "draw", "array"):
         command = commands.add_parser(name)
         command.add_argument("cells", nargs="+")
     command = commands.add_parser("verilog")
@@ -76,9 +86,9 @@ def main(argv=None):
             liberty_path = args.liberty or args.build / "lib" / verilog.DEFAULT_LIBERTY.name
             verilog_models(args.cells, liberty_path, args.out_dir or args.build / "verilog")
         else:
-            {"layout": layout, "draw": draw}[args.command](args.cells, args.build)
+            {"layout": layout, "draw": draw, "array": array}[args.command](args.cells, args.build)
     except (magic.MagicError, TemplateError, lef.LefError, LibertyError,
-            verilog.VerilogError) as error:
+            verilog.VerilogError, ValueError) as error:
         print(f"apvet: {error}", file=sys.stderr)
         return 1
     return 0

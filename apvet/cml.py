@@ -24,6 +24,9 @@ STEER_SHARE = 0.8
 # with rppd at its low corner and part of the current lost to the off clock device in hold
 LOAD_SWING = 0.33
 
+# rppd loads, drawn straight with one contact a head
+LOAD_WIDTH = 0.5e-6
+
 PAIR_LENGTH = 0.13e-6
 TAIL_LENGTH = 0.5e-6
 KEEPER_RATIO = 2
@@ -74,6 +77,82 @@ def units(current, unit=UNIT):
     if abs(count - round(count)) > 1e-9:
         raise CmlError(f"{current * 1e6:g} uA is not a whole number of {unit * 1e6:g} uA units")
     return round(count)
+
+
+# rppd in the PDK's models: sheet resistance of the typical corner, and the body's width
+# offsets and end resistance from its subcircuit and model
+RPPD_SHEET = re.compile(r"^\s*\.param\s+rsh_rppd\s*=\s*(\S+)", re.M | re.I)
+RPPD_PARAMETER = r"^\+\s*{name}\s*=\s*([^\s;]+)"
+
+
+@dataclass(frozen=True)
+class Rppd:
+    sheet: float
+    width_offset: float
+    end_resistance: float
+
+    def length(self, resistance, width):
+        """The body length of a straight rppd of this resistance."""
+        resistance = _positive("resistance", resistance)
+        width = _positive("width", width)
+        body = resistance - 2 * self.end_resistance / width
+        if body <= 0:
+            raise CmlError(f"{resistance:g} ohm is below the two ends of an rppd "
+                           f"{width * 1e6:g} um wide")
+        return body * (width + self.width_offset) / self.sheet
+
+    def resistance(self, length, width):
+        return (self.sheet * _positive("length", length) / (_positive("width", width)
+                + self.width_offset) + 2 * self.end_resistance / width)
+
+
+def _section(text, name, source):
+    match = re.search(rf"^\.LIB\s+{name}\s*$(.*?)^\.ENDL\s+{name}\s*$", text, re.M | re.S | re.I)
+    if match is None:
+        raise CmlError(f"{source}: no section {name}")
+    return match.group(1)
+
+
+def _rppd_parameter(body, name, source):
+    match = re.search(RPPD_PARAMETER.format(name=name), body, re.M | re.I)
+    if match is None:
+        raise CmlError(f"{source}: rppd has no {name}")
+    return match.group(1)
+
+
+def read_rppd(models=None):
+    """rppd's typical sheet resistance, width offset and end resistance from the PDK."""
+    models = Path(models) if models else ngspice.pdk_root() / ngspice.KIT / "libs.tech" / \
+        "ngspice" / "models"
+    corners, library = models / "cornerRES.lib", models / "resistors_mod.lib"
+    for path in (corners, library):
+        if not path.is_file():
+            raise CmlError(f"no {path}")
+    sheet = RPPD_SHEET.search(_section(corners.read_text(), "res_typ", corners))
+    if sheet is None:
+        raise CmlError(f"{corners}: res_typ sets no rsh_rppd")
+    text = library.read_text()
+    match = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends\s+rppd\b", text, re.M | re.S | re.I)
+    if match is None:
+        raise CmlError(f"{library}: no subcircuit rppd")
+    body = match.group(1)
+    weff = _rppd_parameter(body, "weff", library)
+    offset = re.fullmatch(r"w\+(\S+)", weff)
+    if offset is None:
+        raise CmlError(f"{library}: rppd weff reads {weff!r}, not w+offset")
+    model = re.search(r"^\.model\s+res_rppd\s+r3_cmc\b(.*)", body, re.M | re.S | re.I)
+    if model is None:
+        raise CmlError(f"{library}: rppd has no res_rppd model")
+    try:
+        values = [float(sheet.group(1)), float(offset.group(1)),
+                  float(_rppd_parameter(model.group(1), "xw", library)),
+                  float(_rppd_parameter(body, "rzspec", library))]
+    except ValueError:
+        raise CmlError(f"{library}: an rppd constant is not a number") from None
+    rsh, subcircuit_offset, model_offset, rzspec = values
+    # the subcircuit widens the body by its offset and the model, in um, by its own again
+    return Rppd(_positive("rsh_rppd", rsh), subcircuit_offset + model_offset * 1e-6,
+                _positive("rzspec", rzspec))
 
 
 @dataclass(frozen=True)
@@ -145,11 +224,16 @@ class Sizes:
     tail_units: int
     bias_units: int
     load: float
+    load_w: float
+    load_l: float
     steer_swing: float
 
 
-def sizes(path=UCOX):
+def sizes(path=UCOX, models=None):
     points = read_ucox(path)
+    load = load_resistance(LOAD_SWING, IEE)
+    # the body on the 5 nm grid
+    load_l = round(read_rppd(models).length(load, LOAD_WIDTH) / 5e-9) * 5e-9
     steer_swing = STEER_SHARE * STATED_SWING
     pair_ucox, pair_corner = least_ucox(points, PAIR_LENGTH)
     tail_ucox, tail_corner = least_ucox(points, TAIL_LENGTH)
@@ -174,7 +258,9 @@ def sizes(path=UCOX):
         tail_corner=tail_corner,
         tail_units=units(IEE),
         bias_units=units(IREF),
-        load=load_resistance(LOAD_SWING, IEE),
+        load=load,
+        load_w=LOAD_WIDTH,
+        load_l=round(load_l, 12),
         steer_swing=steer_swing,
     )
 
@@ -198,6 +284,8 @@ def params(found):
         "iee": f"{IEE * 1e6:g}u",
         "iref": f"{IREF * 1e6:g}u",
         "rl": f"{found.load:g}",
+        "load_w": f"{found.load_w * 1e6:.3f}u",
+        "load_l": f"{found.load_l * 1e6:.3f}u",
         "steer_swing": f"{found.steer_swing:g}",
         "steer_share": f"{STEER_SHARE:g}",
     }
@@ -287,7 +375,7 @@ def describe(found):
         f"L {found.tail_l * 1e6:g} um "
         f"(uCox {found.tail_ucox * 1e6:.1f} uA/V^2 at {found.tail_corner}), "
         f"{found.tail_units} units in a tail, {found.bias_units} in the bias diode",
-        f"RL {found.load:.0f} ohm",
+        f"RL {found.load:.0f} ohm, rppd {found.load_w * 1e6:g} x {found.load_l * 1e6:g} um",
     ])
 
 

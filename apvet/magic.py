@@ -32,6 +32,11 @@ NEIGHBOUR_NWELL_REACH = 0.30
 
 PSD = (14, 0)
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
+POLYRES = (128, 0)
+EXTBLOCK = (111, 0)
+# the PDK's least EXTBlock enclosure of an rppd's poly (Rppd.d)
+EXTBLOCK_ENCLOSURE = 0.18
 
 
 # magic reports a failed command on the log and carries on, so every line of its log must
@@ -272,6 +277,36 @@ def block_frame(script, template: Template, width, bias_index, bias_direction, v
                snap(ring.y1 - RING_WIDTH))
 
 
+def upper_ring(script, template: Template, width):
+    """A ptap ring in a CML block's upper row, whose top side is the upper VSS rail's tie.
+
+    Returns its hole.
+    """
+    lower = guard_ring_box(template, width)
+    bottom = snap(template.site_height + template.cml_nwell_reach + NWELL_TIE_SPACE)
+    ring = Box(lower.x0, bottom, lower.x1, snap(template.cml_height + TIE_HALF))
+    bars = [
+        Box(ring.x0, ring.y0, snap(ring.x0 + RING_WIDTH), ring.y1),
+        Box(snap(ring.x1 - RING_WIDTH), ring.y0, ring.x1, ring.y1),
+        Box(ring.x0, ring.y0, ring.x1, snap(ring.y0 + RING_WIDTH)),
+    ]
+    for bar in bars:
+        script.paint("psd", bar)
+        script.paint("metal1", bar)
+    centre = RING_WIDTH / 2
+    y = snap(template.cml_height - template.site_width)
+    while y - CONTACT / 2 >= ring.y0 + centre - 1e-9:
+        for x in (ring.x0 + centre, ring.x1 - centre):
+            script.diff_contact("ptap", x, y, metal_x=0)
+        y = snap(y - template.site_width)
+    for site in range(round(width / template.site_width)):
+        x = template.track_x(site)
+        if ring.x0 + RING_WIDTH + CONTACT / 2 <= x <= ring.x1 - RING_WIDTH - CONTACT / 2:
+            script.diff_contact("ptap", x, ring.y0 + centre, metal_x=0)
+    return Box(snap(ring.x0 + RING_WIDTH), snap(ring.y0 + RING_WIDTH), snap(ring.x1 - RING_WIDTH),
+               snap(template.cml_height - TIE_HALF))
+
+
 def rail_via_x(template: Template, x):
     """The site edge nearest x, where a Via1 into a rail clears the tie contacts."""
     # a via on a tie contact makes magic trim the rail's label, and the LEF pin with it
@@ -380,5 +415,37 @@ def finish_gds(raw, final, template: Template, cell, row=True):
             top.shapes(psd).insert(kdb.Box(0, round(template.psd_bottom_min / dbu),
                                            round(entry.width / dbu),
                                            round(template.psd_top_max / dbu)))
+    add_extblock(layout, top)
     Path(final).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(final))
+
+
+def add_extblock(layout, top):
+    """Cover every poly resistor, body and heads, with EXTBlock.
+
+    Magic writes rppd without EXTBlock, and the PDK's decks then see no resistor.
+    """
+    dbu = layout.dbu
+    bodies = kdb.Region(top.begin_shapes_rec(layout.layer(*POLYRES)))
+    if bodies.is_empty():
+        return
+    heads = kdb.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
+    # PolyRes is the body's own poly, and GatPoly its heads
+    headless = bodies.merged().not_interacting(heads)
+    if not headless.is_empty():
+        box = headless.bbox()
+        raise MagicError(f"{top.name}: the poly resistor at ({box.center().x * layout.dbu:g}, "
+                         f"{box.center().y * layout.dbu:g}) has no GatPoly head")
+    resistors = (bodies + heads).merged().interacting(bodies)
+    # the PDK's LVS takes no transistor under EXTBlock, so a resistor's poly must not reach one
+    gates = resistors & kdb.Region(top.begin_shapes_rec(layout.layer(*ACTIV)))
+    if not gates.is_empty():
+        box = gates.bbox()
+        raise MagicError(f"{top.name}: a poly resistor's poly runs over Activ at "
+                         f"({box.center().x * layout.dbu:g}, {box.center().y * layout.dbu:g}), "
+                         "where EXTBlock would hide the transistor")
+    layer = layout.layer(*EXTBLOCK)
+    cover = (kdb.Region(top.begin_shapes_rec(layer))
+             + resistors.sized(round(EXTBLOCK_ENCLOSURE / dbu))).merged()
+    top.clear(layer)
+    top.shapes(layer).insert(cover)

@@ -110,12 +110,19 @@ corner's at both lengths.
    * - Load RL
      - 0.33 V / IEE
      - 1650 ohm
-     -
+     - rppd 0.50 x 2.975 um, 1651 ohm typical
 
 The load is sized for 0.33 V at the whole tail current, so that the stated
 0.25 V still holds with rppd at its low corner and with part of the current lost
 to the off clock device in hold.
-The rppd geometry comes with ``apvet_cmllatch``.
+The rppd body length is computed from the PDK's own model of rppd, with the
+typical sheet resistance of 260 ohm/sq, the end resistance of 35 ohm um at each
+head, and the body widened by 6 nm in the subcircuit and by 6 nm more in its
+model card, and is rounded to the 5 nm grid.
+``tests/test_cml.py`` simulates the drawn body in the PDK's model at the
+typical spread and holds it to 1650 ohm within 0.5%.
+At the slow corner's wcs spread the same body reads about 1.8 kohm, and at bcs
+(234 ohm/sq) about 1.5 kohm.
 
 The tail unit runs at 4 uA/um, below the window of its fit.
 Against the fit's threshold its overdrive is 0.108 V (typical) and 0.142 V
@@ -239,3 +246,234 @@ clock device in place, because the off side's drain sits one swing above the
 on side's.
 The row keeps the specification's limit and stands in ``signoff/pending``
 until a reviewed change of the sizing rule or of the row.
+
+apvet_cmllatch
+--------------
+
+The latch is the MOS CML D latch of the chapter's section 5.7 (figure 5.14).
+The data pair (D, DB) and the cross-coupled keeper share the rppd loads, the
+clock pair steers the tail current to the data pair while CLK is above CLKB and
+to the keeper while it is below, and the 20-unit tail mirrors ``apvet_cmlbias``
+over VBN.
+Q follows D while CLK is high and holds while CLK is low.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer and place
+     - Function
+   * - D, DB
+     - input
+     - Metal2, tracks 47 and 56, lower row
+     - data, from VDD down to VDD less the swing
+   * - CLK, CLKB
+     - input
+     - Metal2, tracks 20 and 83, upper row
+     - clock, at the data level
+   * - Q, QB
+     - output
+     - Metal2, tracks 58 and 45, lower row
+     - outputs, VDD and VDD less IEE x RL
+   * - VBN
+     - input
+     - Metal3, the bias track at y = 1.89 um, edge to edge
+     - tail gate voltage from ``apvet_cmlbias``
+   * - VDD
+     - supply
+     - Metal1 rail at y = 3.78 um
+     -
+   * - VSS
+     - ground
+     - Metal1 rails at y = 0 and 7.56 um, joined in the cell by a Metal2 strap
+     -
+
+.. list-table:: Devices, from ``apvet.cml``
+   :header-rows: 1
+
+   * - Device
+     - Gate
+     - Drawn
+     - Row
+   * - MD1, MD2 (data pair)
+     - D, DB
+     - 9 fingers of 1.25/0.13 um each, one diffusion
+     - lower
+   * - MTAIL
+     - VBN
+     - 20 units of 2 fingers of 1.25/0.5 um, in two halves
+     - lower
+   * - MK1, MK2 (keeper)
+     - Q, QB
+     - 18 fingers of 1.25/0.13 um each, one diffusion
+     - upper
+   * - MC1, MC2 (clock pair)
+     - CLK, CLKB
+     - 18 fingers of 1.25/0.13 um each
+     - upper
+   * - RL1, RL2
+     -
+     - rppd 0.50 x 2.975 um, straight, one contact a head
+     - upper
+
+The block is two rows tall and 104 sites wide (49.92 um), with LEF CLASS BLOCK
+and SYMMETRY Y.
+The lower row holds the tail halves either side of the data pair inside one
+ptap ring, whose bottom side is the tie under the lower VSS rail.
+The upper row holds the keeper in the middle, the clock devices either side of
+it and the loads outside them, inside a second ptap ring whose top side is the
+tie under the upper VSS rail.
+Both rings keep 0.54 um from the side edges, as in ``apvet_cmlbias``.
+The data pair and the keeper are each one diffusion, drawn as mirror images
+about the cell's centre line with the common source in the middle column, and
+the two loads are mirror images too.
+Every gate on VBN is a tail finger in the lower row, and each tail half takes
+VBN from the track through one Via1 and one Via2.
+Q, QB, the data pair's common source and the tail node cross the VDD rail band
+on Metal2.
+The generator refuses a block narrower than 102 sites, where the loads would
+come closer than 0.2 um to the upper ring.
+
+The loads are painted in Magic's own rppd type with one square contact a head,
+0.20 um from the salicide block, as the PDK's generator draws them with
+``bar 0`` (no bar contacts, CntB.h1).
+Magic writes rppd without EXTBlock (111/0), and the PDK's KLayout LVS then sees
+no resistor.
+After ``gds write``, ``apvet.magic`` adds EXTBlock over every PolyRes body and
+its GatPoly heads, 0.18 um larger all round (Rppd.d).
+The PDK's own LVS extraction of the GDS finds the two rppd, 0.5 x 2.975 um,
+from VDD to Q and to QB (``tests/test_cmllatch_layout.py``).
+
+Sign-off simulates the latch on its own bias cell.
+The ``fixture`` of its ``[[cell]]`` feeds 50 uA into an ``apvet_cmlbias``
+whose VBN drives the latch, and the ``levels`` drive D, DB, CLK and CLKB from
+VDD down to VDD less 0.25 V and ask each output to stay above VDD less 0.03 V
+as a 1 and below VDD less 0.28 V as a 0, which is the stated swing of 0.25 V.
+
+``apvet_cmlrow`` abuts ``apvet_cmlbias`` and two latches at the widths that the
+template gives, so signoff's drc, lvs and logic judge the junctions and the one
+VBN track that the three share.
+Its GDS is merged in KLayout from the blocks' own GDS, and the top cell labels
+the two latches' pins with the suffixes 0 and 1.
+
+Benches
+~~~~~~~
+
+``benches/cmllatch.sp`` measures one latch, biased by its own
+``apvet_cmlbias`` and loaded by a second latch on the other clock phase, as in
+a divider.
+Inputs swing from VDD down to VDD less 0.25 V with 100 ps ramps.
+
+.. list-table:: cml bench figures
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Measurement
+   * - ``swing_v``
+     - CLK high, operating points with D high and low; each output's level with
+       D high less its level with D low, the smaller of Q and QB
+   * - ``hold_swing_v``
+     - CLK low and D opposing the stored state, the same for both stored states
+   * - ``tail_ua``, ``power_uw``
+     - the latch's own supply current with CLK and D high, and that times VDD
+   * - ``hold_margin_ua``
+     - CLK low and D opposing, a current drawn from the high output to ground,
+       swept from 200 uA pushed in to 250 uA drawn out in 1 uA steps; the
+       current where Q and QB cross, the smaller of the two stored states
+   * - ``clk_q_ps``, ``d_q_ps``
+     - from the zero crossing of CLK less CLKB (D less DB) to that of Q less QB,
+       the later of Q rising and Q falling
+   * - ``divide_50mhz``
+     - two latches as a divide-by-two whose outputs clock a second
+       divide-by-two, as in a divider column, from an ``.ic``, 200 ns at
+       50 MHz; 1 when the first slave changes exactly once a clock period, in
+       alternate directions, and both latches of the first divider hold at
+       least 0.25 V at the end of every hold phase
+   * - ``toggle_ghz``
+     - the same divider, a bisection between 1 and 4 GHz (both checked first)
+       with five halvings; a trial divides when the half-rate part of the
+       slave's Q less QB reaches 0.1 V over 16 clock periods after 16 periods
+       of settling
+
+The toggle rate is the highest rate at which the divider still divides.
+Near it the output's swing is well under the stated 0.25 V, so a divider
+column that needs the stated swing at every stage runs slower.
+The divider runs in ``benches/cmllatch_divider.sp``, apart from the latch's own
+figures, because on the extracted netlists it takes most of the bench's time.
+The hold sweep starts with current pushed into the high output, where only the
+stored state exists, because an operating point of a holding latch can land in
+either state or between them.
+
+The delays are held to a second simulation in ``tests/test_cmllatch_bench.py``
+on the schematic at the typical corner.
+With 100 fF more on Q and on QB, both delays grow by ln 2 x RL x 100 fF
+(114 ps) within 20%, and the clock delay lies within one clock phase of the
+opening edge, so a factor of 2, a crossing at another level or a delay taken
+from the closing edge fails.
+The same file runs the worst-of-two formulas of the deck in both orders, a hold
+sweep that ends before the latch flips and a divider with both latches on one
+clock phase, each of which must fail or print 0.
+
+Measured
+~~~~~~~~
+
+The figures below are from ``signoff run signoff/apvet.toml`` on the extracted
+netlists, at both corners.
+The chapter's figures are for 0.18 um CMOS and are context only.
+
+.. list-table:: apvet_cmllatch, extracted
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Figure
+     - tt, 1.2 V, 25 C
+     - ss, 1.08 V, 125 C
+     - Row
+   * - Swing, tracking (V)
+     - 0.338
+     - 0.339
+     - at least 0.25
+   * - Swing in hold, D opposing (V)
+     - 0.339
+     - 0.331
+     - at least 0.25
+   * - Cell current (uA)
+     - 213.1
+     - 198.6
+     - 170 to 230
+   * - Hold margin (uA)
+     - 43.3
+     - 29.3
+     - at least 20
+   * - Divides a 50 MHz clock
+     - yes
+     - yes
+     - must
+   * - CLK to Q (ps)
+     - 162.8
+     - 175.8
+     - printed
+   * - D to Q (ps)
+     - 108.9
+     - 122.3
+     - printed
+   * - Highest toggle rate of the divide-by-two, clocking the next (GHz)
+     - 2.31
+     - 2.03
+     - printed
+   * - Power of one latch (uW)
+     - 255.7
+     - 214.5
+     - printed
+
+The locked slow corner takes rppd at its wcs spread, the highest resistance.
+At ss, 1.08 V and 125 C with rppd at bcs, which ``tests/test_cmllatch_bench.py``
+runs on the extracted latch, the swing is 0.284 V tracking and 0.275 V in
+hold, and the hold margin 29.3 uA.
+
+For context, the chapter's Example 5.1 (section 5.4) puts a CML inverter of
+0.18 um devices at 100 uA and 5 kohm at 167 ps a stage by 1.5 RL CL, and its
+simulation reads about 90 ps a stage; at 1 mA and 500 ohm, 32 ps and about
+30 ps.

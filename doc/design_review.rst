@@ -29,8 +29,13 @@ First review of the plan
      - A CML latch dividing by two at the slow corner loses its state, because the
        off clock device leaks 10 to 18 uA against a keeper as wide as the pair.
      - Keeper twice the pair width, RL 1.65 kohm, clock kept at the data level.
-     - cml bench rows for hold swing (0.25 V) and hold margin (20 uA) at both
-       corners, and the 50 MHz divider. Not built (``plan:benches:cml``).
+     - Built with apvet_cmllatch. The rows ``cmllatch_hold_swing``,
+       ``cmllatch_hold_margin`` and ``cmllatch_divide_50mhz`` pass at both
+       corners on the extracted netlists in ``signoff run signoff/apvet.toml``
+       (``benches/cmllatch.sp``, ``benches/cmllatch_divider.sp``); at the slow
+       corner the hold swing reads 0.331 V and the hold margin 29.3 uA.
+       ``tests/test_cmllatch_bench.py`` fails a hold sweep that ends before the
+       flip and a divider with both latches on one clock phase.
    * - R2
      - high
      - The keep-alive latch as first planned draws 240 uA and holds only 0.24 V.
@@ -71,8 +76,12 @@ First review of the plan
        resistor.
      - ``apvet.magic`` adds EXTBlock over every rppd body after the GDS is
        written.
-     - The PDK's LVS of apvet_cmllatch finds two rppd. Not built, because no cell
-       has an rppd yet (``plan:magic:extblock``).
+     - Built (``apvet.magic.add_extblock``, EXTBlock 0.18 um round each
+       rppd's body and heads). ``tests/test_cmllatch_layout.py`` runs the
+       PDK's LVS extraction on apvet_cmllatch and finds the two rppd, 0.5 x
+       2.975 um, from VDD to Q and to QB, checks the cover on the written GDS,
+       and adds EXTBlock to a resistor drawn without it. signoff's lvs of
+       apvet_cmllatch and apvet_cmlrow passes.
    * - R7
      - medium
      - A gate-to-drain graph finds no storage loop in the PDK's latches.
@@ -100,8 +109,11 @@ First review of the plan
      - uCox taken from the peak slope oversizes the pair and the tail.
      - uCox at the pair's current density, 99% steering at 0.8 of the swing, mirror
        read over 0.30 to 0.50 V.
-     - steer and bias bench rows. Not built (``plan:benches:ucox``,
-       ``plan:benches:steer``, ``plan:benches:bias``).
+     - Built with the CML sizing: ``benches/ucox.sp`` fits uCox at 13 to 26
+       uA/um, and the bias rows pass at both corners in ``signoff run``. The
+       steer row is unmet (C6, ``apvet:spec:steer``). The latch sized from the
+       same fit meets every cml row, with a tracking swing of 0.338 V (typical)
+       and 0.339 V (slow).
 
 Second review of the plan
 -------------------------
@@ -138,8 +150,12 @@ Second review of the plan
        whose gate is VBN in the lower row (``bias_track.per_block`` in the
        template, and A10 below). The pitch deck checks the track's layer, centre
        line and length.
-     - Found by reading, not simulated. Pitch deck cases and the slice's LVS.
-       Not built (``plan:decks:pitch``).
+     - Built in apvet_cmlbias and apvet_cmllatch. ``tests/test_cmllatch_layout.py``
+       finds one Metal3 shape, the track, all 40 VBN gates in the lower row,
+       and no VBN shape on or touching VDD or VSS. signoff's drc, lvs and logic
+       of apvet_cmlrow, the bias cell and two latches abutted on one track,
+       pass at both corners. The pitch deck's cases are not built
+       (``plan:decks:pitch``).
    * - S3
      - high
      - An injection bench that delivers almost no charge reports every case as
@@ -697,3 +713,91 @@ real; the sizes follow from the formulas; the diode's fingers match the
 benches' tail; the block alone is DRC clean; the LEF has CLASS BLOCK, SYMMETRY
 Y, VBN on Metal3 and IREF on Metal2; the Magic log filter passes the real logs
 of all five cells.
+
+CML latch
+---------
+
+The CML latch changed the plan in five places: its floorplan (the tail in two
+halves either side of the data pair in the lower row; the keeper, the clock
+devices and the loads in the upper row inside a second ptap ring), the rppd
+body computed from the PDK's model, EXTBlock added after Magic writes the GDS,
+the row array ``apvet_cmlrow`` merged in KLayout, and the sign-off of the latch
+with ``levels`` on its own bias cell.
+One fresh reader reviewed them with the plan's CML section, the slice template
+and the issue.
+The reader ran the benches on copies of the decks, on the schematic and on the
+extracted netlists, the PDK's ``run_drc.py`` on the latch and the bias block
+abutted in every flip, the PDK's LVS extraction on the latch, and
+``signoff extract`` on a copy of the row with its VBN track cut.
+The reader did not run ``signoff run`` or ``.ci/run``.
+The tree changed while it was read, and two faults of the first copy (the
+committed sizes and the template page left behind) were gone in the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - C7
+     - medium
+     - The divider's slave drove only the master's data pair and one more
+       latch's data pair. In a divider column it clocks the next divider, two
+       clock pairs of 22.5 um on each output, and with that load the divider
+       stopped dividing about 20% below the printed rate (2.125 against
+       2.78 GHz typical, 1.875 against 2.41 GHz slow).
+     - ``benches/cmllatch_divider.sp`` clocks a second divide-by-two from the
+       first one's outputs, and the toggle rate is taken on the first. The deck
+       and ``doc/cml.rst`` say that the rate is where the divider still divides,
+       with its output well under the stated swing.
+     - Fixed. The ``cmllatch_toggle`` stretch row prints the loaded rate.
+   * - C8
+     - medium
+     - The locked slow corner uses rppd at wcs, its highest resistance, so no
+       run covered the low spread that the plan sized RL for. At ss, 1.08 V,
+       125 C with rppd at bcs the extracted latch swung 0.281 V tracking and
+       0.271 V in hold.
+     - A test at that spread.
+     - Fixed. ``tests/test_cmllatch_bench.py`` runs the extracted latch at ss,
+       1.08 V, 125 C, rppd bcs, and holds it to the swing, hold swing and hold
+       margin rows of ``signoff/apvet.toml`` and to the output levels that
+       logic is run with.
+   * - C9
+     - low
+     - The output levels for logic, a 0 at VDD less 0.29 V and a 1 at VDD less
+       0.04 V, asked about 0.28 V of swing of a latch whose 1 sits 9 to 18 mV
+       below VDD, and failed it at ss with rppd bcs (a 0 at VDD less 0.287 V).
+     - A 0 at VDD less 0.28 V and a 1 at VDD less 0.03 V, still 0.25 V apart.
+     - Fixed. The test of C8 holds the extracted levels at the low spread to
+       the configured ones; logic passes at both corners.
+   * - C10
+     - low
+     - The rppd body was computed with the subcircuit's 6 nm width offset
+       alone, but the model card adds its own 6 nm, so the drawn 2.94 um
+       simulated 1633 ohm, not 1650 ohm.
+     - ``apvet.cml.read_rppd`` reads both offsets. The body is 2.975 um.
+     - Fixed. ``tests/test_cml.py`` simulates the drawn body in the PDK's model
+       and holds it to 1650 ohm within 0.5%, and reads a cut-down copy of the
+       model files for a hand point and for six garbled cases.
+   * - C11
+     - low
+     - ``add_extblock`` covers the whole poly joined to a resistor body, so a
+       head whose poly ran on into a gate would put the transistor under
+       EXTBlock, where the PDK's LVS takes none.
+     - ``add_extblock`` refuses a resistor whose poly runs over Activ.
+     - Fixed. ``tests/test_cmllatch_layout.py`` has that case.
+
+Checked by the same reader and found to hold: the PDK's LVS extraction finds
+the two rppd with the CDL's sizes; EXTBlock lies 0.18 um round each resistor's
+poly; the PDK's DRC passes the latch beside itself and beside the bias block in
+every flip; cutting the VBN track between the two latches of
+``apvet_cmlrow`` fails ``signoff extract``; the bench rejects a keeper wired to
+its own drains or cut to 3 or 6 fingers (negative hold margin, no division at
+50 MHz); the hold sweep draws current against the stored state; the delays
+start at the opening clock edge and at D's edges while transparent; the 50 MHz
+check reads each latch at the end of its hold phase; the pins are mirrored
+about the centre; the LEF has CLASS BLOCK, SYMMETRY Y and one Metal3 VBN
+rectangle from edge to edge.

@@ -158,3 +158,9 @@ The x of a pin is the centre of its track, snapped to the grid.
      - 16.32
      - no
      - ``IREF`` 17 (8.4)
+   * - ``apvet_cmllatch``
+     - block
+     - 104
+     - 49.92
+     - yes
+     - ``D`` 47 (22.8), ``DB`` 56 (27.12), ``CLK`` 20 (9.84), ``CLKB`` 83 (40.08), ``Q`` 58 (28.08), ``QB`` 45 (21.84)

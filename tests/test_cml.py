@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -155,3 +156,72 @@ def test_fit_predicts_a_second_simulation(tmp_path, corner_name, length, count):
     text = ngspice.run_deck(deck, tmp_path)
     simulated = float(text.split("v(drain) =")[1].split()[0])
     assert simulated == pytest.approx(predicted, abs=0.002)
+
+
+# rppd from a cut-down copy of the PDK's files: 200 ohm/sq, offsets of 10 nm in the subcircuit
+# and 0.02 um in the model, 50 ohm um a head; 1650 ohm at 0.5 um wide takes
+# (1650 - 2 x 50 / 0.5) x 0.53 / 200 = 3.8425 um
+
+RPPD_CASE = Path(__file__).parent / "cases" / "rppd_models"
+
+
+def test_rppd_hand_point():
+    rppd = cml.read_rppd(RPPD_CASE)
+    assert rppd == cml.Rppd(200.0, pytest.approx(3e-8), pytest.approx(5e-5))
+    assert rppd.length(1650, 0.5e-6) == pytest.approx(3.8425e-6, rel=1e-9)
+    assert rppd.resistance(3.8425e-6, 0.5e-6) == pytest.approx(1650)
+
+
+def rppd_copy(tmp_path, name, old, new):
+    for source in RPPD_CASE.iterdir():
+        text = source.read_text()
+        if source.name == name:
+            assert old in text
+            text = text.replace(old, new)
+        (tmp_path / source.name).write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("cornerRES.lib", ".param rsh_rppd  = 200.0", "", "res_typ sets no rsh_rppd"),
+    ("cornerRES.lib", ".LIB res_typ", ".LIB res_nokit", "no section res_typ"),
+    ("resistors_mod.lib", "+weff=w+0.01e-6", "+weff=w*1.01", "not w\\+offset"),
+    ("resistors_mod.lib", "+xw=0.02", "", "no xw"),
+    ("resistors_mod.lib", "+rzspec=50e-6", "+rzspec=fifty", "not a number"),
+    ("resistors_mod.lib", ".subckt rppd", ".subckt rnokit", "no subcircuit rppd"),
+])
+def test_rppd_refuses_garbled_models(tmp_path, name, old, new, message):
+    with pytest.raises(cml.CmlError, match=message):
+        cml.read_rppd(rppd_copy(tmp_path, name, old, new))
+
+
+def test_rppd_refuses_missing_models(tmp_path):
+    with pytest.raises(cml.CmlError, match="no .*cornerRES.lib"):
+        cml.read_rppd(tmp_path)
+
+
+def test_rppd_refuses_a_resistance_below_its_ends():
+    rppd = cml.read_rppd(RPPD_CASE)
+    with pytest.raises(cml.CmlError, match="below the two ends"):
+        rppd.length(200, 0.5e-6)
+    rppd.length(201, 0.5e-6)
+
+
+# a second simulation of the drawn load in the PDK's own rppd model, at the typical spread;
+# 0.5% catches the width offset counted once instead of twice (1%)
+
+def test_load_simulates_its_resistance(tmp_path):
+    from apvet import ngspice
+    found = cml.sizes()
+    corner = ngspice.load_corners()["typ_1p20V_25C"]
+    deck = tmp_path / "load.sp"
+    deck.write_text("\n".join([
+        "* the drawn rppd load",
+        *corner.model_lines(ngspice.pdk_root()), f".temp {corner.temp:g}",
+        "vforce top 0 0.1",
+        f"xload top 0 0 rppd w={found.load_w:.4e} l={found.load_l:.4e} b=0 m=1",
+        ".control", "op", "print -0.1/i(vforce)", ".endc", ".end", ""]))
+    ngspice.prepare_run_dir(tmp_path)
+    text = ngspice.run_deck(deck, tmp_path)
+    simulated = float(re.search(r"= *([\d.e+-]+)", text.split("-0.1/i(vforce)")[-1]).group(1))
+    assert simulated == pytest.approx(found.load, rel=0.005)

@@ -1,11 +1,9 @@
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
-import klayout.rdb as rdb
 import pytest
+from layouts import BOUNDARY, DBU, KIT_CELLS, LAYERS, abutted, pdk_drc, probe_nets
 
 from apvet import cli
 from apvet.cml import sizes
@@ -14,14 +12,8 @@ from apvet.template import load_template
 
 CELL = "apvet_cmlbias"
 CELL_DIR = Path(__file__).parent.parent / "cells" / CELL
-DBU = 0.001
-
 # the strap and ten diode fingers inside the guard ring need 34 sites
 SMALLEST_SITES = 34
-
-LAYERS = {"activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0),
-          "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0)}
-CONDUCTORS = ("diffusion", "poly", "metal1", "metal2", "metal3")
 
 generator = cli.generator(CELL)
 build = generator.build
@@ -58,39 +50,18 @@ def shapes(drawn):
 
 @pytest.fixture(scope="module")
 def nets(drawn):
-    """Shapes of each named net on each conductor, from the GDS alone."""
-    top = drawn.cell(CELL)
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(drawn, top, []))
-    layers = {name: l2n.make_layer(drawn.layer(*spec), name) for name, spec in LAYERS.items()}
-    layers["diffusion"] = layers["activ"] - layers["poly"]
-    l2n.register(layers["diffusion"], "diffusion")
-    for lower, cut, upper in (("diffusion", "cont", "metal1"), ("poly", "cont", "metal1"),
-                              ("metal1", "via1", "metal2"), ("metal2", "via2", "metal3")):
-        for name in (lower, cut, upper):
-            l2n.connect(layers[name])
-        l2n.connect(layers[lower], layers[cut])
-        l2n.connect(layers[cut], layers[upper])
-    l2n.extract_netlist()
-
     template = load_template()
     width = template.cell(CELL).width
+    top = drawn.cell(CELL)
     iref = next(shape.text for shape in top.shapes(drawn.layer(10, 25)).each()
                 if shape.is_text() and shape.text.string == "IREF")
-    probes = {
+    return probe_nets(drawn, CELL, {
         "VBN": ("metal3", width / 2, template.bias_y),
         "IREF": ("metal2", iref.x * DBU, iref.y * DBU),
         "VDD": ("metal1", width / 2, template.site_height),
         "VSS": ("metal1", width / 2, 0),
         "VSS upper": ("metal1", width / 2, template.cml_height),
-    }
-    found = {}
-    for name, (layer, x, y) in probes.items():
-        net = l2n.probe_net(layers[layer], kdb.DPoint(x, y))
-        assert net is not None, f"nothing at {name}"
-        # the net dies with l2n, so only its id and shapes are kept
-        found[name] = (net.cluster_id, {conductor: l2n.shapes_of_net(net, layers[conductor], True)
-                                        for conductor in CONDUCTORS})
-    return found
+    })
 
 
 def test_width_is_the_templates(drawn):
@@ -196,9 +167,7 @@ def test_narrowest_block():
 
 # a row cell beside the block carries its NWell into the block's side
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 NWELL = (31, 0)
-BOUNDARY = (189, 4)
 
 
 def test_no_kit_cell_reaches_further_than_assumed():
@@ -222,61 +191,9 @@ def test_ring_clears_a_neighbours_nwell():
     assert template.cell(CELL).width - ring.x1 >= NEIGHBOUR_NWELL_REACH + NWELL_TIE_SPACE - 1e-9
 
 
-def abutted(block_gds, path):
-    """The block between the two kit cells that reach furthest, in both rows, and flipped."""
-    out = kdb.Layout()
-    out.dbu = DBU
-    top = out.create_cell("abutted")
-
-    def take(source, name):
-        layout = kdb.Layout()
-        layout.read(str(source))
-        cell = out.create_cell(name)
-        cell.copy_tree(layout.cell(name))
-        return cell
-
-    block = take(block_gds, CELL)
-    left = take(KIT_CELLS, "sg13g2_dlhq_1")
-    right = take(KIT_CELLS, "sg13g2_slgcp_1")
-    template = load_template()
-    width = template.cell(CELL).width
-    height = template.site_height
-
-    def place(cell, x, mirror_x=False, mirror_y=False):
-        y = 2 * height if mirror_x else 0
-        rotation = 2 if mirror_y and not mirror_x else 0
-        mirror = mirror_x != mirror_y
-        top.insert(kdb.DCellInstArray(cell.cell_index(), kdb.DCplxTrans(1, rotation * 90, mirror, x, y)))
-
-    def kit_width(cell):
-        return cell.bbox_per_layer(out.layer(*BOUNDARY)).width() * DBU
-
-    place(block, 0)
-    for upper in (False, True):
-        place(left, -kit_width(left), mirror_x=upper)
-        place(right, width, mirror_x=upper)
-    # the block flipped about its vertical axis, then the same neighbours again
-    start = width + kit_width(right)
-    place(block, start + width, mirror_y=True)
-    for upper in (False, True):
-        place(left, start + width, mirror_x=upper)
-    out.write(str(path))
-    return path
-
-
 def test_pdk_drc_beside_kit_cells(gds, tmp_path):
-    script = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
-    assert script.is_file(), f"no {script}"
-    path = abutted(gds, tmp_path / "abutted.gds")
-    # density is a rule of a finished chip, as signoff's own drc holds it, not of abutment
-    result = subprocess.run(["python3", str(script), f"--path={path}", "--topcell=abutted",
-                             f"--run_dir={tmp_path / 'drc'}", "--mp=2", "--no_density"],
-                            capture_output=True, text=True)
-    reports = list((tmp_path / "drc").glob("*.lyrdb"))
-    assert reports, f"run_drc.py wrote no report:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
-    database = rdb.ReportDatabase("")
-    violations = 0
-    for report in reports:
-        database.load(str(report))
-        violations += database.num_items()
+    template = load_template()
+    path = abutted(gds, CELL, template.cell(CELL).width, template.site_height,
+                   tmp_path / "abutted.gds")
+    violations, result = pdk_drc(path, "abutted", tmp_path / "drc")
     assert violations == 0 and result.returncode == 0, result.stdout[-2000:]

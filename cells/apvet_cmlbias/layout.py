@@ -1,5 +1,6 @@
-import math
-
+from apvet.blocks import (ACTIV_SPACE, CONTACT_TO_ACTIV, METAL1_SPACE, METAL2_SPACE,
+                          POLY_ENCLOSURE, POLY_TO_ACTIV, PSD_TO_CHANNEL, VIA_METAL1, VIA_METAL2,
+                          VIA_PAD_LONG, column, nmos_strip)
 from apvet.cml import sizes
 from apvet.magic import (CONTACT, METAL_ENCLOSURE, RING_WIDTH, VIA, VIA_CUT, Box, Script,
                          block_frame, rail_via_x, snap, vss_strap)
@@ -12,70 +13,14 @@ CELL = "apvet_cmlbias"
 STRAP_FINGERS = 8
 STRAP_HEIGHT = 1.00
 
-# PDK rules, in um
-ACTIV_ENCLOSURE = 0.07
-GATE_SPACE = 0.11
-POLY_ENCLOSURE = 0.07
-CONTACT_SPACE = 0.18
-CONTACT_TO_ACTIV = 0.14
-ACTIV_SPACE = 0.21
-POLY_TO_ACTIV = 0.07
-METAL1_SPACE = 0.18
-METAL2_SPACE = 0.21
-# an NMOS channel stays 0.30 from pSD, and Magic grows the ring's pSD 0.03 past its Activ
-PSD_TO_CHANNEL = 0.33
-
-# widths that take a via cut with the least enclosure across them, and the length along
-VIA_METAL1 = 0.21
-VIA_METAL2 = 0.20
-VIA_PAD_LONG = 0.29
-
 # the strap's gate bar and the room between its poly pad and its diffusion
 POLY_BAR = 0.20
 PAD_TO_ACTIV = 0.12
-
-END = ACTIV_ENCLOSURE + CONTACT + GATE_SPACE
-BETWEEN = CONTACT + 2 * GATE_SPACE
 
 # the IREF pin reaches well above the bias track, so a router can land a Via2 clear of it
 PIN_WIDTH = 0.26
 PIN_BELOW = 0.40
 PIN_ABOVE = 1.00
-
-
-def contact_rows(bottom, height):
-    """Centres of the contacts of a diffusion column, about its middle."""
-    pitch = CONTACT + CONTACT_SPACE
-    count = math.floor((height - 2 * ACTIV_ENCLOSURE + CONTACT_SPACE) / pitch + 1e-9)
-    first = bottom + height / 2 - (count - 1) * pitch / 2
-    return [snap(first + index * pitch) for index in range(count)]
-
-
-def diffusion(script, x0, bottom, height, lengths, gate_top, gate_bottom=None):
-    """One NMOS diffusion, a gate of each length, contacts between; returns the column
-    centres, gate centres, right edge and contact rows."""
-    gate_bottom = snap(bottom - ENDCAP) if gate_bottom is None else gate_bottom
-    columns = [snap(x0 + ACTIV_ENCLOSURE + CONTACT / 2)]
-    gates = []
-    x = snap(x0 + END)
-    for length in lengths:
-        gates.append((x, snap(x + length)))
-        x = snap(x + length + BETWEEN)
-        columns.append(snap(x - GATE_SPACE - CONTACT / 2))
-    x1 = snap(columns[-1] + CONTACT / 2 + ACTIV_ENCLOSURE)
-
-    script.rect("ndiff", x0, bottom, x1, bottom + height)
-    for left, right in gates:
-        script.rect("poly", left, gate_bottom, right, gate_top)
-    rows = contact_rows(bottom, height)
-    for column in columns:
-        for y in rows:
-            script.diff_contact("n", column, y, metal_x=0)
-    return columns, [snap((left + right) / 2) for left, right in gates], x1, rows
-
-
-def column(script, x, bottom, top):
-    script.rect("metal1", x - CONTACT / 2, bottom, x + CONTACT / 2, top)
 
 
 def build(template, sites=None):
@@ -108,9 +53,10 @@ def build(template, sites=None):
     strap_bottom = snap(bar_top + ENDCAP)
     vdd_x = snap(hole.x0 + METAL1_SPACE + VIA_METAL1 / 2)
     strap_x0 = snap(vdd_x + CONTACT / 2 + POLY_ENCLOSURE + PAD_TO_ACTIV)
-    strap_columns, _, strap_x1, strap_rows = diffusion(
-        script, strap_x0, strap_bottom, STRAP_HEIGHT, [strap_length] * STRAP_FINGERS,
-        snap(strap_bottom + STRAP_HEIGHT + ENDCAP), gate_bottom=bar_bottom)
+    strap = nmos_strip(script, strap_x0, strap_bottom, STRAP_HEIGHT,
+                       [strap_length] * STRAP_FINGERS, snap(strap_bottom + STRAP_HEIGHT + ENDCAP),
+                       gate_bottom=bar_bottom)
+    strap_columns, strap_x1, strap_rows = strap.columns, strap.x1, strap.rows
     script.rect("poly", vdd_x - CONTACT / 2 - POLY_ENCLOSURE, bar_bottom, strap_x1, bar_top)
     # the contact sits high enough for its Metal1 to clear the VSS rail
     vdd_y = snap(template.rail_width / 2 + METAL1_SPACE + METAL_ENCLOSURE + CONTACT / 2)
@@ -120,8 +66,9 @@ def build(template, sites=None):
 
     # diode beside the strap
     diode_x0 = snap(strap_x1 + ACTIV_SPACE)
-    columns, gates, diode_x1, rows = diffusion(script, diode_x0, bottom, finger,
-                                               [diode_length] * diode_fingers, gate_top)
+    diode = nmos_strip(script, diode_x0, bottom, finger, [diode_length] * diode_fingers,
+                       gate_top)
+    columns, gates, diode_x1, rows = diode.columns, diode.gates, diode.x1, diode.rows
     if diode_x1 + ACTIV_SPACE > hole.x1 + 1e-9:
         raise ValueError(f"{sites} sites leave no room for the diode inside the guard ring")
     for x in gates:

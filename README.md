@@ -14,12 +14,14 @@ standard cells in ordinary rows.
 | apvet_clkmux2_1 | 2:1 clock mux, X = S ? A1 : A0 | as apvet_latchp_1 |
 | apvet_tap | NWell and substrate ties for the tapless row cells | drawn, DRC, abutment, LVS and LEF clean in `signoff`; at both ends of every row of slice_column |
 | apvet_cmlbias | CML bias block: a 5-unit NMOS diode fed by IREF, giving VBN on the bias track | drawn, DRC, LVS, extraction and LEF clean in `signoff`; signed off by the bias bench at both corners; described in `doc/cml.rst` |
+| apvet_cmllatch | MOS CML D latch with rppd loads, a 200 uA tail biased over VBN | drawn, DRC, LVS, extraction, LEF and logic clean in `signoff` at both corners, on its own bias cell; every row of the cml benches met at both corners; described in `doc/cml.rst` |
+| apvet_cmlrow | apvet_cmlbias and two apvet_cmllatch abutted, for sign-off of the junctions and the shared VBN track | merged from the blocks' GDS; DRC, LVS and logic clean in `signoff` at both corners |
 
 `block/` holds slice_column, a divide-by-four and 4:1 serialiser column that
 uses every row cell, placed and routed by OpenROAD-flow-scripts on the PDK's
 platform. Every other cell, deck, bench and planted fault of the plan is listed
 in `signoff/pending` with the reason it is open. `doc/cells.rst` describes the
-row cells, `doc/cml.rst` the CML sizing and bias, `doc/slice_template.rst` the
+row cells, `doc/cml.rst` the CML sizing, bias and latch, `doc/slice_template.rst` the
 template they are drawn on,
 `doc/routed_block.rst` the block, and `doc/design_review.rst` the review
 findings and how each is covered.
@@ -53,7 +55,7 @@ Every stage writes only below `build/`:
 |---|---|
 | `make cml` | `build/cml/ucox.toml`, the uCox and threshold of `benches/ucox.sp` at each corner, and `build/cml/cml_sizes.sp`, the CML sizes of `apvet.cml` as ngspice parameters for the benches |
 | `make layout` | `build/tcl/CELL.tcl`, from `cells/CELL/layout.py` |
-| `make draw` | `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/mag/CELL.mag`, one Magic process and run folder (`build/magic/CELL`) for each cell |
+| `make draw` | `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/mag/CELL.mag`, one Magic process and run folder (`build/magic/CELL`) for each cell, and the GDS of each array cell (`apvet.cli array`), merged from the blocks' GDS |
 | `make extract` | `build/extracted/CELL.spice`, from `signoff extract` |
 | `make lib` | `build/lib/apvet_typ_1p20V_25C.lib` and `build/lib/apvet_slow_1p08V_125C.lib`, from `apvet.characterise`, one worker and run folder (`build/characterise/CORNER/CELL`) for each cell and corner |
 | `make verilog` | `build/verilog/CELL.v`, the behavioural model with a specify block read from the typical Liberty |
