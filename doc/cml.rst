@@ -343,7 +343,9 @@ no resistor.
 After ``gds write``, ``apvet.magic`` adds EXTBlock over every PolyRes body and
 its GatPoly heads, 0.18 um larger all round (Rppd.d).
 The PDK's own LVS extraction of the GDS finds the two rppd, 0.5 x 2.975 um,
-from VDD to Q and to QB (``tests/test_cmllatch_layout.py``).
+from VDD to Q and to QB, and the PDK's LVS matches the GDS with the CDL once
+its two loads are written as R elements, the form that the PDK's deck reads
+(``tests/test_cmllatch_layout.py``).
 
 Sign-off simulates the latch on its own bias cell.
 The ``fixture`` of its ``[[cell]]`` feeds 50 uA into an ``apvet_cmlbias``
@@ -420,7 +422,7 @@ Measured
 ~~~~~~~~
 
 The figures below are from ``signoff run signoff/apvet.toml`` on the extracted
-netlists, at both corners.
+netlists, in ``.ci/run`` on a clean clone of commit 066651c, at both corners.
 The chapter's figures are for 0.18 um CMOS and are context only.
 
 .. list-table:: apvet_cmllatch, extracted

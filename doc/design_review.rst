@@ -79,9 +79,10 @@ First review of the plan
      - Built (``apvet.magic.add_extblock``, EXTBlock 0.18 um round each
        rppd's body and heads). ``tests/test_cmllatch_layout.py`` runs the
        PDK's LVS extraction on apvet_cmllatch and finds the two rppd, 0.5 x
-       2.975 um, from VDD to Q and to QB, checks the cover on the written GDS,
-       and adds EXTBlock to a resistor drawn without it. signoff's lvs of
-       apvet_cmllatch and apvet_cmlrow passes.
+       2.975 um, from VDD to Q and to QB, runs the PDK's whole LVS against the
+       CDL with the loads written as R elements (it matches), checks the cover
+       on the written GDS, and adds EXTBlock to a resistor drawn without it.
+       signoff's lvs of apvet_cmllatch and apvet_cmlrow passes.
    * - R7
      - medium
      - A gate-to-drain graph finds no storage loop in the PDK's latches.

@@ -60,8 +60,11 @@ def probe_nets(layout, cell, probes):
     return found
 
 
-def abutted(block_gds, cell, width, height, path):
-    """A block between the two kit cells that reach furthest, in both rows, and flipped."""
+def abutted(blocks, height, path):
+    """Each block between the two kit cells that reach furthest, in both rows, and flipped.
+
+    blocks lists (GDS, cell, width); each block's assembly stands four rows above the last.
+    """
     out = kdb.Layout()
     out.dbu = DBU
     top = out.create_cell("abutted")
@@ -73,29 +76,32 @@ def abutted(block_gds, cell, width, height, path):
         copy.copy_tree(layout.cell(name))
         return copy
 
-    block = take(block_gds, cell)
     left = take(KIT_CELLS, "sg13g2_dlhq_1")
     right = take(KIT_CELLS, "sg13g2_slgcp_1")
-
-    def place(placed, x, mirror_x=False, mirror_y=False):
-        y = 2 * height if mirror_x else 0
-        rotation = 2 if mirror_y and not mirror_x else 0
-        mirror = mirror_x != mirror_y
-        top.insert(kdb.DCellInstArray(placed.cell_index(),
-                                      kdb.DCplxTrans(1, rotation * 90, mirror, x, y)))
 
     def kit_width(placed):
         return placed.bbox_per_layer(out.layer(*BOUNDARY)).width() * DBU
 
-    place(block, 0)
-    for upper in (False, True):
-        place(left, -kit_width(left), mirror_x=upper)
-        place(right, width, mirror_x=upper)
-    # the block flipped about its vertical axis, then the same neighbours again
-    start = width + kit_width(right)
-    place(block, start + width, mirror_y=True)
-    for upper in (False, True):
-        place(left, start + width, mirror_x=upper)
+    for index, (block_gds, cell, width) in enumerate(blocks):
+        block = take(block_gds, cell)
+        base = 4 * height * index
+
+        def place(placed, x, mirror_x=False, mirror_y=False):
+            y = base + (2 * height if mirror_x else 0)
+            rotation = 2 if mirror_y and not mirror_x else 0
+            mirror = mirror_x != mirror_y
+            top.insert(kdb.DCellInstArray(placed.cell_index(),
+                                          kdb.DCplxTrans(1, rotation * 90, mirror, x, y)))
+
+        place(block, 0)
+        for upper in (False, True):
+            place(left, -kit_width(left), mirror_x=upper)
+            place(right, width, mirror_x=upper)
+        # the block flipped about its vertical axis, then the same neighbours again
+        start = width + kit_width(right)
+        place(block, start + width, mirror_y=True)
+        for upper in (False, True):
+            place(left, start + width, mirror_x=upper)
     out.write(str(path))
     return path
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-from layouts import BOUNDARY, DBU, KIT_CELLS, LAYERS, abutted, pdk_drc, probe_nets
+from layouts import BOUNDARY, DBU, KIT_CELLS, LAYERS, probe_nets
 
 from apvet import cli
 from apvet.cml import sizes
@@ -184,16 +184,10 @@ def test_no_kit_cell_reaches_further_than_assumed():
     assert reaches["sg13g2_dlhq_1"] == pytest.approx(NEIGHBOUR_NWELL_REACH)
 
 
+# the PDK's DRC of this block beside PDK cells runs in tests/test_cmllatch_layout.py, in one
+# run with the latch
 def test_ring_clears_a_neighbours_nwell():
     template = load_template()
     ring = guard_ring_box(template, template.cell(CELL).width)
     assert ring.x0 >= NEIGHBOUR_NWELL_REACH + NWELL_TIE_SPACE - 1e-9
     assert template.cell(CELL).width - ring.x1 >= NEIGHBOUR_NWELL_REACH + NWELL_TIE_SPACE - 1e-9
-
-
-def test_pdk_drc_beside_kit_cells(gds, tmp_path):
-    template = load_template()
-    path = abutted(gds, CELL, template.cell(CELL).width, template.site_height,
-                   tmp_path / "abutted.gds")
-    violations, result = pdk_drc(path, "abutted", tmp_path / "drc")
-    assert violations == 0 and result.returncode == 0, result.stdout[-2000:]

@@ -260,6 +260,22 @@ def test_pdk_lvs_finds_the_loads(gds, tmp_path):
         assert float(l) == pytest.approx(found.load_l * 1e6)
 
 
+def test_pdk_lvs_matches_the_schematic(gds, tmp_path):
+    # the PDK's deck reads a poly resistor as an R element of three nodes, where ngspice and
+    # signoff take the PDK's rppd subcircuit
+    text = (CELL_DIR / f"{CELL}.cdl").read_text()
+    schematic, count = re.subn(r"^X(\S+ \S+ \S+ \S+ rppd )", r"R\1", text, flags=re.M)
+    assert count == 2
+    netlist = tmp_path / f"{CELL}.cdl"
+    netlist.write_text(schematic)
+    script = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+    result = subprocess.run(["python3", str(script), f"--layout={gds}", f"--netlist={netlist}",
+                             f"--topcell={CELL}", f"--run_dir={tmp_path / 'lvs'}"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert "PASS (netlists match)" in result.stdout + result.stderr, result.stdout[-2000:]
+
+
 def test_schematic_sizes():
     # LVS passes sizes within 1%, so the hand-written netlist is held to the sizing here
     found = sizes()
@@ -322,9 +338,11 @@ def test_row_labels_each_latch_apart(folder):
     assert "VBN" not in found and len(found["IREF"]) == 1
 
 
-def test_pdk_drc_beside_kit_cells(gds, tmp_path):
+# one run of the PDK's DRC, whose fixed cost dominates, holds both blocks beside PDK cells
+def test_pdk_drc_beside_kit_cells(folder, tmp_path):
     template = load_template()
-    path = abutted(gds, CELL, template.cell(CELL).width, template.site_height,
-                   tmp_path / "abutted.gds")
+    blocks = [(folder / f"{name}.gds", name, template.cell(name).width)
+              for name in ("apvet_cmlbias", CELL)]
+    path = abutted(blocks, template.site_height, tmp_path / "abutted.gds")
     violations, result = pdk_drc(path, "abutted", tmp_path / "drc")
     assert violations == 0 and result.returncode == 0, result.stdout[-2000:]

@@ -109,16 +109,16 @@ missing (the flow times its steps with it), installs the package, runs
 `make`, then `signoff run signoff/apvet.toml`, then `make test`, prints each
 stage's wall time and prints `signoff/pending`. It runs with an empty `HOME`.
 
-Stage times of `.ci/run` on a clean clone of commit c97091f, on a machine of
+Stage times of `.ci/run` on a clean clone of commit 066651c, on a machine of
 8 cores limited to 2 with `taskset -c 0,1`:
 
 | stage | 2 cores |
 |---|---|
 | setup (pip) | 10 s |
-| build (5 cells: Tcl, Magic, extraction; the uCox fit; Liberty of apvet_latchp_1, apvet_clkgate_1 and apvet_clkmux2_1 at both corners; slice_column through the flow) | 1189 s |
-| signoff run, whole, with one planted fault | 144 s |
-| tests | 126 s |
-| total | 1469 s |
+| build (6 cells: Tcl, Magic, extraction; the uCox fit; Liberty of apvet_latchp_1, apvet_clkgate_1 and apvet_clkmux2_1 at both corners; slice_column through the flow; the CML row) | 1232 s |
+| signoff run, whole, with one planted fault | 549 s |
+| tests | 299 s |
+| total | 2090 s |
 
 Nearly all of the build is the characterisation, one worker a cell and corner.
 In the same run the transients at the typical and the slow corner number 1,218
