@@ -54,7 +54,7 @@ def array(cells, build):
     """Abut built blocks into an array cell, for sign-off of their junctions."""
     template = load_template()
     for cell in cells:
-        layout = generator(cell).build(template, build / "gds")
+        layout = generator(cell).merge(template, build / "gds")
         target = build / "gds" / f"{cell}.gds"
         layout.write(str(target))
         print(f"wrote {target}")

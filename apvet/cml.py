@@ -121,7 +121,7 @@ def _rppd_parameter(body, name, source):
 
 
 def read_rppd(models=None):
-    """rppd's typical sheet resistance, width offset and end resistance from the PDK."""
+    """rppd's typical sheet resistance, width offsets and end resistance from the PDK."""
     models = Path(models) if models else ngspice.pdk_root() / ngspice.KIT / "libs.tech" / \
         "ngspice" / "models"
     corners, library = models / "cornerRES.lib", models / "resistors_mod.lib"

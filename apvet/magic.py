@@ -253,28 +253,40 @@ def block_frame(script, template: Template, width, bias_index, bias_direction, v
 
     # guard ring: two sides and a top bar on the lower VSS tie
     ring = guard_ring_box(template, width)
+    rows = []
+    y = template.site_width
+    while y + CONTACT / 2 <= ring.y1 - RING_WIDTH / 2 + 1e-9:
+        rows.append(y)
+        y = snap(y + template.site_width)
+    ring_sides(script, template, width, ring, snap(ring.y1 - RING_WIDTH), rows)
+
+    script.block_boundary(width, top)
+    return Box(snap(ring.x0 + RING_WIDTH), TIE_HALF, snap(ring.x1 - RING_WIDTH),
+               snap(ring.y1 - RING_WIDTH))
+
+
+def ring_sides(script, template: Template, width, ring, bar_y0, rows):
+    """Two sides and one bar of a ptap ring whose fourth side is a rail's tie.
+
+    The bar starts at bar_y0; the sides take a contact on each of rows, the bar one on each
+    site centre inside the sides.
+    """
     bars = [
         Box(ring.x0, ring.y0, snap(ring.x0 + RING_WIDTH), ring.y1),
         Box(snap(ring.x1 - RING_WIDTH), ring.y0, ring.x1, ring.y1),
-        Box(ring.x0, snap(ring.y1 - RING_WIDTH), ring.x1, ring.y1),
+        Box(ring.x0, bar_y0, ring.x1, snap(bar_y0 + RING_WIDTH)),
     ]
     for bar in bars:
         script.paint("psd", bar)
         script.paint("metal1", bar)
     centre = RING_WIDTH / 2
-    y = template.site_width
-    while y + CONTACT / 2 <= ring.y1 - centre + 1e-9:
+    for y in rows:
         for x in (ring.x0 + centre, ring.x1 - centre):
             script.diff_contact("ptap", x, y, metal_x=0)
-        y = snap(y + template.site_width)
     for site in range(round(width / template.site_width)):
         x = template.track_x(site)
         if ring.x0 + RING_WIDTH + CONTACT / 2 <= x <= ring.x1 - RING_WIDTH - CONTACT / 2:
-            script.diff_contact("ptap", x, ring.y1 - centre, metal_x=0)
-
-    script.block_boundary(width, top)
-    return Box(snap(ring.x0 + RING_WIDTH), TIE_HALF, snap(ring.x1 - RING_WIDTH),
-               snap(ring.y1 - RING_WIDTH))
+            script.diff_contact("ptap", x, bar_y0 + centre, metal_x=0)
 
 
 def upper_ring(script, template: Template, width):
@@ -285,24 +297,12 @@ def upper_ring(script, template: Template, width):
     lower = guard_ring_box(template, width)
     bottom = snap(template.site_height + template.cml_nwell_reach + NWELL_TIE_SPACE)
     ring = Box(lower.x0, bottom, lower.x1, snap(template.cml_height + TIE_HALF))
-    bars = [
-        Box(ring.x0, ring.y0, snap(ring.x0 + RING_WIDTH), ring.y1),
-        Box(snap(ring.x1 - RING_WIDTH), ring.y0, ring.x1, ring.y1),
-        Box(ring.x0, ring.y0, ring.x1, snap(ring.y0 + RING_WIDTH)),
-    ]
-    for bar in bars:
-        script.paint("psd", bar)
-        script.paint("metal1", bar)
-    centre = RING_WIDTH / 2
+    rows = []
     y = snap(template.cml_height - template.site_width)
-    while y - CONTACT / 2 >= ring.y0 + centre - 1e-9:
-        for x in (ring.x0 + centre, ring.x1 - centre):
-            script.diff_contact("ptap", x, y, metal_x=0)
+    while y - CONTACT / 2 >= ring.y0 + RING_WIDTH / 2 - 1e-9:
+        rows.append(y)
         y = snap(y - template.site_width)
-    for site in range(round(width / template.site_width)):
-        x = template.track_x(site)
-        if ring.x0 + RING_WIDTH + CONTACT / 2 <= x <= ring.x1 - RING_WIDTH - CONTACT / 2:
-            script.diff_contact("ptap", x, ring.y0 + centre, metal_x=0)
+    ring_sides(script, template, width, ring, ring.y0, rows)
     return Box(snap(ring.x0 + RING_WIDTH), snap(ring.y0 + RING_WIDTH), snap(ring.x1 - RING_WIDTH),
                snap(template.cml_height - TIE_HALF))
 

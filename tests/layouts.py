@@ -1,3 +1,11 @@
+import os
+import subprocess
+from pathlib import Path
+
+import klayout.db as kdb
+import klayout.rdb as rdb
+
+
 def coordinates(line):
     return [float(word.removesuffix("um")) for word in line.split()[1:]]
 
@@ -11,15 +19,8 @@ def full_gates(lines):
     return sorted(box for box in boxes if box[1] == bottom and box[3] == top)
 
 
-# GDS layers of the conductors and cuts, as the PDK numbers them
-import os
-import subprocess
-from pathlib import Path
-
-import klayout.db as kdb
-import klayout.rdb as rdb
-
 DBU = 0.001
+# GDS layers of the conductors and cuts, as the PDK numbers them
 LAYERS = {"activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0),
           "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
           "polyres": (128, 0), "extblock": (111, 0)}

@@ -242,16 +242,30 @@ def test_extblock_left_alone_without_resistors():
     assert kdb.Region(top.shapes(layout.layer(111, 0))).is_empty()
 
 
-def test_pdk_lvs_finds_the_loads(gds, tmp_path):
-    found = sizes()
+@pytest.fixture(scope="module")
+def pdk_lvs(gds, tmp_path_factory):
+    """The PDK's own LVS of the GDS against the CDL, and the netlist it extracted."""
+    # the PDK's deck reads a poly resistor as an R element of three nodes, where ngspice and
+    # signoff take the PDK's rppd subcircuit
+    folder = tmp_path_factory.mktemp("pdk_lvs")
+    text = (CELL_DIR / f"{CELL}.cdl").read_text()
+    schematic, count = re.subn(r"^X(\S+ \S+ \S+ \S+ rppd )", r"R\1", text, flags=re.M)
+    assert count == 2
+    netlist = folder / f"{CELL}.cdl"
+    netlist.write_text(schematic)
     script = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
     assert script.is_file(), f"no {script}"
-    result = subprocess.run(["python3", str(script), f"--layout={gds}", f"--topcell={CELL}",
-                             f"--run_dir={tmp_path}", "--net_only"], capture_output=True,
-                            text=True)
-    netlists = list(tmp_path.glob("*_extracted.cir"))
-    assert result.returncode == 0 and netlists, result.stdout[-2000:]
-    loads = re.findall(r"^R\S* (\S+) (\S+) (\S+) rppd w=([\d.]+)u l=([\d.]+)u", netlists[0].read_text(),
+    result = subprocess.run(["python3", str(script), f"--layout={gds}", f"--netlist={netlist}",
+                             f"--topcell={CELL}", f"--run_dir={folder / 'lvs'}"],
+                            capture_output=True, text=True)
+    extracted = list((folder / "lvs").glob("*_extracted.cir"))
+    assert result.returncode == 0 and extracted, result.stdout[-2000:]
+    return result.stdout + result.stderr, extracted[0].read_text()
+
+
+def test_pdk_lvs_finds_the_loads(pdk_lvs):
+    found = sizes()
+    loads = re.findall(r"^R\S* (\S+) (\S+) (\S+) rppd w=([\d.]+)u l=([\d.]+)u", pdk_lvs[1],
                        re.M)
     assert sorted(tuple(sorted(pins[:2])) for pins in loads) == [("Q", "VDD"), ("QB", "VDD")]
     for _, _, body, w, l in loads:
@@ -260,20 +274,8 @@ def test_pdk_lvs_finds_the_loads(gds, tmp_path):
         assert float(l) == pytest.approx(found.load_l * 1e6)
 
 
-def test_pdk_lvs_matches_the_schematic(gds, tmp_path):
-    # the PDK's deck reads a poly resistor as an R element of three nodes, where ngspice and
-    # signoff take the PDK's rppd subcircuit
-    text = (CELL_DIR / f"{CELL}.cdl").read_text()
-    schematic, count = re.subn(r"^X(\S+ \S+ \S+ \S+ rppd )", r"R\1", text, flags=re.M)
-    assert count == 2
-    netlist = tmp_path / f"{CELL}.cdl"
-    netlist.write_text(schematic)
-    script = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
-    result = subprocess.run(["python3", str(script), f"--layout={gds}", f"--netlist={netlist}",
-                             f"--topcell={CELL}", f"--run_dir={tmp_path / 'lvs'}"],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-2000:]
-    assert "PASS (netlists match)" in result.stdout + result.stderr, result.stdout[-2000:]
+def test_pdk_lvs_matches_the_schematic(pdk_lvs):
+    assert "PASS (netlists match)" in pdk_lvs[0], pdk_lvs[0][-2000:]
 
 
 def test_schematic_sizes():

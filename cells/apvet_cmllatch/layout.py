@@ -20,6 +20,9 @@ RESISTOR_TO_RING = 0.20
 LOWER_LEVELS = (0.55, 0.96, 1.37)
 UPPER_BELOW_STRIP = 0.22
 
+# a wire's end past a via's centre: half the cut and the end enclosure
+REACH = VIA_CUT / 2 + METAL_ENCLOSURE
+
 PIN_WIDTH = 0.26
 PIN_HEIGHT = 0.60
 
@@ -30,21 +33,17 @@ CROSS_TRACKS = {"Q": 43, "QB": 53}
 RISER_TRACKS = {"TAIL": 16, "SD": 29}
 
 
-def reach():
-    return VIA_CUT / 2 + METAL_ENCLOSURE
-
 
 def hbar(script, x0, x1, y, layer="metal2"):
     """A horizontal wire 0.20 um tall that takes a via at either end."""
-    extra = reach()
-    script.rect(layer, min(x0, x1) - extra, y - VIA_METAL2 / 2, max(x0, x1) + extra,
+    script.rect(layer, min(x0, x1) - REACH, y - VIA_METAL2 / 2, max(x0, x1) + REACH,
                 y + VIA_METAL2 / 2)
 
 
 def vbar(script, x, y0, y1, vias=()):
     """A vertical wire 0.20 um wide from bar to bar; an end named in vias takes a via."""
     low, high = sorted((y0, y1))
-    extra = [reach() if end in vias else VIA_METAL2 / 2 for end in ("low", "high")]
+    extra = [REACH if end in vias else VIA_METAL2 / 2 for end in ("low", "high")]
     script.rect("metal2", x - VIA_METAL2 / 2, low - extra[0], x + VIA_METAL2 / 2, high + extra[1])
 
 
@@ -253,7 +252,7 @@ def build(template, sites=None):
         x = min(strip.gates, key=lambda gate: abs(gate - target))
         script.via("via1", x, gate_y)
         script.via("via2", snap(x + step), template.bias_y)
-        script.rect("metal2", x - reach(), pad_y0, snap(x + step) + reach(), pad_y1)
+        script.rect("metal2", x - REACH, pad_y0, snap(x + step) + REACH, pad_y1)
 
     # lower Metal2 bars
     track = template.track_x
@@ -286,10 +285,10 @@ def build(template, sites=None):
 
     # outputs up to the keeper and the loads, and across to the keeper's gates
     cross_y = upper_gate_y
-    loop_y = snap(cross_y + reach() + METAL2_SPACE + VIA_METAL2 / 2 + 0.02)
+    loop_y = snap(cross_y + REACH + METAL2_SPACE + VIA_METAL2 / 2 + 0.02)
     cross = {net: track(number) for net, number in CROSS_TRACKS.items()}
     for net, (x0, x1) in (("Q", buses["Q"]), ("QB", buses["QB"])):
-        if not x0 + reach() <= cross[net] <= x1 - reach():
+        if not x0 + REACH <= cross[net] <= x1 - REACH:
             raise ValueError(f"the {net} crossing at {cross[net]} um misses the keeper's bus")
     vbar(script, outputs["QB"], LOWER_LEVELS[2], cross_y)
     hbar(script, outputs["QB"], cross["QB"], cross_y)
@@ -298,7 +297,7 @@ def build(template, sites=None):
     hbar(script, cross["Q"], outputs["Q"], loop_y)
     vbar(script, cross["Q"], cross_y, loop_y, vias=("low",))
     script.via("via1", cross["Q"], cross_y)
-    if loop_y + reach() > template.cml_height + template.rail_width / 2 + 1e-9:
+    if loop_y + REACH > template.cml_height + template.rail_width / 2 + 1e-9:
         raise ValueError("the Q loop over the keeper leaves the cell")
 
     # loads to VDD: Via1 beside each outer head, Metal2 down to the rail on a site edge
@@ -320,7 +319,7 @@ def build(template, sites=None):
             ("CLKB", upper_gate_y, high_pin, snap(template.cml_height - 0.26))):
         x = track(entry.pins[net])
         x0, x1 = buses[net]
-        if not x0 + reach() <= x <= x1 - reach():
+        if not x0 + REACH <= x <= x1 - REACH:
             raise ValueError(f"{net} track at {x} um is not over its gate bus")
         script.via("via1", x, y)
         pin = Box(snap(x - PIN_WIDTH / 2), bottom, snap(x + PIN_WIDTH / 2), top)

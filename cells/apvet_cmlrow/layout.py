@@ -8,22 +8,24 @@ SHARED = {"VDD", "VSS", "VBN"}
 TEXT_LAYERS = {(8, 25), (10, 25), (30, 25)}
 
 
-def build(template, gds_dir):
+def merge(template, gds_dir):
     """The blocks abutted in one row, their pins relabelled in the top cell."""
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(CELL)
+    sources = {}
+    for name in dict.fromkeys(MEMBERS):
+        source = kdb.Layout()
+        source.read(str(gds_dir / f"{name}.gds"))
+        if source.cell(name) is None:
+            raise ValueError(f"{gds_dir / name}.gds holds no cell {name}")
+        layout.create_cell(name).copy_tree(source.cell(name))
+        sources[name] = source
     x = 0.0
     latch = 0
     for name in MEMBERS:
-        source = kdb.Layout()
-        source.read(str(gds_dir / f"{name}.gds"))
+        source = sources[name]
         cell = source.cell(name)
-        if cell is None:
-            raise ValueError(f"{gds_dir / name}.gds holds no cell {name}")
-        if layout.cell(name) is None:
-            target = layout.create_cell(name)
-            target.copy_tree(cell)
         suffix = ""
         if name != "apvet_cmlbias":
             suffix = str(latch)
