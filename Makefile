@@ -8,6 +8,10 @@ TIMED := apvet_latchp_1 apvet_clkgate_1 apvet_clkmux2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/apvet.toml
 KIT_REFERENCES := sg13g2_dlhq_1 sg13g2_lgcp_1 sg13g2_mux2_1
+# the PDK's latch and clock-gate cells, which the hardening deck reports on
+KIT_SEQUENTIAL := sg13g2_dlhq_1 sg13g2_dllr_1 sg13g2_dlhr_1 sg13g2_lgcp_1 sg13g2_slgcp_1
+KIT_LIBRARY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
 TCL := $(CELLS:%=build/tcl/%.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -16,6 +20,8 @@ LEF := $(CELLS:%=build/lef/%.lef)
 SPICE := $(CELLS:%=build/extracted/%.spice)
 RESULTS := $(foreach corner,$(CORNERS),$(TIMED:%=build/characterise/$(corner)/%.json))
 LIB := $(CORNERS:%=build/lib/apvet_%.lib)
+SLICE := build/slice/slice.gds
+SCHEMATICS := $(wildcard cells/*/*.cdl)
 results = $(TIMED:%=build/characterise/$(1)/%.json)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 CML := build/cml/ucox.toml build/cml/cml_sizes.sp
@@ -25,18 +31,19 @@ BLOCK_SOURCES := $(wildcard block/*) $(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib
   apvet/template.py template/slice.toml
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/slice_column/base
 
-.PHONY: all cml layout draw extract lib verilog block views setup signoff test setup-slew kit-check \
-  datasheets clean
+.PHONY: all cml layout draw slice extract lib verilog block views setup signoff test setup-slew \
+  kit-check datasheets harden harden-kit harden-time clean
 .DELETE_ON_ERROR:
 .PRECIOUS: build/extracted/%.stamp
 .SECONDEXPANSION:
 
-all: cml layout draw extract lib verilog block
+all: cml layout draw slice extract lib verilog block
 
 cml: $(CML)
 
 layout: $(TCL)
 draw: $(GDS) $(LEF) $(ARRAY_GDS)
+slice: $(SLICE)
 extract: $(SPICE)
 lib: $(LIB)
 verilog: $(VERILOG)
@@ -63,6 +70,9 @@ build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl $(LAYOUT)
 build/gds/apvet_cmlrow.gds: cells/apvet_cmlrow/layout.py build/gds/apvet_cmlbias.gds \
   build/gds/apvet_cmllatch.gds apvet/cli.py apvet/template.py template/slice.toml
 	$(PYTHON) -m apvet.cli array apvet_cmlrow
+
+$(SLICE): $(GDS) apvet/slice.py apvet/template.py template/slice.toml
+	$(PYTHON) -m apvet.slice --gds-dir build/gds --out $@
 
 # an unchanged netlist keeps its old time, so the characterisation after it is not redone;
 # the stamp records the extraction, because the netlist itself may stay older than its GDS
@@ -154,6 +164,29 @@ kit-check: build/extracted/sg13g2_dlhq_1.spice benches/kit_dlhq.sp
 # the pattern rule above wants a GDS of our own, and a PDK cell has none
 build/extracted/sg13g2_%.spice: $(CONFIG)
 	signoff extract $(CONFIG) sg13g2_$* --out build/kit_check/extract
+
+# HARD.SN on the merged slice, which fails on any finding
+harden: $(SLICE)
+	$(PYTHON) -m apvet.harden $(SLICE) --out build/harden/slice --schematic $(SCHEMATICS)
+
+# the PDK's cells, read in place; their findings are reported and do not fail the target
+harden-kit:
+	$(PYTHON) -m apvet.harden $(KIT_LIBRARY)/gds/sg13g2_stdcell.gds --cells $(KIT_SEQUENTIAL) \
+	  --schematic $(KIT_LIBRARY)/cdl/sg13g2_stdcell.cdl --out build/harden/kit || [ $$? = 1 ]
+
+# wall time of the deck against the PDK's DRC on the same slice, both in one process
+harden-time: $(SLICE)
+	rm -rf build/harden/time
+	mkdir -p build/harden/time
+	start=$$(date +%s.%N); \
+	$(PYTHON) -m apvet.harden $(SLICE) --out build/harden/time/deck --schematic $(SCHEMATICS) \
+	  > build/harden/time/deck.txt || [ $$? = 1 ]; \
+	deck=$$(date +%s.%N); \
+	$(PYTHON) $(KIT_DRC) --path=$(SLICE) --topcell=apvet_slice --run_dir=build/harden/time/drc \
+	  --mp=1 --no_density > build/harden/time/drc.txt; \
+	drc=$$(date +%s.%N); \
+	echo "$$start $$deck $$drc" | awk '{ printf "apvet.harden %.2f s, run_drc.py %.2f s, ratio %.4f\n", \
+	  $$2 - $$1, $$3 - $$2, ($$2 - $$1) / ($$3 - $$2) }'
 
 # each timed cell's picture from its GDS and its page from the Liberty in lib/
 datasheets: $(TIMED:%=build/gds/%.gds)

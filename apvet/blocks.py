@@ -46,8 +46,9 @@ class Strip:
         return snap(self.rows[-1] + CONTACT / 2 + METAL_ENCLOSURE)
 
 
-def strip_width(lengths):
-    return snap(2 * END + sum(lengths) + (len(lengths) - 1) * BETWEEN)
+def strip_width(lengths, wide=None):
+    extra = sum(space - BETWEEN for space in (wide or {}).values())
+    return snap(2 * END + sum(lengths) + (len(lengths) - 1) * BETWEEN + extra)
 
 
 def contact_rows(bottom, height):
@@ -58,16 +59,27 @@ def contact_rows(bottom, height):
     return [snap(first + index * pitch) for index in range(count)]
 
 
-def nmos_strip(script, x0, bottom, height, lengths, gate_top, gate_bottom=None):
-    """One NMOS diffusion, a gate of each length, contacts between."""
+def nmos_strip(script, x0, bottom, height, lengths, gate_top, gate_bottom=None, wide=None):
+    """One NMOS diffusion, a gate of each length, contacts between.
+
+    wide maps the index of an inner column to its width from gate to gate, when that is more
+    than the least; its contacts stay in its middle.
+    """
+    wide = wide or {}
+    for number, space in wide.items():
+        if not 0 < number < len(lengths):
+            raise ValueError(f"column {number} is not between two of the {len(lengths)} gates")
+        if space < BETWEEN - 1e-9:
+            raise ValueError(f"column {number} of {space} um is narrower than {BETWEEN} um")
     gate_bottom = snap(bottom - ENDCAP) if gate_bottom is None else gate_bottom
     columns = [snap(x0 + ACTIV_ENCLOSURE + CONTACT / 2)]
     gates = []
     x = snap(x0 + END)
-    for length in lengths:
+    for number, length in enumerate(lengths, start=1):
         gates.append((x, snap(x + length)))
-        x = snap(x + length + BETWEEN)
-        columns.append(snap(x - GATE_SPACE - CONTACT / 2))
+        space = wide.get(number, BETWEEN)
+        x = snap(x + length + space)
+        columns.append(snap(x - space / 2))
     x1 = snap(columns[-1] + CONTACT / 2 + ACTIV_ENCLOSURE)
 
     script.rect("ndiff", x0, bottom, x1, bottom + height)

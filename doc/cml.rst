@@ -328,6 +328,11 @@ Both rings keep 0.54 um from the side edges, as in ``apvet_cmlbias``.
 The data pair and the keeper are each one diffusion, drawn as mirror images
 about the cell's centre line with the common source in the middle column, and
 the two loads are mirror images too.
+Q and QB are the latch's storage nodes, and each strip holds a QB drain and a
+Q drain either side of its middle column.
+That column is widened from 0.38 um to 0.74 um, so those two drains stand
+exactly the template's storage-pair spacing (1.00 um) apart, which the
+hardening deck's HARD.SN requires (``doc/hardening.rst``).
 Every gate on VBN is a tail finger in the lower row, and each tail half takes
 VBN from the track through one Via1 and one Via2.
 Q, QB, the data pair's common source and the tail node cross the VDD rail band

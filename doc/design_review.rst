@@ -68,8 +68,11 @@ First review of the plan
        ``store_n`` and ``store`` in both rows. ``tests/test_latch_layout.py``
        checks that 0.995 and 1.005 um draw, that only coordinates right of the
        ``store`` gate move, and that the drawable range is 0.95 to 1.03 um. The
-       fault entry and the deck's reading of 0.995 um come with the hardening deck
-       (``plan:faults:storage_pair_inside``).
+       fault ``storage_pair_inside`` sets it to 0.995 um and fails
+       ``spec:harden_sn`` in ``signoff run signoff/apvet.toml``.
+       ``tests/test_harden.py`` draws 1.005 um through Magic (no finding) and
+       the patched copy, on which the deck reports the 0.995 um that the patch
+       sets.
    * - R6
      - high
      - Magic writes rppd without EXTBlock, so the PDK's KLayout LVS sees no
@@ -88,8 +91,12 @@ First review of the plan
      - A gate-to-drain graph finds no storage loop in the PDK's latches.
      - Channel-connected groups as nodes, and a sequential cell with no loop is an
        error.
-     - pytest on the PDK's latches and a copy with the loop cut. Not built
-       (``plan:decks:harden``).
+     - Built (``apvet.graph``). ``tests/test_graph.py`` finds {qint, qint_b}
+       in sg13g2_dlhq_1, sg13g2_dllr_1 and sg13g2_dlhr_1, {int_GATE, net1} in
+       sg13g2_lgcp_1 and {int_GATE, net6} in sg13g2_slgcp_1, shows that a
+       gate-to-drain graph of a clocked latch has no cycle, and fails a copy of
+       sg13g2_dlhq_1 with its feedback contacts cut as a sequential cell with
+       no loop.
    * - R8
      - medium
      - A build that writes the committed views compares each view with itself.
@@ -802,3 +809,90 @@ start at the opening clock edge and at D's edges while transparent; the 50 MHz
 check reads each latch at the end of its hold phase; the pins are mirrored
 about the centre; the LEF has CLASS BLOCK, SYMMETRY Y and one Metal3 VBN
 rectangle from edge to edge.
+
+Hardening deck, part one
+------------------------
+
+The first part of the hardening deck changed the plan in four places: the
+merged slice (``apvet.slice``) places the blocks in one double row under one
+row of row cells with a tap at each end, a storage loop needs two nets or more,
+the CML latch's Q and QB drains stand the storage-pair spacing apart, which
+widens the middle source column of its data pair and keeper to 0.74 um, and
+the ``harden`` bench names apvet_latchp_1 as its cell and checks the slice's
+copy of it against the netlist that signoff extracted.
+One fresh reader reviewed the change with the issue and the plan's sections on
+the slice template and the QA decks.
+The reader ran the deck on the slice, on the PDK's latches, on cut and mutated
+copies, on hand-drawn regions and on the PDK's sg13g2_dfrbp_1, ran the PDK's
+``run_drc.py`` on the slice, and ran ``signoff run --only spec`` on a copy of
+the tree.
+The reader also read the installed source of ``signoff``, which the project's
+rules do not allow, and H1 was taken from signoff's own error messages, which
+the first sign-off run of this change had printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - H1
+     - high
+     - The ``harden`` bench could not run: signoff wants a cell for a command
+       bench, and a command that reads the cell's extracted netlist.
+     - The bench names apvet_latchp_1, the cell that the planted fault moves,
+       and the deck takes ``--against $SIGNOFF_NETLIST``: that cell in the
+       slice must match signoff's extraction of its own GDS.
+     - Fixed. ``harden_sn`` passes and the fault ``storage_pair_inside`` fails
+       it in ``signoff run signoff/apvet.toml``. ``tests/test_harden.py``
+       matches the slice with the extracted latch and refuses five edited
+       netlists (a W, a lost net, a lost W, another cell, a garbled line).
+   * - H2
+     - medium
+     - The wall-time ratio was not in the README, and the PDK cells' table
+       named no run.
+     - ``make harden-time`` in one run; both name their commit.
+     - Fixed. README, "Benchmarks"; ``doc/hardening.rst``, "PDK cells".
+   * - H3
+     - low
+     - Two regions corner to corner 0.99992 um apart read 1.000 um, because
+       KLayout's edge-pair distance is whole database units, and gave no
+       finding.
+     - The spacing is the exact distance of the closest edge pair in um.
+     - Fixed. ``tests/test_harden.py`` has that diagonal in both orders.
+   * - H4
+     - low
+     - A transmission gate joins the channel groups either side of it, so a
+       master-slave flip-flop (sg13g2_dfrbp_1) shows one loop of four nets and
+       a pair across the gate at 0.13 um.
+     - None yet. The project's cells and the PDK cells that the deck reports
+       use clocked inverters.
+     - Listed miss. ``tests/test_graph.py`` expects two loops in
+       sg13g2_dfrbpq_1 as a strict xfail; ``doc/hardening.rst`` says so.
+   * - H5
+     - low
+     - A diode (a device whose gate is its own drain) made a one-net loop, so a
+       sequential cell whose loop was cut but which held a bias diode passed
+       the "no loop" error.
+     - A storage loop has two nets or more.
+     - Fixed. ``tests/test_graph.py`` has the diode beside a cut latch.
+   * - H6
+     - low
+     - A binary file given as a schematic ended in a traceback with exit
+       status 1, which means findings, and ``make harden-kit`` took it as one.
+     - Unreadable text is an input error (2), and any other exception exits
+       with 3.
+     - Fixed. ``tests/test_harden.py`` has both cases.
+
+Checked by the same reader and found to hold: the extraction's derivations and
+connections follow the PDK's deck for every layer these cells use, butted taps
+included; the merged slice has no finding, with the three storage pairs at
+1.000 um, and passes the PDK's DRC; the placements follow the template; the
+PDK cells' table reproduces; the patched copy reads 0.995 um and the 1.005 um
+copy is clean; every unreadable GDS and slice error exits 2 with a message;
+the markers sit at each placement; renaming or dropping schematic lines
+changes no loop or spacing; the widened CML columns are symmetric and the
+committed LEF and Tcl equal the built ones.

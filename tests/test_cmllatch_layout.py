@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-from layouts import DBU, abutted, pdk_drc, probe_nets, region
+from layouts import DBU, abutted, coordinates, pdk_drc, probe_nets, region
 
 from apvet import cli
 from apvet.cml import sizes
@@ -19,6 +19,8 @@ SIGNALS = ("D", "DB", "CLK", "CLKB", "Q", "QB")
 
 # the loads, the clock devices and the keeper fill the upper row at 102 sites
 SMALLEST_SITES = 102
+# the middle source column at its least, one contact between two gates
+SMALLEST_SPACING = 0.64
 
 generator = cli.generator(CELL)
 build = generator.build
@@ -315,6 +317,47 @@ def test_narrowest_block():
     build(template, SMALLEST_SITES)
     with pytest.raises(ValueError, match="no room for the loads"):
         build(template, SMALLEST_SITES - 1)
+
+
+def test_storage_nodes_apart_in_both_rows(nets):
+    template = load_template()
+    for row in (kdb.DBox(0, 0, 100, template.site_height),
+                kdb.DBox(0, template.site_height, 100, template.cml_height)):
+        area = kdb.Region(row.to_itype(DBU))
+        qb = (nets["QB"][1]["diffusion"] & area).bbox()
+        q = (nets["Q"][1]["diffusion"] & area).bbox()
+        assert (q.left - qb.right) * DBU == pytest.approx(template.storage_pair_spacing)
+
+
+def middle_gaps(script, width):
+    """The gate-to-gate gap across the middle column of the data pair and of the keeper."""
+    lines = script.text().splitlines()
+    gates = [coordinates(line) for line, paint in zip(lines, lines[1:])
+             if line.startswith("box") and paint == "paint poly"]
+    gates = [box for box in gates if box[2] - box[0] == pytest.approx(sizes().pair_l * 1e6)]
+    gaps = []
+    for bottom in sorted({box[1] for box in gates}):
+        row = sorted(box for box in gates if box[1] == bottom)
+        gaps += [right[2] - left[0] for left, right in zip(row, row[1:])
+                 if left[2] < width / 2 < right[0]]
+    return gaps
+
+
+@pytest.mark.parametrize("spacing", [0.995, 1.005])
+def test_storage_spacing_moves_the_middle_columns(spacing):
+    template = load_template()
+    width = template.cell(CELL).width
+    assert middle_gaps(build(template), width) == pytest.approx(
+        [template.storage_pair_spacing] * 2)
+    assert middle_gaps(build(template, storage_spacing=spacing), width) == pytest.approx(
+        [spacing] * 2)
+
+
+def test_smallest_storage_spacing():
+    template = load_template()
+    build(template, storage_spacing=SMALLEST_SPACING)
+    with pytest.raises(ValueError, match="no room for the middle contacts"):
+        build(template, storage_spacing=round(SMALLEST_SPACING - template.grid, 3))
 
 
 def test_row_places_the_blocks_by_the_template(folder):

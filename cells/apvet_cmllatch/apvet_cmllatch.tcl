@@ -2212,151 +2212,151 @@ box 48.640um 4.480um 48.800um 4.640um
 paint psc
 box 48.640um 4.480um 48.800um 4.640um
 paint metal1
-box 20.220um 0.480um 29.700um 1.730um
+box 20.040um 0.480um 29.880um 1.730um
 paint ndiff
-box 20.560um 0.300um 20.690um 2.100um
+box 20.380um 0.300um 20.510um 2.100um
 paint poly
-box 21.070um 0.300um 21.200um 2.100um
+box 20.890um 0.300um 21.020um 2.100um
 paint poly
-box 21.580um 0.300um 21.710um 2.100um
+box 21.400um 0.300um 21.530um 2.100um
 paint poly
-box 22.090um 0.300um 22.220um 2.100um
+box 21.910um 0.300um 22.040um 2.100um
 paint poly
-box 22.600um 0.300um 22.730um 2.100um
+box 22.420um 0.300um 22.550um 2.100um
 paint poly
-box 23.110um 0.300um 23.240um 2.100um
+box 22.930um 0.300um 23.060um 2.100um
 paint poly
-box 23.620um 0.300um 23.750um 2.100um
+box 23.440um 0.300um 23.570um 2.100um
 paint poly
-box 24.130um 0.300um 24.260um 2.100um
+box 23.950um 0.300um 24.080um 2.100um
 paint poly
-box 24.640um 0.300um 24.770um 2.100um
+box 24.460um 0.300um 24.590um 2.100um
 paint poly
-box 25.150um 0.300um 25.280um 2.100um
+box 25.330um 0.300um 25.460um 2.100um
 paint poly
-box 25.660um 0.300um 25.790um 2.100um
+box 25.840um 0.300um 25.970um 2.100um
 paint poly
-box 26.170um 0.300um 26.300um 2.100um
+box 26.350um 0.300um 26.480um 2.100um
 paint poly
-box 26.680um 0.300um 26.810um 2.100um
+box 26.860um 0.300um 26.990um 2.100um
 paint poly
-box 27.190um 0.300um 27.320um 2.100um
+box 27.370um 0.300um 27.500um 2.100um
 paint poly
-box 27.700um 0.300um 27.830um 2.100um
+box 27.880um 0.300um 28.010um 2.100um
 paint poly
-box 28.210um 0.300um 28.340um 2.100um
+box 28.390um 0.300um 28.520um 2.100um
 paint poly
-box 28.720um 0.300um 28.850um 2.100um
+box 28.900um 0.300um 29.030um 2.100um
 paint poly
-box 29.230um 0.300um 29.360um 2.100um
+box 29.410um 0.300um 29.540um 2.100um
 paint poly
-box 20.290um 0.685um 20.450um 0.845um
+box 20.110um 0.685um 20.270um 0.845um
 paint ndc
-box 20.290um 0.685um 20.450um 0.845um
+box 20.110um 0.685um 20.270um 0.845um
 paint metal1
-box 20.290um 1.025um 20.450um 1.185um
+box 20.110um 1.025um 20.270um 1.185um
 paint ndc
-box 20.290um 1.025um 20.450um 1.185um
+box 20.110um 1.025um 20.270um 1.185um
 paint metal1
-box 20.290um 1.365um 20.450um 1.525um
+box 20.110um 1.365um 20.270um 1.525um
 paint ndc
-box 20.290um 1.365um 20.450um 1.525um
+box 20.110um 1.365um 20.270um 1.525um
 paint metal1
-box 20.800um 0.685um 20.960um 0.845um
+box 20.620um 0.685um 20.780um 0.845um
 paint ndc
-box 20.800um 0.685um 20.960um 0.845um
+box 20.620um 0.685um 20.780um 0.845um
 paint metal1
-box 20.800um 1.025um 20.960um 1.185um
+box 20.620um 1.025um 20.780um 1.185um
 paint ndc
-box 20.800um 1.025um 20.960um 1.185um
+box 20.620um 1.025um 20.780um 1.185um
 paint metal1
-box 20.800um 1.365um 20.960um 1.525um
+box 20.620um 1.365um 20.780um 1.525um
 paint ndc
-box 20.800um 1.365um 20.960um 1.525um
+box 20.620um 1.365um 20.780um 1.525um
 paint metal1
-box 21.310um 0.685um 21.470um 0.845um
+box 21.130um 0.685um 21.290um 0.845um
 paint ndc
-box 21.310um 0.685um 21.470um 0.845um
+box 21.130um 0.685um 21.290um 0.845um
 paint metal1
-box 21.310um 1.025um 21.470um 1.185um
+box 21.130um 1.025um 21.290um 1.185um
 paint ndc
-box 21.310um 1.025um 21.470um 1.185um
+box 21.130um 1.025um 21.290um 1.185um
 paint metal1
-box 21.310um 1.365um 21.470um 1.525um
+box 21.130um 1.365um 21.290um 1.525um
 paint ndc
-box 21.310um 1.365um 21.470um 1.525um
+box 21.130um 1.365um 21.290um 1.525um
 paint metal1
-box 21.820um 0.685um 21.980um 0.845um
+box 21.640um 0.685um 21.800um 0.845um
 paint ndc
-box 21.820um 0.685um 21.980um 0.845um
+box 21.640um 0.685um 21.800um 0.845um
 paint metal1
-box 21.820um 1.025um 21.980um 1.185um
+box 21.640um 1.025um 21.800um 1.185um
 paint ndc
-box 21.820um 1.025um 21.980um 1.185um
+box 21.640um 1.025um 21.800um 1.185um
 paint metal1
-box 21.820um 1.365um 21.980um 1.525um
+box 21.640um 1.365um 21.800um 1.525um
 paint ndc
-box 21.820um 1.365um 21.980um 1.525um
+box 21.640um 1.365um 21.800um 1.525um
 paint metal1
-box 22.330um 0.685um 22.490um 0.845um
+box 22.150um 0.685um 22.310um 0.845um
 paint ndc
-box 22.330um 0.685um 22.490um 0.845um
+box 22.150um 0.685um 22.310um 0.845um
 paint metal1
-box 22.330um 1.025um 22.490um 1.185um
+box 22.150um 1.025um 22.310um 1.185um
 paint ndc
-box 22.330um 1.025um 22.490um 1.185um
+box 22.150um 1.025um 22.310um 1.185um
 paint metal1
-box 22.330um 1.365um 22.490um 1.525um
+box 22.150um 1.365um 22.310um 1.525um
 paint ndc
-box 22.330um 1.365um 22.490um 1.525um
+box 22.150um 1.365um 22.310um 1.525um
 paint metal1
-box 22.840um 0.685um 23.000um 0.845um
+box 22.660um 0.685um 22.820um 0.845um
 paint ndc
-box 22.840um 0.685um 23.000um 0.845um
+box 22.660um 0.685um 22.820um 0.845um
 paint metal1
-box 22.840um 1.025um 23.000um 1.185um
+box 22.660um 1.025um 22.820um 1.185um
 paint ndc
-box 22.840um 1.025um 23.000um 1.185um
+box 22.660um 1.025um 22.820um 1.185um
 paint metal1
-box 22.840um 1.365um 23.000um 1.525um
+box 22.660um 1.365um 22.820um 1.525um
 paint ndc
-box 22.840um 1.365um 23.000um 1.525um
+box 22.660um 1.365um 22.820um 1.525um
 paint metal1
-box 23.350um 0.685um 23.510um 0.845um
+box 23.170um 0.685um 23.330um 0.845um
 paint ndc
-box 23.350um 0.685um 23.510um 0.845um
+box 23.170um 0.685um 23.330um 0.845um
 paint metal1
-box 23.350um 1.025um 23.510um 1.185um
+box 23.170um 1.025um 23.330um 1.185um
 paint ndc
-box 23.350um 1.025um 23.510um 1.185um
+box 23.170um 1.025um 23.330um 1.185um
 paint metal1
-box 23.350um 1.365um 23.510um 1.525um
+box 23.170um 1.365um 23.330um 1.525um
 paint ndc
-box 23.350um 1.365um 23.510um 1.525um
+box 23.170um 1.365um 23.330um 1.525um
 paint metal1
-box 23.860um 0.685um 24.020um 0.845um
+box 23.680um 0.685um 23.840um 0.845um
 paint ndc
-box 23.860um 0.685um 24.020um 0.845um
+box 23.680um 0.685um 23.840um 0.845um
 paint metal1
-box 23.860um 1.025um 24.020um 1.185um
+box 23.680um 1.025um 23.840um 1.185um
 paint ndc
-box 23.860um 1.025um 24.020um 1.185um
+box 23.680um 1.025um 23.840um 1.185um
 paint metal1
-box 23.860um 1.365um 24.020um 1.525um
+box 23.680um 1.365um 23.840um 1.525um
 paint ndc
-box 23.860um 1.365um 24.020um 1.525um
+box 23.680um 1.365um 23.840um 1.525um
 paint metal1
-box 24.370um 0.685um 24.530um 0.845um
+box 24.190um 0.685um 24.350um 0.845um
 paint ndc
-box 24.370um 0.685um 24.530um 0.845um
+box 24.190um 0.685um 24.350um 0.845um
 paint metal1
-box 24.370um 1.025um 24.530um 1.185um
+box 24.190um 1.025um 24.350um 1.185um
 paint ndc
-box 24.370um 1.025um 24.530um 1.185um
+box 24.190um 1.025um 24.350um 1.185um
 paint metal1
-box 24.370um 1.365um 24.530um 1.525um
+box 24.190um 1.365um 24.350um 1.525um
 paint ndc
-box 24.370um 1.365um 24.530um 1.525um
+box 24.190um 1.365um 24.350um 1.525um
 paint metal1
 box 24.880um 0.685um 25.040um 0.845um
 paint ndc
@@ -2370,991 +2370,991 @@ box 24.880um 1.365um 25.040um 1.525um
 paint ndc
 box 24.880um 1.365um 25.040um 1.525um
 paint metal1
-box 25.390um 0.685um 25.550um 0.845um
+box 25.570um 0.685um 25.730um 0.845um
 paint ndc
-box 25.390um 0.685um 25.550um 0.845um
+box 25.570um 0.685um 25.730um 0.845um
 paint metal1
-box 25.390um 1.025um 25.550um 1.185um
+box 25.570um 1.025um 25.730um 1.185um
 paint ndc
-box 25.390um 1.025um 25.550um 1.185um
+box 25.570um 1.025um 25.730um 1.185um
 paint metal1
-box 25.390um 1.365um 25.550um 1.525um
+box 25.570um 1.365um 25.730um 1.525um
 paint ndc
-box 25.390um 1.365um 25.550um 1.525um
+box 25.570um 1.365um 25.730um 1.525um
 paint metal1
-box 25.900um 0.685um 26.060um 0.845um
+box 26.080um 0.685um 26.240um 0.845um
 paint ndc
-box 25.900um 0.685um 26.060um 0.845um
+box 26.080um 0.685um 26.240um 0.845um
 paint metal1
-box 25.900um 1.025um 26.060um 1.185um
+box 26.080um 1.025um 26.240um 1.185um
 paint ndc
-box 25.900um 1.025um 26.060um 1.185um
+box 26.080um 1.025um 26.240um 1.185um
 paint metal1
-box 25.900um 1.365um 26.060um 1.525um
+box 26.080um 1.365um 26.240um 1.525um
 paint ndc
-box 25.900um 1.365um 26.060um 1.525um
+box 26.080um 1.365um 26.240um 1.525um
 paint metal1
-box 26.410um 0.685um 26.570um 0.845um
+box 26.590um 0.685um 26.750um 0.845um
 paint ndc
-box 26.410um 0.685um 26.570um 0.845um
+box 26.590um 0.685um 26.750um 0.845um
 paint metal1
-box 26.410um 1.025um 26.570um 1.185um
+box 26.590um 1.025um 26.750um 1.185um
 paint ndc
-box 26.410um 1.025um 26.570um 1.185um
+box 26.590um 1.025um 26.750um 1.185um
 paint metal1
-box 26.410um 1.365um 26.570um 1.525um
+box 26.590um 1.365um 26.750um 1.525um
 paint ndc
-box 26.410um 1.365um 26.570um 1.525um
+box 26.590um 1.365um 26.750um 1.525um
 paint metal1
-box 26.920um 0.685um 27.080um 0.845um
+box 27.100um 0.685um 27.260um 0.845um
 paint ndc
-box 26.920um 0.685um 27.080um 0.845um
+box 27.100um 0.685um 27.260um 0.845um
 paint metal1
-box 26.920um 1.025um 27.080um 1.185um
+box 27.100um 1.025um 27.260um 1.185um
 paint ndc
-box 26.920um 1.025um 27.080um 1.185um
+box 27.100um 1.025um 27.260um 1.185um
 paint metal1
-box 26.920um 1.365um 27.080um 1.525um
+box 27.100um 1.365um 27.260um 1.525um
 paint ndc
-box 26.920um 1.365um 27.080um 1.525um
+box 27.100um 1.365um 27.260um 1.525um
 paint metal1
-box 27.430um 0.685um 27.590um 0.845um
+box 27.610um 0.685um 27.770um 0.845um
 paint ndc
-box 27.430um 0.685um 27.590um 0.845um
+box 27.610um 0.685um 27.770um 0.845um
 paint metal1
-box 27.430um 1.025um 27.590um 1.185um
+box 27.610um 1.025um 27.770um 1.185um
 paint ndc
-box 27.430um 1.025um 27.590um 1.185um
+box 27.610um 1.025um 27.770um 1.185um
 paint metal1
-box 27.430um 1.365um 27.590um 1.525um
+box 27.610um 1.365um 27.770um 1.525um
 paint ndc
-box 27.430um 1.365um 27.590um 1.525um
+box 27.610um 1.365um 27.770um 1.525um
 paint metal1
-box 27.940um 0.685um 28.100um 0.845um
+box 28.120um 0.685um 28.280um 0.845um
 paint ndc
-box 27.940um 0.685um 28.100um 0.845um
+box 28.120um 0.685um 28.280um 0.845um
 paint metal1
-box 27.940um 1.025um 28.100um 1.185um
+box 28.120um 1.025um 28.280um 1.185um
 paint ndc
-box 27.940um 1.025um 28.100um 1.185um
+box 28.120um 1.025um 28.280um 1.185um
 paint metal1
-box 27.940um 1.365um 28.100um 1.525um
+box 28.120um 1.365um 28.280um 1.525um
 paint ndc
-box 27.940um 1.365um 28.100um 1.525um
+box 28.120um 1.365um 28.280um 1.525um
 paint metal1
-box 28.450um 0.685um 28.610um 0.845um
+box 28.630um 0.685um 28.790um 0.845um
 paint ndc
-box 28.450um 0.685um 28.610um 0.845um
+box 28.630um 0.685um 28.790um 0.845um
 paint metal1
-box 28.450um 1.025um 28.610um 1.185um
+box 28.630um 1.025um 28.790um 1.185um
 paint ndc
-box 28.450um 1.025um 28.610um 1.185um
+box 28.630um 1.025um 28.790um 1.185um
 paint metal1
-box 28.450um 1.365um 28.610um 1.525um
+box 28.630um 1.365um 28.790um 1.525um
 paint ndc
-box 28.450um 1.365um 28.610um 1.525um
+box 28.630um 1.365um 28.790um 1.525um
 paint metal1
-box 28.960um 0.685um 29.120um 0.845um
+box 29.140um 0.685um 29.300um 0.845um
 paint ndc
-box 28.960um 0.685um 29.120um 0.845um
+box 29.140um 0.685um 29.300um 0.845um
 paint metal1
-box 28.960um 1.025um 29.120um 1.185um
+box 29.140um 1.025um 29.300um 1.185um
 paint ndc
-box 28.960um 1.025um 29.120um 1.185um
+box 29.140um 1.025um 29.300um 1.185um
 paint metal1
-box 28.960um 1.365um 29.120um 1.525um
+box 29.140um 1.365um 29.300um 1.525um
 paint ndc
-box 28.960um 1.365um 29.120um 1.525um
+box 29.140um 1.365um 29.300um 1.525um
 paint metal1
-box 29.470um 0.685um 29.630um 0.845um
+box 29.650um 0.685um 29.810um 0.845um
 paint ndc
-box 29.470um 0.685um 29.630um 0.845um
+box 29.650um 0.685um 29.810um 0.845um
 paint metal1
-box 29.470um 1.025um 29.630um 1.185um
+box 29.650um 1.025um 29.810um 1.185um
 paint ndc
-box 29.470um 1.025um 29.630um 1.185um
+box 29.650um 1.025um 29.810um 1.185um
 paint metal1
-box 29.470um 1.365um 29.630um 1.525um
+box 29.650um 1.365um 29.810um 1.525um
 paint ndc
-box 29.470um 1.365um 29.630um 1.525um
+box 29.650um 1.365um 29.810um 1.525um
 paint metal1
-box 2.110um 0.480um 20.010um 1.730um
+box 1.930um 0.480um 19.830um 1.730um
 paint ndiff
-box 2.450um 0.300um 2.950um 2.100um
+box 2.270um 0.300um 2.770um 2.100um
 paint poly
-box 3.330um 0.300um 3.830um 2.100um
+box 3.150um 0.300um 3.650um 2.100um
 paint poly
-box 4.210um 0.300um 4.710um 2.100um
+box 4.030um 0.300um 4.530um 2.100um
 paint poly
-box 5.090um 0.300um 5.590um 2.100um
+box 4.910um 0.300um 5.410um 2.100um
 paint poly
-box 5.970um 0.300um 6.470um 2.100um
+box 5.790um 0.300um 6.290um 2.100um
 paint poly
-box 6.850um 0.300um 7.350um 2.100um
+box 6.670um 0.300um 7.170um 2.100um
 paint poly
-box 7.730um 0.300um 8.230um 2.100um
+box 7.550um 0.300um 8.050um 2.100um
 paint poly
-box 8.610um 0.300um 9.110um 2.100um
+box 8.430um 0.300um 8.930um 2.100um
 paint poly
-box 9.490um 0.300um 9.990um 2.100um
+box 9.310um 0.300um 9.810um 2.100um
 paint poly
-box 10.370um 0.300um 10.870um 2.100um
+box 10.190um 0.300um 10.690um 2.100um
 paint poly
-box 11.250um 0.300um 11.750um 2.100um
+box 11.070um 0.300um 11.570um 2.100um
 paint poly
-box 12.130um 0.300um 12.630um 2.100um
+box 11.950um 0.300um 12.450um 2.100um
 paint poly
-box 13.010um 0.300um 13.510um 2.100um
+box 12.830um 0.300um 13.330um 2.100um
 paint poly
-box 13.890um 0.300um 14.390um 2.100um
+box 13.710um 0.300um 14.210um 2.100um
 paint poly
-box 14.770um 0.300um 15.270um 2.100um
+box 14.590um 0.300um 15.090um 2.100um
 paint poly
-box 15.650um 0.300um 16.150um 2.100um
+box 15.470um 0.300um 15.970um 2.100um
 paint poly
-box 16.530um 0.300um 17.030um 2.100um
+box 16.350um 0.300um 16.850um 2.100um
 paint poly
-box 17.410um 0.300um 17.910um 2.100um
+box 17.230um 0.300um 17.730um 2.100um
 paint poly
-box 18.290um 0.300um 18.790um 2.100um
+box 18.110um 0.300um 18.610um 2.100um
 paint poly
-box 19.170um 0.300um 19.670um 2.100um
+box 18.990um 0.300um 19.490um 2.100um
 paint poly
-box 2.180um 0.685um 2.340um 0.845um
+box 2.000um 0.685um 2.160um 0.845um
 paint ndc
-box 2.180um 0.685um 2.340um 0.845um
+box 2.000um 0.685um 2.160um 0.845um
 paint metal1
-box 2.180um 1.025um 2.340um 1.185um
+box 2.000um 1.025um 2.160um 1.185um
 paint ndc
-box 2.180um 1.025um 2.340um 1.185um
+box 2.000um 1.025um 2.160um 1.185um
 paint metal1
-box 2.180um 1.365um 2.340um 1.525um
+box 2.000um 1.365um 2.160um 1.525um
 paint ndc
-box 2.180um 1.365um 2.340um 1.525um
+box 2.000um 1.365um 2.160um 1.525um
 paint metal1
-box 3.060um 0.685um 3.220um 0.845um
+box 2.880um 0.685um 3.040um 0.845um
 paint ndc
-box 3.060um 0.685um 3.220um 0.845um
+box 2.880um 0.685um 3.040um 0.845um
 paint metal1
-box 3.060um 1.025um 3.220um 1.185um
+box 2.880um 1.025um 3.040um 1.185um
 paint ndc
-box 3.060um 1.025um 3.220um 1.185um
+box 2.880um 1.025um 3.040um 1.185um
 paint metal1
-box 3.060um 1.365um 3.220um 1.525um
+box 2.880um 1.365um 3.040um 1.525um
 paint ndc
-box 3.060um 1.365um 3.220um 1.525um
+box 2.880um 1.365um 3.040um 1.525um
 paint metal1
-box 3.940um 0.685um 4.100um 0.845um
+box 3.760um 0.685um 3.920um 0.845um
 paint ndc
-box 3.940um 0.685um 4.100um 0.845um
+box 3.760um 0.685um 3.920um 0.845um
 paint metal1
-box 3.940um 1.025um 4.100um 1.185um
+box 3.760um 1.025um 3.920um 1.185um
 paint ndc
-box 3.940um 1.025um 4.100um 1.185um
+box 3.760um 1.025um 3.920um 1.185um
 paint metal1
-box 3.940um 1.365um 4.100um 1.525um
+box 3.760um 1.365um 3.920um 1.525um
 paint ndc
-box 3.940um 1.365um 4.100um 1.525um
+box 3.760um 1.365um 3.920um 1.525um
 paint metal1
-box 4.820um 0.685um 4.980um 0.845um
+box 4.640um 0.685um 4.800um 0.845um
 paint ndc
-box 4.820um 0.685um 4.980um 0.845um
+box 4.640um 0.685um 4.800um 0.845um
 paint metal1
-box 4.820um 1.025um 4.980um 1.185um
+box 4.640um 1.025um 4.800um 1.185um
 paint ndc
-box 4.820um 1.025um 4.980um 1.185um
+box 4.640um 1.025um 4.800um 1.185um
 paint metal1
-box 4.820um 1.365um 4.980um 1.525um
+box 4.640um 1.365um 4.800um 1.525um
 paint ndc
-box 4.820um 1.365um 4.980um 1.525um
+box 4.640um 1.365um 4.800um 1.525um
 paint metal1
-box 5.700um 0.685um 5.860um 0.845um
+box 5.520um 0.685um 5.680um 0.845um
 paint ndc
-box 5.700um 0.685um 5.860um 0.845um
+box 5.520um 0.685um 5.680um 0.845um
 paint metal1
-box 5.700um 1.025um 5.860um 1.185um
+box 5.520um 1.025um 5.680um 1.185um
 paint ndc
-box 5.700um 1.025um 5.860um 1.185um
+box 5.520um 1.025um 5.680um 1.185um
 paint metal1
-box 5.700um 1.365um 5.860um 1.525um
+box 5.520um 1.365um 5.680um 1.525um
 paint ndc
-box 5.700um 1.365um 5.860um 1.525um
+box 5.520um 1.365um 5.680um 1.525um
 paint metal1
-box 6.580um 0.685um 6.740um 0.845um
+box 6.400um 0.685um 6.560um 0.845um
 paint ndc
-box 6.580um 0.685um 6.740um 0.845um
+box 6.400um 0.685um 6.560um 0.845um
 paint metal1
-box 6.580um 1.025um 6.740um 1.185um
+box 6.400um 1.025um 6.560um 1.185um
 paint ndc
-box 6.580um 1.025um 6.740um 1.185um
+box 6.400um 1.025um 6.560um 1.185um
 paint metal1
-box 6.580um 1.365um 6.740um 1.525um
+box 6.400um 1.365um 6.560um 1.525um
 paint ndc
-box 6.580um 1.365um 6.740um 1.525um
+box 6.400um 1.365um 6.560um 1.525um
 paint metal1
-box 7.460um 0.685um 7.620um 0.845um
+box 7.280um 0.685um 7.440um 0.845um
 paint ndc
-box 7.460um 0.685um 7.620um 0.845um
+box 7.280um 0.685um 7.440um 0.845um
 paint metal1
-box 7.460um 1.025um 7.620um 1.185um
+box 7.280um 1.025um 7.440um 1.185um
 paint ndc
-box 7.460um 1.025um 7.620um 1.185um
+box 7.280um 1.025um 7.440um 1.185um
 paint metal1
-box 7.460um 1.365um 7.620um 1.525um
+box 7.280um 1.365um 7.440um 1.525um
 paint ndc
-box 7.460um 1.365um 7.620um 1.525um
+box 7.280um 1.365um 7.440um 1.525um
 paint metal1
-box 8.340um 0.685um 8.500um 0.845um
+box 8.160um 0.685um 8.320um 0.845um
 paint ndc
-box 8.340um 0.685um 8.500um 0.845um
+box 8.160um 0.685um 8.320um 0.845um
 paint metal1
-box 8.340um 1.025um 8.500um 1.185um
+box 8.160um 1.025um 8.320um 1.185um
 paint ndc
-box 8.340um 1.025um 8.500um 1.185um
+box 8.160um 1.025um 8.320um 1.185um
 paint metal1
-box 8.340um 1.365um 8.500um 1.525um
+box 8.160um 1.365um 8.320um 1.525um
 paint ndc
-box 8.340um 1.365um 8.500um 1.525um
+box 8.160um 1.365um 8.320um 1.525um
 paint metal1
-box 9.220um 0.685um 9.380um 0.845um
+box 9.040um 0.685um 9.200um 0.845um
 paint ndc
-box 9.220um 0.685um 9.380um 0.845um
+box 9.040um 0.685um 9.200um 0.845um
 paint metal1
-box 9.220um 1.025um 9.380um 1.185um
+box 9.040um 1.025um 9.200um 1.185um
 paint ndc
-box 9.220um 1.025um 9.380um 1.185um
+box 9.040um 1.025um 9.200um 1.185um
 paint metal1
-box 9.220um 1.365um 9.380um 1.525um
+box 9.040um 1.365um 9.200um 1.525um
 paint ndc
-box 9.220um 1.365um 9.380um 1.525um
+box 9.040um 1.365um 9.200um 1.525um
 paint metal1
-box 10.100um 0.685um 10.260um 0.845um
+box 9.920um 0.685um 10.080um 0.845um
 paint ndc
-box 10.100um 0.685um 10.260um 0.845um
+box 9.920um 0.685um 10.080um 0.845um
 paint metal1
-box 10.100um 1.025um 10.260um 1.185um
+box 9.920um 1.025um 10.080um 1.185um
 paint ndc
-box 10.100um 1.025um 10.260um 1.185um
+box 9.920um 1.025um 10.080um 1.185um
 paint metal1
-box 10.100um 1.365um 10.260um 1.525um
+box 9.920um 1.365um 10.080um 1.525um
 paint ndc
-box 10.100um 1.365um 10.260um 1.525um
+box 9.920um 1.365um 10.080um 1.525um
 paint metal1
-box 10.980um 0.685um 11.140um 0.845um
+box 10.800um 0.685um 10.960um 0.845um
 paint ndc
-box 10.980um 0.685um 11.140um 0.845um
+box 10.800um 0.685um 10.960um 0.845um
 paint metal1
-box 10.980um 1.025um 11.140um 1.185um
+box 10.800um 1.025um 10.960um 1.185um
 paint ndc
-box 10.980um 1.025um 11.140um 1.185um
+box 10.800um 1.025um 10.960um 1.185um
 paint metal1
-box 10.980um 1.365um 11.140um 1.525um
+box 10.800um 1.365um 10.960um 1.525um
 paint ndc
-box 10.980um 1.365um 11.140um 1.525um
+box 10.800um 1.365um 10.960um 1.525um
 paint metal1
-box 11.860um 0.685um 12.020um 0.845um
+box 11.680um 0.685um 11.840um 0.845um
 paint ndc
-box 11.860um 0.685um 12.020um 0.845um
+box 11.680um 0.685um 11.840um 0.845um
 paint metal1
-box 11.860um 1.025um 12.020um 1.185um
+box 11.680um 1.025um 11.840um 1.185um
 paint ndc
-box 11.860um 1.025um 12.020um 1.185um
+box 11.680um 1.025um 11.840um 1.185um
 paint metal1
-box 11.860um 1.365um 12.020um 1.525um
+box 11.680um 1.365um 11.840um 1.525um
 paint ndc
-box 11.860um 1.365um 12.020um 1.525um
+box 11.680um 1.365um 11.840um 1.525um
 paint metal1
-box 12.740um 0.685um 12.900um 0.845um
+box 12.560um 0.685um 12.720um 0.845um
 paint ndc
-box 12.740um 0.685um 12.900um 0.845um
+box 12.560um 0.685um 12.720um 0.845um
 paint metal1
-box 12.740um 1.025um 12.900um 1.185um
+box 12.560um 1.025um 12.720um 1.185um
 paint ndc
-box 12.740um 1.025um 12.900um 1.185um
+box 12.560um 1.025um 12.720um 1.185um
 paint metal1
-box 12.740um 1.365um 12.900um 1.525um
+box 12.560um 1.365um 12.720um 1.525um
 paint ndc
-box 12.740um 1.365um 12.900um 1.525um
+box 12.560um 1.365um 12.720um 1.525um
 paint metal1
-box 13.620um 0.685um 13.780um 0.845um
+box 13.440um 0.685um 13.600um 0.845um
 paint ndc
-box 13.620um 0.685um 13.780um 0.845um
+box 13.440um 0.685um 13.600um 0.845um
 paint metal1
-box 13.620um 1.025um 13.780um 1.185um
+box 13.440um 1.025um 13.600um 1.185um
 paint ndc
-box 13.620um 1.025um 13.780um 1.185um
+box 13.440um 1.025um 13.600um 1.185um
 paint metal1
-box 13.620um 1.365um 13.780um 1.525um
+box 13.440um 1.365um 13.600um 1.525um
 paint ndc
-box 13.620um 1.365um 13.780um 1.525um
+box 13.440um 1.365um 13.600um 1.525um
 paint metal1
-box 14.500um 0.685um 14.660um 0.845um
+box 14.320um 0.685um 14.480um 0.845um
 paint ndc
-box 14.500um 0.685um 14.660um 0.845um
+box 14.320um 0.685um 14.480um 0.845um
 paint metal1
-box 14.500um 1.025um 14.660um 1.185um
+box 14.320um 1.025um 14.480um 1.185um
 paint ndc
-box 14.500um 1.025um 14.660um 1.185um
+box 14.320um 1.025um 14.480um 1.185um
 paint metal1
-box 14.500um 1.365um 14.660um 1.525um
+box 14.320um 1.365um 14.480um 1.525um
 paint ndc
-box 14.500um 1.365um 14.660um 1.525um
+box 14.320um 1.365um 14.480um 1.525um
 paint metal1
-box 15.380um 0.685um 15.540um 0.845um
+box 15.200um 0.685um 15.360um 0.845um
 paint ndc
-box 15.380um 0.685um 15.540um 0.845um
+box 15.200um 0.685um 15.360um 0.845um
 paint metal1
-box 15.380um 1.025um 15.540um 1.185um
+box 15.200um 1.025um 15.360um 1.185um
 paint ndc
-box 15.380um 1.025um 15.540um 1.185um
+box 15.200um 1.025um 15.360um 1.185um
 paint metal1
-box 15.380um 1.365um 15.540um 1.525um
+box 15.200um 1.365um 15.360um 1.525um
 paint ndc
-box 15.380um 1.365um 15.540um 1.525um
+box 15.200um 1.365um 15.360um 1.525um
 paint metal1
-box 16.260um 0.685um 16.420um 0.845um
+box 16.080um 0.685um 16.240um 0.845um
 paint ndc
-box 16.260um 0.685um 16.420um 0.845um
+box 16.080um 0.685um 16.240um 0.845um
 paint metal1
-box 16.260um 1.025um 16.420um 1.185um
+box 16.080um 1.025um 16.240um 1.185um
 paint ndc
-box 16.260um 1.025um 16.420um 1.185um
+box 16.080um 1.025um 16.240um 1.185um
 paint metal1
-box 16.260um 1.365um 16.420um 1.525um
+box 16.080um 1.365um 16.240um 1.525um
 paint ndc
-box 16.260um 1.365um 16.420um 1.525um
+box 16.080um 1.365um 16.240um 1.525um
 paint metal1
-box 17.140um 0.685um 17.300um 0.845um
+box 16.960um 0.685um 17.120um 0.845um
 paint ndc
-box 17.140um 0.685um 17.300um 0.845um
+box 16.960um 0.685um 17.120um 0.845um
 paint metal1
-box 17.140um 1.025um 17.300um 1.185um
+box 16.960um 1.025um 17.120um 1.185um
 paint ndc
-box 17.140um 1.025um 17.300um 1.185um
+box 16.960um 1.025um 17.120um 1.185um
 paint metal1
-box 17.140um 1.365um 17.300um 1.525um
+box 16.960um 1.365um 17.120um 1.525um
 paint ndc
-box 17.140um 1.365um 17.300um 1.525um
+box 16.960um 1.365um 17.120um 1.525um
 paint metal1
-box 18.020um 0.685um 18.180um 0.845um
+box 17.840um 0.685um 18.000um 0.845um
 paint ndc
-box 18.020um 0.685um 18.180um 0.845um
+box 17.840um 0.685um 18.000um 0.845um
 paint metal1
-box 18.020um 1.025um 18.180um 1.185um
+box 17.840um 1.025um 18.000um 1.185um
 paint ndc
-box 18.020um 1.025um 18.180um 1.185um
+box 17.840um 1.025um 18.000um 1.185um
 paint metal1
-box 18.020um 1.365um 18.180um 1.525um
+box 17.840um 1.365um 18.000um 1.525um
 paint ndc
-box 18.020um 1.365um 18.180um 1.525um
+box 17.840um 1.365um 18.000um 1.525um
 paint metal1
-box 18.900um 0.685um 19.060um 0.845um
+box 18.720um 0.685um 18.880um 0.845um
 paint ndc
-box 18.900um 0.685um 19.060um 0.845um
+box 18.720um 0.685um 18.880um 0.845um
 paint metal1
-box 18.900um 1.025um 19.060um 1.185um
+box 18.720um 1.025um 18.880um 1.185um
 paint ndc
-box 18.900um 1.025um 19.060um 1.185um
+box 18.720um 1.025um 18.880um 1.185um
 paint metal1
-box 18.900um 1.365um 19.060um 1.525um
+box 18.720um 1.365um 18.880um 1.525um
 paint ndc
-box 18.900um 1.365um 19.060um 1.525um
+box 18.720um 1.365um 18.880um 1.525um
 paint metal1
-box 19.780um 0.685um 19.940um 0.845um
+box 19.600um 0.685um 19.760um 0.845um
 paint ndc
-box 19.780um 0.685um 19.940um 0.845um
+box 19.600um 0.685um 19.760um 0.845um
 paint metal1
-box 19.780um 1.025um 19.940um 1.185um
+box 19.600um 1.025um 19.760um 1.185um
 paint ndc
-box 19.780um 1.025um 19.940um 1.185um
+box 19.600um 1.025um 19.760um 1.185um
 paint metal1
-box 19.780um 1.365um 19.940um 1.525um
+box 19.600um 1.365um 19.760um 1.525um
 paint ndc
-box 19.780um 1.365um 19.940um 1.525um
+box 19.600um 1.365um 19.760um 1.525um
 paint metal1
-box 29.910um 0.480um 47.810um 1.730um
+box 30.090um 0.480um 47.990um 1.730um
 paint ndiff
-box 30.250um 0.300um 30.750um 2.100um
+box 30.430um 0.300um 30.930um 2.100um
 paint poly
-box 31.130um 0.300um 31.630um 2.100um
+box 31.310um 0.300um 31.810um 2.100um
 paint poly
-box 32.010um 0.300um 32.510um 2.100um
+box 32.190um 0.300um 32.690um 2.100um
 paint poly
-box 32.890um 0.300um 33.390um 2.100um
+box 33.070um 0.300um 33.570um 2.100um
 paint poly
-box 33.770um 0.300um 34.270um 2.100um
+box 33.950um 0.300um 34.450um 2.100um
 paint poly
-box 34.650um 0.300um 35.150um 2.100um
+box 34.830um 0.300um 35.330um 2.100um
 paint poly
-box 35.530um 0.300um 36.030um 2.100um
+box 35.710um 0.300um 36.210um 2.100um
 paint poly
-box 36.410um 0.300um 36.910um 2.100um
+box 36.590um 0.300um 37.090um 2.100um
 paint poly
-box 37.290um 0.300um 37.790um 2.100um
+box 37.470um 0.300um 37.970um 2.100um
 paint poly
-box 38.170um 0.300um 38.670um 2.100um
+box 38.350um 0.300um 38.850um 2.100um
 paint poly
-box 39.050um 0.300um 39.550um 2.100um
+box 39.230um 0.300um 39.730um 2.100um
 paint poly
-box 39.930um 0.300um 40.430um 2.100um
+box 40.110um 0.300um 40.610um 2.100um
 paint poly
-box 40.810um 0.300um 41.310um 2.100um
+box 40.990um 0.300um 41.490um 2.100um
 paint poly
-box 41.690um 0.300um 42.190um 2.100um
+box 41.870um 0.300um 42.370um 2.100um
 paint poly
-box 42.570um 0.300um 43.070um 2.100um
+box 42.750um 0.300um 43.250um 2.100um
 paint poly
-box 43.450um 0.300um 43.950um 2.100um
+box 43.630um 0.300um 44.130um 2.100um
 paint poly
-box 44.330um 0.300um 44.830um 2.100um
+box 44.510um 0.300um 45.010um 2.100um
 paint poly
-box 45.210um 0.300um 45.710um 2.100um
+box 45.390um 0.300um 45.890um 2.100um
 paint poly
-box 46.090um 0.300um 46.590um 2.100um
+box 46.270um 0.300um 46.770um 2.100um
 paint poly
-box 46.970um 0.300um 47.470um 2.100um
+box 47.150um 0.300um 47.650um 2.100um
 paint poly
-box 29.980um 0.685um 30.140um 0.845um
+box 30.160um 0.685um 30.320um 0.845um
 paint ndc
-box 29.980um 0.685um 30.140um 0.845um
+box 30.160um 0.685um 30.320um 0.845um
 paint metal1
-box 29.980um 1.025um 30.140um 1.185um
+box 30.160um 1.025um 30.320um 1.185um
 paint ndc
-box 29.980um 1.025um 30.140um 1.185um
+box 30.160um 1.025um 30.320um 1.185um
 paint metal1
-box 29.980um 1.365um 30.140um 1.525um
+box 30.160um 1.365um 30.320um 1.525um
 paint ndc
-box 29.980um 1.365um 30.140um 1.525um
+box 30.160um 1.365um 30.320um 1.525um
 paint metal1
-box 30.860um 0.685um 31.020um 0.845um
+box 31.040um 0.685um 31.200um 0.845um
 paint ndc
-box 30.860um 0.685um 31.020um 0.845um
+box 31.040um 0.685um 31.200um 0.845um
 paint metal1
-box 30.860um 1.025um 31.020um 1.185um
+box 31.040um 1.025um 31.200um 1.185um
 paint ndc
-box 30.860um 1.025um 31.020um 1.185um
+box 31.040um 1.025um 31.200um 1.185um
 paint metal1
-box 30.860um 1.365um 31.020um 1.525um
+box 31.040um 1.365um 31.200um 1.525um
 paint ndc
-box 30.860um 1.365um 31.020um 1.525um
+box 31.040um 1.365um 31.200um 1.525um
 paint metal1
-box 31.740um 0.685um 31.900um 0.845um
+box 31.920um 0.685um 32.080um 0.845um
 paint ndc
-box 31.740um 0.685um 31.900um 0.845um
+box 31.920um 0.685um 32.080um 0.845um
 paint metal1
-box 31.740um 1.025um 31.900um 1.185um
+box 31.920um 1.025um 32.080um 1.185um
 paint ndc
-box 31.740um 1.025um 31.900um 1.185um
+box 31.920um 1.025um 32.080um 1.185um
 paint metal1
-box 31.740um 1.365um 31.900um 1.525um
+box 31.920um 1.365um 32.080um 1.525um
 paint ndc
-box 31.740um 1.365um 31.900um 1.525um
+box 31.920um 1.365um 32.080um 1.525um
 paint metal1
-box 32.620um 0.685um 32.780um 0.845um
+box 32.800um 0.685um 32.960um 0.845um
 paint ndc
-box 32.620um 0.685um 32.780um 0.845um
+box 32.800um 0.685um 32.960um 0.845um
 paint metal1
-box 32.620um 1.025um 32.780um 1.185um
+box 32.800um 1.025um 32.960um 1.185um
 paint ndc
-box 32.620um 1.025um 32.780um 1.185um
+box 32.800um 1.025um 32.960um 1.185um
 paint metal1
-box 32.620um 1.365um 32.780um 1.525um
+box 32.800um 1.365um 32.960um 1.525um
 paint ndc
-box 32.620um 1.365um 32.780um 1.525um
+box 32.800um 1.365um 32.960um 1.525um
 paint metal1
-box 33.500um 0.685um 33.660um 0.845um
+box 33.680um 0.685um 33.840um 0.845um
 paint ndc
-box 33.500um 0.685um 33.660um 0.845um
+box 33.680um 0.685um 33.840um 0.845um
 paint metal1
-box 33.500um 1.025um 33.660um 1.185um
+box 33.680um 1.025um 33.840um 1.185um
 paint ndc
-box 33.500um 1.025um 33.660um 1.185um
+box 33.680um 1.025um 33.840um 1.185um
 paint metal1
-box 33.500um 1.365um 33.660um 1.525um
+box 33.680um 1.365um 33.840um 1.525um
 paint ndc
-box 33.500um 1.365um 33.660um 1.525um
+box 33.680um 1.365um 33.840um 1.525um
 paint metal1
-box 34.380um 0.685um 34.540um 0.845um
+box 34.560um 0.685um 34.720um 0.845um
 paint ndc
-box 34.380um 0.685um 34.540um 0.845um
+box 34.560um 0.685um 34.720um 0.845um
 paint metal1
-box 34.380um 1.025um 34.540um 1.185um
+box 34.560um 1.025um 34.720um 1.185um
 paint ndc
-box 34.380um 1.025um 34.540um 1.185um
+box 34.560um 1.025um 34.720um 1.185um
 paint metal1
-box 34.380um 1.365um 34.540um 1.525um
+box 34.560um 1.365um 34.720um 1.525um
 paint ndc
-box 34.380um 1.365um 34.540um 1.525um
+box 34.560um 1.365um 34.720um 1.525um
 paint metal1
-box 35.260um 0.685um 35.420um 0.845um
+box 35.440um 0.685um 35.600um 0.845um
 paint ndc
-box 35.260um 0.685um 35.420um 0.845um
+box 35.440um 0.685um 35.600um 0.845um
 paint metal1
-box 35.260um 1.025um 35.420um 1.185um
+box 35.440um 1.025um 35.600um 1.185um
 paint ndc
-box 35.260um 1.025um 35.420um 1.185um
+box 35.440um 1.025um 35.600um 1.185um
 paint metal1
-box 35.260um 1.365um 35.420um 1.525um
+box 35.440um 1.365um 35.600um 1.525um
 paint ndc
-box 35.260um 1.365um 35.420um 1.525um
+box 35.440um 1.365um 35.600um 1.525um
 paint metal1
-box 36.140um 0.685um 36.300um 0.845um
+box 36.320um 0.685um 36.480um 0.845um
 paint ndc
-box 36.140um 0.685um 36.300um 0.845um
+box 36.320um 0.685um 36.480um 0.845um
 paint metal1
-box 36.140um 1.025um 36.300um 1.185um
+box 36.320um 1.025um 36.480um 1.185um
 paint ndc
-box 36.140um 1.025um 36.300um 1.185um
+box 36.320um 1.025um 36.480um 1.185um
 paint metal1
-box 36.140um 1.365um 36.300um 1.525um
+box 36.320um 1.365um 36.480um 1.525um
 paint ndc
-box 36.140um 1.365um 36.300um 1.525um
+box 36.320um 1.365um 36.480um 1.525um
 paint metal1
-box 37.020um 0.685um 37.180um 0.845um
+box 37.200um 0.685um 37.360um 0.845um
 paint ndc
-box 37.020um 0.685um 37.180um 0.845um
+box 37.200um 0.685um 37.360um 0.845um
 paint metal1
-box 37.020um 1.025um 37.180um 1.185um
+box 37.200um 1.025um 37.360um 1.185um
 paint ndc
-box 37.020um 1.025um 37.180um 1.185um
+box 37.200um 1.025um 37.360um 1.185um
 paint metal1
-box 37.020um 1.365um 37.180um 1.525um
+box 37.200um 1.365um 37.360um 1.525um
 paint ndc
-box 37.020um 1.365um 37.180um 1.525um
+box 37.200um 1.365um 37.360um 1.525um
 paint metal1
-box 37.900um 0.685um 38.060um 0.845um
+box 38.080um 0.685um 38.240um 0.845um
 paint ndc
-box 37.900um 0.685um 38.060um 0.845um
+box 38.080um 0.685um 38.240um 0.845um
 paint metal1
-box 37.900um 1.025um 38.060um 1.185um
+box 38.080um 1.025um 38.240um 1.185um
 paint ndc
-box 37.900um 1.025um 38.060um 1.185um
+box 38.080um 1.025um 38.240um 1.185um
 paint metal1
-box 37.900um 1.365um 38.060um 1.525um
+box 38.080um 1.365um 38.240um 1.525um
 paint ndc
-box 37.900um 1.365um 38.060um 1.525um
+box 38.080um 1.365um 38.240um 1.525um
 paint metal1
-box 38.780um 0.685um 38.940um 0.845um
+box 38.960um 0.685um 39.120um 0.845um
 paint ndc
-box 38.780um 0.685um 38.940um 0.845um
+box 38.960um 0.685um 39.120um 0.845um
 paint metal1
-box 38.780um 1.025um 38.940um 1.185um
+box 38.960um 1.025um 39.120um 1.185um
 paint ndc
-box 38.780um 1.025um 38.940um 1.185um
+box 38.960um 1.025um 39.120um 1.185um
 paint metal1
-box 38.780um 1.365um 38.940um 1.525um
+box 38.960um 1.365um 39.120um 1.525um
 paint ndc
-box 38.780um 1.365um 38.940um 1.525um
+box 38.960um 1.365um 39.120um 1.525um
 paint metal1
-box 39.660um 0.685um 39.820um 0.845um
+box 39.840um 0.685um 40.000um 0.845um
 paint ndc
-box 39.660um 0.685um 39.820um 0.845um
+box 39.840um 0.685um 40.000um 0.845um
 paint metal1
-box 39.660um 1.025um 39.820um 1.185um
+box 39.840um 1.025um 40.000um 1.185um
 paint ndc
-box 39.660um 1.025um 39.820um 1.185um
+box 39.840um 1.025um 40.000um 1.185um
 paint metal1
-box 39.660um 1.365um 39.820um 1.525um
+box 39.840um 1.365um 40.000um 1.525um
 paint ndc
-box 39.660um 1.365um 39.820um 1.525um
+box 39.840um 1.365um 40.000um 1.525um
 paint metal1
-box 40.540um 0.685um 40.700um 0.845um
+box 40.720um 0.685um 40.880um 0.845um
 paint ndc
-box 40.540um 0.685um 40.700um 0.845um
+box 40.720um 0.685um 40.880um 0.845um
 paint metal1
-box 40.540um 1.025um 40.700um 1.185um
+box 40.720um 1.025um 40.880um 1.185um
 paint ndc
-box 40.540um 1.025um 40.700um 1.185um
+box 40.720um 1.025um 40.880um 1.185um
 paint metal1
-box 40.540um 1.365um 40.700um 1.525um
+box 40.720um 1.365um 40.880um 1.525um
 paint ndc
-box 40.540um 1.365um 40.700um 1.525um
+box 40.720um 1.365um 40.880um 1.525um
 paint metal1
-box 41.420um 0.685um 41.580um 0.845um
+box 41.600um 0.685um 41.760um 0.845um
 paint ndc
-box 41.420um 0.685um 41.580um 0.845um
+box 41.600um 0.685um 41.760um 0.845um
 paint metal1
-box 41.420um 1.025um 41.580um 1.185um
+box 41.600um 1.025um 41.760um 1.185um
 paint ndc
-box 41.420um 1.025um 41.580um 1.185um
+box 41.600um 1.025um 41.760um 1.185um
 paint metal1
-box 41.420um 1.365um 41.580um 1.525um
+box 41.600um 1.365um 41.760um 1.525um
 paint ndc
-box 41.420um 1.365um 41.580um 1.525um
+box 41.600um 1.365um 41.760um 1.525um
 paint metal1
-box 42.300um 0.685um 42.460um 0.845um
+box 42.480um 0.685um 42.640um 0.845um
 paint ndc
-box 42.300um 0.685um 42.460um 0.845um
+box 42.480um 0.685um 42.640um 0.845um
 paint metal1
-box 42.300um 1.025um 42.460um 1.185um
+box 42.480um 1.025um 42.640um 1.185um
 paint ndc
-box 42.300um 1.025um 42.460um 1.185um
+box 42.480um 1.025um 42.640um 1.185um
 paint metal1
-box 42.300um 1.365um 42.460um 1.525um
+box 42.480um 1.365um 42.640um 1.525um
 paint ndc
-box 42.300um 1.365um 42.460um 1.525um
+box 42.480um 1.365um 42.640um 1.525um
 paint metal1
-box 43.180um 0.685um 43.340um 0.845um
+box 43.360um 0.685um 43.520um 0.845um
 paint ndc
-box 43.180um 0.685um 43.340um 0.845um
+box 43.360um 0.685um 43.520um 0.845um
 paint metal1
-box 43.180um 1.025um 43.340um 1.185um
+box 43.360um 1.025um 43.520um 1.185um
 paint ndc
-box 43.180um 1.025um 43.340um 1.185um
+box 43.360um 1.025um 43.520um 1.185um
 paint metal1
-box 43.180um 1.365um 43.340um 1.525um
+box 43.360um 1.365um 43.520um 1.525um
 paint ndc
-box 43.180um 1.365um 43.340um 1.525um
+box 43.360um 1.365um 43.520um 1.525um
 paint metal1
-box 44.060um 0.685um 44.220um 0.845um
+box 44.240um 0.685um 44.400um 0.845um
 paint ndc
-box 44.060um 0.685um 44.220um 0.845um
+box 44.240um 0.685um 44.400um 0.845um
 paint metal1
-box 44.060um 1.025um 44.220um 1.185um
+box 44.240um 1.025um 44.400um 1.185um
 paint ndc
-box 44.060um 1.025um 44.220um 1.185um
+box 44.240um 1.025um 44.400um 1.185um
 paint metal1
-box 44.060um 1.365um 44.220um 1.525um
+box 44.240um 1.365um 44.400um 1.525um
 paint ndc
-box 44.060um 1.365um 44.220um 1.525um
+box 44.240um 1.365um 44.400um 1.525um
 paint metal1
-box 44.940um 0.685um 45.100um 0.845um
+box 45.120um 0.685um 45.280um 0.845um
 paint ndc
-box 44.940um 0.685um 45.100um 0.845um
+box 45.120um 0.685um 45.280um 0.845um
 paint metal1
-box 44.940um 1.025um 45.100um 1.185um
+box 45.120um 1.025um 45.280um 1.185um
 paint ndc
-box 44.940um 1.025um 45.100um 1.185um
+box 45.120um 1.025um 45.280um 1.185um
 paint metal1
-box 44.940um 1.365um 45.100um 1.525um
+box 45.120um 1.365um 45.280um 1.525um
 paint ndc
-box 44.940um 1.365um 45.100um 1.525um
+box 45.120um 1.365um 45.280um 1.525um
 paint metal1
-box 45.820um 0.685um 45.980um 0.845um
+box 46.000um 0.685um 46.160um 0.845um
 paint ndc
-box 45.820um 0.685um 45.980um 0.845um
+box 46.000um 0.685um 46.160um 0.845um
 paint metal1
-box 45.820um 1.025um 45.980um 1.185um
+box 46.000um 1.025um 46.160um 1.185um
 paint ndc
-box 45.820um 1.025um 45.980um 1.185um
+box 46.000um 1.025um 46.160um 1.185um
 paint metal1
-box 45.820um 1.365um 45.980um 1.525um
+box 46.000um 1.365um 46.160um 1.525um
 paint ndc
-box 45.820um 1.365um 45.980um 1.525um
+box 46.000um 1.365um 46.160um 1.525um
 paint metal1
-box 46.700um 0.685um 46.860um 0.845um
+box 46.880um 0.685um 47.040um 0.845um
 paint ndc
-box 46.700um 0.685um 46.860um 0.845um
+box 46.880um 0.685um 47.040um 0.845um
 paint metal1
-box 46.700um 1.025um 46.860um 1.185um
+box 46.880um 1.025um 47.040um 1.185um
 paint ndc
-box 46.700um 1.025um 46.860um 1.185um
+box 46.880um 1.025um 47.040um 1.185um
 paint metal1
-box 46.700um 1.365um 46.860um 1.525um
+box 46.880um 1.365um 47.040um 1.525um
 paint ndc
-box 46.700um 1.365um 46.860um 1.525um
+box 46.880um 1.365um 47.040um 1.525um
 paint metal1
-box 47.580um 0.685um 47.740um 0.845um
+box 47.760um 0.685um 47.920um 0.845um
 paint ndc
-box 47.580um 0.685um 47.740um 0.845um
+box 47.760um 0.685um 47.920um 0.845um
 paint metal1
-box 47.580um 1.025um 47.740um 1.185um
+box 47.760um 1.025um 47.920um 1.185um
 paint ndc
-box 47.580um 1.025um 47.740um 1.185um
+box 47.760um 1.025um 47.920um 1.185um
 paint metal1
-box 47.580um 1.365um 47.740um 1.525um
+box 47.760um 1.365um 47.920um 1.525um
 paint ndc
-box 47.580um 1.365um 47.740um 1.525um
+box 47.760um 1.365um 47.920um 1.525um
 paint metal1
-box 15.630um 5.400um 34.290um 6.650um
+box 15.450um 5.400um 34.470um 6.650um
 paint ndiff
-box 15.970um 5.220um 16.100um 7.020um
+box 15.790um 5.220um 15.920um 7.020um
 paint poly
-box 16.480um 5.220um 16.610um 7.020um
+box 16.300um 5.220um 16.430um 7.020um
 paint poly
-box 16.990um 5.220um 17.120um 7.020um
+box 16.810um 5.220um 16.940um 7.020um
 paint poly
-box 17.500um 5.220um 17.630um 7.020um
+box 17.320um 5.220um 17.450um 7.020um
 paint poly
-box 18.010um 5.220um 18.140um 7.020um
+box 17.830um 5.220um 17.960um 7.020um
 paint poly
-box 18.520um 5.220um 18.650um 7.020um
+box 18.340um 5.220um 18.470um 7.020um
 paint poly
-box 19.030um 5.220um 19.160um 7.020um
+box 18.850um 5.220um 18.980um 7.020um
 paint poly
-box 19.540um 5.220um 19.670um 7.020um
+box 19.360um 5.220um 19.490um 7.020um
 paint poly
-box 20.050um 5.220um 20.180um 7.020um
+box 19.870um 5.220um 20.000um 7.020um
 paint poly
-box 20.560um 5.220um 20.690um 7.020um
+box 20.380um 5.220um 20.510um 7.020um
 paint poly
-box 21.070um 5.220um 21.200um 7.020um
+box 20.890um 5.220um 21.020um 7.020um
 paint poly
-box 21.580um 5.220um 21.710um 7.020um
+box 21.400um 5.220um 21.530um 7.020um
 paint poly
-box 22.090um 5.220um 22.220um 7.020um
+box 21.910um 5.220um 22.040um 7.020um
 paint poly
-box 22.600um 5.220um 22.730um 7.020um
+box 22.420um 5.220um 22.550um 7.020um
 paint poly
-box 23.110um 5.220um 23.240um 7.020um
+box 22.930um 5.220um 23.060um 7.020um
 paint poly
-box 23.620um 5.220um 23.750um 7.020um
+box 23.440um 5.220um 23.570um 7.020um
 paint poly
-box 24.130um 5.220um 24.260um 7.020um
+box 23.950um 5.220um 24.080um 7.020um
 paint poly
-box 24.640um 5.220um 24.770um 7.020um
+box 24.460um 5.220um 24.590um 7.020um
 paint poly
-box 25.150um 5.220um 25.280um 7.020um
+box 25.330um 5.220um 25.460um 7.020um
 paint poly
-box 25.660um 5.220um 25.790um 7.020um
+box 25.840um 5.220um 25.970um 7.020um
 paint poly
-box 26.170um 5.220um 26.300um 7.020um
+box 26.350um 5.220um 26.480um 7.020um
 paint poly
-box 26.680um 5.220um 26.810um 7.020um
+box 26.860um 5.220um 26.990um 7.020um
 paint poly
-box 27.190um 5.220um 27.320um 7.020um
+box 27.370um 5.220um 27.500um 7.020um
 paint poly
-box 27.700um 5.220um 27.830um 7.020um
+box 27.880um 5.220um 28.010um 7.020um
 paint poly
-box 28.210um 5.220um 28.340um 7.020um
+box 28.390um 5.220um 28.520um 7.020um
 paint poly
-box 28.720um 5.220um 28.850um 7.020um
+box 28.900um 5.220um 29.030um 7.020um
 paint poly
-box 29.230um 5.220um 29.360um 7.020um
+box 29.410um 5.220um 29.540um 7.020um
 paint poly
-box 29.740um 5.220um 29.870um 7.020um
+box 29.920um 5.220um 30.050um 7.020um
 paint poly
-box 30.250um 5.220um 30.380um 7.020um
+box 30.430um 5.220um 30.560um 7.020um
 paint poly
-box 30.760um 5.220um 30.890um 7.020um
+box 30.940um 5.220um 31.070um 7.020um
 paint poly
-box 31.270um 5.220um 31.400um 7.020um
+box 31.450um 5.220um 31.580um 7.020um
 paint poly
-box 31.780um 5.220um 31.910um 7.020um
+box 31.960um 5.220um 32.090um 7.020um
 paint poly
-box 32.290um 5.220um 32.420um 7.020um
+box 32.470um 5.220um 32.600um 7.020um
 paint poly
-box 32.800um 5.220um 32.930um 7.020um
+box 32.980um 5.220um 33.110um 7.020um
 paint poly
-box 33.310um 5.220um 33.440um 7.020um
+box 33.490um 5.220um 33.620um 7.020um
 paint poly
-box 33.820um 5.220um 33.950um 7.020um
+box 34.000um 5.220um 34.130um 7.020um
 paint poly
-box 15.700um 5.605um 15.860um 5.765um
+box 15.520um 5.605um 15.680um 5.765um
 paint ndc
-box 15.700um 5.605um 15.860um 5.765um
+box 15.520um 5.605um 15.680um 5.765um
 paint metal1
-box 15.700um 5.945um 15.860um 6.105um
+box 15.520um 5.945um 15.680um 6.105um
 paint ndc
-box 15.700um 5.945um 15.860um 6.105um
+box 15.520um 5.945um 15.680um 6.105um
 paint metal1
-box 15.700um 6.285um 15.860um 6.445um
+box 15.520um 6.285um 15.680um 6.445um
 paint ndc
-box 15.700um 6.285um 15.860um 6.445um
+box 15.520um 6.285um 15.680um 6.445um
 paint metal1
-box 16.210um 5.605um 16.370um 5.765um
+box 16.030um 5.605um 16.190um 5.765um
 paint ndc
-box 16.210um 5.605um 16.370um 5.765um
+box 16.030um 5.605um 16.190um 5.765um
 paint metal1
-box 16.210um 5.945um 16.370um 6.105um
+box 16.030um 5.945um 16.190um 6.105um
 paint ndc
-box 16.210um 5.945um 16.370um 6.105um
+box 16.030um 5.945um 16.190um 6.105um
 paint metal1
-box 16.210um 6.285um 16.370um 6.445um
+box 16.030um 6.285um 16.190um 6.445um
 paint ndc
-box 16.210um 6.285um 16.370um 6.445um
+box 16.030um 6.285um 16.190um 6.445um
 paint metal1
-box 16.720um 5.605um 16.880um 5.765um
+box 16.540um 5.605um 16.700um 5.765um
 paint ndc
-box 16.720um 5.605um 16.880um 5.765um
+box 16.540um 5.605um 16.700um 5.765um
 paint metal1
-box 16.720um 5.945um 16.880um 6.105um
+box 16.540um 5.945um 16.700um 6.105um
 paint ndc
-box 16.720um 5.945um 16.880um 6.105um
+box 16.540um 5.945um 16.700um 6.105um
 paint metal1
-box 16.720um 6.285um 16.880um 6.445um
+box 16.540um 6.285um 16.700um 6.445um
 paint ndc
-box 16.720um 6.285um 16.880um 6.445um
+box 16.540um 6.285um 16.700um 6.445um
 paint metal1
-box 17.230um 5.605um 17.390um 5.765um
+box 17.050um 5.605um 17.210um 5.765um
 paint ndc
-box 17.230um 5.605um 17.390um 5.765um
+box 17.050um 5.605um 17.210um 5.765um
 paint metal1
-box 17.230um 5.945um 17.390um 6.105um
+box 17.050um 5.945um 17.210um 6.105um
 paint ndc
-box 17.230um 5.945um 17.390um 6.105um
+box 17.050um 5.945um 17.210um 6.105um
 paint metal1
-box 17.230um 6.285um 17.390um 6.445um
+box 17.050um 6.285um 17.210um 6.445um
 paint ndc
-box 17.230um 6.285um 17.390um 6.445um
+box 17.050um 6.285um 17.210um 6.445um
 paint metal1
-box 17.740um 5.605um 17.900um 5.765um
+box 17.560um 5.605um 17.720um 5.765um
 paint ndc
-box 17.740um 5.605um 17.900um 5.765um
+box 17.560um 5.605um 17.720um 5.765um
 paint metal1
-box 17.740um 5.945um 17.900um 6.105um
+box 17.560um 5.945um 17.720um 6.105um
 paint ndc
-box 17.740um 5.945um 17.900um 6.105um
+box 17.560um 5.945um 17.720um 6.105um
 paint metal1
-box 17.740um 6.285um 17.900um 6.445um
+box 17.560um 6.285um 17.720um 6.445um
 paint ndc
-box 17.740um 6.285um 17.900um 6.445um
+box 17.560um 6.285um 17.720um 6.445um
 paint metal1
-box 18.250um 5.605um 18.410um 5.765um
+box 18.070um 5.605um 18.230um 5.765um
 paint ndc
-box 18.250um 5.605um 18.410um 5.765um
+box 18.070um 5.605um 18.230um 5.765um
 paint metal1
-box 18.250um 5.945um 18.410um 6.105um
+box 18.070um 5.945um 18.230um 6.105um
 paint ndc
-box 18.250um 5.945um 18.410um 6.105um
+box 18.070um 5.945um 18.230um 6.105um
 paint metal1
-box 18.250um 6.285um 18.410um 6.445um
+box 18.070um 6.285um 18.230um 6.445um
 paint ndc
-box 18.250um 6.285um 18.410um 6.445um
+box 18.070um 6.285um 18.230um 6.445um
 paint metal1
-box 18.760um 5.605um 18.920um 5.765um
+box 18.580um 5.605um 18.740um 5.765um
 paint ndc
-box 18.760um 5.605um 18.920um 5.765um
+box 18.580um 5.605um 18.740um 5.765um
 paint metal1
-box 18.760um 5.945um 18.920um 6.105um
+box 18.580um 5.945um 18.740um 6.105um
 paint ndc
-box 18.760um 5.945um 18.920um 6.105um
+box 18.580um 5.945um 18.740um 6.105um
 paint metal1
-box 18.760um 6.285um 18.920um 6.445um
+box 18.580um 6.285um 18.740um 6.445um
 paint ndc
-box 18.760um 6.285um 18.920um 6.445um
+box 18.580um 6.285um 18.740um 6.445um
 paint metal1
-box 19.270um 5.605um 19.430um 5.765um
+box 19.090um 5.605um 19.250um 5.765um
 paint ndc
-box 19.270um 5.605um 19.430um 5.765um
+box 19.090um 5.605um 19.250um 5.765um
 paint metal1
-box 19.270um 5.945um 19.430um 6.105um
+box 19.090um 5.945um 19.250um 6.105um
 paint ndc
-box 19.270um 5.945um 19.430um 6.105um
+box 19.090um 5.945um 19.250um 6.105um
 paint metal1
-box 19.270um 6.285um 19.430um 6.445um
+box 19.090um 6.285um 19.250um 6.445um
 paint ndc
-box 19.270um 6.285um 19.430um 6.445um
+box 19.090um 6.285um 19.250um 6.445um
 paint metal1
-box 19.780um 5.605um 19.940um 5.765um
+box 19.600um 5.605um 19.760um 5.765um
 paint ndc
-box 19.780um 5.605um 19.940um 5.765um
+box 19.600um 5.605um 19.760um 5.765um
 paint metal1
-box 19.780um 5.945um 19.940um 6.105um
+box 19.600um 5.945um 19.760um 6.105um
 paint ndc
-box 19.780um 5.945um 19.940um 6.105um
+box 19.600um 5.945um 19.760um 6.105um
 paint metal1
-box 19.780um 6.285um 19.940um 6.445um
+box 19.600um 6.285um 19.760um 6.445um
 paint ndc
-box 19.780um 6.285um 19.940um 6.445um
+box 19.600um 6.285um 19.760um 6.445um
 paint metal1
-box 20.290um 5.605um 20.450um 5.765um
+box 20.110um 5.605um 20.270um 5.765um
 paint ndc
-box 20.290um 5.605um 20.450um 5.765um
+box 20.110um 5.605um 20.270um 5.765um
 paint metal1
-box 20.290um 5.945um 20.450um 6.105um
+box 20.110um 5.945um 20.270um 6.105um
 paint ndc
-box 20.290um 5.945um 20.450um 6.105um
+box 20.110um 5.945um 20.270um 6.105um
 paint metal1
-box 20.290um 6.285um 20.450um 6.445um
+box 20.110um 6.285um 20.270um 6.445um
 paint ndc
-box 20.290um 6.285um 20.450um 6.445um
+box 20.110um 6.285um 20.270um 6.445um
 paint metal1
-box 20.800um 5.605um 20.960um 5.765um
+box 20.620um 5.605um 20.780um 5.765um
 paint ndc
-box 20.800um 5.605um 20.960um 5.765um
+box 20.620um 5.605um 20.780um 5.765um
 paint metal1
-box 20.800um 5.945um 20.960um 6.105um
+box 20.620um 5.945um 20.780um 6.105um
 paint ndc
-box 20.800um 5.945um 20.960um 6.105um
+box 20.620um 5.945um 20.780um 6.105um
 paint metal1
-box 20.800um 6.285um 20.960um 6.445um
+box 20.620um 6.285um 20.780um 6.445um
 paint ndc
-box 20.800um 6.285um 20.960um 6.445um
+box 20.620um 6.285um 20.780um 6.445um
 paint metal1
-box 21.310um 5.605um 21.470um 5.765um
+box 21.130um 5.605um 21.290um 5.765um
 paint ndc
-box 21.310um 5.605um 21.470um 5.765um
+box 21.130um 5.605um 21.290um 5.765um
 paint metal1
-box 21.310um 5.945um 21.470um 6.105um
+box 21.130um 5.945um 21.290um 6.105um
 paint ndc
-box 21.310um 5.945um 21.470um 6.105um
+box 21.130um 5.945um 21.290um 6.105um
 paint metal1
-box 21.310um 6.285um 21.470um 6.445um
+box 21.130um 6.285um 21.290um 6.445um
 paint ndc
-box 21.310um 6.285um 21.470um 6.445um
+box 21.130um 6.285um 21.290um 6.445um
 paint metal1
-box 21.820um 5.605um 21.980um 5.765um
+box 21.640um 5.605um 21.800um 5.765um
 paint ndc
-box 21.820um 5.605um 21.980um 5.765um
+box 21.640um 5.605um 21.800um 5.765um
 paint metal1
-box 21.820um 5.945um 21.980um 6.105um
+box 21.640um 5.945um 21.800um 6.105um
 paint ndc
-box 21.820um 5.945um 21.980um 6.105um
+box 21.640um 5.945um 21.800um 6.105um
 paint metal1
-box 21.820um 6.285um 21.980um 6.445um
+box 21.640um 6.285um 21.800um 6.445um
 paint ndc
-box 21.820um 6.285um 21.980um 6.445um
+box 21.640um 6.285um 21.800um 6.445um
 paint metal1
-box 22.330um 5.605um 22.490um 5.765um
+box 22.150um 5.605um 22.310um 5.765um
 paint ndc
-box 22.330um 5.605um 22.490um 5.765um
+box 22.150um 5.605um 22.310um 5.765um
 paint metal1
-box 22.330um 5.945um 22.490um 6.105um
+box 22.150um 5.945um 22.310um 6.105um
 paint ndc
-box 22.330um 5.945um 22.490um 6.105um
+box 22.150um 5.945um 22.310um 6.105um
 paint metal1
-box 22.330um 6.285um 22.490um 6.445um
+box 22.150um 6.285um 22.310um 6.445um
 paint ndc
-box 22.330um 6.285um 22.490um 6.445um
+box 22.150um 6.285um 22.310um 6.445um
 paint metal1
-box 22.840um 5.605um 23.000um 5.765um
+box 22.660um 5.605um 22.820um 5.765um
 paint ndc
-box 22.840um 5.605um 23.000um 5.765um
+box 22.660um 5.605um 22.820um 5.765um
 paint metal1
-box 22.840um 5.945um 23.000um 6.105um
+box 22.660um 5.945um 22.820um 6.105um
 paint ndc
-box 22.840um 5.945um 23.000um 6.105um
+box 22.660um 5.945um 22.820um 6.105um
 paint metal1
-box 22.840um 6.285um 23.000um 6.445um
+box 22.660um 6.285um 22.820um 6.445um
 paint ndc
-box 22.840um 6.285um 23.000um 6.445um
+box 22.660um 6.285um 22.820um 6.445um
 paint metal1
-box 23.350um 5.605um 23.510um 5.765um
+box 23.170um 5.605um 23.330um 5.765um
 paint ndc
-box 23.350um 5.605um 23.510um 5.765um
+box 23.170um 5.605um 23.330um 5.765um
 paint metal1
-box 23.350um 5.945um 23.510um 6.105um
+box 23.170um 5.945um 23.330um 6.105um
 paint ndc
-box 23.350um 5.945um 23.510um 6.105um
+box 23.170um 5.945um 23.330um 6.105um
 paint metal1
-box 23.350um 6.285um 23.510um 6.445um
+box 23.170um 6.285um 23.330um 6.445um
 paint ndc
-box 23.350um 6.285um 23.510um 6.445um
+box 23.170um 6.285um 23.330um 6.445um
 paint metal1
-box 23.860um 5.605um 24.020um 5.765um
+box 23.680um 5.605um 23.840um 5.765um
 paint ndc
-box 23.860um 5.605um 24.020um 5.765um
+box 23.680um 5.605um 23.840um 5.765um
 paint metal1
-box 23.860um 5.945um 24.020um 6.105um
+box 23.680um 5.945um 23.840um 6.105um
 paint ndc
-box 23.860um 5.945um 24.020um 6.105um
+box 23.680um 5.945um 23.840um 6.105um
 paint metal1
-box 23.860um 6.285um 24.020um 6.445um
+box 23.680um 6.285um 23.840um 6.445um
 paint ndc
-box 23.860um 6.285um 24.020um 6.445um
+box 23.680um 6.285um 23.840um 6.445um
 paint metal1
-box 24.370um 5.605um 24.530um 5.765um
+box 24.190um 5.605um 24.350um 5.765um
 paint ndc
-box 24.370um 5.605um 24.530um 5.765um
+box 24.190um 5.605um 24.350um 5.765um
 paint metal1
-box 24.370um 5.945um 24.530um 6.105um
+box 24.190um 5.945um 24.350um 6.105um
 paint ndc
-box 24.370um 5.945um 24.530um 6.105um
+box 24.190um 5.945um 24.350um 6.105um
 paint metal1
-box 24.370um 6.285um 24.530um 6.445um
+box 24.190um 6.285um 24.350um 6.445um
 paint ndc
-box 24.370um 6.285um 24.530um 6.445um
+box 24.190um 6.285um 24.350um 6.445um
 paint metal1
 box 24.880um 5.605um 25.040um 5.765um
 paint ndc
@@ -3368,1003 +3368,1003 @@ box 24.880um 6.285um 25.040um 6.445um
 paint ndc
 box 24.880um 6.285um 25.040um 6.445um
 paint metal1
-box 25.390um 5.605um 25.550um 5.765um
+box 25.570um 5.605um 25.730um 5.765um
 paint ndc
-box 25.390um 5.605um 25.550um 5.765um
+box 25.570um 5.605um 25.730um 5.765um
 paint metal1
-box 25.390um 5.945um 25.550um 6.105um
+box 25.570um 5.945um 25.730um 6.105um
 paint ndc
-box 25.390um 5.945um 25.550um 6.105um
+box 25.570um 5.945um 25.730um 6.105um
 paint metal1
-box 25.390um 6.285um 25.550um 6.445um
+box 25.570um 6.285um 25.730um 6.445um
 paint ndc
-box 25.390um 6.285um 25.550um 6.445um
+box 25.570um 6.285um 25.730um 6.445um
 paint metal1
-box 25.900um 5.605um 26.060um 5.765um
+box 26.080um 5.605um 26.240um 5.765um
 paint ndc
-box 25.900um 5.605um 26.060um 5.765um
+box 26.080um 5.605um 26.240um 5.765um
 paint metal1
-box 25.900um 5.945um 26.060um 6.105um
+box 26.080um 5.945um 26.240um 6.105um
 paint ndc
-box 25.900um 5.945um 26.060um 6.105um
+box 26.080um 5.945um 26.240um 6.105um
 paint metal1
-box 25.900um 6.285um 26.060um 6.445um
+box 26.080um 6.285um 26.240um 6.445um
 paint ndc
-box 25.900um 6.285um 26.060um 6.445um
+box 26.080um 6.285um 26.240um 6.445um
 paint metal1
-box 26.410um 5.605um 26.570um 5.765um
+box 26.590um 5.605um 26.750um 5.765um
 paint ndc
-box 26.410um 5.605um 26.570um 5.765um
+box 26.590um 5.605um 26.750um 5.765um
 paint metal1
-box 26.410um 5.945um 26.570um 6.105um
+box 26.590um 5.945um 26.750um 6.105um
 paint ndc
-box 26.410um 5.945um 26.570um 6.105um
+box 26.590um 5.945um 26.750um 6.105um
 paint metal1
-box 26.410um 6.285um 26.570um 6.445um
+box 26.590um 6.285um 26.750um 6.445um
 paint ndc
-box 26.410um 6.285um 26.570um 6.445um
+box 26.590um 6.285um 26.750um 6.445um
 paint metal1
-box 26.920um 5.605um 27.080um 5.765um
+box 27.100um 5.605um 27.260um 5.765um
 paint ndc
-box 26.920um 5.605um 27.080um 5.765um
+box 27.100um 5.605um 27.260um 5.765um
 paint metal1
-box 26.920um 5.945um 27.080um 6.105um
+box 27.100um 5.945um 27.260um 6.105um
 paint ndc
-box 26.920um 5.945um 27.080um 6.105um
+box 27.100um 5.945um 27.260um 6.105um
 paint metal1
-box 26.920um 6.285um 27.080um 6.445um
+box 27.100um 6.285um 27.260um 6.445um
 paint ndc
-box 26.920um 6.285um 27.080um 6.445um
+box 27.100um 6.285um 27.260um 6.445um
 paint metal1
-box 27.430um 5.605um 27.590um 5.765um
+box 27.610um 5.605um 27.770um 5.765um
 paint ndc
-box 27.430um 5.605um 27.590um 5.765um
+box 27.610um 5.605um 27.770um 5.765um
 paint metal1
-box 27.430um 5.945um 27.590um 6.105um
+box 27.610um 5.945um 27.770um 6.105um
 paint ndc
-box 27.430um 5.945um 27.590um 6.105um
+box 27.610um 5.945um 27.770um 6.105um
 paint metal1
-box 27.430um 6.285um 27.590um 6.445um
+box 27.610um 6.285um 27.770um 6.445um
 paint ndc
-box 27.430um 6.285um 27.590um 6.445um
+box 27.610um 6.285um 27.770um 6.445um
 paint metal1
-box 27.940um 5.605um 28.100um 5.765um
+box 28.120um 5.605um 28.280um 5.765um
 paint ndc
-box 27.940um 5.605um 28.100um 5.765um
+box 28.120um 5.605um 28.280um 5.765um
 paint metal1
-box 27.940um 5.945um 28.100um 6.105um
+box 28.120um 5.945um 28.280um 6.105um
 paint ndc
-box 27.940um 5.945um 28.100um 6.105um
+box 28.120um 5.945um 28.280um 6.105um
 paint metal1
-box 27.940um 6.285um 28.100um 6.445um
+box 28.120um 6.285um 28.280um 6.445um
 paint ndc
-box 27.940um 6.285um 28.100um 6.445um
+box 28.120um 6.285um 28.280um 6.445um
 paint metal1
-box 28.450um 5.605um 28.610um 5.765um
+box 28.630um 5.605um 28.790um 5.765um
 paint ndc
-box 28.450um 5.605um 28.610um 5.765um
+box 28.630um 5.605um 28.790um 5.765um
 paint metal1
-box 28.450um 5.945um 28.610um 6.105um
+box 28.630um 5.945um 28.790um 6.105um
 paint ndc
-box 28.450um 5.945um 28.610um 6.105um
+box 28.630um 5.945um 28.790um 6.105um
 paint metal1
-box 28.450um 6.285um 28.610um 6.445um
+box 28.630um 6.285um 28.790um 6.445um
 paint ndc
-box 28.450um 6.285um 28.610um 6.445um
+box 28.630um 6.285um 28.790um 6.445um
 paint metal1
-box 28.960um 5.605um 29.120um 5.765um
+box 29.140um 5.605um 29.300um 5.765um
 paint ndc
-box 28.960um 5.605um 29.120um 5.765um
+box 29.140um 5.605um 29.300um 5.765um
 paint metal1
-box 28.960um 5.945um 29.120um 6.105um
+box 29.140um 5.945um 29.300um 6.105um
 paint ndc
-box 28.960um 5.945um 29.120um 6.105um
+box 29.140um 5.945um 29.300um 6.105um
 paint metal1
-box 28.960um 6.285um 29.120um 6.445um
+box 29.140um 6.285um 29.300um 6.445um
 paint ndc
-box 28.960um 6.285um 29.120um 6.445um
+box 29.140um 6.285um 29.300um 6.445um
 paint metal1
-box 29.470um 5.605um 29.630um 5.765um
+box 29.650um 5.605um 29.810um 5.765um
 paint ndc
-box 29.470um 5.605um 29.630um 5.765um
+box 29.650um 5.605um 29.810um 5.765um
 paint metal1
-box 29.470um 5.945um 29.630um 6.105um
+box 29.650um 5.945um 29.810um 6.105um
 paint ndc
-box 29.470um 5.945um 29.630um 6.105um
+box 29.650um 5.945um 29.810um 6.105um
 paint metal1
-box 29.470um 6.285um 29.630um 6.445um
+box 29.650um 6.285um 29.810um 6.445um
 paint ndc
-box 29.470um 6.285um 29.630um 6.445um
+box 29.650um 6.285um 29.810um 6.445um
 paint metal1
-box 29.980um 5.605um 30.140um 5.765um
+box 30.160um 5.605um 30.320um 5.765um
 paint ndc
-box 29.980um 5.605um 30.140um 5.765um
+box 30.160um 5.605um 30.320um 5.765um
 paint metal1
-box 29.980um 5.945um 30.140um 6.105um
+box 30.160um 5.945um 30.320um 6.105um
 paint ndc
-box 29.980um 5.945um 30.140um 6.105um
+box 30.160um 5.945um 30.320um 6.105um
 paint metal1
-box 29.980um 6.285um 30.140um 6.445um
+box 30.160um 6.285um 30.320um 6.445um
 paint ndc
-box 29.980um 6.285um 30.140um 6.445um
+box 30.160um 6.285um 30.320um 6.445um
 paint metal1
-box 30.490um 5.605um 30.650um 5.765um
+box 30.670um 5.605um 30.830um 5.765um
 paint ndc
-box 30.490um 5.605um 30.650um 5.765um
+box 30.670um 5.605um 30.830um 5.765um
 paint metal1
-box 30.490um 5.945um 30.650um 6.105um
+box 30.670um 5.945um 30.830um 6.105um
 paint ndc
-box 30.490um 5.945um 30.650um 6.105um
+box 30.670um 5.945um 30.830um 6.105um
 paint metal1
-box 30.490um 6.285um 30.650um 6.445um
+box 30.670um 6.285um 30.830um 6.445um
 paint ndc
-box 30.490um 6.285um 30.650um 6.445um
+box 30.670um 6.285um 30.830um 6.445um
 paint metal1
-box 31.000um 5.605um 31.160um 5.765um
+box 31.180um 5.605um 31.340um 5.765um
 paint ndc
-box 31.000um 5.605um 31.160um 5.765um
+box 31.180um 5.605um 31.340um 5.765um
 paint metal1
-box 31.000um 5.945um 31.160um 6.105um
+box 31.180um 5.945um 31.340um 6.105um
 paint ndc
-box 31.000um 5.945um 31.160um 6.105um
+box 31.180um 5.945um 31.340um 6.105um
 paint metal1
-box 31.000um 6.285um 31.160um 6.445um
+box 31.180um 6.285um 31.340um 6.445um
 paint ndc
-box 31.000um 6.285um 31.160um 6.445um
+box 31.180um 6.285um 31.340um 6.445um
 paint metal1
-box 31.510um 5.605um 31.670um 5.765um
+box 31.690um 5.605um 31.850um 5.765um
 paint ndc
-box 31.510um 5.605um 31.670um 5.765um
+box 31.690um 5.605um 31.850um 5.765um
 paint metal1
-box 31.510um 5.945um 31.670um 6.105um
+box 31.690um 5.945um 31.850um 6.105um
 paint ndc
-box 31.510um 5.945um 31.670um 6.105um
+box 31.690um 5.945um 31.850um 6.105um
 paint metal1
-box 31.510um 6.285um 31.670um 6.445um
+box 31.690um 6.285um 31.850um 6.445um
 paint ndc
-box 31.510um 6.285um 31.670um 6.445um
+box 31.690um 6.285um 31.850um 6.445um
 paint metal1
-box 32.020um 5.605um 32.180um 5.765um
+box 32.200um 5.605um 32.360um 5.765um
 paint ndc
-box 32.020um 5.605um 32.180um 5.765um
+box 32.200um 5.605um 32.360um 5.765um
 paint metal1
-box 32.020um 5.945um 32.180um 6.105um
+box 32.200um 5.945um 32.360um 6.105um
 paint ndc
-box 32.020um 5.945um 32.180um 6.105um
+box 32.200um 5.945um 32.360um 6.105um
 paint metal1
-box 32.020um 6.285um 32.180um 6.445um
+box 32.200um 6.285um 32.360um 6.445um
 paint ndc
-box 32.020um 6.285um 32.180um 6.445um
+box 32.200um 6.285um 32.360um 6.445um
 paint metal1
-box 32.530um 5.605um 32.690um 5.765um
+box 32.710um 5.605um 32.870um 5.765um
 paint ndc
-box 32.530um 5.605um 32.690um 5.765um
+box 32.710um 5.605um 32.870um 5.765um
 paint metal1
-box 32.530um 5.945um 32.690um 6.105um
+box 32.710um 5.945um 32.870um 6.105um
 paint ndc
-box 32.530um 5.945um 32.690um 6.105um
+box 32.710um 5.945um 32.870um 6.105um
 paint metal1
-box 32.530um 6.285um 32.690um 6.445um
+box 32.710um 6.285um 32.870um 6.445um
 paint ndc
-box 32.530um 6.285um 32.690um 6.445um
+box 32.710um 6.285um 32.870um 6.445um
 paint metal1
-box 33.040um 5.605um 33.200um 5.765um
+box 33.220um 5.605um 33.380um 5.765um
 paint ndc
-box 33.040um 5.605um 33.200um 5.765um
+box 33.220um 5.605um 33.380um 5.765um
 paint metal1
-box 33.040um 5.945um 33.200um 6.105um
+box 33.220um 5.945um 33.380um 6.105um
 paint ndc
-box 33.040um 5.945um 33.200um 6.105um
+box 33.220um 5.945um 33.380um 6.105um
 paint metal1
-box 33.040um 6.285um 33.200um 6.445um
+box 33.220um 6.285um 33.380um 6.445um
 paint ndc
-box 33.040um 6.285um 33.200um 6.445um
+box 33.220um 6.285um 33.380um 6.445um
 paint metal1
-box 33.550um 5.605um 33.710um 5.765um
+box 33.730um 5.605um 33.890um 5.765um
 paint ndc
-box 33.550um 5.605um 33.710um 5.765um
+box 33.730um 5.605um 33.890um 5.765um
 paint metal1
-box 33.550um 5.945um 33.710um 6.105um
+box 33.730um 5.945um 33.890um 6.105um
 paint ndc
-box 33.550um 5.945um 33.710um 6.105um
+box 33.730um 5.945um 33.890um 6.105um
 paint metal1
-box 33.550um 6.285um 33.710um 6.445um
+box 33.730um 6.285um 33.890um 6.445um
 paint ndc
-box 33.550um 6.285um 33.710um 6.445um
+box 33.730um 6.285um 33.890um 6.445um
 paint metal1
-box 34.060um 5.605um 34.220um 5.765um
+box 34.240um 5.605um 34.400um 5.765um
 paint ndc
-box 34.060um 5.605um 34.220um 5.765um
+box 34.240um 5.605um 34.400um 5.765um
 paint metal1
-box 34.060um 5.945um 34.220um 6.105um
+box 34.240um 5.945um 34.400um 6.105um
 paint ndc
-box 34.060um 5.945um 34.220um 6.105um
+box 34.240um 5.945um 34.400um 6.105um
 paint metal1
-box 34.060um 6.285um 34.220um 6.445um
+box 34.240um 6.285um 34.400um 6.445um
 paint ndc
-box 34.060um 6.285um 34.220um 6.445um
+box 34.240um 6.285um 34.400um 6.445um
 paint metal1
-box 5.940um 5.400um 15.420um 6.650um
+box 5.760um 5.400um 15.240um 6.650um
 paint ndiff
-box 6.280um 5.220um 6.410um 7.020um
+box 6.100um 5.220um 6.230um 7.020um
 paint poly
-box 6.790um 5.220um 6.920um 7.020um
+box 6.610um 5.220um 6.740um 7.020um
 paint poly
-box 7.300um 5.220um 7.430um 7.020um
+box 7.120um 5.220um 7.250um 7.020um
 paint poly
-box 7.810um 5.220um 7.940um 7.020um
+box 7.630um 5.220um 7.760um 7.020um
 paint poly
-box 8.320um 5.220um 8.450um 7.020um
+box 8.140um 5.220um 8.270um 7.020um
 paint poly
-box 8.830um 5.220um 8.960um 7.020um
+box 8.650um 5.220um 8.780um 7.020um
 paint poly
-box 9.340um 5.220um 9.470um 7.020um
+box 9.160um 5.220um 9.290um 7.020um
 paint poly
-box 9.850um 5.220um 9.980um 7.020um
+box 9.670um 5.220um 9.800um 7.020um
 paint poly
-box 10.360um 5.220um 10.490um 7.020um
+box 10.180um 5.220um 10.310um 7.020um
 paint poly
-box 10.870um 5.220um 11.000um 7.020um
+box 10.690um 5.220um 10.820um 7.020um
 paint poly
-box 11.380um 5.220um 11.510um 7.020um
+box 11.200um 5.220um 11.330um 7.020um
 paint poly
-box 11.890um 5.220um 12.020um 7.020um
+box 11.710um 5.220um 11.840um 7.020um
 paint poly
-box 12.400um 5.220um 12.530um 7.020um
+box 12.220um 5.220um 12.350um 7.020um
 paint poly
-box 12.910um 5.220um 13.040um 7.020um
+box 12.730um 5.220um 12.860um 7.020um
 paint poly
-box 13.420um 5.220um 13.550um 7.020um
+box 13.240um 5.220um 13.370um 7.020um
 paint poly
-box 13.930um 5.220um 14.060um 7.020um
+box 13.750um 5.220um 13.880um 7.020um
 paint poly
-box 14.440um 5.220um 14.570um 7.020um
+box 14.260um 5.220um 14.390um 7.020um
 paint poly
-box 14.950um 5.220um 15.080um 7.020um
+box 14.770um 5.220um 14.900um 7.020um
 paint poly
-box 6.010um 5.605um 6.170um 5.765um
+box 5.830um 5.605um 5.990um 5.765um
 paint ndc
-box 6.010um 5.605um 6.170um 5.765um
+box 5.830um 5.605um 5.990um 5.765um
 paint metal1
-box 6.010um 5.945um 6.170um 6.105um
+box 5.830um 5.945um 5.990um 6.105um
 paint ndc
-box 6.010um 5.945um 6.170um 6.105um
+box 5.830um 5.945um 5.990um 6.105um
 paint metal1
-box 6.010um 6.285um 6.170um 6.445um
+box 5.830um 6.285um 5.990um 6.445um
 paint ndc
-box 6.010um 6.285um 6.170um 6.445um
+box 5.830um 6.285um 5.990um 6.445um
 paint metal1
-box 6.520um 5.605um 6.680um 5.765um
+box 6.340um 5.605um 6.500um 5.765um
 paint ndc
-box 6.520um 5.605um 6.680um 5.765um
+box 6.340um 5.605um 6.500um 5.765um
 paint metal1
-box 6.520um 5.945um 6.680um 6.105um
+box 6.340um 5.945um 6.500um 6.105um
 paint ndc
-box 6.520um 5.945um 6.680um 6.105um
+box 6.340um 5.945um 6.500um 6.105um
 paint metal1
-box 6.520um 6.285um 6.680um 6.445um
+box 6.340um 6.285um 6.500um 6.445um
 paint ndc
-box 6.520um 6.285um 6.680um 6.445um
+box 6.340um 6.285um 6.500um 6.445um
 paint metal1
-box 7.030um 5.605um 7.190um 5.765um
+box 6.850um 5.605um 7.010um 5.765um
 paint ndc
-box 7.030um 5.605um 7.190um 5.765um
+box 6.850um 5.605um 7.010um 5.765um
 paint metal1
-box 7.030um 5.945um 7.190um 6.105um
+box 6.850um 5.945um 7.010um 6.105um
 paint ndc
-box 7.030um 5.945um 7.190um 6.105um
+box 6.850um 5.945um 7.010um 6.105um
 paint metal1
-box 7.030um 6.285um 7.190um 6.445um
+box 6.850um 6.285um 7.010um 6.445um
 paint ndc
-box 7.030um 6.285um 7.190um 6.445um
+box 6.850um 6.285um 7.010um 6.445um
 paint metal1
-box 7.540um 5.605um 7.700um 5.765um
+box 7.360um 5.605um 7.520um 5.765um
 paint ndc
-box 7.540um 5.605um 7.700um 5.765um
+box 7.360um 5.605um 7.520um 5.765um
 paint metal1
-box 7.540um 5.945um 7.700um 6.105um
+box 7.360um 5.945um 7.520um 6.105um
 paint ndc
-box 7.540um 5.945um 7.700um 6.105um
+box 7.360um 5.945um 7.520um 6.105um
 paint metal1
-box 7.540um 6.285um 7.700um 6.445um
+box 7.360um 6.285um 7.520um 6.445um
 paint ndc
-box 7.540um 6.285um 7.700um 6.445um
+box 7.360um 6.285um 7.520um 6.445um
 paint metal1
-box 8.050um 5.605um 8.210um 5.765um
+box 7.870um 5.605um 8.030um 5.765um
 paint ndc
-box 8.050um 5.605um 8.210um 5.765um
+box 7.870um 5.605um 8.030um 5.765um
 paint metal1
-box 8.050um 5.945um 8.210um 6.105um
+box 7.870um 5.945um 8.030um 6.105um
 paint ndc
-box 8.050um 5.945um 8.210um 6.105um
+box 7.870um 5.945um 8.030um 6.105um
 paint metal1
-box 8.050um 6.285um 8.210um 6.445um
+box 7.870um 6.285um 8.030um 6.445um
 paint ndc
-box 8.050um 6.285um 8.210um 6.445um
+box 7.870um 6.285um 8.030um 6.445um
 paint metal1
-box 8.560um 5.605um 8.720um 5.765um
+box 8.380um 5.605um 8.540um 5.765um
 paint ndc
-box 8.560um 5.605um 8.720um 5.765um
+box 8.380um 5.605um 8.540um 5.765um
 paint metal1
-box 8.560um 5.945um 8.720um 6.105um
+box 8.380um 5.945um 8.540um 6.105um
 paint ndc
-box 8.560um 5.945um 8.720um 6.105um
+box 8.380um 5.945um 8.540um 6.105um
 paint metal1
-box 8.560um 6.285um 8.720um 6.445um
+box 8.380um 6.285um 8.540um 6.445um
 paint ndc
-box 8.560um 6.285um 8.720um 6.445um
+box 8.380um 6.285um 8.540um 6.445um
 paint metal1
-box 9.070um 5.605um 9.230um 5.765um
+box 8.890um 5.605um 9.050um 5.765um
 paint ndc
-box 9.070um 5.605um 9.230um 5.765um
+box 8.890um 5.605um 9.050um 5.765um
 paint metal1
-box 9.070um 5.945um 9.230um 6.105um
+box 8.890um 5.945um 9.050um 6.105um
 paint ndc
-box 9.070um 5.945um 9.230um 6.105um
+box 8.890um 5.945um 9.050um 6.105um
 paint metal1
-box 9.070um 6.285um 9.230um 6.445um
+box 8.890um 6.285um 9.050um 6.445um
 paint ndc
-box 9.070um 6.285um 9.230um 6.445um
+box 8.890um 6.285um 9.050um 6.445um
 paint metal1
-box 9.580um 5.605um 9.740um 5.765um
+box 9.400um 5.605um 9.560um 5.765um
 paint ndc
-box 9.580um 5.605um 9.740um 5.765um
+box 9.400um 5.605um 9.560um 5.765um
 paint metal1
-box 9.580um 5.945um 9.740um 6.105um
+box 9.400um 5.945um 9.560um 6.105um
 paint ndc
-box 9.580um 5.945um 9.740um 6.105um
+box 9.400um 5.945um 9.560um 6.105um
 paint metal1
-box 9.580um 6.285um 9.740um 6.445um
+box 9.400um 6.285um 9.560um 6.445um
 paint ndc
-box 9.580um 6.285um 9.740um 6.445um
+box 9.400um 6.285um 9.560um 6.445um
 paint metal1
-box 10.090um 5.605um 10.250um 5.765um
+box 9.910um 5.605um 10.070um 5.765um
 paint ndc
-box 10.090um 5.605um 10.250um 5.765um
+box 9.910um 5.605um 10.070um 5.765um
 paint metal1
-box 10.090um 5.945um 10.250um 6.105um
+box 9.910um 5.945um 10.070um 6.105um
 paint ndc
-box 10.090um 5.945um 10.250um 6.105um
+box 9.910um 5.945um 10.070um 6.105um
 paint metal1
-box 10.090um 6.285um 10.250um 6.445um
+box 9.910um 6.285um 10.070um 6.445um
 paint ndc
-box 10.090um 6.285um 10.250um 6.445um
+box 9.910um 6.285um 10.070um 6.445um
 paint metal1
-box 10.600um 5.605um 10.760um 5.765um
+box 10.420um 5.605um 10.580um 5.765um
 paint ndc
-box 10.600um 5.605um 10.760um 5.765um
+box 10.420um 5.605um 10.580um 5.765um
 paint metal1
-box 10.600um 5.945um 10.760um 6.105um
+box 10.420um 5.945um 10.580um 6.105um
 paint ndc
-box 10.600um 5.945um 10.760um 6.105um
+box 10.420um 5.945um 10.580um 6.105um
 paint metal1
-box 10.600um 6.285um 10.760um 6.445um
+box 10.420um 6.285um 10.580um 6.445um
 paint ndc
-box 10.600um 6.285um 10.760um 6.445um
+box 10.420um 6.285um 10.580um 6.445um
 paint metal1
-box 11.110um 5.605um 11.270um 5.765um
+box 10.930um 5.605um 11.090um 5.765um
 paint ndc
-box 11.110um 5.605um 11.270um 5.765um
+box 10.930um 5.605um 11.090um 5.765um
 paint metal1
-box 11.110um 5.945um 11.270um 6.105um
+box 10.930um 5.945um 11.090um 6.105um
 paint ndc
-box 11.110um 5.945um 11.270um 6.105um
+box 10.930um 5.945um 11.090um 6.105um
 paint metal1
-box 11.110um 6.285um 11.270um 6.445um
+box 10.930um 6.285um 11.090um 6.445um
 paint ndc
-box 11.110um 6.285um 11.270um 6.445um
+box 10.930um 6.285um 11.090um 6.445um
 paint metal1
-box 11.620um 5.605um 11.780um 5.765um
+box 11.440um 5.605um 11.600um 5.765um
 paint ndc
-box 11.620um 5.605um 11.780um 5.765um
+box 11.440um 5.605um 11.600um 5.765um
 paint metal1
-box 11.620um 5.945um 11.780um 6.105um
+box 11.440um 5.945um 11.600um 6.105um
 paint ndc
-box 11.620um 5.945um 11.780um 6.105um
+box 11.440um 5.945um 11.600um 6.105um
 paint metal1
-box 11.620um 6.285um 11.780um 6.445um
+box 11.440um 6.285um 11.600um 6.445um
 paint ndc
-box 11.620um 6.285um 11.780um 6.445um
+box 11.440um 6.285um 11.600um 6.445um
 paint metal1
-box 12.130um 5.605um 12.290um 5.765um
+box 11.950um 5.605um 12.110um 5.765um
 paint ndc
-box 12.130um 5.605um 12.290um 5.765um
+box 11.950um 5.605um 12.110um 5.765um
 paint metal1
-box 12.130um 5.945um 12.290um 6.105um
+box 11.950um 5.945um 12.110um 6.105um
 paint ndc
-box 12.130um 5.945um 12.290um 6.105um
+box 11.950um 5.945um 12.110um 6.105um
 paint metal1
-box 12.130um 6.285um 12.290um 6.445um
+box 11.950um 6.285um 12.110um 6.445um
 paint ndc
-box 12.130um 6.285um 12.290um 6.445um
+box 11.950um 6.285um 12.110um 6.445um
 paint metal1
-box 12.640um 5.605um 12.800um 5.765um
+box 12.460um 5.605um 12.620um 5.765um
 paint ndc
-box 12.640um 5.605um 12.800um 5.765um
+box 12.460um 5.605um 12.620um 5.765um
 paint metal1
-box 12.640um 5.945um 12.800um 6.105um
+box 12.460um 5.945um 12.620um 6.105um
 paint ndc
-box 12.640um 5.945um 12.800um 6.105um
+box 12.460um 5.945um 12.620um 6.105um
 paint metal1
-box 12.640um 6.285um 12.800um 6.445um
+box 12.460um 6.285um 12.620um 6.445um
 paint ndc
-box 12.640um 6.285um 12.800um 6.445um
+box 12.460um 6.285um 12.620um 6.445um
 paint metal1
-box 13.150um 5.605um 13.310um 5.765um
+box 12.970um 5.605um 13.130um 5.765um
 paint ndc
-box 13.150um 5.605um 13.310um 5.765um
+box 12.970um 5.605um 13.130um 5.765um
 paint metal1
-box 13.150um 5.945um 13.310um 6.105um
+box 12.970um 5.945um 13.130um 6.105um
 paint ndc
-box 13.150um 5.945um 13.310um 6.105um
+box 12.970um 5.945um 13.130um 6.105um
 paint metal1
-box 13.150um 6.285um 13.310um 6.445um
+box 12.970um 6.285um 13.130um 6.445um
 paint ndc
-box 13.150um 6.285um 13.310um 6.445um
+box 12.970um 6.285um 13.130um 6.445um
 paint metal1
-box 13.660um 5.605um 13.820um 5.765um
+box 13.480um 5.605um 13.640um 5.765um
 paint ndc
-box 13.660um 5.605um 13.820um 5.765um
+box 13.480um 5.605um 13.640um 5.765um
 paint metal1
-box 13.660um 5.945um 13.820um 6.105um
+box 13.480um 5.945um 13.640um 6.105um
 paint ndc
-box 13.660um 5.945um 13.820um 6.105um
+box 13.480um 5.945um 13.640um 6.105um
 paint metal1
-box 13.660um 6.285um 13.820um 6.445um
+box 13.480um 6.285um 13.640um 6.445um
 paint ndc
-box 13.660um 6.285um 13.820um 6.445um
+box 13.480um 6.285um 13.640um 6.445um
 paint metal1
-box 14.170um 5.605um 14.330um 5.765um
+box 13.990um 5.605um 14.150um 5.765um
 paint ndc
-box 14.170um 5.605um 14.330um 5.765um
+box 13.990um 5.605um 14.150um 5.765um
 paint metal1
-box 14.170um 5.945um 14.330um 6.105um
+box 13.990um 5.945um 14.150um 6.105um
 paint ndc
-box 14.170um 5.945um 14.330um 6.105um
+box 13.990um 5.945um 14.150um 6.105um
 paint metal1
-box 14.170um 6.285um 14.330um 6.445um
+box 13.990um 6.285um 14.150um 6.445um
 paint ndc
-box 14.170um 6.285um 14.330um 6.445um
+box 13.990um 6.285um 14.150um 6.445um
 paint metal1
-box 14.680um 5.605um 14.840um 5.765um
+box 14.500um 5.605um 14.660um 5.765um
 paint ndc
-box 14.680um 5.605um 14.840um 5.765um
+box 14.500um 5.605um 14.660um 5.765um
 paint metal1
-box 14.680um 5.945um 14.840um 6.105um
+box 14.500um 5.945um 14.660um 6.105um
 paint ndc
-box 14.680um 5.945um 14.840um 6.105um
+box 14.500um 5.945um 14.660um 6.105um
 paint metal1
-box 14.680um 6.285um 14.840um 6.445um
+box 14.500um 6.285um 14.660um 6.445um
 paint ndc
-box 14.680um 6.285um 14.840um 6.445um
+box 14.500um 6.285um 14.660um 6.445um
 paint metal1
-box 15.190um 5.605um 15.350um 5.765um
+box 15.010um 5.605um 15.170um 5.765um
 paint ndc
-box 15.190um 5.605um 15.350um 5.765um
+box 15.010um 5.605um 15.170um 5.765um
 paint metal1
-box 15.190um 5.945um 15.350um 6.105um
+box 15.010um 5.945um 15.170um 6.105um
 paint ndc
-box 15.190um 5.945um 15.350um 6.105um
+box 15.010um 5.945um 15.170um 6.105um
 paint metal1
-box 15.190um 6.285um 15.350um 6.445um
+box 15.010um 6.285um 15.170um 6.445um
 paint ndc
-box 15.190um 6.285um 15.350um 6.445um
+box 15.010um 6.285um 15.170um 6.445um
 paint metal1
-box 34.500um 5.400um 43.980um 6.650um
+box 34.680um 5.400um 44.160um 6.650um
 paint ndiff
-box 34.840um 5.220um 34.970um 7.020um
+box 35.020um 5.220um 35.150um 7.020um
 paint poly
-box 35.350um 5.220um 35.480um 7.020um
+box 35.530um 5.220um 35.660um 7.020um
 paint poly
-box 35.860um 5.220um 35.990um 7.020um
+box 36.040um 5.220um 36.170um 7.020um
 paint poly
-box 36.370um 5.220um 36.500um 7.020um
+box 36.550um 5.220um 36.680um 7.020um
 paint poly
-box 36.880um 5.220um 37.010um 7.020um
+box 37.060um 5.220um 37.190um 7.020um
 paint poly
-box 37.390um 5.220um 37.520um 7.020um
+box 37.570um 5.220um 37.700um 7.020um
 paint poly
-box 37.900um 5.220um 38.030um 7.020um
+box 38.080um 5.220um 38.210um 7.020um
 paint poly
-box 38.410um 5.220um 38.540um 7.020um
+box 38.590um 5.220um 38.720um 7.020um
 paint poly
-box 38.920um 5.220um 39.050um 7.020um
+box 39.100um 5.220um 39.230um 7.020um
 paint poly
-box 39.430um 5.220um 39.560um 7.020um
+box 39.610um 5.220um 39.740um 7.020um
 paint poly
-box 39.940um 5.220um 40.070um 7.020um
+box 40.120um 5.220um 40.250um 7.020um
 paint poly
-box 40.450um 5.220um 40.580um 7.020um
+box 40.630um 5.220um 40.760um 7.020um
 paint poly
-box 40.960um 5.220um 41.090um 7.020um
+box 41.140um 5.220um 41.270um 7.020um
 paint poly
-box 41.470um 5.220um 41.600um 7.020um
+box 41.650um 5.220um 41.780um 7.020um
 paint poly
-box 41.980um 5.220um 42.110um 7.020um
+box 42.160um 5.220um 42.290um 7.020um
 paint poly
-box 42.490um 5.220um 42.620um 7.020um
+box 42.670um 5.220um 42.800um 7.020um
 paint poly
-box 43.000um 5.220um 43.130um 7.020um
+box 43.180um 5.220um 43.310um 7.020um
 paint poly
-box 43.510um 5.220um 43.640um 7.020um
+box 43.690um 5.220um 43.820um 7.020um
 paint poly
-box 34.570um 5.605um 34.730um 5.765um
+box 34.750um 5.605um 34.910um 5.765um
 paint ndc
-box 34.570um 5.605um 34.730um 5.765um
+box 34.750um 5.605um 34.910um 5.765um
 paint metal1
-box 34.570um 5.945um 34.730um 6.105um
+box 34.750um 5.945um 34.910um 6.105um
 paint ndc
-box 34.570um 5.945um 34.730um 6.105um
+box 34.750um 5.945um 34.910um 6.105um
 paint metal1
-box 34.570um 6.285um 34.730um 6.445um
+box 34.750um 6.285um 34.910um 6.445um
 paint ndc
-box 34.570um 6.285um 34.730um 6.445um
+box 34.750um 6.285um 34.910um 6.445um
 paint metal1
-box 35.080um 5.605um 35.240um 5.765um
+box 35.260um 5.605um 35.420um 5.765um
 paint ndc
-box 35.080um 5.605um 35.240um 5.765um
+box 35.260um 5.605um 35.420um 5.765um
 paint metal1
-box 35.080um 5.945um 35.240um 6.105um
+box 35.260um 5.945um 35.420um 6.105um
 paint ndc
-box 35.080um 5.945um 35.240um 6.105um
+box 35.260um 5.945um 35.420um 6.105um
 paint metal1
-box 35.080um 6.285um 35.240um 6.445um
+box 35.260um 6.285um 35.420um 6.445um
 paint ndc
-box 35.080um 6.285um 35.240um 6.445um
+box 35.260um 6.285um 35.420um 6.445um
 paint metal1
-box 35.590um 5.605um 35.750um 5.765um
+box 35.770um 5.605um 35.930um 5.765um
 paint ndc
-box 35.590um 5.605um 35.750um 5.765um
+box 35.770um 5.605um 35.930um 5.765um
 paint metal1
-box 35.590um 5.945um 35.750um 6.105um
+box 35.770um 5.945um 35.930um 6.105um
 paint ndc
-box 35.590um 5.945um 35.750um 6.105um
+box 35.770um 5.945um 35.930um 6.105um
 paint metal1
-box 35.590um 6.285um 35.750um 6.445um
+box 35.770um 6.285um 35.930um 6.445um
 paint ndc
-box 35.590um 6.285um 35.750um 6.445um
+box 35.770um 6.285um 35.930um 6.445um
 paint metal1
-box 36.100um 5.605um 36.260um 5.765um
+box 36.280um 5.605um 36.440um 5.765um
 paint ndc
-box 36.100um 5.605um 36.260um 5.765um
+box 36.280um 5.605um 36.440um 5.765um
 paint metal1
-box 36.100um 5.945um 36.260um 6.105um
+box 36.280um 5.945um 36.440um 6.105um
 paint ndc
-box 36.100um 5.945um 36.260um 6.105um
+box 36.280um 5.945um 36.440um 6.105um
 paint metal1
-box 36.100um 6.285um 36.260um 6.445um
+box 36.280um 6.285um 36.440um 6.445um
 paint ndc
-box 36.100um 6.285um 36.260um 6.445um
+box 36.280um 6.285um 36.440um 6.445um
 paint metal1
-box 36.610um 5.605um 36.770um 5.765um
+box 36.790um 5.605um 36.950um 5.765um
 paint ndc
-box 36.610um 5.605um 36.770um 5.765um
+box 36.790um 5.605um 36.950um 5.765um
 paint metal1
-box 36.610um 5.945um 36.770um 6.105um
+box 36.790um 5.945um 36.950um 6.105um
 paint ndc
-box 36.610um 5.945um 36.770um 6.105um
+box 36.790um 5.945um 36.950um 6.105um
 paint metal1
-box 36.610um 6.285um 36.770um 6.445um
+box 36.790um 6.285um 36.950um 6.445um
 paint ndc
-box 36.610um 6.285um 36.770um 6.445um
+box 36.790um 6.285um 36.950um 6.445um
 paint metal1
-box 37.120um 5.605um 37.280um 5.765um
+box 37.300um 5.605um 37.460um 5.765um
 paint ndc
-box 37.120um 5.605um 37.280um 5.765um
+box 37.300um 5.605um 37.460um 5.765um
 paint metal1
-box 37.120um 5.945um 37.280um 6.105um
+box 37.300um 5.945um 37.460um 6.105um
 paint ndc
-box 37.120um 5.945um 37.280um 6.105um
+box 37.300um 5.945um 37.460um 6.105um
 paint metal1
-box 37.120um 6.285um 37.280um 6.445um
+box 37.300um 6.285um 37.460um 6.445um
 paint ndc
-box 37.120um 6.285um 37.280um 6.445um
+box 37.300um 6.285um 37.460um 6.445um
 paint metal1
-box 37.630um 5.605um 37.790um 5.765um
+box 37.810um 5.605um 37.970um 5.765um
 paint ndc
-box 37.630um 5.605um 37.790um 5.765um
+box 37.810um 5.605um 37.970um 5.765um
 paint metal1
-box 37.630um 5.945um 37.790um 6.105um
+box 37.810um 5.945um 37.970um 6.105um
 paint ndc
-box 37.630um 5.945um 37.790um 6.105um
+box 37.810um 5.945um 37.970um 6.105um
 paint metal1
-box 37.630um 6.285um 37.790um 6.445um
+box 37.810um 6.285um 37.970um 6.445um
 paint ndc
-box 37.630um 6.285um 37.790um 6.445um
+box 37.810um 6.285um 37.970um 6.445um
 paint metal1
-box 38.140um 5.605um 38.300um 5.765um
+box 38.320um 5.605um 38.480um 5.765um
 paint ndc
-box 38.140um 5.605um 38.300um 5.765um
+box 38.320um 5.605um 38.480um 5.765um
 paint metal1
-box 38.140um 5.945um 38.300um 6.105um
+box 38.320um 5.945um 38.480um 6.105um
 paint ndc
-box 38.140um 5.945um 38.300um 6.105um
+box 38.320um 5.945um 38.480um 6.105um
 paint metal1
-box 38.140um 6.285um 38.300um 6.445um
+box 38.320um 6.285um 38.480um 6.445um
 paint ndc
-box 38.140um 6.285um 38.300um 6.445um
+box 38.320um 6.285um 38.480um 6.445um
 paint metal1
-box 38.650um 5.605um 38.810um 5.765um
+box 38.830um 5.605um 38.990um 5.765um
 paint ndc
-box 38.650um 5.605um 38.810um 5.765um
+box 38.830um 5.605um 38.990um 5.765um
 paint metal1
-box 38.650um 5.945um 38.810um 6.105um
+box 38.830um 5.945um 38.990um 6.105um
 paint ndc
-box 38.650um 5.945um 38.810um 6.105um
+box 38.830um 5.945um 38.990um 6.105um
 paint metal1
-box 38.650um 6.285um 38.810um 6.445um
+box 38.830um 6.285um 38.990um 6.445um
 paint ndc
-box 38.650um 6.285um 38.810um 6.445um
+box 38.830um 6.285um 38.990um 6.445um
 paint metal1
-box 39.160um 5.605um 39.320um 5.765um
+box 39.340um 5.605um 39.500um 5.765um
 paint ndc
-box 39.160um 5.605um 39.320um 5.765um
+box 39.340um 5.605um 39.500um 5.765um
 paint metal1
-box 39.160um 5.945um 39.320um 6.105um
+box 39.340um 5.945um 39.500um 6.105um
 paint ndc
-box 39.160um 5.945um 39.320um 6.105um
+box 39.340um 5.945um 39.500um 6.105um
 paint metal1
-box 39.160um 6.285um 39.320um 6.445um
+box 39.340um 6.285um 39.500um 6.445um
 paint ndc
-box 39.160um 6.285um 39.320um 6.445um
+box 39.340um 6.285um 39.500um 6.445um
 paint metal1
-box 39.670um 5.605um 39.830um 5.765um
+box 39.850um 5.605um 40.010um 5.765um
 paint ndc
-box 39.670um 5.605um 39.830um 5.765um
+box 39.850um 5.605um 40.010um 5.765um
 paint metal1
-box 39.670um 5.945um 39.830um 6.105um
+box 39.850um 5.945um 40.010um 6.105um
 paint ndc
-box 39.670um 5.945um 39.830um 6.105um
+box 39.850um 5.945um 40.010um 6.105um
 paint metal1
-box 39.670um 6.285um 39.830um 6.445um
+box 39.850um 6.285um 40.010um 6.445um
 paint ndc
-box 39.670um 6.285um 39.830um 6.445um
+box 39.850um 6.285um 40.010um 6.445um
 paint metal1
-box 40.180um 5.605um 40.340um 5.765um
+box 40.360um 5.605um 40.520um 5.765um
 paint ndc
-box 40.180um 5.605um 40.340um 5.765um
+box 40.360um 5.605um 40.520um 5.765um
 paint metal1
-box 40.180um 5.945um 40.340um 6.105um
+box 40.360um 5.945um 40.520um 6.105um
 paint ndc
-box 40.180um 5.945um 40.340um 6.105um
+box 40.360um 5.945um 40.520um 6.105um
 paint metal1
-box 40.180um 6.285um 40.340um 6.445um
+box 40.360um 6.285um 40.520um 6.445um
 paint ndc
-box 40.180um 6.285um 40.340um 6.445um
+box 40.360um 6.285um 40.520um 6.445um
 paint metal1
-box 40.690um 5.605um 40.850um 5.765um
+box 40.870um 5.605um 41.030um 5.765um
 paint ndc
-box 40.690um 5.605um 40.850um 5.765um
+box 40.870um 5.605um 41.030um 5.765um
 paint metal1
-box 40.690um 5.945um 40.850um 6.105um
+box 40.870um 5.945um 41.030um 6.105um
 paint ndc
-box 40.690um 5.945um 40.850um 6.105um
+box 40.870um 5.945um 41.030um 6.105um
 paint metal1
-box 40.690um 6.285um 40.850um 6.445um
+box 40.870um 6.285um 41.030um 6.445um
 paint ndc
-box 40.690um 6.285um 40.850um 6.445um
+box 40.870um 6.285um 41.030um 6.445um
 paint metal1
-box 41.200um 5.605um 41.360um 5.765um
+box 41.380um 5.605um 41.540um 5.765um
 paint ndc
-box 41.200um 5.605um 41.360um 5.765um
+box 41.380um 5.605um 41.540um 5.765um
 paint metal1
-box 41.200um 5.945um 41.360um 6.105um
+box 41.380um 5.945um 41.540um 6.105um
 paint ndc
-box 41.200um 5.945um 41.360um 6.105um
+box 41.380um 5.945um 41.540um 6.105um
 paint metal1
-box 41.200um 6.285um 41.360um 6.445um
+box 41.380um 6.285um 41.540um 6.445um
 paint ndc
-box 41.200um 6.285um 41.360um 6.445um
+box 41.380um 6.285um 41.540um 6.445um
 paint metal1
-box 41.710um 5.605um 41.870um 5.765um
+box 41.890um 5.605um 42.050um 5.765um
 paint ndc
-box 41.710um 5.605um 41.870um 5.765um
+box 41.890um 5.605um 42.050um 5.765um
 paint metal1
-box 41.710um 5.945um 41.870um 6.105um
+box 41.890um 5.945um 42.050um 6.105um
 paint ndc
-box 41.710um 5.945um 41.870um 6.105um
+box 41.890um 5.945um 42.050um 6.105um
 paint metal1
-box 41.710um 6.285um 41.870um 6.445um
+box 41.890um 6.285um 42.050um 6.445um
 paint ndc
-box 41.710um 6.285um 41.870um 6.445um
+box 41.890um 6.285um 42.050um 6.445um
 paint metal1
-box 42.220um 5.605um 42.380um 5.765um
+box 42.400um 5.605um 42.560um 5.765um
 paint ndc
-box 42.220um 5.605um 42.380um 5.765um
+box 42.400um 5.605um 42.560um 5.765um
 paint metal1
-box 42.220um 5.945um 42.380um 6.105um
+box 42.400um 5.945um 42.560um 6.105um
 paint ndc
-box 42.220um 5.945um 42.380um 6.105um
+box 42.400um 5.945um 42.560um 6.105um
 paint metal1
-box 42.220um 6.285um 42.380um 6.445um
+box 42.400um 6.285um 42.560um 6.445um
 paint ndc
-box 42.220um 6.285um 42.380um 6.445um
+box 42.400um 6.285um 42.560um 6.445um
 paint metal1
-box 42.730um 5.605um 42.890um 5.765um
+box 42.910um 5.605um 43.070um 5.765um
 paint ndc
-box 42.730um 5.605um 42.890um 5.765um
+box 42.910um 5.605um 43.070um 5.765um
 paint metal1
-box 42.730um 5.945um 42.890um 6.105um
+box 42.910um 5.945um 43.070um 6.105um
 paint ndc
-box 42.730um 5.945um 42.890um 6.105um
+box 42.910um 5.945um 43.070um 6.105um
 paint metal1
-box 42.730um 6.285um 42.890um 6.445um
+box 42.910um 6.285um 43.070um 6.445um
 paint ndc
-box 42.730um 6.285um 42.890um 6.445um
+box 42.910um 6.285um 43.070um 6.445um
 paint metal1
-box 43.240um 5.605um 43.400um 5.765um
+box 43.420um 5.605um 43.580um 5.765um
 paint ndc
-box 43.240um 5.605um 43.400um 5.765um
+box 43.420um 5.605um 43.580um 5.765um
 paint metal1
-box 43.240um 5.945um 43.400um 6.105um
+box 43.420um 5.945um 43.580um 6.105um
 paint ndc
-box 43.240um 5.945um 43.400um 6.105um
+box 43.420um 5.945um 43.580um 6.105um
 paint metal1
-box 43.240um 6.285um 43.400um 6.445um
+box 43.420um 6.285um 43.580um 6.445um
 paint ndc
-box 43.240um 6.285um 43.400um 6.445um
+box 43.420um 6.285um 43.580um 6.445um
 paint metal1
-box 43.750um 5.605um 43.910um 5.765um
+box 43.930um 5.605um 44.090um 5.765um
 paint ndc
-box 43.750um 5.605um 43.910um 5.765um
+box 43.930um 5.605um 44.090um 5.765um
 paint metal1
-box 43.750um 5.945um 43.910um 6.105um
+box 43.930um 5.945um 44.090um 6.105um
 paint ndc
-box 43.750um 5.945um 43.910um 6.105um
+box 43.930um 5.945um 44.090um 6.105um
 paint metal1
-box 43.750um 6.285um 43.910um 6.445um
+box 43.930um 6.285um 44.090um 6.445um
 paint ndc
-box 43.750um 6.285um 43.910um 6.445um
+box 43.930um 6.285um 44.090um 6.445um
 paint metal1
-box 1.705um 6.070um 5.540um 6.570um
+box 1.525um 6.070um 5.360um 6.570um
 paint poly
-box 2.135um 6.070um 5.110um 6.570um
+box 1.955um 6.070um 4.930um 6.570um
 paint pres
-box 1.705um 6.170um 2.005um 6.470um
+box 1.525um 6.170um 1.825um 6.470um
 paint poly
-box 1.775um 6.240um 1.935um 6.400um
+box 1.595um 6.240um 1.755um 6.400um
 paint pc
-box 1.775um 6.190um 1.935um 6.450um
+box 1.595um 6.190um 1.755um 6.450um
 paint metal1
-box 5.240um 6.170um 5.540um 6.470um
+box 5.060um 6.170um 5.360um 6.470um
 paint poly
-box 5.310um 6.240um 5.470um 6.400um
+box 5.130um 6.240um 5.290um 6.400um
 paint pc
-box 5.310um 6.190um 5.470um 6.450um
+box 5.130um 6.190um 5.290um 6.450um
 paint metal1
-box 44.380um 6.070um 48.215um 6.570um
+box 44.560um 6.070um 48.395um 6.570um
 paint poly
-box 44.810um 6.070um 47.785um 6.570um
+box 44.990um 6.070um 47.965um 6.570um
 paint pres
-box 44.380um 6.170um 44.680um 6.470um
+box 44.560um 6.170um 44.860um 6.470um
 paint poly
-box 44.450um 6.240um 44.610um 6.400um
+box 44.630um 6.240um 44.790um 6.400um
 paint pc
-box 44.450um 6.190um 44.610um 6.450um
+box 44.630um 6.190um 44.790um 6.450um
 paint metal1
-box 47.915um 6.170um 48.215um 6.470um
+box 48.095um 6.170um 48.395um 6.470um
 paint poly
-box 47.985um 6.240um 48.145um 6.400um
+box 48.165um 6.240um 48.325um 6.400um
 paint pc
-box 47.985um 6.190um 48.145um 6.450um
+box 48.165um 6.190um 48.325um 6.450um
 paint metal1
-box 2.180um 0.000um 2.340um 1.575um
+box 2.000um 0.000um 2.160um 1.575um
 paint metal1
-box 3.060um 0.405um 3.220um 1.575um
+box 2.880um 0.405um 3.040um 1.575um
 paint metal1
-box 3.035um 0.405um 3.245um 0.695um
+box 2.855um 0.405um 3.065um 0.695um
 paint metal1
-box 3.040um 0.450um 3.240um 0.650um
+box 2.860um 0.450um 3.060um 0.650um
 paint via1
-box 3.940um 0.000um 4.100um 1.575um
+box 3.760um 0.000um 3.920um 1.575um
 paint metal1
-box 4.820um 0.405um 4.980um 1.575um
+box 4.640um 0.405um 4.800um 1.575um
 paint metal1
-box 4.795um 0.405um 5.005um 0.695um
+box 4.615um 0.405um 4.825um 0.695um
 paint metal1
-box 4.800um 0.450um 5.000um 0.650um
+box 4.620um 0.450um 4.820um 0.650um
 paint via1
-box 5.700um 0.000um 5.860um 1.575um
+box 5.520um 0.000um 5.680um 1.575um
 paint metal1
-box 6.580um 0.405um 6.740um 1.575um
+box 6.400um 0.405um 6.560um 1.575um
 paint metal1
-box 6.555um 0.405um 6.765um 0.695um
+box 6.375um 0.405um 6.585um 0.695um
 paint metal1
-box 6.560um 0.450um 6.760um 0.650um
+box 6.380um 0.450um 6.580um 0.650um
 paint via1
-box 7.460um 0.000um 7.620um 1.575um
+box 7.280um 0.000um 7.440um 1.575um
 paint metal1
-box 8.340um 0.405um 8.500um 1.575um
+box 8.160um 0.405um 8.320um 1.575um
 paint metal1
-box 8.315um 0.405um 8.525um 0.695um
+box 8.135um 0.405um 8.345um 0.695um
 paint metal1
-box 8.320um 0.450um 8.520um 0.650um
+box 8.140um 0.450um 8.340um 0.650um
 paint via1
-box 9.220um 0.000um 9.380um 1.575um
+box 9.040um 0.000um 9.200um 1.575um
 paint metal1
-box 10.100um 0.405um 10.260um 1.575um
+box 9.920um 0.405um 10.080um 1.575um
 paint metal1
-box 10.075um 0.405um 10.285um 0.695um
+box 9.895um 0.405um 10.105um 0.695um
 paint metal1
-box 10.080um 0.450um 10.280um 0.650um
+box 9.900um 0.450um 10.100um 0.650um
 paint via1
-box 10.980um 0.000um 11.140um 1.575um
+box 10.800um 0.000um 10.960um 1.575um
 paint metal1
-box 11.860um 0.405um 12.020um 1.575um
+box 11.680um 0.405um 11.840um 1.575um
 paint metal1
-box 11.835um 0.405um 12.045um 0.695um
+box 11.655um 0.405um 11.865um 0.695um
 paint metal1
-box 11.840um 0.450um 12.040um 0.650um
+box 11.660um 0.450um 11.860um 0.650um
 paint via1
-box 12.740um 0.000um 12.900um 1.575um
+box 12.560um 0.000um 12.720um 1.575um
 paint metal1
-box 13.620um 0.405um 13.780um 1.575um
+box 13.440um 0.405um 13.600um 1.575um
 paint metal1
-box 13.595um 0.405um 13.805um 0.695um
+box 13.415um 0.405um 13.625um 0.695um
 paint metal1
-box 13.600um 0.450um 13.800um 0.650um
+box 13.420um 0.450um 13.620um 0.650um
 paint via1
-box 14.500um 0.000um 14.660um 1.575um
+box 14.320um 0.000um 14.480um 1.575um
 paint metal1
-box 15.380um 0.405um 15.540um 1.575um
+box 15.200um 0.405um 15.360um 1.575um
 paint metal1
-box 15.355um 0.405um 15.565um 0.695um
+box 15.175um 0.405um 15.385um 0.695um
 paint metal1
-box 15.360um 0.450um 15.560um 0.650um
+box 15.180um 0.450um 15.380um 0.650um
 paint via1
-box 16.260um 0.000um 16.420um 1.575um
+box 16.080um 0.000um 16.240um 1.575um
 paint metal1
-box 17.140um 0.405um 17.300um 1.575um
+box 16.960um 0.405um 17.120um 1.575um
 paint metal1
-box 17.115um 0.405um 17.325um 0.695um
+box 16.935um 0.405um 17.145um 0.695um
 paint metal1
-box 17.120um 0.450um 17.320um 0.650um
+box 16.940um 0.450um 17.140um 0.650um
 paint via1
-box 18.020um 0.000um 18.180um 1.575um
+box 17.840um 0.000um 18.000um 1.575um
 paint metal1
-box 18.900um 0.405um 19.060um 1.575um
+box 18.720um 0.405um 18.880um 1.575um
 paint metal1
-box 18.875um 0.405um 19.085um 0.695um
+box 18.695um 0.405um 18.905um 0.695um
 paint metal1
-box 18.880um 0.450um 19.080um 0.650um
+box 18.700um 0.450um 18.900um 0.650um
 paint via1
-box 19.780um 0.000um 19.940um 1.575um
+box 19.600um 0.000um 19.760um 1.575um
 paint metal1
-box 29.980um 0.000um 30.140um 1.575um
+box 30.160um 0.000um 30.320um 1.575um
 paint metal1
-box 30.860um 0.405um 31.020um 1.575um
+box 31.040um 0.405um 31.200um 1.575um
 paint metal1
-box 30.835um 0.405um 31.045um 0.695um
+box 31.015um 0.405um 31.225um 0.695um
 paint metal1
-box 30.840um 0.450um 31.040um 0.650um
+box 31.020um 0.450um 31.220um 0.650um
 paint via1
-box 31.740um 0.000um 31.900um 1.575um
+box 31.920um 0.000um 32.080um 1.575um
 paint metal1
-box 32.620um 0.405um 32.780um 1.575um
+box 32.800um 0.405um 32.960um 1.575um
 paint metal1
-box 32.595um 0.405um 32.805um 0.695um
+box 32.775um 0.405um 32.985um 0.695um
 paint metal1
-box 32.600um 0.450um 32.800um 0.650um
+box 32.780um 0.450um 32.980um 0.650um
 paint via1
-box 33.500um 0.000um 33.660um 1.575um
+box 33.680um 0.000um 33.840um 1.575um
 paint metal1
-box 34.380um 0.405um 34.540um 1.575um
+box 34.560um 0.405um 34.720um 1.575um
 paint metal1
-box 34.355um 0.405um 34.565um 0.695um
+box 34.535um 0.405um 34.745um 0.695um
 paint metal1
-box 34.360um 0.450um 34.560um 0.650um
+box 34.540um 0.450um 34.740um 0.650um
 paint via1
-box 35.260um 0.000um 35.420um 1.575um
+box 35.440um 0.000um 35.600um 1.575um
 paint metal1
-box 36.140um 0.405um 36.300um 1.575um
+box 36.320um 0.405um 36.480um 1.575um
 paint metal1
-box 36.115um 0.405um 36.325um 0.695um
+box 36.295um 0.405um 36.505um 0.695um
 paint metal1
-box 36.120um 0.450um 36.320um 0.650um
+box 36.300um 0.450um 36.500um 0.650um
 paint via1
-box 37.020um 0.000um 37.180um 1.575um
+box 37.200um 0.000um 37.360um 1.575um
 paint metal1
-box 37.900um 0.405um 38.060um 1.575um
+box 38.080um 0.405um 38.240um 1.575um
 paint metal1
-box 37.875um 0.405um 38.085um 0.695um
+box 38.055um 0.405um 38.265um 0.695um
 paint metal1
-box 37.880um 0.450um 38.080um 0.650um
+box 38.060um 0.450um 38.260um 0.650um
 paint via1
-box 38.780um 0.000um 38.940um 1.575um
+box 38.960um 0.000um 39.120um 1.575um
 paint metal1
-box 39.660um 0.405um 39.820um 1.575um
+box 39.840um 0.405um 40.000um 1.575um
 paint metal1
-box 39.635um 0.405um 39.845um 0.695um
+box 39.815um 0.405um 40.025um 0.695um
 paint metal1
-box 39.640um 0.450um 39.840um 0.650um
+box 39.820um 0.450um 40.020um 0.650um
 paint via1
-box 40.540um 0.000um 40.700um 1.575um
+box 40.720um 0.000um 40.880um 1.575um
 paint metal1
-box 41.420um 0.405um 41.580um 1.575um
+box 41.600um 0.405um 41.760um 1.575um
 paint metal1
-box 41.395um 0.405um 41.605um 0.695um
+box 41.575um 0.405um 41.785um 0.695um
 paint metal1
-box 41.400um 0.450um 41.600um 0.650um
+box 41.580um 0.450um 41.780um 0.650um
 paint via1
-box 42.300um 0.000um 42.460um 1.575um
+box 42.480um 0.000um 42.640um 1.575um
 paint metal1
-box 43.180um 0.405um 43.340um 1.575um
+box 43.360um 0.405um 43.520um 1.575um
 paint metal1
-box 43.155um 0.405um 43.365um 0.695um
+box 43.335um 0.405um 43.545um 0.695um
 paint metal1
-box 43.160um 0.450um 43.360um 0.650um
+box 43.340um 0.450um 43.540um 0.650um
 paint via1
-box 44.060um 0.000um 44.220um 1.575um
+box 44.240um 0.000um 44.400um 1.575um
 paint metal1
-box 44.940um 0.405um 45.100um 1.575um
+box 45.120um 0.405um 45.280um 1.575um
 paint metal1
-box 44.915um 0.405um 45.125um 0.695um
+box 45.095um 0.405um 45.305um 0.695um
 paint metal1
-box 44.920um 0.450um 45.120um 0.650um
+box 45.100um 0.450um 45.300um 0.650um
 paint via1
-box 45.820um 0.000um 45.980um 1.575um
+box 46.000um 0.000um 46.160um 1.575um
 paint metal1
-box 46.700um 0.405um 46.860um 1.575um
+box 46.880um 0.405um 47.040um 1.575um
 paint metal1
-box 46.675um 0.405um 46.885um 0.695um
+box 46.855um 0.405um 47.065um 0.695um
 paint metal1
-box 46.680um 0.450um 46.880um 0.650um
+box 46.860um 0.450um 47.060um 0.650um
 paint via1
-box 47.580um 0.000um 47.740um 1.575um
+box 47.760um 0.000um 47.920um 1.575um
 paint metal1
-box 20.290um 0.405um 20.450um 1.575um
+box 20.110um 0.405um 20.270um 1.575um
 paint metal1
-box 20.265um 1.225um 20.475um 1.515um
+box 20.085um 1.225um 20.295um 1.515um
 paint metal1
-box 20.270um 1.270um 20.470um 1.470um
+box 20.090um 1.270um 20.290um 1.470um
 paint via1
-box 20.800um 0.405um 20.960um 1.575um
+box 20.620um 0.405um 20.780um 1.575um
 paint metal1
-box 20.775um 0.815um 20.985um 1.105um
+box 20.595um 0.815um 20.805um 1.105um
 paint metal1
-box 20.780um 0.860um 20.980um 1.060um
+box 20.600um 0.860um 20.800um 1.060um
 paint via1
-box 21.310um 0.405um 21.470um 1.575um
+box 21.130um 0.405um 21.290um 1.575um
 paint metal1
-box 21.285um 1.225um 21.495um 1.515um
+box 21.105um 1.225um 21.315um 1.515um
 paint metal1
-box 21.290um 1.270um 21.490um 1.470um
+box 21.110um 1.270um 21.310um 1.470um
 paint via1
-box 21.820um 0.405um 21.980um 1.575um
+box 21.640um 0.405um 21.800um 1.575um
 paint metal1
-box 21.795um 0.815um 22.005um 1.105um
+box 21.615um 0.815um 21.825um 1.105um
 paint metal1
-box 21.800um 0.860um 22.000um 1.060um
+box 21.620um 0.860um 21.820um 1.060um
 paint via1
-box 22.330um 0.405um 22.490um 1.575um
+box 22.150um 0.405um 22.310um 1.575um
 paint metal1
-box 22.305um 1.225um 22.515um 1.515um
+box 22.125um 1.225um 22.335um 1.515um
 paint metal1
-box 22.310um 1.270um 22.510um 1.470um
+box 22.130um 1.270um 22.330um 1.470um
 paint via1
-box 22.840um 0.405um 23.000um 1.575um
+box 22.660um 0.405um 22.820um 1.575um
 paint metal1
-box 22.815um 0.815um 23.025um 1.105um
+box 22.635um 0.815um 22.845um 1.105um
 paint metal1
-box 22.820um 0.860um 23.020um 1.060um
+box 22.640um 0.860um 22.840um 1.060um
 paint via1
-box 23.350um 0.405um 23.510um 1.575um
+box 23.170um 0.405um 23.330um 1.575um
 paint metal1
-box 23.325um 1.225um 23.535um 1.515um
+box 23.145um 1.225um 23.355um 1.515um
 paint metal1
-box 23.330um 1.270um 23.530um 1.470um
+box 23.150um 1.270um 23.350um 1.470um
 paint via1
-box 23.860um 0.405um 24.020um 1.575um
+box 23.680um 0.405um 23.840um 1.575um
 paint metal1
-box 23.835um 0.815um 24.045um 1.105um
+box 23.655um 0.815um 23.865um 1.105um
 paint metal1
-box 23.840um 0.860um 24.040um 1.060um
+box 23.660um 0.860um 23.860um 1.060um
 paint via1
-box 24.370um 0.405um 24.530um 1.575um
+box 24.190um 0.405um 24.350um 1.575um
 paint metal1
-box 24.345um 1.225um 24.555um 1.515um
+box 24.165um 1.225um 24.375um 1.515um
 paint metal1
-box 24.350um 1.270um 24.550um 1.470um
+box 24.170um 1.270um 24.370um 1.470um
 paint via1
 box 24.880um 0.405um 25.040um 1.575um
 paint metal1
@@ -4372,1195 +4372,1195 @@ box 24.855um 0.815um 25.065um 1.105um
 paint metal1
 box 24.860um 0.860um 25.060um 1.060um
 paint via1
-box 25.390um 0.405um 25.550um 1.575um
+box 25.570um 0.405um 25.730um 1.575um
 paint metal1
-box 25.365um 1.225um 25.575um 1.515um
+box 25.545um 1.225um 25.755um 1.515um
 paint metal1
-box 25.370um 1.270um 25.570um 1.470um
+box 25.550um 1.270um 25.750um 1.470um
 paint via1
-box 25.900um 0.405um 26.060um 1.575um
+box 26.080um 0.405um 26.240um 1.575um
 paint metal1
-box 25.875um 0.815um 26.085um 1.105um
+box 26.055um 0.815um 26.265um 1.105um
 paint metal1
-box 25.880um 0.860um 26.080um 1.060um
+box 26.060um 0.860um 26.260um 1.060um
 paint via1
-box 26.410um 0.405um 26.570um 1.575um
+box 26.590um 0.405um 26.750um 1.575um
 paint metal1
-box 26.385um 1.225um 26.595um 1.515um
+box 26.565um 1.225um 26.775um 1.515um
 paint metal1
-box 26.390um 1.270um 26.590um 1.470um
+box 26.570um 1.270um 26.770um 1.470um
 paint via1
-box 26.920um 0.405um 27.080um 1.575um
+box 27.100um 0.405um 27.260um 1.575um
 paint metal1
-box 26.895um 0.815um 27.105um 1.105um
+box 27.075um 0.815um 27.285um 1.105um
 paint metal1
-box 26.900um 0.860um 27.100um 1.060um
+box 27.080um 0.860um 27.280um 1.060um
 paint via1
-box 27.430um 0.405um 27.590um 1.575um
+box 27.610um 0.405um 27.770um 1.575um
 paint metal1
-box 27.405um 1.225um 27.615um 1.515um
+box 27.585um 1.225um 27.795um 1.515um
 paint metal1
-box 27.410um 1.270um 27.610um 1.470um
+box 27.590um 1.270um 27.790um 1.470um
 paint via1
-box 27.940um 0.405um 28.100um 1.575um
+box 28.120um 0.405um 28.280um 1.575um
 paint metal1
-box 27.915um 0.815um 28.125um 1.105um
+box 28.095um 0.815um 28.305um 1.105um
 paint metal1
-box 27.920um 0.860um 28.120um 1.060um
+box 28.100um 0.860um 28.300um 1.060um
 paint via1
-box 28.450um 0.405um 28.610um 1.575um
+box 28.630um 0.405um 28.790um 1.575um
 paint metal1
-box 28.425um 1.225um 28.635um 1.515um
+box 28.605um 1.225um 28.815um 1.515um
 paint metal1
-box 28.430um 1.270um 28.630um 1.470um
+box 28.610um 1.270um 28.810um 1.470um
 paint via1
-box 28.960um 0.405um 29.120um 1.575um
+box 29.140um 0.405um 29.300um 1.575um
 paint metal1
-box 28.935um 0.815um 29.145um 1.105um
+box 29.115um 0.815um 29.325um 1.105um
 paint metal1
-box 28.940um 0.860um 29.140um 1.060um
+box 29.120um 0.860um 29.320um 1.060um
 paint via1
-box 29.470um 0.405um 29.630um 1.575um
+box 29.650um 0.405um 29.810um 1.575um
 paint metal1
-box 29.445um 1.225um 29.655um 1.515um
+box 29.625um 1.225um 29.835um 1.515um
 paint metal1
-box 29.450um 1.270um 29.650um 1.470um
+box 29.630um 1.270um 29.830um 1.470um
 paint via1
-box 6.010um 4.890um 6.170um 6.495um
+box 5.830um 4.890um 5.990um 6.495um
 paint metal1
-box 7.030um 4.890um 7.190um 6.495um
+box 6.850um 4.890um 7.010um 6.495um
 paint metal1
-box 8.050um 4.890um 8.210um 6.495um
+box 7.870um 4.890um 8.030um 6.495um
 paint metal1
-box 9.070um 4.890um 9.230um 6.495um
+box 8.890um 4.890um 9.050um 6.495um
 paint metal1
-box 10.090um 4.890um 10.250um 6.495um
+box 9.910um 4.890um 10.070um 6.495um
 paint metal1
-box 11.110um 4.890um 11.270um 6.495um
+box 10.930um 4.890um 11.090um 6.495um
 paint metal1
-box 12.130um 4.890um 12.290um 6.495um
+box 11.950um 4.890um 12.110um 6.495um
 paint metal1
-box 13.150um 4.890um 13.310um 6.495um
+box 12.970um 4.890um 13.130um 6.495um
 paint metal1
-box 14.170um 4.890um 14.330um 6.495um
+box 13.990um 4.890um 14.150um 6.495um
 paint metal1
-box 15.190um 4.890um 15.350um 6.495um
+box 15.010um 4.890um 15.170um 6.495um
 paint metal1
-box 6.010um 4.890um 15.350um 5.180um
+box 5.830um 4.890um 15.170um 5.180um
 paint metal1
-box 6.520um 5.555um 6.680um 6.495um
+box 6.340um 5.555um 6.500um 6.495um
 paint metal1
-box 6.495um 5.725um 6.705um 6.015um
+box 6.315um 5.725um 6.525um 6.015um
 paint metal1
-box 6.500um 5.770um 6.700um 5.970um
+box 6.320um 5.770um 6.520um 5.970um
 paint via1
-box 7.540um 5.555um 7.700um 6.495um
+box 7.360um 5.555um 7.520um 6.495um
 paint metal1
-box 7.515um 5.725um 7.725um 6.015um
+box 7.335um 5.725um 7.545um 6.015um
 paint metal1
-box 7.520um 5.770um 7.720um 5.970um
+box 7.340um 5.770um 7.540um 5.970um
 paint via1
-box 8.560um 5.555um 8.720um 6.495um
+box 8.380um 5.555um 8.540um 6.495um
 paint metal1
-box 8.535um 5.725um 8.745um 6.015um
+box 8.355um 5.725um 8.565um 6.015um
 paint metal1
-box 8.540um 5.770um 8.740um 5.970um
+box 8.360um 5.770um 8.560um 5.970um
 paint via1
-box 9.580um 5.555um 9.740um 6.495um
+box 9.400um 5.555um 9.560um 6.495um
 paint metal1
-box 9.555um 5.725um 9.765um 6.015um
+box 9.375um 5.725um 9.585um 6.015um
 paint metal1
-box 9.560um 5.770um 9.760um 5.970um
+box 9.380um 5.770um 9.580um 5.970um
 paint via1
-box 10.600um 5.555um 10.760um 6.495um
+box 10.420um 5.555um 10.580um 6.495um
 paint metal1
-box 10.575um 5.725um 10.785um 6.015um
+box 10.395um 5.725um 10.605um 6.015um
 paint metal1
-box 10.580um 5.770um 10.780um 5.970um
+box 10.400um 5.770um 10.600um 5.970um
 paint via1
-box 11.620um 5.555um 11.780um 6.495um
+box 11.440um 5.555um 11.600um 6.495um
 paint metal1
-box 11.595um 5.725um 11.805um 6.015um
+box 11.415um 5.725um 11.625um 6.015um
 paint metal1
-box 11.600um 5.770um 11.800um 5.970um
+box 11.420um 5.770um 11.620um 5.970um
 paint via1
-box 12.640um 5.555um 12.800um 6.495um
+box 12.460um 5.555um 12.620um 6.495um
 paint metal1
-box 12.615um 5.725um 12.825um 6.015um
+box 12.435um 5.725um 12.645um 6.015um
 paint metal1
-box 12.620um 5.770um 12.820um 5.970um
+box 12.440um 5.770um 12.640um 5.970um
 paint via1
-box 13.660um 5.555um 13.820um 6.495um
+box 13.480um 5.555um 13.640um 6.495um
 paint metal1
-box 13.635um 5.725um 13.845um 6.015um
+box 13.455um 5.725um 13.665um 6.015um
 paint metal1
-box 13.640um 5.770um 13.840um 5.970um
+box 13.460um 5.770um 13.660um 5.970um
 paint via1
-box 14.680um 5.555um 14.840um 6.495um
+box 14.500um 5.555um 14.660um 6.495um
 paint metal1
-box 14.655um 5.725um 14.865um 6.015um
+box 14.475um 5.725um 14.685um 6.015um
 paint metal1
-box 14.660um 5.770um 14.860um 5.970um
+box 14.480um 5.770um 14.680um 5.970um
 paint via1
-box 15.700um 4.890um 15.860um 6.495um
+box 15.520um 4.890um 15.680um 6.495um
 paint metal1
-box 16.720um 4.890um 16.880um 6.495um
+box 16.540um 4.890um 16.700um 6.495um
 paint metal1
-box 17.740um 4.890um 17.900um 6.495um
+box 17.560um 4.890um 17.720um 6.495um
 paint metal1
-box 18.760um 4.890um 18.920um 6.495um
+box 18.580um 4.890um 18.740um 6.495um
 paint metal1
-box 19.780um 4.890um 19.940um 6.495um
+box 19.600um 4.890um 19.760um 6.495um
 paint metal1
-box 20.800um 4.890um 20.960um 6.495um
+box 20.620um 4.890um 20.780um 6.495um
 paint metal1
-box 21.820um 4.890um 21.980um 6.495um
+box 21.640um 4.890um 21.800um 6.495um
 paint metal1
-box 22.840um 4.890um 23.000um 6.495um
+box 22.660um 4.890um 22.820um 6.495um
 paint metal1
-box 23.860um 4.890um 24.020um 6.495um
+box 23.680um 4.890um 23.840um 6.495um
 paint metal1
 box 24.880um 4.890um 25.040um 6.495um
 paint metal1
-box 25.900um 4.890um 26.060um 6.495um
+box 26.080um 4.890um 26.240um 6.495um
 paint metal1
-box 26.920um 4.890um 27.080um 6.495um
+box 27.100um 4.890um 27.260um 6.495um
 paint metal1
-box 27.940um 4.890um 28.100um 6.495um
+box 28.120um 4.890um 28.280um 6.495um
 paint metal1
-box 28.960um 4.890um 29.120um 6.495um
+box 29.140um 4.890um 29.300um 6.495um
 paint metal1
-box 29.980um 4.890um 30.140um 6.495um
+box 30.160um 4.890um 30.320um 6.495um
 paint metal1
-box 31.000um 4.890um 31.160um 6.495um
+box 31.180um 4.890um 31.340um 6.495um
 paint metal1
-box 32.020um 4.890um 32.180um 6.495um
+box 32.200um 4.890um 32.360um 6.495um
 paint metal1
-box 33.040um 4.890um 33.200um 6.495um
+box 33.220um 4.890um 33.380um 6.495um
 paint metal1
-box 34.060um 4.890um 34.220um 6.495um
+box 34.240um 4.890um 34.400um 6.495um
 paint metal1
-box 15.700um 4.890um 34.220um 5.180um
+box 15.520um 4.890um 34.400um 5.180um
 paint metal1
-box 16.210um 5.555um 16.370um 6.495um
+box 16.030um 5.555um 16.190um 6.495um
 paint metal1
-box 16.185um 6.175um 16.395um 6.465um
+box 16.005um 6.175um 16.215um 6.465um
 paint metal1
-box 16.190um 6.220um 16.390um 6.420um
+box 16.010um 6.220um 16.210um 6.420um
 paint via1
-box 17.230um 5.555um 17.390um 6.495um
+box 17.050um 5.555um 17.210um 6.495um
 paint metal1
-box 17.205um 6.175um 17.415um 6.465um
+box 17.025um 6.175um 17.235um 6.465um
 paint metal1
-box 17.210um 6.220um 17.410um 6.420um
+box 17.030um 6.220um 17.230um 6.420um
 paint via1
-box 18.250um 5.555um 18.410um 6.495um
+box 18.070um 5.555um 18.230um 6.495um
 paint metal1
-box 18.225um 6.175um 18.435um 6.465um
+box 18.045um 6.175um 18.255um 6.465um
 paint metal1
-box 18.230um 6.220um 18.430um 6.420um
+box 18.050um 6.220um 18.250um 6.420um
 paint via1
-box 19.270um 5.555um 19.430um 6.495um
+box 19.090um 5.555um 19.250um 6.495um
 paint metal1
-box 19.245um 6.175um 19.455um 6.465um
+box 19.065um 6.175um 19.275um 6.465um
 paint metal1
-box 19.250um 6.220um 19.450um 6.420um
+box 19.070um 6.220um 19.270um 6.420um
 paint via1
-box 20.290um 5.555um 20.450um 6.495um
+box 20.110um 5.555um 20.270um 6.495um
 paint metal1
-box 20.265um 6.175um 20.475um 6.465um
+box 20.085um 6.175um 20.295um 6.465um
 paint metal1
-box 20.270um 6.220um 20.470um 6.420um
+box 20.090um 6.220um 20.290um 6.420um
 paint via1
-box 21.310um 5.555um 21.470um 6.495um
+box 21.130um 5.555um 21.290um 6.495um
 paint metal1
-box 21.285um 6.175um 21.495um 6.465um
+box 21.105um 6.175um 21.315um 6.465um
 paint metal1
-box 21.290um 6.220um 21.490um 6.420um
+box 21.110um 6.220um 21.310um 6.420um
 paint via1
-box 22.330um 5.555um 22.490um 6.495um
+box 22.150um 5.555um 22.310um 6.495um
 paint metal1
-box 22.305um 6.175um 22.515um 6.465um
+box 22.125um 6.175um 22.335um 6.465um
 paint metal1
-box 22.310um 6.220um 22.510um 6.420um
+box 22.130um 6.220um 22.330um 6.420um
 paint via1
-box 23.350um 5.555um 23.510um 6.495um
+box 23.170um 5.555um 23.330um 6.495um
 paint metal1
-box 23.325um 6.175um 23.535um 6.465um
+box 23.145um 6.175um 23.355um 6.465um
 paint metal1
-box 23.330um 6.220um 23.530um 6.420um
+box 23.150um 6.220um 23.350um 6.420um
 paint via1
-box 24.370um 5.555um 24.530um 6.495um
+box 24.190um 5.555um 24.350um 6.495um
 paint metal1
-box 24.345um 6.175um 24.555um 6.465um
+box 24.165um 6.175um 24.375um 6.465um
 paint metal1
-box 24.350um 6.220um 24.550um 6.420um
+box 24.170um 6.220um 24.370um 6.420um
 paint via1
-box 25.390um 5.555um 25.550um 6.495um
+box 25.570um 5.555um 25.730um 6.495um
 paint metal1
-box 25.365um 6.175um 25.575um 6.465um
+box 25.545um 6.175um 25.755um 6.465um
 paint metal1
-box 25.370um 6.220um 25.570um 6.420um
+box 25.550um 6.220um 25.750um 6.420um
 paint via1
-box 26.410um 5.555um 26.570um 6.495um
+box 26.590um 5.555um 26.750um 6.495um
 paint metal1
-box 26.385um 6.175um 26.595um 6.465um
+box 26.565um 6.175um 26.775um 6.465um
 paint metal1
-box 26.390um 6.220um 26.590um 6.420um
+box 26.570um 6.220um 26.770um 6.420um
 paint via1
-box 27.430um 5.555um 27.590um 6.495um
+box 27.610um 5.555um 27.770um 6.495um
 paint metal1
-box 27.405um 6.175um 27.615um 6.465um
+box 27.585um 6.175um 27.795um 6.465um
 paint metal1
-box 27.410um 6.220um 27.610um 6.420um
+box 27.590um 6.220um 27.790um 6.420um
 paint via1
-box 28.450um 5.555um 28.610um 6.495um
+box 28.630um 5.555um 28.790um 6.495um
 paint metal1
-box 28.425um 6.175um 28.635um 6.465um
+box 28.605um 6.175um 28.815um 6.465um
 paint metal1
-box 28.430um 6.220um 28.630um 6.420um
+box 28.610um 6.220um 28.810um 6.420um
 paint via1
-box 29.470um 5.555um 29.630um 6.495um
+box 29.650um 5.555um 29.810um 6.495um
 paint metal1
-box 29.445um 6.175um 29.655um 6.465um
+box 29.625um 6.175um 29.835um 6.465um
 paint metal1
-box 29.450um 6.220um 29.650um 6.420um
+box 29.630um 6.220um 29.830um 6.420um
 paint via1
-box 30.490um 5.555um 30.650um 6.495um
+box 30.670um 5.555um 30.830um 6.495um
 paint metal1
-box 30.465um 6.175um 30.675um 6.465um
+box 30.645um 6.175um 30.855um 6.465um
 paint metal1
-box 30.470um 6.220um 30.670um 6.420um
+box 30.650um 6.220um 30.850um 6.420um
 paint via1
-box 31.510um 5.555um 31.670um 6.495um
+box 31.690um 5.555um 31.850um 6.495um
 paint metal1
-box 31.485um 6.175um 31.695um 6.465um
+box 31.665um 6.175um 31.875um 6.465um
 paint metal1
-box 31.490um 6.220um 31.690um 6.420um
+box 31.670um 6.220um 31.870um 6.420um
 paint via1
-box 32.530um 5.555um 32.690um 6.495um
+box 32.710um 5.555um 32.870um 6.495um
 paint metal1
-box 32.505um 6.175um 32.715um 6.465um
+box 32.685um 6.175um 32.895um 6.465um
 paint metal1
-box 32.510um 6.220um 32.710um 6.420um
+box 32.690um 6.220um 32.890um 6.420um
 paint via1
-box 33.550um 5.555um 33.710um 6.495um
+box 33.730um 5.555um 33.890um 6.495um
 paint metal1
-box 33.525um 6.175um 33.735um 6.465um
+box 33.705um 6.175um 33.915um 6.465um
 paint metal1
-box 33.530um 6.220um 33.730um 6.420um
+box 33.710um 6.220um 33.910um 6.420um
 paint via1
-box 34.570um 4.890um 34.730um 6.495um
+box 34.750um 4.890um 34.910um 6.495um
 paint metal1
-box 35.590um 4.890um 35.750um 6.495um
+box 35.770um 4.890um 35.930um 6.495um
 paint metal1
-box 36.610um 4.890um 36.770um 6.495um
+box 36.790um 4.890um 36.950um 6.495um
 paint metal1
-box 37.630um 4.890um 37.790um 6.495um
+box 37.810um 4.890um 37.970um 6.495um
 paint metal1
-box 38.650um 4.890um 38.810um 6.495um
+box 38.830um 4.890um 38.990um 6.495um
 paint metal1
-box 39.670um 4.890um 39.830um 6.495um
+box 39.850um 4.890um 40.010um 6.495um
 paint metal1
-box 40.690um 4.890um 40.850um 6.495um
+box 40.870um 4.890um 41.030um 6.495um
 paint metal1
-box 41.710um 4.890um 41.870um 6.495um
+box 41.890um 4.890um 42.050um 6.495um
 paint metal1
-box 42.730um 4.890um 42.890um 6.495um
+box 42.910um 4.890um 43.070um 6.495um
 paint metal1
-box 43.750um 4.890um 43.910um 6.495um
+box 43.930um 4.890um 44.090um 6.495um
 paint metal1
-box 34.570um 4.890um 43.910um 5.180um
+box 34.750um 4.890um 44.090um 5.180um
 paint metal1
-box 35.080um 5.555um 35.240um 6.495um
+box 35.260um 5.555um 35.420um 6.495um
 paint metal1
-box 35.055um 5.725um 35.265um 6.015um
+box 35.235um 5.725um 35.445um 6.015um
 paint metal1
-box 35.060um 5.770um 35.260um 5.970um
+box 35.240um 5.770um 35.440um 5.970um
 paint via1
-box 36.100um 5.555um 36.260um 6.495um
+box 36.280um 5.555um 36.440um 6.495um
 paint metal1
-box 36.075um 5.725um 36.285um 6.015um
+box 36.255um 5.725um 36.465um 6.015um
 paint metal1
-box 36.080um 5.770um 36.280um 5.970um
+box 36.260um 5.770um 36.460um 5.970um
 paint via1
-box 37.120um 5.555um 37.280um 6.495um
+box 37.300um 5.555um 37.460um 6.495um
 paint metal1
-box 37.095um 5.725um 37.305um 6.015um
+box 37.275um 5.725um 37.485um 6.015um
 paint metal1
-box 37.100um 5.770um 37.300um 5.970um
+box 37.280um 5.770um 37.480um 5.970um
 paint via1
-box 38.140um 5.555um 38.300um 6.495um
+box 38.320um 5.555um 38.480um 6.495um
 paint metal1
-box 38.115um 5.725um 38.325um 6.015um
+box 38.295um 5.725um 38.505um 6.015um
 paint metal1
-box 38.120um 5.770um 38.320um 5.970um
+box 38.300um 5.770um 38.500um 5.970um
 paint via1
-box 39.160um 5.555um 39.320um 6.495um
+box 39.340um 5.555um 39.500um 6.495um
 paint metal1
-box 39.135um 5.725um 39.345um 6.015um
+box 39.315um 5.725um 39.525um 6.015um
 paint metal1
-box 39.140um 5.770um 39.340um 5.970um
+box 39.320um 5.770um 39.520um 5.970um
 paint via1
-box 40.180um 5.555um 40.340um 6.495um
+box 40.360um 5.555um 40.520um 6.495um
 paint metal1
-box 40.155um 5.725um 40.365um 6.015um
+box 40.335um 5.725um 40.545um 6.015um
 paint metal1
-box 40.160um 5.770um 40.360um 5.970um
+box 40.340um 5.770um 40.540um 5.970um
 paint via1
-box 41.200um 5.555um 41.360um 6.495um
+box 41.380um 5.555um 41.540um 6.495um
 paint metal1
-box 41.175um 5.725um 41.385um 6.015um
+box 41.355um 5.725um 41.565um 6.015um
 paint metal1
-box 41.180um 5.770um 41.380um 5.970um
+box 41.360um 5.770um 41.560um 5.970um
 paint via1
-box 42.220um 5.555um 42.380um 6.495um
+box 42.400um 5.555um 42.560um 6.495um
 paint metal1
-box 42.195um 5.725um 42.405um 6.015um
+box 42.375um 5.725um 42.585um 6.015um
 paint metal1
-box 42.200um 5.770um 42.400um 5.970um
+box 42.380um 5.770um 42.580um 5.970um
 paint via1
-box 43.240um 5.555um 43.400um 6.495um
+box 43.420um 5.555um 43.580um 6.495um
 paint metal1
-box 43.215um 5.725um 43.425um 6.015um
+box 43.395um 5.725um 43.605um 6.015um
 paint metal1
-box 43.220um 5.770um 43.420um 5.970um
+box 43.400um 5.770um 43.600um 5.970um
 paint via1
-box 34.035um 5.725um 34.245um 6.015um
+box 34.215um 5.725um 34.425um 6.015um
 paint metal1
-box 34.040um 5.770um 34.240um 5.970um
+box 34.220um 5.770um 34.420um 5.970um
 paint via1
-box 20.475um 1.800um 20.775um 2.100um
+box 20.295um 1.800um 20.595um 2.100um
 paint poly
-box 20.545um 1.870um 20.705um 2.030um
+box 20.365um 1.870um 20.525um 2.030um
 paint pc
-box 20.495um 1.870um 20.755um 2.030um
+box 20.315um 1.870um 20.575um 2.030um
 paint metal1
-box 20.985um 1.800um 21.285um 2.100um
+box 20.805um 1.800um 21.105um 2.100um
 paint poly
-box 21.055um 1.870um 21.215um 2.030um
+box 20.875um 1.870um 21.035um 2.030um
 paint pc
-box 21.005um 1.870um 21.265um 2.030um
+box 20.825um 1.870um 21.085um 2.030um
 paint metal1
-box 21.495um 1.800um 21.795um 2.100um
+box 21.315um 1.800um 21.615um 2.100um
 paint poly
-box 21.565um 1.870um 21.725um 2.030um
+box 21.385um 1.870um 21.545um 2.030um
 paint pc
-box 21.515um 1.870um 21.775um 2.030um
+box 21.335um 1.870um 21.595um 2.030um
 paint metal1
-box 22.005um 1.800um 22.305um 2.100um
+box 21.825um 1.800um 22.125um 2.100um
 paint poly
-box 22.075um 1.870um 22.235um 2.030um
+box 21.895um 1.870um 22.055um 2.030um
 paint pc
-box 22.025um 1.870um 22.285um 2.030um
+box 21.845um 1.870um 22.105um 2.030um
 paint metal1
-box 22.515um 1.800um 22.815um 2.100um
+box 22.335um 1.800um 22.635um 2.100um
 paint poly
-box 22.585um 1.870um 22.745um 2.030um
+box 22.405um 1.870um 22.565um 2.030um
 paint pc
-box 22.535um 1.870um 22.795um 2.030um
+box 22.355um 1.870um 22.615um 2.030um
 paint metal1
-box 23.025um 1.800um 23.325um 2.100um
+box 22.845um 1.800um 23.145um 2.100um
 paint poly
-box 23.095um 1.870um 23.255um 2.030um
+box 22.915um 1.870um 23.075um 2.030um
 paint pc
-box 23.045um 1.870um 23.305um 2.030um
+box 22.865um 1.870um 23.125um 2.030um
 paint metal1
-box 23.535um 1.800um 23.835um 2.100um
+box 23.355um 1.800um 23.655um 2.100um
 paint poly
-box 23.605um 1.870um 23.765um 2.030um
+box 23.425um 1.870um 23.585um 2.030um
 paint pc
-box 23.555um 1.870um 23.815um 2.030um
+box 23.375um 1.870um 23.635um 2.030um
 paint metal1
-box 24.045um 1.800um 24.345um 2.100um
+box 23.865um 1.800um 24.165um 2.100um
 paint poly
-box 24.115um 1.870um 24.275um 2.030um
+box 23.935um 1.870um 24.095um 2.030um
 paint pc
-box 24.065um 1.870um 24.325um 2.030um
+box 23.885um 1.870um 24.145um 2.030um
 paint metal1
-box 24.555um 1.800um 24.855um 2.100um
+box 24.375um 1.800um 24.675um 2.100um
 paint poly
-box 24.625um 1.870um 24.785um 2.030um
+box 24.445um 1.870um 24.605um 2.030um
 paint pc
-box 24.575um 1.870um 24.835um 2.030um
+box 24.395um 1.870um 24.655um 2.030um
 paint metal1
-box 25.065um 1.800um 25.365um 2.100um
+box 25.245um 1.800um 25.545um 2.100um
 paint poly
-box 25.135um 1.870um 25.295um 2.030um
+box 25.315um 1.870um 25.475um 2.030um
 paint pc
-box 25.085um 1.870um 25.345um 2.030um
+box 25.265um 1.870um 25.525um 2.030um
 paint metal1
-box 25.575um 1.800um 25.875um 2.100um
+box 25.755um 1.800um 26.055um 2.100um
 paint poly
-box 25.645um 1.870um 25.805um 2.030um
+box 25.825um 1.870um 25.985um 2.030um
 paint pc
-box 25.595um 1.870um 25.855um 2.030um
+box 25.775um 1.870um 26.035um 2.030um
 paint metal1
-box 26.085um 1.800um 26.385um 2.100um
+box 26.265um 1.800um 26.565um 2.100um
 paint poly
-box 26.155um 1.870um 26.315um 2.030um
+box 26.335um 1.870um 26.495um 2.030um
 paint pc
-box 26.105um 1.870um 26.365um 2.030um
+box 26.285um 1.870um 26.545um 2.030um
 paint metal1
-box 26.595um 1.800um 26.895um 2.100um
+box 26.775um 1.800um 27.075um 2.100um
 paint poly
-box 26.665um 1.870um 26.825um 2.030um
+box 26.845um 1.870um 27.005um 2.030um
 paint pc
-box 26.615um 1.870um 26.875um 2.030um
+box 26.795um 1.870um 27.055um 2.030um
 paint metal1
-box 27.105um 1.800um 27.405um 2.100um
+box 27.285um 1.800um 27.585um 2.100um
 paint poly
-box 27.175um 1.870um 27.335um 2.030um
+box 27.355um 1.870um 27.515um 2.030um
 paint pc
-box 27.125um 1.870um 27.385um 2.030um
+box 27.305um 1.870um 27.565um 2.030um
 paint metal1
-box 27.615um 1.800um 27.915um 2.100um
+box 27.795um 1.800um 28.095um 2.100um
 paint poly
-box 27.685um 1.870um 27.845um 2.030um
+box 27.865um 1.870um 28.025um 2.030um
 paint pc
-box 27.635um 1.870um 27.895um 2.030um
+box 27.815um 1.870um 28.075um 2.030um
 paint metal1
-box 28.125um 1.800um 28.425um 2.100um
+box 28.305um 1.800um 28.605um 2.100um
 paint poly
-box 28.195um 1.870um 28.355um 2.030um
+box 28.375um 1.870um 28.535um 2.030um
 paint pc
-box 28.145um 1.870um 28.405um 2.030um
+box 28.325um 1.870um 28.585um 2.030um
 paint metal1
-box 28.635um 1.800um 28.935um 2.100um
+box 28.815um 1.800um 29.115um 2.100um
 paint poly
-box 28.705um 1.870um 28.865um 2.030um
+box 28.885um 1.870um 29.045um 2.030um
 paint pc
-box 28.655um 1.870um 28.915um 2.030um
+box 28.835um 1.870um 29.095um 2.030um
 paint metal1
-box 29.145um 1.800um 29.445um 2.100um
+box 29.325um 1.800um 29.625um 2.100um
 paint poly
-box 29.215um 1.870um 29.375um 2.030um
+box 29.395um 1.870um 29.555um 2.030um
 paint pc
-box 29.165um 1.870um 29.425um 2.030um
+box 29.345um 1.870um 29.605um 2.030um
 paint metal1
-box 2.550um 1.800um 2.850um 2.100um
+box 2.370um 1.800um 2.670um 2.100um
 paint poly
-box 2.620um 1.870um 2.780um 2.030um
+box 2.440um 1.870um 2.600um 2.030um
 paint pc
-box 2.570um 1.870um 2.830um 2.030um
+box 2.390um 1.870um 2.650um 2.030um
 paint metal1
-box 3.430um 1.800um 3.730um 2.100um
+box 3.250um 1.800um 3.550um 2.100um
 paint poly
-box 3.500um 1.870um 3.660um 2.030um
+box 3.320um 1.870um 3.480um 2.030um
 paint pc
-box 3.450um 1.870um 3.710um 2.030um
+box 3.270um 1.870um 3.530um 2.030um
 paint metal1
-box 4.310um 1.800um 4.610um 2.100um
+box 4.130um 1.800um 4.430um 2.100um
 paint poly
-box 4.380um 1.870um 4.540um 2.030um
+box 4.200um 1.870um 4.360um 2.030um
 paint pc
-box 4.330um 1.870um 4.590um 2.030um
+box 4.150um 1.870um 4.410um 2.030um
 paint metal1
-box 5.190um 1.800um 5.490um 2.100um
+box 5.010um 1.800um 5.310um 2.100um
 paint poly
-box 5.260um 1.870um 5.420um 2.030um
+box 5.080um 1.870um 5.240um 2.030um
 paint pc
-box 5.210um 1.870um 5.470um 2.030um
+box 5.030um 1.870um 5.290um 2.030um
 paint metal1
-box 6.070um 1.800um 6.370um 2.100um
+box 5.890um 1.800um 6.190um 2.100um
 paint poly
-box 6.140um 1.870um 6.300um 2.030um
+box 5.960um 1.870um 6.120um 2.030um
 paint pc
-box 6.090um 1.870um 6.350um 2.030um
+box 5.910um 1.870um 6.170um 2.030um
 paint metal1
-box 6.950um 1.800um 7.250um 2.100um
+box 6.770um 1.800um 7.070um 2.100um
 paint poly
-box 7.020um 1.870um 7.180um 2.030um
+box 6.840um 1.870um 7.000um 2.030um
 paint pc
-box 6.970um 1.870um 7.230um 2.030um
+box 6.790um 1.870um 7.050um 2.030um
 paint metal1
-box 7.830um 1.800um 8.130um 2.100um
+box 7.650um 1.800um 7.950um 2.100um
 paint poly
-box 7.900um 1.870um 8.060um 2.030um
+box 7.720um 1.870um 7.880um 2.030um
 paint pc
-box 7.850um 1.870um 8.110um 2.030um
+box 7.670um 1.870um 7.930um 2.030um
 paint metal1
-box 8.710um 1.800um 9.010um 2.100um
+box 8.530um 1.800um 8.830um 2.100um
 paint poly
-box 8.780um 1.870um 8.940um 2.030um
+box 8.600um 1.870um 8.760um 2.030um
 paint pc
-box 8.730um 1.870um 8.990um 2.030um
+box 8.550um 1.870um 8.810um 2.030um
 paint metal1
-box 9.590um 1.800um 9.890um 2.100um
+box 9.410um 1.800um 9.710um 2.100um
 paint poly
-box 9.660um 1.870um 9.820um 2.030um
+box 9.480um 1.870um 9.640um 2.030um
 paint pc
-box 9.610um 1.870um 9.870um 2.030um
+box 9.430um 1.870um 9.690um 2.030um
 paint metal1
-box 10.470um 1.800um 10.770um 2.100um
+box 10.290um 1.800um 10.590um 2.100um
 paint poly
-box 10.540um 1.870um 10.700um 2.030um
+box 10.360um 1.870um 10.520um 2.030um
 paint pc
-box 10.490um 1.870um 10.750um 2.030um
+box 10.310um 1.870um 10.570um 2.030um
 paint metal1
-box 11.350um 1.800um 11.650um 2.100um
+box 11.170um 1.800um 11.470um 2.100um
 paint poly
-box 11.420um 1.870um 11.580um 2.030um
+box 11.240um 1.870um 11.400um 2.030um
 paint pc
-box 11.370um 1.870um 11.630um 2.030um
+box 11.190um 1.870um 11.450um 2.030um
 paint metal1
-box 12.230um 1.800um 12.530um 2.100um
+box 12.050um 1.800um 12.350um 2.100um
 paint poly
-box 12.300um 1.870um 12.460um 2.030um
+box 12.120um 1.870um 12.280um 2.030um
 paint pc
-box 12.250um 1.870um 12.510um 2.030um
+box 12.070um 1.870um 12.330um 2.030um
 paint metal1
-box 13.110um 1.800um 13.410um 2.100um
+box 12.930um 1.800um 13.230um 2.100um
 paint poly
-box 13.180um 1.870um 13.340um 2.030um
+box 13.000um 1.870um 13.160um 2.030um
 paint pc
-box 13.130um 1.870um 13.390um 2.030um
+box 12.950um 1.870um 13.210um 2.030um
 paint metal1
-box 13.990um 1.800um 14.290um 2.100um
+box 13.810um 1.800um 14.110um 2.100um
 paint poly
-box 14.060um 1.870um 14.220um 2.030um
+box 13.880um 1.870um 14.040um 2.030um
 paint pc
-box 14.010um 1.870um 14.270um 2.030um
+box 13.830um 1.870um 14.090um 2.030um
 paint metal1
-box 14.870um 1.800um 15.170um 2.100um
+box 14.690um 1.800um 14.990um 2.100um
 paint poly
-box 14.940um 1.870um 15.100um 2.030um
+box 14.760um 1.870um 14.920um 2.030um
 paint pc
-box 14.890um 1.870um 15.150um 2.030um
+box 14.710um 1.870um 14.970um 2.030um
 paint metal1
-box 15.750um 1.800um 16.050um 2.100um
+box 15.570um 1.800um 15.870um 2.100um
 paint poly
-box 15.820um 1.870um 15.980um 2.030um
+box 15.640um 1.870um 15.800um 2.030um
 paint pc
-box 15.770um 1.870um 16.030um 2.030um
+box 15.590um 1.870um 15.850um 2.030um
 paint metal1
-box 16.630um 1.800um 16.930um 2.100um
+box 16.450um 1.800um 16.750um 2.100um
 paint poly
-box 16.700um 1.870um 16.860um 2.030um
+box 16.520um 1.870um 16.680um 2.030um
 paint pc
-box 16.650um 1.870um 16.910um 2.030um
+box 16.470um 1.870um 16.730um 2.030um
 paint metal1
-box 17.510um 1.800um 17.810um 2.100um
+box 17.330um 1.800um 17.630um 2.100um
 paint poly
-box 17.580um 1.870um 17.740um 2.030um
+box 17.400um 1.870um 17.560um 2.030um
 paint pc
-box 17.530um 1.870um 17.790um 2.030um
+box 17.350um 1.870um 17.610um 2.030um
 paint metal1
-box 18.390um 1.800um 18.690um 2.100um
+box 18.210um 1.800um 18.510um 2.100um
 paint poly
-box 18.460um 1.870um 18.620um 2.030um
+box 18.280um 1.870um 18.440um 2.030um
 paint pc
-box 18.410um 1.870um 18.670um 2.030um
+box 18.230um 1.870um 18.490um 2.030um
 paint metal1
-box 19.270um 1.800um 19.570um 2.100um
+box 19.090um 1.800um 19.390um 2.100um
 paint poly
-box 19.340um 1.870um 19.500um 2.030um
+box 19.160um 1.870um 19.320um 2.030um
 paint pc
-box 19.290um 1.870um 19.550um 2.030um
+box 19.110um 1.870um 19.370um 2.030um
 paint metal1
-box 30.350um 1.800um 30.650um 2.100um
+box 30.530um 1.800um 30.830um 2.100um
 paint poly
-box 30.420um 1.870um 30.580um 2.030um
+box 30.600um 1.870um 30.760um 2.030um
 paint pc
-box 30.370um 1.870um 30.630um 2.030um
+box 30.550um 1.870um 30.810um 2.030um
 paint metal1
-box 31.230um 1.800um 31.530um 2.100um
+box 31.410um 1.800um 31.710um 2.100um
 paint poly
-box 31.300um 1.870um 31.460um 2.030um
+box 31.480um 1.870um 31.640um 2.030um
 paint pc
-box 31.250um 1.870um 31.510um 2.030um
+box 31.430um 1.870um 31.690um 2.030um
 paint metal1
-box 32.110um 1.800um 32.410um 2.100um
+box 32.290um 1.800um 32.590um 2.100um
 paint poly
-box 32.180um 1.870um 32.340um 2.030um
+box 32.360um 1.870um 32.520um 2.030um
 paint pc
-box 32.130um 1.870um 32.390um 2.030um
+box 32.310um 1.870um 32.570um 2.030um
 paint metal1
-box 32.990um 1.800um 33.290um 2.100um
+box 33.170um 1.800um 33.470um 2.100um
 paint poly
-box 33.060um 1.870um 33.220um 2.030um
+box 33.240um 1.870um 33.400um 2.030um
 paint pc
-box 33.010um 1.870um 33.270um 2.030um
+box 33.190um 1.870um 33.450um 2.030um
 paint metal1
-box 33.870um 1.800um 34.170um 2.100um
+box 34.050um 1.800um 34.350um 2.100um
 paint poly
-box 33.940um 1.870um 34.100um 2.030um
+box 34.120um 1.870um 34.280um 2.030um
 paint pc
-box 33.890um 1.870um 34.150um 2.030um
+box 34.070um 1.870um 34.330um 2.030um
 paint metal1
-box 34.750um 1.800um 35.050um 2.100um
+box 34.930um 1.800um 35.230um 2.100um
 paint poly
-box 34.820um 1.870um 34.980um 2.030um
+box 35.000um 1.870um 35.160um 2.030um
 paint pc
-box 34.770um 1.870um 35.030um 2.030um
+box 34.950um 1.870um 35.210um 2.030um
 paint metal1
-box 35.630um 1.800um 35.930um 2.100um
+box 35.810um 1.800um 36.110um 2.100um
 paint poly
-box 35.700um 1.870um 35.860um 2.030um
+box 35.880um 1.870um 36.040um 2.030um
 paint pc
-box 35.650um 1.870um 35.910um 2.030um
+box 35.830um 1.870um 36.090um 2.030um
 paint metal1
-box 36.510um 1.800um 36.810um 2.100um
+box 36.690um 1.800um 36.990um 2.100um
 paint poly
-box 36.580um 1.870um 36.740um 2.030um
+box 36.760um 1.870um 36.920um 2.030um
 paint pc
-box 36.530um 1.870um 36.790um 2.030um
+box 36.710um 1.870um 36.970um 2.030um
 paint metal1
-box 37.390um 1.800um 37.690um 2.100um
+box 37.570um 1.800um 37.870um 2.100um
 paint poly
-box 37.460um 1.870um 37.620um 2.030um
+box 37.640um 1.870um 37.800um 2.030um
 paint pc
-box 37.410um 1.870um 37.670um 2.030um
+box 37.590um 1.870um 37.850um 2.030um
 paint metal1
-box 38.270um 1.800um 38.570um 2.100um
+box 38.450um 1.800um 38.750um 2.100um
 paint poly
-box 38.340um 1.870um 38.500um 2.030um
+box 38.520um 1.870um 38.680um 2.030um
 paint pc
-box 38.290um 1.870um 38.550um 2.030um
+box 38.470um 1.870um 38.730um 2.030um
 paint metal1
-box 39.150um 1.800um 39.450um 2.100um
+box 39.330um 1.800um 39.630um 2.100um
 paint poly
-box 39.220um 1.870um 39.380um 2.030um
+box 39.400um 1.870um 39.560um 2.030um
 paint pc
-box 39.170um 1.870um 39.430um 2.030um
+box 39.350um 1.870um 39.610um 2.030um
 paint metal1
-box 40.030um 1.800um 40.330um 2.100um
+box 40.210um 1.800um 40.510um 2.100um
 paint poly
-box 40.100um 1.870um 40.260um 2.030um
+box 40.280um 1.870um 40.440um 2.030um
 paint pc
-box 40.050um 1.870um 40.310um 2.030um
+box 40.230um 1.870um 40.490um 2.030um
 paint metal1
-box 40.910um 1.800um 41.210um 2.100um
+box 41.090um 1.800um 41.390um 2.100um
 paint poly
-box 40.980um 1.870um 41.140um 2.030um
+box 41.160um 1.870um 41.320um 2.030um
 paint pc
-box 40.930um 1.870um 41.190um 2.030um
+box 41.110um 1.870um 41.370um 2.030um
 paint metal1
-box 41.790um 1.800um 42.090um 2.100um
+box 41.970um 1.800um 42.270um 2.100um
 paint poly
-box 41.860um 1.870um 42.020um 2.030um
+box 42.040um 1.870um 42.200um 2.030um
 paint pc
-box 41.810um 1.870um 42.070um 2.030um
+box 41.990um 1.870um 42.250um 2.030um
 paint metal1
-box 42.670um 1.800um 42.970um 2.100um
+box 42.850um 1.800um 43.150um 2.100um
 paint poly
-box 42.740um 1.870um 42.900um 2.030um
+box 42.920um 1.870um 43.080um 2.030um
 paint pc
-box 42.690um 1.870um 42.950um 2.030um
+box 42.870um 1.870um 43.130um 2.030um
 paint metal1
-box 43.550um 1.800um 43.850um 2.100um
+box 43.730um 1.800um 44.030um 2.100um
 paint poly
-box 43.620um 1.870um 43.780um 2.030um
+box 43.800um 1.870um 43.960um 2.030um
 paint pc
-box 43.570um 1.870um 43.830um 2.030um
+box 43.750um 1.870um 44.010um 2.030um
 paint metal1
-box 44.430um 1.800um 44.730um 2.100um
+box 44.610um 1.800um 44.910um 2.100um
 paint poly
-box 44.500um 1.870um 44.660um 2.030um
+box 44.680um 1.870um 44.840um 2.030um
 paint pc
-box 44.450um 1.870um 44.710um 2.030um
+box 44.630um 1.870um 44.890um 2.030um
 paint metal1
-box 45.310um 1.800um 45.610um 2.100um
+box 45.490um 1.800um 45.790um 2.100um
 paint poly
-box 45.380um 1.870um 45.540um 2.030um
+box 45.560um 1.870um 45.720um 2.030um
 paint pc
-box 45.330um 1.870um 45.590um 2.030um
+box 45.510um 1.870um 45.770um 2.030um
 paint metal1
-box 46.190um 1.800um 46.490um 2.100um
+box 46.370um 1.800um 46.670um 2.100um
 paint poly
-box 46.260um 1.870um 46.420um 2.030um
+box 46.440um 1.870um 46.600um 2.030um
 paint pc
-box 46.210um 1.870um 46.470um 2.030um
+box 46.390um 1.870um 46.650um 2.030um
 paint metal1
-box 47.070um 1.800um 47.370um 2.100um
+box 47.250um 1.800um 47.550um 2.100um
 paint poly
-box 47.140um 1.870um 47.300um 2.030um
+box 47.320um 1.870um 47.480um 2.030um
 paint pc
-box 47.090um 1.870um 47.350um 2.030um
+box 47.270um 1.870um 47.530um 2.030um
 paint metal1
-box 15.885um 6.720um 16.185um 7.020um
+box 15.705um 6.720um 16.005um 7.020um
 paint poly
-box 15.955um 6.790um 16.115um 6.950um
+box 15.775um 6.790um 15.935um 6.950um
 paint pc
-box 15.905um 6.790um 16.165um 6.950um
+box 15.725um 6.790um 15.985um 6.950um
 paint metal1
-box 16.395um 6.720um 16.695um 7.020um
+box 16.215um 6.720um 16.515um 7.020um
 paint poly
-box 16.465um 6.790um 16.625um 6.950um
+box 16.285um 6.790um 16.445um 6.950um
 paint pc
-box 16.415um 6.790um 16.675um 6.950um
+box 16.235um 6.790um 16.495um 6.950um
 paint metal1
-box 16.905um 6.720um 17.205um 7.020um
+box 16.725um 6.720um 17.025um 7.020um
 paint poly
-box 16.975um 6.790um 17.135um 6.950um
+box 16.795um 6.790um 16.955um 6.950um
 paint pc
-box 16.925um 6.790um 17.185um 6.950um
+box 16.745um 6.790um 17.005um 6.950um
 paint metal1
-box 17.415um 6.720um 17.715um 7.020um
+box 17.235um 6.720um 17.535um 7.020um
 paint poly
-box 17.485um 6.790um 17.645um 6.950um
+box 17.305um 6.790um 17.465um 6.950um
 paint pc
-box 17.435um 6.790um 17.695um 6.950um
+box 17.255um 6.790um 17.515um 6.950um
 paint metal1
-box 17.925um 6.720um 18.225um 7.020um
+box 17.745um 6.720um 18.045um 7.020um
 paint poly
-box 17.995um 6.790um 18.155um 6.950um
+box 17.815um 6.790um 17.975um 6.950um
 paint pc
-box 17.945um 6.790um 18.205um 6.950um
+box 17.765um 6.790um 18.025um 6.950um
 paint metal1
-box 18.435um 6.720um 18.735um 7.020um
+box 18.255um 6.720um 18.555um 7.020um
 paint poly
-box 18.505um 6.790um 18.665um 6.950um
+box 18.325um 6.790um 18.485um 6.950um
 paint pc
-box 18.455um 6.790um 18.715um 6.950um
+box 18.275um 6.790um 18.535um 6.950um
 paint metal1
-box 18.945um 6.720um 19.245um 7.020um
+box 18.765um 6.720um 19.065um 7.020um
 paint poly
-box 19.015um 6.790um 19.175um 6.950um
+box 18.835um 6.790um 18.995um 6.950um
 paint pc
-box 18.965um 6.790um 19.225um 6.950um
+box 18.785um 6.790um 19.045um 6.950um
 paint metal1
-box 19.455um 6.720um 19.755um 7.020um
+box 19.275um 6.720um 19.575um 7.020um
 paint poly
-box 19.525um 6.790um 19.685um 6.950um
+box 19.345um 6.790um 19.505um 6.950um
 paint pc
-box 19.475um 6.790um 19.735um 6.950um
+box 19.295um 6.790um 19.555um 6.950um
 paint metal1
-box 19.965um 6.720um 20.265um 7.020um
+box 19.785um 6.720um 20.085um 7.020um
 paint poly
-box 20.035um 6.790um 20.195um 6.950um
+box 19.855um 6.790um 20.015um 6.950um
 paint pc
-box 19.985um 6.790um 20.245um 6.950um
+box 19.805um 6.790um 20.065um 6.950um
 paint metal1
-box 20.475um 6.720um 20.775um 7.020um
+box 20.295um 6.720um 20.595um 7.020um
 paint poly
-box 20.545um 6.790um 20.705um 6.950um
+box 20.365um 6.790um 20.525um 6.950um
 paint pc
-box 20.495um 6.790um 20.755um 6.950um
+box 20.315um 6.790um 20.575um 6.950um
 paint metal1
-box 20.985um 6.720um 21.285um 7.020um
+box 20.805um 6.720um 21.105um 7.020um
 paint poly
-box 21.055um 6.790um 21.215um 6.950um
+box 20.875um 6.790um 21.035um 6.950um
 paint pc
-box 21.005um 6.790um 21.265um 6.950um
+box 20.825um 6.790um 21.085um 6.950um
 paint metal1
-box 21.495um 6.720um 21.795um 7.020um
+box 21.315um 6.720um 21.615um 7.020um
 paint poly
-box 21.565um 6.790um 21.725um 6.950um
+box 21.385um 6.790um 21.545um 6.950um
 paint pc
-box 21.515um 6.790um 21.775um 6.950um
+box 21.335um 6.790um 21.595um 6.950um
 paint metal1
-box 22.005um 6.720um 22.305um 7.020um
+box 21.825um 6.720um 22.125um 7.020um
 paint poly
-box 22.075um 6.790um 22.235um 6.950um
+box 21.895um 6.790um 22.055um 6.950um
 paint pc
-box 22.025um 6.790um 22.285um 6.950um
+box 21.845um 6.790um 22.105um 6.950um
 paint metal1
-box 22.515um 6.720um 22.815um 7.020um
+box 22.335um 6.720um 22.635um 7.020um
 paint poly
-box 22.585um 6.790um 22.745um 6.950um
+box 22.405um 6.790um 22.565um 6.950um
 paint pc
-box 22.535um 6.790um 22.795um 6.950um
+box 22.355um 6.790um 22.615um 6.950um
 paint metal1
-box 23.025um 6.720um 23.325um 7.020um
+box 22.845um 6.720um 23.145um 7.020um
 paint poly
-box 23.095um 6.790um 23.255um 6.950um
+box 22.915um 6.790um 23.075um 6.950um
 paint pc
-box 23.045um 6.790um 23.305um 6.950um
+box 22.865um 6.790um 23.125um 6.950um
 paint metal1
-box 23.535um 6.720um 23.835um 7.020um
+box 23.355um 6.720um 23.655um 7.020um
 paint poly
-box 23.605um 6.790um 23.765um 6.950um
+box 23.425um 6.790um 23.585um 6.950um
 paint pc
-box 23.555um 6.790um 23.815um 6.950um
+box 23.375um 6.790um 23.635um 6.950um
 paint metal1
-box 24.045um 6.720um 24.345um 7.020um
+box 23.865um 6.720um 24.165um 7.020um
 paint poly
-box 24.115um 6.790um 24.275um 6.950um
+box 23.935um 6.790um 24.095um 6.950um
 paint pc
-box 24.065um 6.790um 24.325um 6.950um
+box 23.885um 6.790um 24.145um 6.950um
 paint metal1
-box 24.555um 6.720um 24.855um 7.020um
+box 24.375um 6.720um 24.675um 7.020um
 paint poly
-box 24.625um 6.790um 24.785um 6.950um
+box 24.445um 6.790um 24.605um 6.950um
 paint pc
-box 24.575um 6.790um 24.835um 6.950um
+box 24.395um 6.790um 24.655um 6.950um
 paint metal1
-box 25.065um 6.720um 25.365um 7.020um
+box 25.245um 6.720um 25.545um 7.020um
 paint poly
-box 25.135um 6.790um 25.295um 6.950um
+box 25.315um 6.790um 25.475um 6.950um
 paint pc
-box 25.085um 6.790um 25.345um 6.950um
+box 25.265um 6.790um 25.525um 6.950um
 paint metal1
-box 25.575um 6.720um 25.875um 7.020um
+box 25.755um 6.720um 26.055um 7.020um
 paint poly
-box 25.645um 6.790um 25.805um 6.950um
+box 25.825um 6.790um 25.985um 6.950um
 paint pc
-box 25.595um 6.790um 25.855um 6.950um
+box 25.775um 6.790um 26.035um 6.950um
 paint metal1
-box 26.085um 6.720um 26.385um 7.020um
+box 26.265um 6.720um 26.565um 7.020um
 paint poly
-box 26.155um 6.790um 26.315um 6.950um
+box 26.335um 6.790um 26.495um 6.950um
 paint pc
-box 26.105um 6.790um 26.365um 6.950um
+box 26.285um 6.790um 26.545um 6.950um
 paint metal1
-box 26.595um 6.720um 26.895um 7.020um
+box 26.775um 6.720um 27.075um 7.020um
 paint poly
-box 26.665um 6.790um 26.825um 6.950um
+box 26.845um 6.790um 27.005um 6.950um
 paint pc
-box 26.615um 6.790um 26.875um 6.950um
+box 26.795um 6.790um 27.055um 6.950um
 paint metal1
-box 27.105um 6.720um 27.405um 7.020um
+box 27.285um 6.720um 27.585um 7.020um
 paint poly
-box 27.175um 6.790um 27.335um 6.950um
+box 27.355um 6.790um 27.515um 6.950um
 paint pc
-box 27.125um 6.790um 27.385um 6.950um
+box 27.305um 6.790um 27.565um 6.950um
 paint metal1
-box 27.615um 6.720um 27.915um 7.020um
+box 27.795um 6.720um 28.095um 7.020um
 paint poly
-box 27.685um 6.790um 27.845um 6.950um
+box 27.865um 6.790um 28.025um 6.950um
 paint pc
-box 27.635um 6.790um 27.895um 6.950um
+box 27.815um 6.790um 28.075um 6.950um
 paint metal1
-box 28.125um 6.720um 28.425um 7.020um
+box 28.305um 6.720um 28.605um 7.020um
 paint poly
-box 28.195um 6.790um 28.355um 6.950um
+box 28.375um 6.790um 28.535um 6.950um
 paint pc
-box 28.145um 6.790um 28.405um 6.950um
+box 28.325um 6.790um 28.585um 6.950um
 paint metal1
-box 28.635um 6.720um 28.935um 7.020um
+box 28.815um 6.720um 29.115um 7.020um
 paint poly
-box 28.705um 6.790um 28.865um 6.950um
+box 28.885um 6.790um 29.045um 6.950um
 paint pc
-box 28.655um 6.790um 28.915um 6.950um
+box 28.835um 6.790um 29.095um 6.950um
 paint metal1
-box 29.145um 6.720um 29.445um 7.020um
+box 29.325um 6.720um 29.625um 7.020um
 paint poly
-box 29.215um 6.790um 29.375um 6.950um
+box 29.395um 6.790um 29.555um 6.950um
 paint pc
-box 29.165um 6.790um 29.425um 6.950um
+box 29.345um 6.790um 29.605um 6.950um
 paint metal1
-box 29.655um 6.720um 29.955um 7.020um
+box 29.835um 6.720um 30.135um 7.020um
 paint poly
-box 29.725um 6.790um 29.885um 6.950um
+box 29.905um 6.790um 30.065um 6.950um
 paint pc
-box 29.675um 6.790um 29.935um 6.950um
+box 29.855um 6.790um 30.115um 6.950um
 paint metal1
-box 30.165um 6.720um 30.465um 7.020um
+box 30.345um 6.720um 30.645um 7.020um
 paint poly
-box 30.235um 6.790um 30.395um 6.950um
+box 30.415um 6.790um 30.575um 6.950um
 paint pc
-box 30.185um 6.790um 30.445um 6.950um
+box 30.365um 6.790um 30.625um 6.950um
 paint metal1
-box 30.675um 6.720um 30.975um 7.020um
+box 30.855um 6.720um 31.155um 7.020um
 paint poly
-box 30.745um 6.790um 30.905um 6.950um
+box 30.925um 6.790um 31.085um 6.950um
 paint pc
-box 30.695um 6.790um 30.955um 6.950um
+box 30.875um 6.790um 31.135um 6.950um
 paint metal1
-box 31.185um 6.720um 31.485um 7.020um
+box 31.365um 6.720um 31.665um 7.020um
 paint poly
-box 31.255um 6.790um 31.415um 6.950um
+box 31.435um 6.790um 31.595um 6.950um
 paint pc
-box 31.205um 6.790um 31.465um 6.950um
+box 31.385um 6.790um 31.645um 6.950um
 paint metal1
-box 31.695um 6.720um 31.995um 7.020um
+box 31.875um 6.720um 32.175um 7.020um
 paint poly
-box 31.765um 6.790um 31.925um 6.950um
+box 31.945um 6.790um 32.105um 6.950um
 paint pc
-box 31.715um 6.790um 31.975um 6.950um
+box 31.895um 6.790um 32.155um 6.950um
 paint metal1
-box 32.205um 6.720um 32.505um 7.020um
+box 32.385um 6.720um 32.685um 7.020um
 paint poly
-box 32.275um 6.790um 32.435um 6.950um
+box 32.455um 6.790um 32.615um 6.950um
 paint pc
-box 32.225um 6.790um 32.485um 6.950um
+box 32.405um 6.790um 32.665um 6.950um
 paint metal1
-box 32.715um 6.720um 33.015um 7.020um
+box 32.895um 6.720um 33.195um 7.020um
 paint poly
-box 32.785um 6.790um 32.945um 6.950um
+box 32.965um 6.790um 33.125um 6.950um
 paint pc
-box 32.735um 6.790um 32.995um 6.950um
+box 32.915um 6.790um 33.175um 6.950um
 paint metal1
-box 33.225um 6.720um 33.525um 7.020um
+box 33.405um 6.720um 33.705um 7.020um
 paint poly
-box 33.295um 6.790um 33.455um 6.950um
+box 33.475um 6.790um 33.635um 6.950um
 paint pc
-box 33.245um 6.790um 33.505um 6.950um
+box 33.425um 6.790um 33.685um 6.950um
 paint metal1
-box 33.735um 6.720um 34.035um 7.020um
+box 33.915um 6.720um 34.215um 7.020um
 paint poly
-box 33.805um 6.790um 33.965um 6.950um
+box 33.985um 6.790um 34.145um 6.950um
 paint pc
-box 33.755um 6.790um 34.015um 6.950um
+box 33.935um 6.790um 34.195um 6.950um
 paint metal1
-box 6.195um 6.720um 6.495um 7.020um
+box 6.015um 6.720um 6.315um 7.020um
 paint poly
-box 6.265um 6.790um 6.425um 6.950um
+box 6.085um 6.790um 6.245um 6.950um
 paint pc
-box 6.215um 6.790um 6.475um 6.950um
+box 6.035um 6.790um 6.295um 6.950um
 paint metal1
-box 6.705um 6.720um 7.005um 7.020um
+box 6.525um 6.720um 6.825um 7.020um
 paint poly
-box 6.775um 6.790um 6.935um 6.950um
+box 6.595um 6.790um 6.755um 6.950um
 paint pc
-box 6.725um 6.790um 6.985um 6.950um
+box 6.545um 6.790um 6.805um 6.950um
 paint metal1
-box 7.215um 6.720um 7.515um 7.020um
+box 7.035um 6.720um 7.335um 7.020um
 paint poly
-box 7.285um 6.790um 7.445um 6.950um
+box 7.105um 6.790um 7.265um 6.950um
 paint pc
-box 7.235um 6.790um 7.495um 6.950um
+box 7.055um 6.790um 7.315um 6.950um
 paint metal1
-box 7.725um 6.720um 8.025um 7.020um
+box 7.545um 6.720um 7.845um 7.020um
 paint poly
-box 7.795um 6.790um 7.955um 6.950um
+box 7.615um 6.790um 7.775um 6.950um
 paint pc
-box 7.745um 6.790um 8.005um 6.950um
+box 7.565um 6.790um 7.825um 6.950um
 paint metal1
-box 8.235um 6.720um 8.535um 7.020um
+box 8.055um 6.720um 8.355um 7.020um
 paint poly
-box 8.305um 6.790um 8.465um 6.950um
+box 8.125um 6.790um 8.285um 6.950um
 paint pc
-box 8.255um 6.790um 8.515um 6.950um
+box 8.075um 6.790um 8.335um 6.950um
 paint metal1
-box 8.745um 6.720um 9.045um 7.020um
+box 8.565um 6.720um 8.865um 7.020um
 paint poly
-box 8.815um 6.790um 8.975um 6.950um
+box 8.635um 6.790um 8.795um 6.950um
 paint pc
-box 8.765um 6.790um 9.025um 6.950um
+box 8.585um 6.790um 8.845um 6.950um
 paint metal1
-box 9.255um 6.720um 9.555um 7.020um
+box 9.075um 6.720um 9.375um 7.020um
 paint poly
-box 9.325um 6.790um 9.485um 6.950um
+box 9.145um 6.790um 9.305um 6.950um
 paint pc
-box 9.275um 6.790um 9.535um 6.950um
+box 9.095um 6.790um 9.355um 6.950um
 paint metal1
-box 9.765um 6.720um 10.065um 7.020um
+box 9.585um 6.720um 9.885um 7.020um
 paint poly
-box 9.835um 6.790um 9.995um 6.950um
+box 9.655um 6.790um 9.815um 6.950um
 paint pc
-box 9.785um 6.790um 10.045um 6.950um
+box 9.605um 6.790um 9.865um 6.950um
 paint metal1
-box 10.275um 6.720um 10.575um 7.020um
+box 10.095um 6.720um 10.395um 7.020um
 paint poly
-box 10.345um 6.790um 10.505um 6.950um
+box 10.165um 6.790um 10.325um 6.950um
 paint pc
-box 10.295um 6.790um 10.555um 6.950um
+box 10.115um 6.790um 10.375um 6.950um
 paint metal1
-box 10.785um 6.720um 11.085um 7.020um
+box 10.605um 6.720um 10.905um 7.020um
 paint poly
-box 10.855um 6.790um 11.015um 6.950um
+box 10.675um 6.790um 10.835um 6.950um
 paint pc
-box 10.805um 6.790um 11.065um 6.950um
+box 10.625um 6.790um 10.885um 6.950um
 paint metal1
-box 11.295um 6.720um 11.595um 7.020um
+box 11.115um 6.720um 11.415um 7.020um
 paint poly
-box 11.365um 6.790um 11.525um 6.950um
+box 11.185um 6.790um 11.345um 6.950um
 paint pc
-box 11.315um 6.790um 11.575um 6.950um
+box 11.135um 6.790um 11.395um 6.950um
 paint metal1
-box 11.805um 6.720um 12.105um 7.020um
+box 11.625um 6.720um 11.925um 7.020um
 paint poly
-box 11.875um 6.790um 12.035um 6.950um
+box 11.695um 6.790um 11.855um 6.950um
 paint pc
-box 11.825um 6.790um 12.085um 6.950um
+box 11.645um 6.790um 11.905um 6.950um
 paint metal1
-box 12.315um 6.720um 12.615um 7.020um
+box 12.135um 6.720um 12.435um 7.020um
 paint poly
-box 12.385um 6.790um 12.545um 6.950um
+box 12.205um 6.790um 12.365um 6.950um
 paint pc
-box 12.335um 6.790um 12.595um 6.950um
+box 12.155um 6.790um 12.415um 6.950um
 paint metal1
-box 12.825um 6.720um 13.125um 7.020um
+box 12.645um 6.720um 12.945um 7.020um
 paint poly
-box 12.895um 6.790um 13.055um 6.950um
+box 12.715um 6.790um 12.875um 6.950um
 paint pc
-box 12.845um 6.790um 13.105um 6.950um
+box 12.665um 6.790um 12.925um 6.950um
 paint metal1
-box 13.335um 6.720um 13.635um 7.020um
+box 13.155um 6.720um 13.455um 7.020um
 paint poly
-box 13.405um 6.790um 13.565um 6.950um
+box 13.225um 6.790um 13.385um 6.950um
 paint pc
-box 13.355um 6.790um 13.615um 6.950um
+box 13.175um 6.790um 13.435um 6.950um
 paint metal1
-box 13.845um 6.720um 14.145um 7.020um
+box 13.665um 6.720um 13.965um 7.020um
 paint poly
-box 13.915um 6.790um 14.075um 6.950um
+box 13.735um 6.790um 13.895um 6.950um
 paint pc
-box 13.865um 6.790um 14.125um 6.950um
+box 13.685um 6.790um 13.945um 6.950um
 paint metal1
-box 14.355um 6.720um 14.655um 7.020um
+box 14.175um 6.720um 14.475um 7.020um
 paint poly
-box 14.425um 6.790um 14.585um 6.950um
+box 14.245um 6.790um 14.405um 6.950um
 paint pc
-box 14.375um 6.790um 14.635um 6.950um
+box 14.195um 6.790um 14.455um 6.950um
 paint metal1
-box 14.865um 6.720um 15.165um 7.020um
+box 14.685um 6.720um 14.985um 7.020um
 paint poly
-box 14.935um 6.790um 15.095um 6.950um
+box 14.755um 6.790um 14.915um 6.950um
 paint pc
-box 14.885um 6.790um 15.145um 6.950um
+box 14.705um 6.790um 14.965um 6.950um
 paint metal1
-box 34.755um 6.720um 35.055um 7.020um
+box 34.935um 6.720um 35.235um 7.020um
 paint poly
-box 34.825um 6.790um 34.985um 6.950um
+box 35.005um 6.790um 35.165um 6.950um
 paint pc
-box 34.775um 6.790um 35.035um 6.950um
+box 34.955um 6.790um 35.215um 6.950um
 paint metal1
-box 35.265um 6.720um 35.565um 7.020um
+box 35.445um 6.720um 35.745um 7.020um
 paint poly
-box 35.335um 6.790um 35.495um 6.950um
+box 35.515um 6.790um 35.675um 6.950um
 paint pc
-box 35.285um 6.790um 35.545um 6.950um
+box 35.465um 6.790um 35.725um 6.950um
 paint metal1
-box 35.775um 6.720um 36.075um 7.020um
+box 35.955um 6.720um 36.255um 7.020um
 paint poly
-box 35.845um 6.790um 36.005um 6.950um
+box 36.025um 6.790um 36.185um 6.950um
 paint pc
-box 35.795um 6.790um 36.055um 6.950um
+box 35.975um 6.790um 36.235um 6.950um
 paint metal1
-box 36.285um 6.720um 36.585um 7.020um
+box 36.465um 6.720um 36.765um 7.020um
 paint poly
-box 36.355um 6.790um 36.515um 6.950um
+box 36.535um 6.790um 36.695um 6.950um
 paint pc
-box 36.305um 6.790um 36.565um 6.950um
+box 36.485um 6.790um 36.745um 6.950um
 paint metal1
-box 36.795um 6.720um 37.095um 7.020um
+box 36.975um 6.720um 37.275um 7.020um
 paint poly
-box 36.865um 6.790um 37.025um 6.950um
+box 37.045um 6.790um 37.205um 6.950um
 paint pc
-box 36.815um 6.790um 37.075um 6.950um
+box 36.995um 6.790um 37.255um 6.950um
 paint metal1
-box 37.305um 6.720um 37.605um 7.020um
+box 37.485um 6.720um 37.785um 7.020um
 paint poly
-box 37.375um 6.790um 37.535um 6.950um
+box 37.555um 6.790um 37.715um 6.950um
 paint pc
-box 37.325um 6.790um 37.585um 6.950um
+box 37.505um 6.790um 37.765um 6.950um
 paint metal1
-box 37.815um 6.720um 38.115um 7.020um
+box 37.995um 6.720um 38.295um 7.020um
 paint poly
-box 37.885um 6.790um 38.045um 6.950um
+box 38.065um 6.790um 38.225um 6.950um
 paint pc
-box 37.835um 6.790um 38.095um 6.950um
+box 38.015um 6.790um 38.275um 6.950um
 paint metal1
-box 38.325um 6.720um 38.625um 7.020um
+box 38.505um 6.720um 38.805um 7.020um
 paint poly
-box 38.395um 6.790um 38.555um 6.950um
+box 38.575um 6.790um 38.735um 6.950um
 paint pc
-box 38.345um 6.790um 38.605um 6.950um
+box 38.525um 6.790um 38.785um 6.950um
 paint metal1
-box 38.835um 6.720um 39.135um 7.020um
+box 39.015um 6.720um 39.315um 7.020um
 paint poly
-box 38.905um 6.790um 39.065um 6.950um
+box 39.085um 6.790um 39.245um 6.950um
 paint pc
-box 38.855um 6.790um 39.115um 6.950um
+box 39.035um 6.790um 39.295um 6.950um
 paint metal1
-box 39.345um 6.720um 39.645um 7.020um
+box 39.525um 6.720um 39.825um 7.020um
 paint poly
-box 39.415um 6.790um 39.575um 6.950um
+box 39.595um 6.790um 39.755um 6.950um
 paint pc
-box 39.365um 6.790um 39.625um 6.950um
+box 39.545um 6.790um 39.805um 6.950um
 paint metal1
-box 39.855um 6.720um 40.155um 7.020um
+box 40.035um 6.720um 40.335um 7.020um
 paint poly
-box 39.925um 6.790um 40.085um 6.950um
+box 40.105um 6.790um 40.265um 6.950um
 paint pc
-box 39.875um 6.790um 40.135um 6.950um
+box 40.055um 6.790um 40.315um 6.950um
 paint metal1
-box 40.365um 6.720um 40.665um 7.020um
+box 40.545um 6.720um 40.845um 7.020um
 paint poly
-box 40.435um 6.790um 40.595um 6.950um
+box 40.615um 6.790um 40.775um 6.950um
 paint pc
-box 40.385um 6.790um 40.645um 6.950um
+box 40.565um 6.790um 40.825um 6.950um
 paint metal1
-box 40.875um 6.720um 41.175um 7.020um
+box 41.055um 6.720um 41.355um 7.020um
 paint poly
-box 40.945um 6.790um 41.105um 6.950um
+box 41.125um 6.790um 41.285um 6.950um
 paint pc
-box 40.895um 6.790um 41.155um 6.950um
+box 41.075um 6.790um 41.335um 6.950um
 paint metal1
-box 41.385um 6.720um 41.685um 7.020um
+box 41.565um 6.720um 41.865um 7.020um
 paint poly
-box 41.455um 6.790um 41.615um 6.950um
+box 41.635um 6.790um 41.795um 6.950um
 paint pc
-box 41.405um 6.790um 41.665um 6.950um
+box 41.585um 6.790um 41.845um 6.950um
 paint metal1
-box 41.895um 6.720um 42.195um 7.020um
+box 42.075um 6.720um 42.375um 7.020um
 paint poly
-box 41.965um 6.790um 42.125um 6.950um
+box 42.145um 6.790um 42.305um 6.950um
 paint pc
-box 41.915um 6.790um 42.175um 6.950um
+box 42.095um 6.790um 42.355um 6.950um
 paint metal1
-box 42.405um 6.720um 42.705um 7.020um
+box 42.585um 6.720um 42.885um 7.020um
 paint poly
-box 42.475um 6.790um 42.635um 6.950um
+box 42.655um 6.790um 42.815um 6.950um
 paint pc
-box 42.425um 6.790um 42.685um 6.950um
+box 42.605um 6.790um 42.865um 6.950um
 paint metal1
-box 42.915um 6.720um 43.215um 7.020um
+box 43.095um 6.720um 43.395um 7.020um
 paint poly
-box 42.985um 6.790um 43.145um 6.950um
+box 43.165um 6.790um 43.325um 6.950um
 paint pc
-box 42.935um 6.790um 43.195um 6.950um
+box 43.115um 6.790um 43.375um 6.950um
 paint metal1
-box 43.425um 6.720um 43.725um 7.020um
+box 43.605um 6.720um 43.905um 7.020um
 paint poly
-box 43.495um 6.790um 43.655um 6.950um
+box 43.675um 6.790um 43.835um 6.950um
 paint pc
-box 43.445um 6.790um 43.705um 6.950um
+box 43.625um 6.790um 43.885um 6.950um
 paint metal1
-box 20.495um 1.805um 24.835um 2.095um
+box 20.315um 1.805um 24.655um 2.095um
 paint metal1
-box 25.085um 1.805um 29.425um 2.095um
+box 25.265um 1.805um 29.605um 2.095um
 paint metal1
-box 15.905um 6.725um 24.835um 7.015um
+box 15.725um 6.725um 24.655um 7.015um
 paint metal1
-box 25.085um 6.725um 34.015um 7.015um
+box 25.265um 6.725um 34.195um 7.015um
 paint metal1
-box 6.215um 6.725um 15.145um 7.015um
+box 6.035um 6.725um 14.965um 7.015um
 paint metal1
-box 34.775um 6.725um 43.705um 7.015um
+box 34.955um 6.725um 43.885um 7.015um
 paint metal1
-box 2.570um 1.805um 19.550um 2.095um
+box 2.390um 1.805um 19.370um 2.095um
 paint metal1
-box 30.370um 1.805um 47.350um 2.095um
+box 30.550um 1.805um 47.530um 2.095um
 paint metal1
-box 12.280um 1.850um 12.480um 2.050um
+box 12.100um 1.850um 12.300um 2.050um
 paint via1
-box 12.635um 1.790um 12.835um 1.990um
+box 12.455um 1.790um 12.655um 1.990um
 paint via2
-box 12.235um 1.785um 12.880um 2.050um
+box 12.055um 1.785um 12.700um 2.050um
 paint metal2
-box 37.440um 1.850um 37.640um 2.050um
+box 37.620um 1.850um 37.820um 2.050um
 paint via1
-box 37.795um 1.790um 37.995um 1.990um
+box 37.975um 1.790um 38.175um 1.990um
 paint via2
-box 37.395um 1.785um 38.040um 2.050um
+box 37.575um 1.785um 38.220um 2.050um
 paint metal2
-box 2.995um 0.450um 46.925um 0.650um
+box 2.815um 0.450um 47.105um 0.650um
 paint metal2
-box 14.015um 0.860um 29.185um 1.060um
+box 14.015um 0.860um 29.365um 1.060um
 paint metal2
-box 20.225um 1.270um 24.595um 1.470um
+box 20.045um 1.270um 24.415um 1.470um
 paint metal2
-box 25.325um 1.270um 29.695um 1.470um
+box 25.505um 1.270um 29.875um 1.470um
 paint metal2
-box 6.455um 5.770um 14.905um 5.970um
+box 6.275um 5.770um 14.725um 5.970um
 paint metal2
-box 33.995um 5.770um 43.465um 5.970um
+box 34.175um 5.770um 43.645um 5.970um
 paint metal2
-box 5.245um 6.220um 24.595um 6.420um
+box 5.065um 6.220um 24.415um 6.420um
 paint metal2
-box 5.210um 6.175um 5.570um 6.465um
+box 5.030um 6.175um 5.390um 6.465um
 paint metal1
-box 5.290um 6.220um 5.490um 6.420um
+box 5.110um 6.220um 5.310um 6.420um
 paint via1
-box 25.325um 6.220um 44.675um 6.420um
+box 25.505um 6.220um 44.855um 6.420um
 paint metal2
-box 44.350um 6.175um 44.710um 6.465um
+box 44.530um 6.175um 44.890um 6.465um
 paint metal1
-box 44.430um 6.220um 44.630um 6.420um
+box 44.610um 6.220um 44.810um 6.420um
 paint via1
 box 7.820um 0.450um 8.020um 5.180um
 paint metal2
@@ -5586,21 +5586,21 @@ box 20.780um 6.725um 20.980um 7.445um
 paint metal2
 box 20.780um 6.770um 20.980um 6.970um
 paint via1
-box 1.675um 6.175um 2.100um 6.465um
+box 1.260um 6.175um 1.855um 6.465um
 paint metal1
-box 1.820um 6.220um 2.020um 6.420um
+box 1.340um 6.220um 1.540um 6.420um
 paint via1
-box 1.820um 3.635um 2.020um 6.465um
+box 1.340um 3.635um 1.540um 6.465um
 paint metal2
-box 1.820um 3.680um 2.020um 3.880um
+box 1.340um 3.680um 1.540um 3.880um
 paint via1
-box 47.820um 6.175um 48.245um 6.465um
+box 48.065um 6.175um 48.660um 6.465um
 paint metal1
-box 47.900um 6.220um 48.100um 6.420um
+box 48.380um 6.220um 48.580um 6.420um
 paint via1
-box 47.900um 3.635um 48.100um 6.465um
+box 48.380um 3.635um 48.580um 6.465um
 paint metal2
-box 47.900um 3.680um 48.100um 3.880um
+box 48.380um 3.680um 48.580um 3.880um
 paint via1
 box 22.700um 1.850um 22.900um 2.050um
 paint via1

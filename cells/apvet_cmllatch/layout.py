@@ -1,6 +1,6 @@
-from apvet.blocks import (ACTIV_SPACE, CONTACT_TO_ACTIV, METAL1_SPACE, METAL2_SPACE,
-                          POLY_ENCLOSURE, POLY_TO_ACTIV, PSD_TO_CHANNEL, VIA_METAL2,
-                          VIA_PAD_LONG, column, nmos_strip, strip_width, via1_pad)
+from apvet.blocks import (ACTIV_SPACE, BETWEEN, CONTACT_TO_ACTIV, METAL1_SPACE,
+                          METAL2_SPACE, POLY_ENCLOSURE, POLY_TO_ACTIV, PSD_TO_CHANNEL,
+                          VIA_METAL2, VIA_PAD_LONG, column, nmos_strip, strip_width, via1_pad)
 from apvet.cml import sizes
 from apvet.magic import (CONTACT, RING_WIDTH, VIA_CUT, METAL_ENCLOSURE, Box, Script,
                          block_frame, rail_via_x, snap, upper_ring, vss_strap)
@@ -83,7 +83,8 @@ def gate_bus(script, gates, y):
     return x0, x1
 
 
-def build(template, sites=None):
+def build(template, sites=None, storage_spacing=None):
+    spacing = template.storage_pair_spacing if storage_spacing is None else storage_spacing
     entry = template.cell(CELL)
     sites = entry.sites if sites is None else sites
     width = template.snap(sites * template.site_width)
@@ -100,6 +101,16 @@ def build(template, sites=None):
     load_w = snap(found.load_w * 1e6)
     load_l = snap(found.load_l * 1e6)
 
+    # the data pair and the keeper each hold a QB drain and a Q drain either side of their
+    # middle source column, which is widened so those two drains are exactly spacing apart
+    if not template.on_grid(spacing):
+        raise ValueError(f"storage spacing {spacing} um is off the {template.grid} um grid")
+    middle = snap(spacing - 2 * pair_l)
+    if middle < BETWEEN - 1e-9:
+        raise ValueError(f"storage spacing {spacing} um leaves no room for the middle contacts")
+    pair = found.pair_fingers
+    kept = found.keeper_fingers
+
     script = Script(CELL, f"cells/{CELL}/layout.py")
     index = {name: number for number, name in enumerate(PORTS, start=1)}
     hole = block_frame(script, template, width, bias_index=index["VBN"], bias_direction="input",
@@ -113,9 +124,10 @@ def build(template, sites=None):
     if gate_top > hole.y1 - POLY_TO_ACTIV + 1e-9:
         raise ValueError(f"fingers of {finger} um leave no room for the lower gate contacts")
 
-    data_width = strip_width([pair_l] * (2 * found.pair_fingers))
-    data = nmos_strip(script, snap(centre - data_width / 2), bottom, finger,
-                      [pair_l] * (2 * found.pair_fingers), gate_top)
+    data_lengths = [pair_l] * (2 * pair)
+    data_width = strip_width(data_lengths, {pair: middle})
+    data = nmos_strip(script, snap(centre - data_width / 2), bottom, finger, data_lengths,
+                      gate_top, wide={pair: middle})
     tail_width = strip_width([tail_l] * half_tail)
     left_x1 = snap(data.x0 - ACTIV_SPACE)
     if left_x1 - tail_width < hole.x0 + ACTIV_SPACE - 1e-9:
@@ -141,9 +153,10 @@ def build(template, sites=None):
     if upper_bottom - PSD_TO_CHANNEL < upper.y0 - 1e-9:
         raise ValueError("the upper strip comes too close to its guard ring")
 
-    keeper_width = strip_width([pair_l] * (2 * found.keeper_fingers))
+    keeper_lengths = [pair_l] * (2 * kept)
+    keeper_width = strip_width(keeper_lengths, {kept: middle})
     keeper = nmos_strip(script, snap(centre - keeper_width / 2), upper_bottom, finger,
-                        [pair_l] * (2 * found.keeper_fingers), upper_gate_top)
+                        keeper_lengths, upper_gate_top, wide={kept: middle})
     clock_width = strip_width([pair_l] * found.clock_fingers)
     clock_x1 = snap(keeper.x0 - ACTIV_SPACE)
     clocks = [nmos_strip(script, snap(clock_x1 - clock_width), upper_bottom, finger,
@@ -167,10 +180,8 @@ def build(template, sites=None):
     out_heads = {"QB": load_heads[0][1], "Q": load_heads[1][0]}
 
     # column nets
-    pair = found.pair_fingers
     data_nets = [("SD" if (i - pair) % 2 == 0 else ("QB" if i < pair else "Q"))
                  for i in range(len(data.columns))]
-    kept = found.keeper_fingers
     keeper_nets = [("SK" if (i - kept) % 2 == 0 else ("QB" if i < kept else "Q"))
                    for i in range(len(keeper.columns))]
     count = len(clocks[0].columns)

@@ -1,0 +1,100 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+from layouts import KIT_CELLS
+
+from apvet.netlist import NetlistError, extract, read_gds, schematic_names
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+LVS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+KIT_CDL = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+LATCH = "apvet_latchp_1"
+LATCH_GDS = ROOT / "build" / "gds" / f"{LATCH}.gds"
+
+# slgcp_1 holds butted taps
+COMPARED = {
+    "sg13g2_dlhq_1": (KIT_CELLS, 18),
+    "sg13g2_slgcp_1": (KIT_CELLS, 22),
+    LATCH: (LATCH_GDS, 14),
+}
+
+
+@pytest.fixture(scope="module", params=list(COMPARED))
+def pdk_extraction(request, tmp_path_factory):
+    cell = request.param
+    gds = COMPARED[cell][0]
+    assert LVS.is_file(), f"no {LVS}"
+    assert gds.is_file(), f"no {gds}"
+    run_dir = tmp_path_factory.mktemp(cell)
+    result = subprocess.run(["python3", str(LVS), f"--layout={gds}", f"--topcell={cell}",
+                             f"--run_dir={run_dir}", "--net_only"],
+                            capture_output=True, text=True, cwd=run_dir)
+    # the deck names its netlist after the GDS, not the cell
+    written = list(run_dir.glob("*_extracted.cir"))
+    assert result.returncode == 0 and len(written) == 1, \
+        f"run_lvs.py wrote no netlist:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
+    reference = kdb.Netlist()
+    reference.read(str(written[0]), kdb.NetlistSpiceReader())
+    return cell, extract(read_gds(gds), cell), reference
+
+
+def mismatches(ours, reference):
+    for netlist in (ours, reference):
+        for device_class in netlist.each_device_class():
+            device_class.equal_parameters = (
+                kdb.EqualDeviceParameters(device_class.parameter_id("W"), 0.0005, 0.0)
+                + kdb.EqualDeviceParameters(device_class.parameter_id("L"), 0.0005, 0.0))
+    xref = kdb.NetlistCrossReference()
+    kdb.NetlistComparer().compare(ours, reference, xref)
+    found = []
+    for circuits in xref.each_circuit_pair():
+        if circuits.status() != kdb.NetlistCrossReference.Match:
+            found.append(f"circuit {circuits.first() and circuits.first().name}: {circuits.status()}")
+        for pair in [*xref.each_net_pair(circuits), *xref.each_device_pair(circuits)]:
+            if pair.status() != kdb.NetlistCrossReference.Match:
+                names = [item.expanded_name() if item else None for item in (pair.first(), pair.second())]
+                found.append(f"{names[0]} / {names[1]}: {pair.status()}")
+    return found
+
+
+def test_matches_the_pdk_extraction(pdk_extraction):
+    cell, extraction, reference = pdk_extraction
+    assert reference.circuit_by_name(cell) is not None
+    assert mismatches(extraction.l2n.netlist(), reference) == []
+
+
+def test_device_count(pdk_extraction):
+    cell, extraction, reference = pdk_extraction
+    count = COMPARED[cell][1]
+    assert len(list(extraction.circuit.each_device())) == count
+    assert len(list(reference.circuit_by_name(cell).each_device())) == count
+
+
+@pytest.mark.parametrize("path", [CASES / "nothing_here.gds", CASES / "garbled.gds",
+                                  CASES / "no_top_cell.gds"], ids=["missing", "garbled", "no_top"])
+def test_unreadable_gds(path):
+    with pytest.raises(NetlistError, match=re.escape(str(path))):
+        read_gds(path)
+
+
+@pytest.fixture(scope="module")
+def latch():
+    assert LATCH_GDS.is_file(), f"no {LATCH_GDS}"
+    return extract(read_gds(LATCH_GDS), LATCH)
+
+
+def test_missing_schematic(latch):
+    path = CASES / "nothing_here.cdl"
+    with pytest.raises(NetlistError, match=re.escape(str(path))):
+        schematic_names(latch, path)
+
+
+def test_schematic_without_the_cell(latch):
+    assert KIT_CDL.is_file(), f"no {KIT_CDL}"
+    with pytest.raises(NetlistError, match=re.escape(f"{KIT_CDL}: no subcircuit {LATCH}")):
+        schematic_names(latch, KIT_CDL)

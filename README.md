@@ -17,14 +17,22 @@ standard cells in ordinary rows.
 | apvet_cmllatch | MOS CML D latch with rppd loads, a 200 uA tail biased over VBN | drawn, DRC, LVS, extraction, LEF and logic clean in `signoff` at both corners, on its own bias cell; every row of the cml benches met at both corners; described in `doc/cml.rst` |
 | apvet_cmlrow | apvet_cmlbias and two apvet_cmllatch abutted, for sign-off of the junctions and the shared VBN track | merged from the blocks' GDS; DRC, LVS and logic clean in `signoff` at both corners |
 
+The hardening deck, `apvet.harden`, finds the storage loops of every cell from
+its layout and checks HARD.SN: two storage nodes of one loop never have
+same-type diffusion closer than the template's 1.00 um. It runs on
+`build/slice/slice.gds`, every template cell placed as the template lays out a
+slice, and there the `harden_sn` row of `signoff` must read 0 findings.
+`doc/hardening.rst` describes the deck and reports it on the PDK's latch and
+clock-gate cells.
+
 `block/` holds slice_column, a divide-by-four and 4:1 serialiser column that
 uses every row cell, placed and routed by OpenROAD-flow-scripts on the PDK's
 platform. Every other cell, deck, bench and planted fault of the plan is listed
 in `signoff/pending` with the reason it is open. `doc/cells.rst` describes the
 row cells, `doc/cml.rst` the CML sizing, bias and latch, `doc/slice_template.rst` the
 template they are drawn on,
-`doc/routed_block.rst` the block, and `doc/design_review.rst` the review
-findings and how each is covered.
+`doc/routed_block.rst` the block, `doc/hardening.rst` the hardening deck, and
+`doc/design_review.rst` the review findings and how each is covered.
 
 ## Setting up
 
@@ -56,11 +64,15 @@ Every stage writes only below `build/`:
 | `make cml` | `build/cml/ucox.toml`, the uCox and threshold of `benches/ucox.sp` at each corner, and `build/cml/cml_sizes.sp`, the CML sizes of `apvet.cml` as ngspice parameters for the benches |
 | `make layout` | `build/tcl/CELL.tcl`, from `cells/CELL/layout.py` |
 | `make draw` | `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/mag/CELL.mag`, one Magic process and run folder (`build/magic/CELL`) for each cell, and the GDS of each array cell (`apvet.cli array`), merged from the blocks' GDS |
+| `make slice` | `build/slice/slice.gds`, the merged slice of `apvet.slice` |
 | `make extract` | `build/extracted/CELL.spice`, from `signoff extract` |
 | `make lib` | `build/lib/apvet_typ_1p20V_25C.lib` and `build/lib/apvet_slow_1p08V_125C.lib`, from `apvet.characterise`, one worker and run folder (`build/characterise/CORNER/CELL`) for each cell and corner |
 | `make verilog` | `build/verilog/CELL.v`, the behavioural model with a specify block read from the typical Liberty |
 | `make block` | `build/block/6_final.odb` and `build/block/6_final.gds`, slice_column through OpenROAD-flow-scripts, whose own folders are below `build/block` |
 | `make datasheets` | `build/datasheets/CELL.png`, the layout picture, and the datasheet page from `lib/` |
+| `make harden` | `build/harden/slice/harden.lyrdb` and `harden.txt`, the hardening deck on the merged slice; fails on a finding |
+| `make harden-kit` | `build/harden/kit/`, the hardening deck on the PDK's latch and clock-gate cells, read in place |
+| `make harden-time` | the wall times of the hardening deck and of the PDK's `run_drc.py` on the merged slice, and their ratio |
 | `make kit-check` | `build/kit_check/kit_dlhq.out`, the PDK's sg13g2_dlhq_1 simulated at the datasheet's index point |
 | `make setup-slew` | `build/setup_slew/setup_slew.out`, the setup experiment of `benches/setup_slew.sp` |
 
