@@ -427,7 +427,10 @@ Measured
 ~~~~~~~~
 
 The figures below are from ``signoff run signoff/apvet.toml`` on the extracted
-netlists, in ``.ci/run`` on a clean clone of commit 066651c, at both corners.
+netlists, in ``.ci/run`` on a clean clone of commit 39227ec, at both corners.
+That commit widened the middle source columns of the data pair and the keeper.
+Against the narrow columns (commit 066651c) the delays fell by up to 0.4 ps,
+and every other figure of the table reads as before.
 The chapter's figures are for 0.18 um CMOS and are context only.
 
 .. list-table:: apvet_cmllatch, extracted
@@ -459,12 +462,12 @@ The chapter's figures are for 0.18 um CMOS and are context only.
      - yes
      - must
    * - CLK to Q (ps)
-     - 162.8
-     - 175.8
+     - 162.7
+     - 175.7
      - printed
    * - D to Q (ps)
-     - 108.9
-     - 122.3
+     - 108.6
+     - 121.9
      - printed
    * - Highest toggle rate of the divide-by-two, clocking the next (GHz)
      - 2.31

@@ -167,17 +167,18 @@ further than the template's tap pitch from the last tap.
 Each cell's outline (189/4) must be the template's width and height, or the
 merge fails.
 The slice passes the PDK's DRC (``run_drc.py --no_density``) with no
-violation, in the run of ``make harden-time`` named in the README.
+violation, in ``make harden-time`` at commit 39227ec.
 
 PDK cells
 ---------
 
 HARD.SN on the PDK's latch and clock-gate cells, with net names from the PDK's
-CDL.
+CDL, from ``make harden-kit`` at commit 39227ec.
 The rule is the project's, not the PDK's, so these findings are reported and
 not required to be zero.
+Each cell has one storage loop of two nets, so each has one pair.
 
-.. list-table:: ``make harden-kit``
+.. list-table:: ``make harden-kit``, commit 39227ec
    :header-rows: 1
    :widths: 25 25 25 10 15
 

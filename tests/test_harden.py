@@ -1,8 +1,11 @@
+import contextlib
+import io
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as kdb
 import klayout.rdb as rdb
@@ -180,6 +183,14 @@ def slice_of(tmp_path, members, name="nokit_slice"):
 
 
 def deck(*args):
+    """The deck's command line, run in this process."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = harden.main([str(arg) for arg in args])
+    return SimpleNamespace(returncode=code, stdout=out.getvalue(), stderr=err.getvalue())
+
+
+def deck_process(*args):
     return subprocess.run([sys.executable, "-m", "apvet.harden", *map(str, args)], cwd=ROOT,
                           capture_output=True, text=True)
 
@@ -187,7 +198,7 @@ def deck(*args):
 def test_markers_at_every_placement(tmp_path):
     pair = cross_coupled(tmp_path / "pair.gds", 0.8, 0.9)
     gds = slice_of(tmp_path, [(pair, "nokit_pair", 0), (pair, "nokit_pair", 10)])
-    run = deck(gds, "--template", pair_template(tmp_path), "--out", tmp_path / "out")
+    run = deck_process(gds, "--template", pair_template(tmp_path), "--out", tmp_path / "out")
     assert run.returncode == 1, run.stderr
     assert "sn_findings = 1" in run.stdout
 
@@ -257,7 +268,7 @@ def test_slice_errors(tmp_path, problem, message):
 ])
 def test_unreadable_input(tmp_path, case, message):
     path = CASES / case
-    run = deck(path, "--out", tmp_path / "out", "--count")
+    run = deck_process(path, "--out", tmp_path / "out", "--count")
     assert run.returncode == 2
     assert message in run.stderr and case in run.stderr
     assert "sn_findings" not in run.stdout

@@ -24,23 +24,36 @@ COMPARED = {
 }
 
 
-@pytest.fixture(scope="module", params=list(COMPARED))
-def pdk_extraction(request, tmp_path_factory):
+@pytest.fixture(scope="module")
+def pdk_netlists(tmp_path_factory):
+    # the three runs go side by side, one run folder each
+    assert LVS.is_file(), f"no {LVS}"
+    runs = {}
+    for cell, (gds, _) in COMPARED.items():
+        assert gds.is_file(), f"no {gds}"
+        run_dir = tmp_path_factory.mktemp(cell)
+        runs[cell] = run_dir, subprocess.Popen(
+            ["python3", str(LVS), f"--layout={gds}", f"--topcell={cell}", f"--run_dir={run_dir}",
+             "--net_only"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+            cwd=run_dir)
+
+    references = {}
+    for cell, (run_dir, process) in runs.items():
+        output, _ = process.communicate()
+        # the deck names its netlist after the GDS, not the cell
+        written = list(run_dir.glob("*_extracted.cir"))
+        assert process.returncode == 0 and len(written) == 1, \
+            f"run_lvs.py wrote no netlist for {cell}:\n{output[-2000:]}"
+        references[cell] = kdb.Netlist()
+        references[cell].read(str(written[0]), kdb.NetlistSpiceReader())
+    return references
+
+
+@pytest.fixture(params=list(COMPARED))
+def pdk_extraction(request, pdk_netlists):
     cell = request.param
     gds = COMPARED[cell][0]
-    assert LVS.is_file(), f"no {LVS}"
-    assert gds.is_file(), f"no {gds}"
-    run_dir = tmp_path_factory.mktemp(cell)
-    result = subprocess.run(["python3", str(LVS), f"--layout={gds}", f"--topcell={cell}",
-                             f"--run_dir={run_dir}", "--net_only"],
-                            capture_output=True, text=True, cwd=run_dir)
-    # the deck names its netlist after the GDS, not the cell
-    written = list(run_dir.glob("*_extracted.cir"))
-    assert result.returncode == 0 and len(written) == 1, \
-        f"run_lvs.py wrote no netlist:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
-    reference = kdb.Netlist()
-    reference.read(str(written[0]), kdb.NetlistSpiceReader())
-    return cell, extract(read_gds(gds), cell), reference
+    return cell, extract(read_gds(gds), cell), pdk_netlists[cell]
 
 
 def mismatches(ours, reference):

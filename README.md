@@ -114,6 +114,20 @@ side state that lets them through, and each table entry is the slowest of them.
 The S arcs are split by their `when` (A0 low and A1 high, S to X rising with S;
 A0 high and A1 low, falling).
 
+## Benchmarks
+
+The hardening deck against the PDK's DRC deck on the same merged slice
+(`build/slice/slice.gds`, seven placed cells), one after the other in one run
+of `make harden-time` at commit 39227ec, on a machine of 8 cores with no other
+load. The PDK's deck runs as one process (`run_drc.py --mp=1 --no_density`),
+as the hardening deck does.
+
+| deck | wall time |
+|---|---|
+| `apvet.harden` (extraction of six cells, storage loops, HARD.SN, report and markers) | 1.51 s |
+| `run_drc.py` (every rule of the PDK's deck but density; no violation) | 41.65 s |
+| ratio | 0.036 |
+
 ## Continuous integration
 
 `.ci/run` checks that the tools are on the machine, installs GNU time if it is
