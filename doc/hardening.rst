@@ -6,8 +6,8 @@ cell that the PDK's DRC and LVS decks cannot see.
 This release checks one rule, HARD.SN.
 Two storage nodes of one storage loop must not have diffusions of the same type
 closer than the template's storage-pair spacing, 1.00 um.
-A particle strike that collects charge on both nodes of a loop at once can flip
-it where a strike on one node alone cannot, so the nodes are kept apart.
+The rule keeps the nodes that hold one stored state apart, so that one particle
+track is less likely to collect charge on two of them.
 
 The deck is ``apvet.harden``.
 It finds the storage nodes from the layout itself, so it runs on the PDK's

@@ -343,3 +343,10 @@ def test_crash_is_not_a_finding(monkeypatch, tmp_path):
         raise ZeroDivisionError("planted")
     monkeypatch.setattr(harden, "run", broken)
     assert harden.main([str(CASES / "garbled.gds"), "--out", str(tmp_path / "out")]) == 3
+
+
+def test_garbled_template(tmp_path):
+    run = deck(ROOT / "build" / "gds" / f"{LATCH}.gds", "--template",
+               CASES / "template_garbled.toml", "--out", tmp_path / "out")
+    assert run.returncode == 2
+    assert "template_garbled.toml" in run.stderr

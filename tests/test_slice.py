@@ -97,3 +97,17 @@ def test_outline_off_the_template(tmp_path):
     layout.write(str(path))
     with pytest.raises(SliceError, match="apvet_latchp_1's outline"):
         merge(load_template(), tmp_path / "gds")
+
+
+def test_garbled_cell_gds(tmp_path):
+    shutil.copytree(BUILT, tmp_path / "gds")
+    shutil.copy(ROOT / "tests" / "cases" / "garbled.gds", tmp_path / "gds" / "apvet_tap.gds")
+    with pytest.raises(SliceError, match="apvet_tap.gds: not a readable layout"):
+        merge(load_template(), tmp_path / "gds")
+
+
+def test_command_line_fails_on_a_missing_folder(tmp_path, capsys):
+    from apvet.slice import main
+    assert main(["--gds-dir", str(tmp_path / "none"), "--out", str(tmp_path / "slice.gds")]) == 1
+    assert "apvet.slice:" in capsys.readouterr().err
+    assert not (tmp_path / "slice.gds").exists()

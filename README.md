@@ -135,26 +135,28 @@ missing (the flow times its steps with it), installs the package, runs
 `make`, then `signoff run signoff/apvet.toml`, then `make test`, prints each
 stage's wall time and prints `signoff/pending`. It runs with an empty `HOME`.
 
-Stage times of `.ci/run` on a clean clone of commit 066651c, on a machine of
+Stage times of `.ci/run` on a clean clone of commit dbf9430, on a machine of
 8 cores limited to 2 with `taskset -c 0,1`:
 
 | stage | 2 cores |
 |---|---|
-| setup (pip) | 10 s |
-| build (6 cells: Tcl, Magic, extraction; the uCox fit; Liberty of apvet_latchp_1, apvet_clkgate_1 and apvet_clkmux2_1 at both corners; slice_column through the flow; the CML row) | 1232 s |
-| signoff run, whole, with one planted fault | 549 s |
-| tests | 299 s |
-| total | 2090 s |
+| setup (pip) | 12 s |
+| build (6 cells: Tcl, Magic, extraction; the uCox fit; Liberty of apvet_latchp_1, apvet_clkgate_1 and apvet_clkmux2_1 at both corners; slice_column through the flow; the CML row; the merged slice) | 1338 s |
+| signoff run, whole, with two planted faults | 575 s |
+| tests (449, and 3 listed misses) | 211 s |
+| total | 2136 s |
 
 Nearly all of the build is the characterisation, one worker a cell and corner.
-In the same run the transients at the typical and the slow corner number 1,218
-and 1,234 for apvet_latchp_1, 1,361 and 1,390 for apvet_clkgate_1 and 337 each
-for apvet_clkmux2_1, as at commit 210f4fb, where the build took 856 s on 2
-cores.
+At commit 066651c, whose build took 1232 s on 2 cores, the transients at the
+typical and the slow corner numbered 1,218 and 1,234 for apvet_latchp_1, 1,361
+and 1,390 for apvet_clkgate_1 and 337 each for apvet_clkmux2_1, as at commit
+210f4fb, where the build took 856 s on 2 cores.
 The flow of slice_column runs beside the characterisation, and alone took 84 s
 on 2 cores at commit 210f4fb against the plan's budget of 6 minutes.
-The tests include one run of the PDK's DRC deck on apvet_cmlbias between PDK
-cells, about 90 s of the 126 s.
+In `pytest --durations` on the same clone, limited to 2 cores, one run of the
+PDK's DRC deck on both CML blocks between PDK cells took 121 s of the 221 s,
+and the PDK's LVS extraction of three cells for the netlist tests, the three
+side by side, 15 s.
 
 The plan's budget for the whole signoff run on 2 cores is 30 minutes, and for
 Magic layout and LEF of 11 cells 2 minutes.
