@@ -1,6 +1,5 @@
 import argparse
 import itertools
-import re
 import sys
 import traceback
 from dataclasses import dataclass
@@ -143,21 +142,6 @@ class Result:
         return [pair for pair in self.pairs if pair.spacing < self.limit - 1e-9]
 
 
-def schematic_of(cell, schematics):
-    """The first netlist that holds a subcircuit of the cell, or None."""
-    pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s", re.I | re.M)
-    for path in schematics:
-        try:
-            text = Path(path).read_text()
-        except OSError as error:
-            raise DeckError(f"{path}: cannot read ({error.strerror})") from None
-        except UnicodeDecodeError:
-            raise DeckError(f"{path}: not a text netlist") from None
-        if pattern.search(text):
-            return path
-    return None
-
-
 def run(path, template, library_cells=None, schematics=(), against=None):
     """HARD.SN on a GDS.
 
@@ -166,9 +150,10 @@ def run(path, template, library_cells=None, schematics=(), against=None):
     """
     layout = read_gds(path)
     checked = targets(layout, template, library_cells)
+    schematics = [read_netlist(schematic) for schematic in schematics]
     extracted = {}
     if against is not None:
-        netlist, _ = read_netlist(against)
+        netlist = read_netlist(against).netlist
         extracted = {circuit.name.lower(): netlist for circuit in netlist.each_circuit()}
         names = {target.name.lower() for target in checked}
         missing = sorted(set(extracted) - names)
@@ -183,7 +168,7 @@ def run(path, template, library_cells=None, schematics=(), against=None):
             if not matched:
                 raise DeckError(f"{target.name} in {path} does not match {against}; the GDS is "
                                 "not the layout that was extracted")
-        schematic = schematic_of(target.name, schematics)
+        schematic = next((each for each in schematics if each.holds(target.name)), None)
         if schematic is not None:
             extraction.names = schematic_names(extraction, schematic)
         pairs.extend(storage_pairs(extraction, target.sequential))

@@ -214,6 +214,16 @@ class _ModelCalls(kdb.NetlistSpiceReaderDelegate):
         return super().element(circuit, element, name, model, value, nets, params)
 
 
+@dataclass
+class NetlistFile:
+    path: object
+    netlist: kdb.Netlist
+    text: str
+
+    def holds(self, cell):
+        return self.netlist.circuit_by_name(cell) is not None
+
+
 def read_netlist(path):
     """A SPICE or CDL netlist, with X calls of the PDK's MOS models read as devices."""
     netlist = kdb.Netlist()
@@ -222,7 +232,7 @@ def read_netlist(path):
         text = open(path).read()
     except (RuntimeError, OSError, UnicodeDecodeError) as error:
         raise NetlistError(f"{path}: not a readable netlist ({str(error).split(' (')[0]})")
-    return netlist, text
+    return NetlistFile(path, netlist, text)
 
 
 def compare(extraction, netlist):
@@ -254,19 +264,18 @@ def compare(extraction, netlist):
     return False, []
 
 
-def schematic_names(extraction, path):
-    """Each layout net's name in a schematic netlist, for the nets that a compare pairs.
+def schematic_names(extraction, schematic):
+    """Each layout net's name in a schematic (a NetlistFile), for the nets a compare pairs.
 
     A net that the compare leaves unpaired keeps its own name.
     """
-    schematic, text = read_netlist(path)
+    if not schematic.holds(extraction.cell):
+        raise NetlistError(f"{schematic.path}: no subcircuit {extraction.cell}")
     # the SPICE reader upper-cases every name, so the subcircuit gives back its own spelling
-    block = re.search(rf"^\.subckt\s+{re.escape(extraction.cell)}\s.*?^\.ends", text,
+    block = re.search(rf"^\.subckt\s+{re.escape(extraction.cell)}\s.*?^\.ends", schematic.text,
                       re.I | re.M | re.S)
     spelling = {}
     for word in re.findall(r"[^\s=()]+", block.group(0) if block else ""):
         spelling.setdefault(word.upper(), word)
-    if schematic.circuit_by_name(extraction.cell) is None:
-        raise NetlistError(f"{path}: no subcircuit {extraction.cell}")
-    _, pairs = compare(extraction, schematic)
+    _, pairs = compare(extraction, schematic.netlist)
     return {own: spelling.get(name, name) for own, name in pairs}

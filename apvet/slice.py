@@ -37,19 +37,16 @@ def placements(template):
     placed.append((tap.name, 0.0, y))
     x = tap.width
     last_tap = 0.0
-    for entry in row + [None]:
-        width = tap.width if entry is None else entry.width
-        if entry is not None and x + width - last_tap > template.tap_max_pitch + 1e-9:
+    for entry in row:
+        if entry.width + 2 * tap.width > template.tap_max_pitch + 1e-9:
+            raise SliceError(f"{entry.name} is wider than the tap pitch allows")
+        if x + entry.width - last_tap > template.tap_max_pitch + 1e-9:
             placed.append((tap.name, x, y))
             last_tap = x
             x = template.snap(x + tap.width)
-        if entry is None:
-            placed.append((tap.name, x, y))
-        else:
-            if entry.width + 2 * tap.width > template.tap_max_pitch + 1e-9:
-                raise SliceError(f"{entry.name} is wider than the tap pitch allows")
-            placed.append((entry.name, x, y))
-            x = template.snap(x + entry.width)
+        placed.append((entry.name, x, y))
+        x = template.snap(x + entry.width)
+    placed.append((tap.name, x, y))
     return placed
 
 

@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -27,6 +28,7 @@ LAYERS = {"activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0), "meta
 CONDUCTORS = ("diffusion", "poly", "metal1", "metal2", "metal3")
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 BOUNDARY = (189, 4)
+CASES = Path(__file__).parent / "cases"
 
 
 def region(layout, cell, layer):
@@ -123,3 +125,15 @@ def pdk_drc(path, top, run_dir):
         database.load(str(report))
         violations += database.num_items()
     return violations, result
+
+
+def unreadable_gds(folder, case):
+    """A GDS that no reader may accept: missing, garbled (a text file) or with no top cell."""
+    path = Path(folder) / f"{case}.gds"
+    if case == "garbled":
+        shutil.copyfile(CASES / "picture_garbled_gds.txt", path)
+    elif case == "no_top_cell":
+        kdb.Layout().write(str(path))
+    elif case != "missing":
+        raise ValueError(f"no unreadable case {case}")
+    return path

@@ -91,7 +91,7 @@ def test_diode_is_no_storage():
 # a master-slave flip-flop couples its two loops through a transmission gate, which joins
 # their channel groups into one; read from the PDK's CDL
 def kit_schematic(cell):
-    netlist, _ = read_netlist(KIT_CDL)
+    netlist = read_netlist(KIT_CDL).netlist
     circuit = netlist.circuit_by_name(cell)
     return [(device.expanded_name(), device.device_class().name,
              *(device.net_for_terminal(name).name.lower() for name in ("S", "G", "D")))
@@ -125,7 +125,7 @@ def kit():
 ])
 def test_kit_loops(kit, cell, nodes):
     extraction = extract(kit, cell)
-    extraction.names = schematic_names(extraction, KIT_CDL)
+    extraction.names = schematic_names(extraction, read_netlist(KIT_CDL))
     assert [set(loop.nodes) for loop in storage_loops(devices(extraction))] == [nodes]
 
 
@@ -135,7 +135,7 @@ def test_kit_mux_has_no_loop(kit):
 
 def test_latch_loop():
     extraction = extract(read_gds(LATCH_GDS), LATCH)
-    extraction.names = schematic_names(extraction, LATCH_CDL)
+    extraction.names = schematic_names(extraction, read_netlist(LATCH_CDL))
     assert [set(loop.nodes) for loop in storage_loops(devices(extraction))] == [{"store", "store_n"}]
 
 

@@ -1,4 +1,5 @@
 import contextlib
+import importlib.util
 import io
 import re
 import shutil
@@ -10,6 +11,7 @@ from types import SimpleNamespace
 import klayout.db as kdb
 import klayout.rdb as rdb
 import pytest
+from layouts import unreadable_gds
 
 from apvet import cli, harden
 from apvet.netlist import extract, read_gds
@@ -29,9 +31,8 @@ METAL1_TEXT = (8, 25)
 
 def draw_latch(folder, generator_path, spacing=None):
     """apvet_latchp_1 through Magic from the given generator, at a storage spacing."""
-    spec = __import__("importlib.util").util.spec_from_file_location("latch_generator",
-                                                                     generator_path)
-    module = __import__("importlib.util").util.module_from_spec(spec)
+    spec = importlib.util.spec_from_file_location("latch_generator", generator_path)
+    module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     script = module.build(load_template(), spacing)
     (folder / "tcl").mkdir(parents=True, exist_ok=True)
@@ -262,15 +263,15 @@ def test_slice_errors(tmp_path, problem, message):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("missing.gds", "missing.gds"),
-    ("garbled.gds", "not a readable layout"),
-    ("no_top_cell.gds", "no top cell"),
+    ("missing", "not a readable layout"),
+    ("garbled", "not a readable layout"),
+    ("no_top_cell", "no top cell"),
 ])
 def test_unreadable_input(tmp_path, case, message):
-    path = CASES / case
+    path = unreadable_gds(tmp_path, case)
     run = deck_process(path, "--out", tmp_path / "out", "--count")
     assert run.returncode == 2
-    assert message in run.stderr and case in run.stderr
+    assert message in run.stderr and path.name in run.stderr
     assert "sn_findings" not in run.stdout
 
 
@@ -335,14 +336,15 @@ def test_binary_schematic_is_an_input_error(tmp_path):
     run = deck(ROOT / "build" / "gds" / f"{LATCH}.gds", "--schematic",
                ROOT / "build" / "gds" / "apvet_tap.gds", "--out", tmp_path / "out", "--count")
     assert run.returncode == 2
-    assert "not a text netlist" in run.stderr
+    assert "apvet_tap.gds: not a readable netlist" in run.stderr
 
 
 def test_crash_is_not_a_finding(monkeypatch, tmp_path):
     def broken(*args):
         raise ZeroDivisionError("planted")
     monkeypatch.setattr(harden, "run", broken)
-    assert harden.main([str(CASES / "garbled.gds"), "--out", str(tmp_path / "out")]) == 3
+    assert harden.main([str(unreadable_gds(tmp_path, "garbled")), "--out",
+                        str(tmp_path / "out")]) == 3
 
 
 def test_garbled_template(tmp_path):

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-from layouts import KIT_CELLS
+from layouts import KIT_CELLS, unreadable_gds
 
-from apvet.netlist import NetlistError, extract, read_gds, schematic_names
+from apvet.netlist import NetlistError, extract, read_gds, read_netlist, schematic_names
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -88,9 +88,9 @@ def test_device_count(pdk_extraction):
     assert len(list(reference.circuit_by_name(cell).each_device())) == count
 
 
-@pytest.mark.parametrize("path", [CASES / "nothing_here.gds", CASES / "garbled.gds",
-                                  CASES / "no_top_cell.gds"], ids=["missing", "garbled", "no_top"])
-def test_unreadable_gds(path):
+@pytest.mark.parametrize("case", ["missing", "garbled", "no_top_cell"])
+def test_unreadable_gds(tmp_path, case):
+    path = unreadable_gds(tmp_path, case)
     with pytest.raises(NetlistError, match=re.escape(str(path))):
         read_gds(path)
 
@@ -104,10 +104,10 @@ def latch():
 def test_missing_schematic(latch):
     path = CASES / "nothing_here.cdl"
     with pytest.raises(NetlistError, match=re.escape(str(path))):
-        schematic_names(latch, path)
+        schematic_names(latch, read_netlist(path))
 
 
 def test_schematic_without_the_cell(latch):
     assert KIT_CDL.is_file(), f"no {KIT_CDL}"
     with pytest.raises(NetlistError, match=re.escape(f"{KIT_CDL}: no subcircuit {LATCH}")):
-        schematic_names(latch, KIT_CDL)
+        schematic_names(latch, read_netlist(KIT_CDL))

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+from layouts import unreadable_gds
 
 from apvet import harden
 from apvet.slice import TOP, SliceError, merge, placements
@@ -101,7 +102,7 @@ def test_outline_off_the_template(tmp_path):
 
 def test_garbled_cell_gds(tmp_path):
     shutil.copytree(BUILT, tmp_path / "gds")
-    shutil.copy(ROOT / "tests" / "cases" / "garbled.gds", tmp_path / "gds" / "apvet_tap.gds")
+    shutil.copy(unreadable_gds(tmp_path, "garbled"), tmp_path / "gds" / "apvet_tap.gds")
     with pytest.raises(SliceError, match="apvet_tap.gds: not a readable layout"):
         merge(load_template(), tmp_path / "gds")
 
