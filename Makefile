@@ -24,7 +24,7 @@ SLICE := build/slice/slice.gds
 SCHEMATICS := $(wildcard cells/*/*.cdl)
 results = $(TIMED:%=build/characterise/$(1)/%.json)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
-CML := build/cml/ucox.toml build/cml/cml_sizes.sp
+CML := build/cml/ucox.toml build/cml/fingers.toml build/cml/cml_sizes.sp
 LAYOUT := apvet/cli.py apvet/magic.py apvet/row.py apvet/template.py apvet/views/lef.py template/slice.toml
 CHARACTERISER := apvet/characterise.py apvet/ngspice.py apvet/measure.py signoff/apvet.limits.toml
 BLOCK_SOURCES := $(wildcard block/*) $(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/apvet_%.lib) \
@@ -55,14 +55,20 @@ build/cml/ucox.toml: benches/ucox.sp build/extracted/apvet_cmlbias.spice apvet/c
   signoff/apvet.limits.toml
 	$(PYTHON) -m apvet.cml ucox --out $@ --run-dir build/cml/ucox
 
-build/cml/cml_sizes.sp: benches/ucox.toml apvet/cml.py
+# the least pair that steers the steer row's share with vo across it at the slow corner, one
+# ngspice run a finger count
+build/cml/fingers.toml: benches/steer.sp benches/ucox.toml build/extracted/apvet_cmlbias.spice \
+  apvet/cml.py apvet/ngspice.py signoff/apvet.limits.toml
+	$(PYTHON) -m apvet.cml fingers --out $@ --run-dir build/cml/fingers
+
+build/cml/cml_sizes.sp: benches/ucox.toml benches/fingers.toml apvet/cml.py
 	$(PYTHON) -m apvet.cml params --out $@
 
 build/tcl/%.tcl: cells/$$*/layout.py $(LAYOUT)
 	$(PYTHON) -m apvet.cli layout $*
 
 # only the blocks take their sizes from apvet.cml
-$(BLOCKS:%=build/tcl/%.tcl): apvet/cml.py apvet/blocks.py benches/ucox.toml
+$(BLOCKS:%=build/tcl/%.tcl): apvet/cml.py apvet/blocks.py benches/ucox.toml benches/fingers.toml
 
 build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl $(LAYOUT)
 	$(PYTHON) -m apvet.cli draw $*

@@ -1,6 +1,6 @@
 * apvet_cmllatch: levels, current, hold margin and delays
 .include $ROOT/benches/cml_sizes.sp
-.param swing=0.25 edge=100p phase=1.5n
+.param swing={vo} edge=100p phase=1.5n
 
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
@@ -64,6 +64,8 @@ dc ipullq -200u 250u 1u
 meas dc hold_q_one find v(q) at=0
 meas dc hold_qb_one find v(qb) at=0
 meas dc flip_one when v(q)=v(qb)
+meas dc hold_tail_one find i(vlatch) at=0
+set hold_tail_one = "$&hold_tail_one"
 set hold_q_one = "$&hold_q_one"
 set hold_qb_one = "$&hold_qb_one"
 set flip_one = "$&flip_one"
@@ -73,11 +75,13 @@ dc ipullqb -200u 250u 1u
 meas dc hold_q_zero find v(q) at=0
 meas dc hold_qb_zero find v(qb) at=0
 meas dc flip_zero when v(qb)=v(q)
+meas dc hold_tail_zero find i(vlatch) at=0
 let hold_q = $hold_q_one - hold_q_zero
 let hold_qb = hold_qb_zero - $hold_qb_one
 let hold_swing_v = (hold_q + hold_qb)/2 - abs(hold_q - hold_qb)/2
 let hold_margin_ua = 1e6*(($flip_one + flip_zero)/2 - abs($flip_one - flip_zero)/2)
-print hold_swing_v hold_margin_ua
+let hold_tail_ua = 1e6*(($hold_tail_one + hold_tail_zero)/2 - abs($hold_tail_one - hold_tail_zero)/2)
+print hold_swing_v hold_margin_ua hold_tail_ua
 destroy all
 
 * delays at the zero crossings of the differential signals, the later of rise and fall

@@ -1,6 +1,6 @@
-* apvet_cmllatch: two latches as a divide-by-two, at 50 MHz and at their highest rate
+* apvet_cmllatch: two latches as a divide-by-two, at 50 MHz and at their highest rates
 .include $ROOT/benches/cml_sizes.sp
-.param swing=0.25
+.param swing={vo}
 .param div_period=20n div_edge=100p
 
 vdd vdd 0 {vdd}
@@ -65,25 +65,48 @@ let divide_50mhz = (toggles eq 8) and (alternations eq 7) and (weakest ge stated
 print divide_50mhz
 destroy all
 
-* toggle rate, bounds first and then five halvings
-* a trial divides when the half-rate part of the first slave's Q - QB reaches 0.1 V. Past the
-* toggle rate it falls to a few mV within one step of the search, but near the rate it is well
-* under the stated swing, so the figure is where the divider still divides, not where it
-* keeps its swing.
-set low_ghz = 1
-set high_ghz = 4
-set bracketed = 1
-foreach trial 1 2 3 4 5 6 7
+* toggle rates, both judged on every trial's transient
+* a trial divides when the half-rate part of the first slave's Q - QB reaches 0.1 V. It is
+* usable when it divides and Q and QB each swing at least vo peak to peak in every one of the
+* window's eight output periods. Near the toggle rate the divider still divides with well
+* under vo, so the two rates differ.
+* rates pass between trials as variables of six digits, so the bounds and the resolution are
+* kept to eighths of a GHz, which those digits hold exactly
+set low_ghz = 0.5
+set high_ghz = 4.5
+set resolution_ghz = 0.125
+set toggle_low = $low_ghz
+set toggle_high = $high_ghz
+set usable_low = $low_ghz
+set usable_high = $high_ghz
+set toggle_open = 1
+set usable_open = 1
+
+* the bounds are shared, and each later trial halves the wider open bracket. While the two
+* brackets are still one, a trial halves both, so nine trials after the bounds bring both to
+* the resolution even when the first one splits them.
+foreach trial 1 2 3 4 5 6 7 8 9 10 11
   if $trial eq 1
     set ghz = $low_ghz
   else
     if $trial eq 2
       set ghz = $high_ghz
     else
-      let middle = ($low_ghz + $high_ghz)/2
+      let toggle_width = $toggle_open*($toggle_high - $toggle_low)
+      let usable_width = $usable_open*($usable_high - $usable_low)
+      if (toggle_width le $resolution_ghz) and (usable_width le $resolution_ghz)
+        break
+      end
+      if toggle_width ge usable_width
+        let middle = ($toggle_low + $toggle_high)/2
+      else
+        let middle = ($usable_low + $usable_high)/2
+      end
       set ghz = "$&middle"
     end
   end
+
+  * clock and transient
   let period = 1e-9/$ghz
   * above 2.5 GHz the ramps shorten to a quarter period, so the clock still reaches both levels
   let clock_edge = period/4
@@ -102,40 +125,102 @@ foreach trial 1 2 3 4 5 6 7
   alterparam div_edge = $clock_edge
   reset
   tran $step $stop $settled $step
-  linearize v(slaveq) v(slaveqb)
+
+  * half-rate part of the first slave's Q - QB
+  * ngspice clips an index past the end of a vector with only a warning, and takes a condition
+  * that it cannot evaluate as false. A trial that lacks a waveform or the window's 16 clock
+  * periods of 32 samples, end point included, therefore ends both searches here.
+  linearize v(slaveq) v(slaveqb) v(high) v(low)
+  let n = 0
+  let n = length(v(slaveq) + v(slaveqb) + v(high) + v(low))
+  if n ne 513
+    echo "Error: toggle_ghz, usable_toggle_ghz: trial $trial has $&n of 513 samples"
+    set toggle_open = 0
+    set usable_open = 0
+    break
+  end
   let slave = v(slaveq) - v(slaveqb)
-  let n = length(slave)
   let x = slave[0,n-2]
   let angle = pi*$ghz*1e9*(time[0,n-2] - $settled)
   let amplitude = 2*sqrt(mean(x*cos(angle))^2 + mean(x*sin(angle))^2)
   let divides = amplitude ge 0.1
-  echo "toggle trial $trial at $ghz GHz: f/2 amplitude $&amplitude V"
+
+  * least swing of Q and QB over the output periods
+  let stated = v(high)[0] - v(low)[0]
+  let q = v(slaveq)
+  let qb = v(slaveqb)
+  let spans = vector(16)
+  let k = 0
+  repeat 8
+    let spans[2*k] = vecmax(q[64*k,64*k+63]) - vecmin(q[64*k,64*k+63])
+    let spans[2*k+1] = vecmax(qb[64*k,64*k+63]) - vecmin(qb[64*k,64*k+63])
+    let k = k + 1
+  end
+  let least = vecmin(spans)
+  let usable = divides and (least ge stated)
+  echo "trial $trial at $ghz GHz: f/2 amplitude $&amplitude V, least swing $&least V"
+
+  * bounds
   if $trial eq 1
     if divides eq 0
       echo "Error: toggle_ghz: the divider fails at the lower bound, $low_ghz GHz"
-      set bracketed = 0
-      break
+      set toggle_open = 0
+    end
+    if usable eq 0
+      echo "Error: usable_toggle_ghz: the outputs swing under vo at the lower bound, $low_ghz GHz"
+      set usable_open = 0
     end
   end
   if $trial eq 2
-    if divides eq 1
+    if ($toggle_open eq 1) and (divides eq 1)
       echo "Error: toggle_ghz: the divider still divides at the upper bound, $high_ghz GHz"
-      set bracketed = 0
-      break
+      set toggle_open = 0
+    end
+    if ($usable_open eq 1) and (usable eq 1)
+      echo "Error: usable_toggle_ghz: the outputs still swing vo at the upper bound, $high_ghz GHz"
+      set usable_open = 0
     end
   end
+
+  * brackets
   if $trial gt 2
-    if divides eq 1
-      set low_ghz = $ghz
-    else
-      set high_ghz = $ghz
+    if ($ghz gt $toggle_low) and ($ghz lt $toggle_high)
+      if divides eq 1
+        set toggle_low = $ghz
+      else
+        set toggle_high = $ghz
+      end
+    end
+    if ($ghz gt $usable_low) and ($ghz lt $usable_high)
+      if usable eq 1
+        set usable_low = $ghz
+      else
+        set usable_high = $ghz
+      end
     end
   end
   destroy all
+  if ($toggle_open eq 0) and ($usable_open eq 0)
+    break
+  end
 end
-if $bracketed eq 1
-  let toggle_ghz = $low_ghz
-  print toggle_ghz
+
+* figures, only from a bracket that reached the resolution
+if $toggle_open eq 1
+  if $toggle_high - $toggle_low le $resolution_ghz
+    let toggle_ghz = $toggle_low
+    print toggle_ghz
+  else
+    echo "Error: toggle_ghz: the search ends between $toggle_low and $toggle_high GHz"
+  end
+end
+if $usable_open eq 1
+  if $usable_high - $usable_low le $resolution_ghz
+    let usable_toggle_ghz = $usable_low
+    print usable_toggle_ghz
+  else
+    echo "Error: usable_toggle_ghz: the search ends between $usable_low and $usable_high GHz"
+  end
 end
 .endc
 .end

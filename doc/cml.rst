@@ -74,6 +74,9 @@ Sizes
 Every device is a whole number of 1.25 um fingers.
 Widths are computed with the lowest uCox of the two corners, which is the slow
 corner's at both lengths.
+One stated single-ended swing, vo = 0.33 V, sizes both the load and the data
+pair, and it is the least swing that the latch must keep at every corner,
+including ss at 125 C with rppd at its low spread (bcs).
 
 .. list-table:: Sizes from ``apvet.cml``
    :header-rows: 1
@@ -84,17 +87,19 @@ corner's at both lengths.
      - Computed
      - Drawn
    * - Data pair
-     - W = 2 IEE L / (uCox vo^2), L = 0.13 um, vo = 0.8 x 0.25 V
-     - 11.22 um
-     - 9 fingers, 11.25 um
+     - the least whole number of fingers, from W = 2 IEE L / (uCox vo^2) at
+       L = 0.13 um upwards, that steers 99% of the tail with vo across the
+       pair at the slow corner
+     - 4.12 um, 4 fingers
+     - 8 fingers, 10.00 um
    * - Keeper
      - twice the data pair
      -
-     - 18 fingers, 22.50 um
+     - 16 fingers, 20.00 um
    * - Clock pair
      - twice the data pair, L = 0.13 um
      -
-     - 18 fingers, 22.50 um
+     - 16 fingers, 20.00 um
    * - Tail unit
      - 10 uA at 0.16 V overdrive, L = 0.5 um
      - 2.27 um
@@ -108,21 +113,77 @@ corner's at both lengths.
      - 5 units
      - 5 units
    * - Load RL
-     - 0.33 V / IEE
-     - 1650 ohm
-     - rppd 0.50 x 2.975 um, 1651 ohm typical
+     - vo / (0.98 x 0.9 IEE) with rppd at bcs
+     - 1871 ohm at bcs
+     - rppd 0.50 x 3.79 um, 2065 ohm typical
 
-The load is sized for 0.33 V at the whole tail current, so that the stated
-0.25 V still holds with rppd at its low corner and with part of the current lost
-to the off clock device in hold.
-The rppd body length is computed from the PDK's own model of rppd, with the
-typical sheet resistance of 260 ohm/sq, the end resistance of 35 ohm um at each
-head, and the body widened by 6 nm in the subcircuit and by 6 nm more in its
-model card, and is rounded to the 5 nm grid.
-``tests/test_cml.py`` simulates the drawn body in the PDK's model at the
-typical spread and holds it to 1650 ohm within 0.5%.
-At the slow corner's wcs spread the same body reads about 1.8 kohm, and at bcs
-(234 ohm/sq) about 1.5 kohm.
+The load is sized so that the swing stays at vo whenever the bias and steer
+rows hold.
+The bias rows let the tail carry as little as 0.9 IEE (180 uA), and a pair that
+meets the steer row may leave 1% of the tail on its off side, so the two outputs
+part by at least 98% of it.
+The body length is computed from the PDK's own model of rppd at bcs, with a
+sheet resistance of 234 ohm/sq, the end resistance of 35 ohm um at each head,
+and the body widened by 6 nm in the subcircuit and by 6 nm more in its model
+card, and it is rounded up to the 5 nm grid, so the drawn body is never under
+1871 ohm at bcs.
+The rule RL = vo / IEE at bcs alone gives a 3.305 um body (1818 ohm typical),
+which on the schematic at ss, 1.08 V, 125 C with rppd at bcs swings 0.325 V
+tracking and 0.328 V in hold, under vo.
+``tests/test_cml.py`` simulates the drawn body in the PDK's model and holds it
+to 2065 ohm at the typical spread within 0.5%, and to at least 1871 ohm and
+within 0.5% of it at bcs.
+Note that rppd at bcs falls below 1871 ohm under about 23 C, so the margin at
+a cold corner with rppd at bcs rests on the swing rows' own margin.
+
+Velocity saturation is why the drawn pair is about 2.4 times the square law's
+width.
+At L = 0.13 um the on device's current grows less than quadratically with its
+overdrive, and the off device's drain sits one swing above the on device's,
+so a pair of the formula's width leaves several percent of the tail on its off
+side.
+``python -m apvet.cml fingers`` (``make cml``) runs ``benches/steer.sp`` once a
+finger count, from the formula's count upwards and at most 12 counts, at the
+slow corner, and stops at the first count that steers 99%.
+The keeper and the clock pair scale with each count, and the bench loads the
+pair with two rppd of the drawn body and the 20-unit tail on the extracted
+``apvet_cmlbias``.
+Each count tried is also run at the typical corner, for the record.
+The search writes ``build/cml/fingers.toml``, which ``make views`` copies to
+``benches/fingers.toml``, and the sizes read the committed copy, so a change of
+models shows as a rebuilt difference before it moves any layout.
+
+.. list-table:: Finger search (``benches/fingers.toml``), tail current steered with vo across the pair
+   :header-rows: 1
+
+   * - Pair fingers
+     - tt, 1.2 V, 25 C (%)
+     - ss, 1.08 V, 125 C (%)
+   * - 4
+     - 98.699
+     - 97.469
+   * - 5
+     - 99.144
+     - 98.174
+   * - 6
+     - 99.384
+     - 98.591
+   * - 7
+     - 99.527
+     - 98.856
+   * - 8
+     - 99.619
+     - 99.037
+
+The figures are those of ``make cml`` in ``.ci/run`` on a clean clone of commit
+COMMIT_RUN, whose ``[[rebuilt]]`` check holds the committed file to them.
+Only the slow corner decides, so 8 fingers are drawn, which is a ratio of 2.43
+to the formula's 4.12 um.
+The steer row holds at the locked corners only.
+At 125 C with the typical process the same pair steers 98.1 to 98.6%, because
+the on data device leaves saturation there, and at the slow corner its drain
+stands only about 22 mV above its saturation voltage (schematic runs of the
+review of the load, row L2 of ``doc/design_review.rst``).
 
 The tail unit runs at 4 uA/um, below the window of its fit.
 Against the fit's threshold its overdrive is 0.108 V (typical) and 0.142 V
@@ -134,12 +195,14 @@ Hand calculation
 
 The data pair at the slow corner's uCox:
 
-  W = 2 x 200 uA x 0.13 um / (115.89 uA/V2 x (0.20 V)^2)
-  = 52 uA um / 4.636 uA = 11.22 um,
+  W = 2 x 200 uA x 0.13 um / (115.89 uA/V2 x (0.33 V)^2)
+  = 52 uA um / 12.62 uA = 4.12 um,
 
-which rounds up to 9 fingers of 1.25 um (11.25 um).
+which is 4 fingers of 1.25 um, the search's first count.
 ``tests/test_cml.py`` repeats this point to 1 part in 10,000, so a factor of 2,
-a swing left unsquared (2.24 um) or IEE halved (5.61 um) fails.
+a swing left unsquared (1.36 um) or IEE halved (2.06 um) fails.
+The load at bcs is 0.33 V / (0.98 x 180 uA) = 1871 ohm, repeated in the same
+file.
 The same file forces the pair's mid-window current into a device of nine
 fingers, in a deck of its own at each corner, and holds its Vgs to within
 2 mV of the fit's threshold plus sqrt(2 I L / (uCox W)).
@@ -196,7 +259,7 @@ Measured
 --------
 
 The figures below are from ``signoff run signoff/apvet.toml`` on the extracted
-netlists, in ``.ci/run`` on a clean clone of commit c97091f, at both corners.
+netlists, in ``.ci/run`` on a clean clone of commit COMMIT_RUN, at both corners.
 
 .. list-table:: Bias and steering, extracted
    :header-rows: 1
@@ -222,30 +285,27 @@ netlists, in ``.ci/run`` on a clean clone of commit c97091f, at both corners.
      - 0.08
      - 0.46
      - printed
-   * - Tail current steered, 0.20 V across the pair (%)
-     - 93.5
-     - 91.5
-     - at least 99, unmet
+   * - Tail current steered, vo = 0.33 V across the pair (%)
+     - 99.62
+     - 99.04
+     - at least 99
    * - Tail current steered, 0.25 V across the pair (%)
-     - 97.8
-     - 96.5
+     - 96.97
+     - 95.08
      - printed
    * - Tail current in the steer bench (uA)
-     - 213.0
-     - 198.5
+     - 210.5
+     - 195.5
      - printed by the bench
 
-The steer row is not met.
-``benches/steer.sp`` stacks the pair at the computed width with 1650 ohm loads,
-on a clock device held on and the 20-unit tail that ``apvet_cmlbias`` biases,
-and puts 0.8 of the stated swing across the inputs at the top of the input
-level.
-A pair sized by the square law for full switching at 0.20 V does not switch
-fully there, and no width or length of pair reaches 99% with the loads and the
-clock device in place, because the off side's drain sits one swing above the
-on side's.
-The row keeps the specification's limit and stands in ``signoff/pending``
-until a reviewed change of the sizing rule or of the row.
+``benches/steer.sp`` stacks the drawn pair on a clock device of twice its width
+held on, over the 20-unit tail that ``apvet_cmlbias`` biases, with two rppd
+loads of the drawn body at the corner's own spread.
+It sweeps the difference between the inputs from 0 to 0.5 V with the higher
+input at VDD, and reads the share of the tail in the on side with vo and with
+0.25 V across the pair.
+With 0.25 V the pair steers only 95.1% at the slow corner, which is why the
+stated swing is 0.33 V at every corner and not a nominal above a lower floor.
 
 apvet_cmllatch
 --------------
@@ -275,7 +335,7 @@ Q follows D while CLK is high and holds while CLK is low.
    * - Q, QB
      - output
      - Metal2, tracks 58 and 45, lower row
-     - outputs, VDD and VDD less IEE x RL
+     - outputs, VDD and VDD less about IEE x RL
    * - VBN
      - input
      - Metal3, the bias track at y = 1.89 um, edge to edge
@@ -337,8 +397,11 @@ Every gate on VBN is a tail finger in the lower row, and each tail half takes
 VBN from the track through one Via1 and one Via2.
 Q, QB, the data pair's common source and the tail node cross the VDD rail band
 on Metal2.
-The generator refuses a block narrower than 102 sites, where the loads would
-come closer than 0.2 um to the upper ring.
+The generator refuses a block narrower than 99 sites, where the tail halves no
+longer fit inside the lower ring.
+The block is still drawn at 104 sites, the width at which the template's pin
+tracks were laid out for the earlier 9-finger pair, and 5 sites of it are not
+needed by the 8-finger pair.
 
 The loads are painted in Magic's own rppd type with one square contact a head,
 0.20 um from the salicide block, as the PDK's generator draws them with
@@ -355,8 +418,9 @@ its two loads are written as R elements, the form that the PDK's deck reads
 Sign-off simulates the latch on its own bias cell.
 The ``fixture`` of its ``[[cell]]`` feeds 50 uA into an ``apvet_cmlbias``
 whose VBN drives the latch, and the ``levels`` drive D, DB, CLK and CLKB from
-VDD down to VDD less 0.25 V and ask each output to stay above VDD less 0.03 V
-as a 1 and below VDD less 0.28 V as a 0, which is the stated swing of 0.25 V.
+VDD down to VDD less 0.33 V and ask each output to stay above VDD less 0.03 V
+as a 1 and below VDD less 0.36 V as a 0, so the levels alone ask for the
+stated swing of 0.33 V.
 
 ``apvet_cmlrow`` abuts ``apvet_cmlbias`` and two latches at the widths that the
 template gives, so signoff's drc, lvs and logic judge the junctions and the one
@@ -370,7 +434,7 @@ Benches
 ``benches/cmllatch.sp`` measures one latch, biased by its own
 ``apvet_cmlbias`` and loaded by a second latch on the other clock phase, as in
 a divider.
-Inputs swing from VDD down to VDD less 0.25 V with 100 ps ramps.
+Inputs swing from VDD down to VDD less vo (0.33 V) with 100 ps ramps.
 
 .. list-table:: cml bench figures
    :header-rows: 1
@@ -397,16 +461,24 @@ Inputs swing from VDD down to VDD less 0.25 V with 100 ps ramps.
        divide-by-two, as in a divider column, from an ``.ic``, 200 ns at
        50 MHz; 1 when the first slave changes exactly once a clock period, in
        alternate directions, and both latches of the first divider hold at
-       least 0.25 V at the end of every hold phase
+       least vo at the end of every hold phase
    * - ``toggle_ghz``
-     - the same divider, a bisection between 1 and 4 GHz (both checked first)
-       with five halvings; a trial divides when the half-rate part of the
-       slave's Q less QB reaches 0.1 V over 16 clock periods after 16 periods
-       of settling
+     - the same divider, the highest rate at which it divides: the half-rate
+       part of the first slave's Q less QB reaches 0.1 V over 16 clock
+       periods after 16 periods of settling
+   * - ``usable_toggle_ghz``
+     - the highest rate at which it divides and the first slave's Q and QB
+       each swing at least vo peak to peak in every one of the window's eight
+       output periods, the rate that a divider column can use
 
-The toggle rate is the highest rate at which the divider still divides.
-Near it the output's swing is well under the stated 0.25 V, so a divider
-column that needs the stated swing at every stage runs slower.
+Both rates come from one search whose transients judge both criteria.
+The bounds, 0.5 and 4.5 GHz, are checked first, and each later trial halves
+the wider of the two open brackets, at most 11 transients in all, to a
+resolution of 0.125 GHz; the figure is the lower end of the bracket.
+A bound that does not bracket, a bracket left wider than the resolution, or a
+trial whose window lacks a waveform or a sample prints an error and no figure.
+Near the toggle rate the divider still divides with well under vo, so the
+usable rate is much the lower of the two.
 The divider runs in ``benches/cmllatch_divider.sp``, apart from the latch's own
 figures, because on the extracted netlists it takes most of the bench's time.
 The hold sweep starts with current pushed into the high output, where only the
@@ -416,21 +488,27 @@ either state or between them.
 The delays are held to a second simulation in ``tests/test_cmllatch_bench.py``
 on the schematic at the typical corner.
 With 100 fF more on Q and on QB, both delays grow by ln 2 x RL x 100 fF
-(114 ps) within 20%, and the clock delay lies within one clock phase of the
+(143 ps) within 20%, and the clock delay lies within one clock phase of the
 opening edge, so a factor of 2, a crossing at another level or a delay taken
 from the closing edge fails.
 The same file runs the worst-of-two formulas of the deck in both orders, a hold
 sweep that ends before the latch flips and a divider with both latches on one
 clock phase, each of which must fail or print 0.
+It also runs the toggle searches on stand-ins, ideal sources in place of the
+first slave's outputs with a planted rate, and the usable criterion on
+hand-made waveforms 1 mV either side of vo, with one short period on Q or QB,
+first or last.
+Both swings are held to RL times the latch's current within 8%, the hold swing
+against the current drawn while holding (``hold_tail_ua``).
+The hold swing against the current drawn while tracking is a listed miss
+(a strict xfail), because with 0.33 V inputs the latch draws 2% more while
+it holds.
 
 Measured
 ~~~~~~~~
 
 The figures below are from ``signoff run signoff/apvet.toml`` on the extracted
-netlists, in ``.ci/run`` on a clean clone of commit 39227ec, at both corners.
-That commit widened the middle source columns of the data pair and the keeper.
-Against the narrow columns (commit 066651c) the delays fell by up to 0.4 ps,
-and every other figure of the table reads as before.
+netlists, in ``.ci/run`` on a clean clone of commit COMMIT_RUN, at both corners.
 The chapter's figures are for 0.18 um CMOS and are context only.
 
 .. list-table:: apvet_cmllatch, extracted
@@ -442,46 +520,54 @@ The chapter's figures are for 0.18 um CMOS and are context only.
      - ss, 1.08 V, 125 C
      - Row
    * - Swing, tracking (V)
-     - 0.338
-     - 0.339
-     - at least 0.25
+     - 0.432
+     - 0.440
+     - at least 0.33
    * - Swing in hold, D opposing (V)
-     - 0.339
-     - 0.331
-     - at least 0.25
+     - 0.439
+     - 0.446
+     - at least 0.33
    * - Cell current (uA)
-     - 213.1
-     - 198.6
+     - 210.6
+     - 195.7
      - 170 to 230
    * - Hold margin (uA)
-     - 43.3
-     - 29.3
+     - 65.3
+     - 51.3
      - at least 20
    * - Divides a 50 MHz clock
      - yes
      - yes
      - must
    * - CLK to Q (ps)
-     - 162.7
-     - 175.7
+     - 175.6
+     - 192.3
      - printed
    * - D to Q (ps)
-     - 108.6
-     - 121.9
+     - 112.0
+     - 125.0
      - printed
-   * - Highest toggle rate of the divide-by-two, clocking the next (GHz)
-     - 2.31
-     - 2.03
+   * - Highest rate at which the divide-by-two, clocking the next, divides (GHz)
+     - 2.375
+     - 2.125
+     - printed
+   * - Highest rate at which its outputs still swing vo (GHz)
+     - 1.375
+     - 1.25
      - printed
    * - Power of one latch (uW)
-     - 255.7
-     - 214.5
+     - 252.8
+     - 211.4
      - printed
 
 The locked slow corner takes rppd at its wcs spread, the highest resistance.
 At ss, 1.08 V and 125 C with rppd at bcs, which ``tests/test_cmllatch_bench.py``
-runs on the extracted latch, the swing is 0.284 V tracking and 0.275 V in
-hold, and the hold margin 29.3 uA.
+runs on the extracted latch, the swing is 0.366 V tracking and 0.371 V in
+hold, the hold margin 53.3 uA, and a held 0 sits 0.375 V below VDD.
+The usable toggle rate is lowest at that spread, which the divider bench does
+not run in CI: the load's reviewer found 1.0 GHz there on the schematic, by a
+swing criterion of its own, against 1.2 GHz at the slow corner (row L6 of
+``doc/design_review.rst``).
 
 For context, the chapter's Example 5.1 (section 5.4) puts a CML inverter of
 0.18 um devices at 100 uA and 5 kohm at 167 ps a stage by 1.5 RL CL, and its

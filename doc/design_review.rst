@@ -33,7 +33,8 @@ First review of the plan
        ``cmllatch_hold_margin`` and ``cmllatch_divide_50mhz`` pass at both
        corners on the extracted netlists in ``signoff run signoff/apvet.toml``
        (``benches/cmllatch.sp``, ``benches/cmllatch_divider.sp``); at the slow
-       corner the hold swing reads 0.331 V and the hold margin 29.3 uA.
+       corner the hold swing reads 0.446 V and the hold margin 51.3 uA with
+       the loads and pair of the one-swing change (W1).
        ``tests/test_cmllatch_bench.py`` fails a hold sweep that ends before the
        flip and a divider with both latches on one clock phase.
    * - R2
@@ -119,9 +120,9 @@ First review of the plan
        read over 0.30 to 0.50 V.
      - Built with the CML sizing: ``benches/ucox.sp`` fits uCox at 13 to 26
        uA/um, and the bias rows pass at both corners in ``signoff run``. The
-       steer row is unmet (C6, ``apvet:spec:steer``). The latch sized from the
-       same fit meets every cml row, with a tracking swing of 0.338 V (typical)
-       and 0.339 V (slow).
+       steer row, unmet at 0.8 of a 0.25 V swing (C6), now steers 99% with
+       vo = 0.33 V across the pair (W1 to W5), and the latch meets every cml
+       row at that swing.
 
 Second review of the plan
 -------------------------
@@ -708,10 +709,11 @@ The block as first reviewed had a 77 fF NMOS capacitor on VBN behind a
        width reaches 99% (97.7% slow, 98.9% typical at 200 fingers), and L =
        0.26 or 0.5 um reaches 97.2% and 96.2%. 99% needs 0.31 V (slow) or
        0.28 V (typ) across the pair.
-     - The note in ``signoff/pending`` gives these figures. The row stays at
-       the specification's 99% and unmet, until an architecture change alters
-       the sizing rule or the row.
-     - Open (``apvet:spec:steer``).
+     - The note in ``signoff/pending`` gave these figures, and the row stayed
+       at the specification's 99% and unmet until the one-swing change below
+       (W1 to W5) sized the pair and the load for vo = 0.33 V.
+     - Fixed by W1 to W5. The ``steer`` row passes at both corners in
+       ``signoff run signoff/apvet.toml``.
 
 Checked by the same reader and found to hold: the steer bench's levels, sides,
 clock device and loads match the plan, and its figures were reproduced; the
@@ -896,3 +898,173 @@ copy is clean; every unreadable GDS and slice error exits 2 with a message;
 the markers sit at each placement; renaming or dropping schematic lines
 changes no loop or spacing; the widened CML columns are symmetric and the
 committed LEF and Tcl equal the built ones.
+
+One stated swing
+----------------
+
+The plan's CML sizing was changed to one stated single-ended swing, vo =
+0.33 V, for both sizing formulas and every swing row, as the least swing at
+every corner.
+That change was reviewed in the section "Review of the one-swing change" of
+"Design review of the apvet plan", whose findings W1 to W5 are below with the
+test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - W1
+     - high
+     - A steer row at a nominal 0.33 V while the swing rows and bench levels
+       held only 0.25 V, so a latch whose own output swung 0.26 to 0.28 V at
+       ss with rppd at bcs steered only 95.6 to 97.5%.
+     - vo = 0.33 V is the least swing at every corner. The load is sized at
+       rppd's bcs spread (row L5 below), the swing rows and every bench level
+       are at vo, and the pair is the least finger count that steers 99% with
+       vo across it at the slow corner.
+     - Fixed. ``steer`` passes at both corners in ``signoff run
+       signoff/apvet.toml`` (99.04% slow, 99.62% typical, 8 fingers), and so
+       do ``cmllatch_swing`` and ``cmllatch_hold_swing`` at 0.33 V.
+   * - W2
+     - medium
+     - At ss with rppd at bcs, which signoff's slow corner does not run, the
+       old sizes left a 20.3 uA hold margin and a 0.259 V hold swing.
+     - The CML rows are held at that spread in pytest on the extracted
+       netlists.
+     - Fixed. ``tests/test_cmllatch_bench.py`` runs the extracted latch at ss,
+       1.08 V, 125 C with rppd at bcs and holds it to the swing, hold swing
+       and hold margin rows and to the output levels that logic is run with.
+   * - W3
+     - high
+     - The keep-alive latch as planned (RL 1.875 kohm, keeper twice the pair)
+       keeps a hold margin of 4.3 to 15.3 uA, because the 0.1 IEE left in the
+       data pair opposes the keeper directly.
+     - Its load is sized for 0.8 IEE and its keeper is the least that meets
+       the hold margin row.
+     - Open with the cell (``plan:cells:apvet_cmllatchka``); the cml rows of
+       apvet_cmllatchka will cover it at both corners and at ss with rppd at
+       bcs.
+   * - W4
+     - medium
+     - ``benches/steer.sp`` swept only to 0.30 V, so a measure at 0.33 V
+       failed, and the pair was sized from the formula alone.
+     - The bench sweeps to 0.5 V and measures at vo, and ``apvet.cml`` picks
+       the finger count by a count-limited search of that bench at the slow
+       corner.
+     - Fixed. ``tests/test_cml.py``: the search stops at the first count that
+       meets 99%, refuses 98.9999%, fails when no count within its limit
+       meets it (with unequal percentages in both orders), and refuses a
+       missing or garbled ``steer_pct`` and a bench that prints none.
+   * - W5
+     - low
+     - The plan quoted a peak slope of 178 uA/V2 against the committed 207 and
+       143 uA/V2.
+     - The committed fit is quoted with its run.
+     - Fixed. ``doc/cml.rst``, table of ``benches/ucox.toml`` (commit
+       c97091f, unchanged since).
+
+The load
+--------
+
+The plan sized the load as RL = vo / IEE at rppd's bcs spread, about
+1.97 kohm at the typical sheet resistance.
+With the PDK's own rppd model (its heads and width offsets included) that rule
+gives a 3.305 um body, 1818 ohm typical, and the schematic latch then swings
+0.325 V tracking and 0.328 V in hold at ss, 1.08 V, 125 C with rppd at bcs,
+under vo, because the tail there carries about 197 uA and the off half keeps
+about 1% of it.
+The 1.97 kohm of the plan is a 3.6 um body, the rule's length with the heads
+and offsets left out.
+The load is therefore sized as vo / (0.98 x 0.9 IEE) at bcs, the least tail
+that the bias rows accept less the share that a pair meeting the steer row may
+leave on its off side, and the body is rounded up to the grid: 3.79 um,
+1871 ohm at bcs and 2065 ohm typical.
+Along with it the steer bench loads the pair with rppd of the drawn body at
+the corner's spread, where it had ideal resistors of the typical value, and
+the output levels for logic are a 0 at VDD less 0.36 V and a 1 at VDD less
+0.03 V.
+One fresh reader reviewed this change with the plan's CML section, the review
+of the one-swing change and the issue, and ran the latch, the steer bench and
+the divider on the schematic in ngspice at the locked corners, at ss and tt
+with rppd at bcs, and at other 125 C corners.
+The reader did not run ``signoff``, pytest or the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - L1
+     - medium
+     - The CDL wrote each tail unit and the bias diode as one 2.5 um device,
+       while the layout draws 1.25 um fingers and the benches use them. The
+       CDL's bias with the benches' tail gives a mirror of 170.8 to 191.4 uA
+       at the slow corner, under the bias row, and 7 pair fingers would then
+       pass the steer row.
+     - Both CDLs write one device a finger (W = 1.25 um, m = 40 for the tail
+       and 10 for the diode). The finger search runs on the extracted
+       ``apvet_cmlbias``.
+     - Fixed. ``tests/test_cmlbias_layout.py`` and
+       ``tests/test_cmllatch_layout.py`` hold the CDL's width and count to the
+       drawn fingers; LVS passes in ``signoff run``.
+   * - L2
+     - medium
+     - The slow corner is not the worst for steering. At 125 C with the
+       typical process the 8-finger pair steers 98.1 to 98.6%, and sf and fs
+       98.7 and 98.0%, because the on data device leaves saturation. At the
+       slow corner its drain stands 22 mV above its saturation voltage.
+     - None. The steer row is judged at the locked corners, where it holds.
+     - Stated in ``doc/cml.rst``, "Sizes".
+   * - L3
+     - low
+     - The output levels for logic (a 0 at VDD less 0.36 V) are stricter than
+       the swing rows: a 3.6 um body meets every swing row at ss with rppd at
+       bcs and still fails them by 1 to 6 mV. The drawn latch clears them by
+       about 11 mV there.
+     - Kept, because the levels then ask for the whole stated swing below the
+       lowest allowed 1, and no check is eased.
+     - ``tests/test_cmllatch_bench.py`` holds the extracted levels at ss with
+       rppd at bcs to the configured ones.
+   * - L4
+     - low
+     - The floor argument leaves out hold, where the off clock device feeds
+       about 2 uA into the high output (a 97.7% share, not 98%), the cell
+       current row's 170 uA, and rppd at bcs under 23 C, where it falls below
+       1871 ohm. It holds at ss with rppd at bcs only because rppd is 1.2%
+       higher at 125 C.
+     - The rule is stated as a sizing rule with its margin, not as a proof, and
+       the swing rows and the test at ss with rppd at bcs carry the floor.
+     - ``doc/cml.rst``, "Sizes"; ``tests/test_cmllatch_bench.py``.
+   * - L5
+     - low
+     - The change departs from the plan's load row, and the keep-alive
+       latch's RL = vo / (0.8 IEE) lacks the same factor.
+     - This row stands for the plan's load row. The keep-alive latch's
+       pending row carries the same rule with 0.8 IEE.
+     - ``signoff/pending``, ``plan:cells:apvet_cmllatchka``.
+   * - L6
+     - low
+     - The usable toggle rate is lowest at ss with rppd at bcs, which neither
+       signoff corner runs (1.0 GHz on the schematic by the reader's own
+       swing criterion, against 1.2 GHz at the slow corner).
+     - Stated, and not measured in CI, because the divider bench is the
+       longest of the signoff run.
+     - ``doc/cml.rst``, "Measured".
+
+Checked by the same reader and found to hold: the drawn body is linear and
+reads 1871.95 ohm at bcs and 25 C; the latch at 8/16/16 fingers and the
+3.79 um body meets every row at the locked corners and at ss and tt with rppd
+at bcs; the steer bench stands in fairly for the pair inside the latch in track
+(99.024% against 99.05% at ss with rppd at wcs); the typical corner steers
+better than the slow one at every count from 4 to 8, and steering rises with
+each count; inputs at the outputs' worst valid levels still pass; the 50 MHz
+divider divides at ss with rppd at wcs and at bcs.

@@ -144,9 +144,10 @@ def test_schematic_sizes(shapes):
     devices = {name: dict(re.findall(r"(\w+)=([\d.]+)u?", rest))
                for name, rest in re.findall(r"^(M\w+) (.*)$", text, re.M)}
     diode = devices["MDIODE"]
-    assert float(diode["W"]) == pytest.approx(found.tail_unit_w * 1e6)
+    # one device a finger, as drawn, so a schematic run sees the narrow-width effects too
+    assert float(diode["W"]) == pytest.approx(found.finger * 1e6)
     assert float(diode["L"]) == pytest.approx(found.tail_l * 1e6)
-    assert int(diode["m"]) == found.bias_units
+    assert int(diode["m"]) == found.bias_units * found.tail_unit_fingers
     strap = devices["MSTRAP"]
     assert float(strap["W"]) == pytest.approx(generator.STRAP_HEIGHT)
     assert float(strap["L"]) == pytest.approx(found.pair_l * 1e6)

@@ -17,8 +17,8 @@ ROW = "apvet_cmlrow"
 CELL_DIR = Path(__file__).parent.parent / "cells" / CELL
 SIGNALS = ("D", "DB", "CLK", "CLKB", "Q", "QB")
 
-# the loads, the clock devices and the keeper fill the upper row at 102 sites
-SMALLEST_SITES = 102
+# the tail halves and the data pair fill the lower row at 99 sites
+SMALLEST_SITES = 99
 # the middle source column at its least, one contact between two gates
 SMALLEST_SPACING = 0.64
 
@@ -298,9 +298,9 @@ def test_schematic_sizes():
             assert float(device["l"]) == pytest.approx(length * 1e6)
             assert int(device["m"]) == count
     tail = devices["MTAIL"]
-    assert float(tail["w"]) == pytest.approx(found.tail_unit_w * 1e6)
+    assert float(tail["w"]) == pytest.approx(found.finger * 1e6)
     assert float(tail["l"]) == pytest.approx(found.tail_l * 1e6)
-    assert int(tail["m"]) == found.tail_units
+    assert int(tail["m"]) == found.tail_units * found.tail_unit_fingers
     for side in "12":
         load = devices["XRL" + side]
         assert float(load["w"]) == pytest.approx(found.load_w * 1e6)
@@ -315,7 +315,7 @@ def test_committed_script_is_current():
 def test_narrowest_block():
     template = load_template()
     build(template, SMALLEST_SITES)
-    with pytest.raises(ValueError, match="no room for the loads"):
+    with pytest.raises(ValueError, match="no room for the tail"):
         build(template, SMALLEST_SITES - 1)
 
 

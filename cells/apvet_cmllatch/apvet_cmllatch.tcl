@@ -2212,10 +2212,8 @@ box 48.640um 4.480um 48.800um 4.640um
 paint psc
 box 48.640um 4.480um 48.800um 4.640um
 paint metal1
-box 20.040um 0.480um 29.880um 1.730um
+box 20.550um 0.480um 29.370um 1.730um
 paint ndiff
-box 20.380um 0.300um 20.510um 2.100um
-paint poly
 box 20.890um 0.300um 21.020um 2.100um
 paint poly
 box 21.400um 0.300um 21.530um 2.100um
@@ -2248,20 +2246,6 @@ box 28.390um 0.300um 28.520um 2.100um
 paint poly
 box 28.900um 0.300um 29.030um 2.100um
 paint poly
-box 29.410um 0.300um 29.540um 2.100um
-paint poly
-box 20.110um 0.685um 20.270um 0.845um
-paint ndc
-box 20.110um 0.685um 20.270um 0.845um
-paint metal1
-box 20.110um 1.025um 20.270um 1.185um
-paint ndc
-box 20.110um 1.025um 20.270um 1.185um
-paint metal1
-box 20.110um 1.365um 20.270um 1.525um
-paint ndc
-box 20.110um 1.365um 20.270um 1.525um
-paint metal1
 box 20.620um 0.685um 20.780um 0.845um
 paint ndc
 box 20.620um 0.685um 20.780um 0.845um
@@ -2466,6 +2450,342 @@ box 29.140um 1.365um 29.300um 1.525um
 paint ndc
 box 29.140um 1.365um 29.300um 1.525um
 paint metal1
+box 2.440um 0.480um 20.340um 1.730um
+paint ndiff
+box 2.780um 0.300um 3.280um 2.100um
+paint poly
+box 3.660um 0.300um 4.160um 2.100um
+paint poly
+box 4.540um 0.300um 5.040um 2.100um
+paint poly
+box 5.420um 0.300um 5.920um 2.100um
+paint poly
+box 6.300um 0.300um 6.800um 2.100um
+paint poly
+box 7.180um 0.300um 7.680um 2.100um
+paint poly
+box 8.060um 0.300um 8.560um 2.100um
+paint poly
+box 8.940um 0.300um 9.440um 2.100um
+paint poly
+box 9.820um 0.300um 10.320um 2.100um
+paint poly
+box 10.700um 0.300um 11.200um 2.100um
+paint poly
+box 11.580um 0.300um 12.080um 2.100um
+paint poly
+box 12.460um 0.300um 12.960um 2.100um
+paint poly
+box 13.340um 0.300um 13.840um 2.100um
+paint poly
+box 14.220um 0.300um 14.720um 2.100um
+paint poly
+box 15.100um 0.300um 15.600um 2.100um
+paint poly
+box 15.980um 0.300um 16.480um 2.100um
+paint poly
+box 16.860um 0.300um 17.360um 2.100um
+paint poly
+box 17.740um 0.300um 18.240um 2.100um
+paint poly
+box 18.620um 0.300um 19.120um 2.100um
+paint poly
+box 19.500um 0.300um 20.000um 2.100um
+paint poly
+box 2.510um 0.685um 2.670um 0.845um
+paint ndc
+box 2.510um 0.685um 2.670um 0.845um
+paint metal1
+box 2.510um 1.025um 2.670um 1.185um
+paint ndc
+box 2.510um 1.025um 2.670um 1.185um
+paint metal1
+box 2.510um 1.365um 2.670um 1.525um
+paint ndc
+box 2.510um 1.365um 2.670um 1.525um
+paint metal1
+box 3.390um 0.685um 3.550um 0.845um
+paint ndc
+box 3.390um 0.685um 3.550um 0.845um
+paint metal1
+box 3.390um 1.025um 3.550um 1.185um
+paint ndc
+box 3.390um 1.025um 3.550um 1.185um
+paint metal1
+box 3.390um 1.365um 3.550um 1.525um
+paint ndc
+box 3.390um 1.365um 3.550um 1.525um
+paint metal1
+box 4.270um 0.685um 4.430um 0.845um
+paint ndc
+box 4.270um 0.685um 4.430um 0.845um
+paint metal1
+box 4.270um 1.025um 4.430um 1.185um
+paint ndc
+box 4.270um 1.025um 4.430um 1.185um
+paint metal1
+box 4.270um 1.365um 4.430um 1.525um
+paint ndc
+box 4.270um 1.365um 4.430um 1.525um
+paint metal1
+box 5.150um 0.685um 5.310um 0.845um
+paint ndc
+box 5.150um 0.685um 5.310um 0.845um
+paint metal1
+box 5.150um 1.025um 5.310um 1.185um
+paint ndc
+box 5.150um 1.025um 5.310um 1.185um
+paint metal1
+box 5.150um 1.365um 5.310um 1.525um
+paint ndc
+box 5.150um 1.365um 5.310um 1.525um
+paint metal1
+box 6.030um 0.685um 6.190um 0.845um
+paint ndc
+box 6.030um 0.685um 6.190um 0.845um
+paint metal1
+box 6.030um 1.025um 6.190um 1.185um
+paint ndc
+box 6.030um 1.025um 6.190um 1.185um
+paint metal1
+box 6.030um 1.365um 6.190um 1.525um
+paint ndc
+box 6.030um 1.365um 6.190um 1.525um
+paint metal1
+box 6.910um 0.685um 7.070um 0.845um
+paint ndc
+box 6.910um 0.685um 7.070um 0.845um
+paint metal1
+box 6.910um 1.025um 7.070um 1.185um
+paint ndc
+box 6.910um 1.025um 7.070um 1.185um
+paint metal1
+box 6.910um 1.365um 7.070um 1.525um
+paint ndc
+box 6.910um 1.365um 7.070um 1.525um
+paint metal1
+box 7.790um 0.685um 7.950um 0.845um
+paint ndc
+box 7.790um 0.685um 7.950um 0.845um
+paint metal1
+box 7.790um 1.025um 7.950um 1.185um
+paint ndc
+box 7.790um 1.025um 7.950um 1.185um
+paint metal1
+box 7.790um 1.365um 7.950um 1.525um
+paint ndc
+box 7.790um 1.365um 7.950um 1.525um
+paint metal1
+box 8.670um 0.685um 8.830um 0.845um
+paint ndc
+box 8.670um 0.685um 8.830um 0.845um
+paint metal1
+box 8.670um 1.025um 8.830um 1.185um
+paint ndc
+box 8.670um 1.025um 8.830um 1.185um
+paint metal1
+box 8.670um 1.365um 8.830um 1.525um
+paint ndc
+box 8.670um 1.365um 8.830um 1.525um
+paint metal1
+box 9.550um 0.685um 9.710um 0.845um
+paint ndc
+box 9.550um 0.685um 9.710um 0.845um
+paint metal1
+box 9.550um 1.025um 9.710um 1.185um
+paint ndc
+box 9.550um 1.025um 9.710um 1.185um
+paint metal1
+box 9.550um 1.365um 9.710um 1.525um
+paint ndc
+box 9.550um 1.365um 9.710um 1.525um
+paint metal1
+box 10.430um 0.685um 10.590um 0.845um
+paint ndc
+box 10.430um 0.685um 10.590um 0.845um
+paint metal1
+box 10.430um 1.025um 10.590um 1.185um
+paint ndc
+box 10.430um 1.025um 10.590um 1.185um
+paint metal1
+box 10.430um 1.365um 10.590um 1.525um
+paint ndc
+box 10.430um 1.365um 10.590um 1.525um
+paint metal1
+box 11.310um 0.685um 11.470um 0.845um
+paint ndc
+box 11.310um 0.685um 11.470um 0.845um
+paint metal1
+box 11.310um 1.025um 11.470um 1.185um
+paint ndc
+box 11.310um 1.025um 11.470um 1.185um
+paint metal1
+box 11.310um 1.365um 11.470um 1.525um
+paint ndc
+box 11.310um 1.365um 11.470um 1.525um
+paint metal1
+box 12.190um 0.685um 12.350um 0.845um
+paint ndc
+box 12.190um 0.685um 12.350um 0.845um
+paint metal1
+box 12.190um 1.025um 12.350um 1.185um
+paint ndc
+box 12.190um 1.025um 12.350um 1.185um
+paint metal1
+box 12.190um 1.365um 12.350um 1.525um
+paint ndc
+box 12.190um 1.365um 12.350um 1.525um
+paint metal1
+box 13.070um 0.685um 13.230um 0.845um
+paint ndc
+box 13.070um 0.685um 13.230um 0.845um
+paint metal1
+box 13.070um 1.025um 13.230um 1.185um
+paint ndc
+box 13.070um 1.025um 13.230um 1.185um
+paint metal1
+box 13.070um 1.365um 13.230um 1.525um
+paint ndc
+box 13.070um 1.365um 13.230um 1.525um
+paint metal1
+box 13.950um 0.685um 14.110um 0.845um
+paint ndc
+box 13.950um 0.685um 14.110um 0.845um
+paint metal1
+box 13.950um 1.025um 14.110um 1.185um
+paint ndc
+box 13.950um 1.025um 14.110um 1.185um
+paint metal1
+box 13.950um 1.365um 14.110um 1.525um
+paint ndc
+box 13.950um 1.365um 14.110um 1.525um
+paint metal1
+box 14.830um 0.685um 14.990um 0.845um
+paint ndc
+box 14.830um 0.685um 14.990um 0.845um
+paint metal1
+box 14.830um 1.025um 14.990um 1.185um
+paint ndc
+box 14.830um 1.025um 14.990um 1.185um
+paint metal1
+box 14.830um 1.365um 14.990um 1.525um
+paint ndc
+box 14.830um 1.365um 14.990um 1.525um
+paint metal1
+box 15.710um 0.685um 15.870um 0.845um
+paint ndc
+box 15.710um 0.685um 15.870um 0.845um
+paint metal1
+box 15.710um 1.025um 15.870um 1.185um
+paint ndc
+box 15.710um 1.025um 15.870um 1.185um
+paint metal1
+box 15.710um 1.365um 15.870um 1.525um
+paint ndc
+box 15.710um 1.365um 15.870um 1.525um
+paint metal1
+box 16.590um 0.685um 16.750um 0.845um
+paint ndc
+box 16.590um 0.685um 16.750um 0.845um
+paint metal1
+box 16.590um 1.025um 16.750um 1.185um
+paint ndc
+box 16.590um 1.025um 16.750um 1.185um
+paint metal1
+box 16.590um 1.365um 16.750um 1.525um
+paint ndc
+box 16.590um 1.365um 16.750um 1.525um
+paint metal1
+box 17.470um 0.685um 17.630um 0.845um
+paint ndc
+box 17.470um 0.685um 17.630um 0.845um
+paint metal1
+box 17.470um 1.025um 17.630um 1.185um
+paint ndc
+box 17.470um 1.025um 17.630um 1.185um
+paint metal1
+box 17.470um 1.365um 17.630um 1.525um
+paint ndc
+box 17.470um 1.365um 17.630um 1.525um
+paint metal1
+box 18.350um 0.685um 18.510um 0.845um
+paint ndc
+box 18.350um 0.685um 18.510um 0.845um
+paint metal1
+box 18.350um 1.025um 18.510um 1.185um
+paint ndc
+box 18.350um 1.025um 18.510um 1.185um
+paint metal1
+box 18.350um 1.365um 18.510um 1.525um
+paint ndc
+box 18.350um 1.365um 18.510um 1.525um
+paint metal1
+box 19.230um 0.685um 19.390um 0.845um
+paint ndc
+box 19.230um 0.685um 19.390um 0.845um
+paint metal1
+box 19.230um 1.025um 19.390um 1.185um
+paint ndc
+box 19.230um 1.025um 19.390um 1.185um
+paint metal1
+box 19.230um 1.365um 19.390um 1.525um
+paint ndc
+box 19.230um 1.365um 19.390um 1.525um
+paint metal1
+box 20.110um 0.685um 20.270um 0.845um
+paint ndc
+box 20.110um 0.685um 20.270um 0.845um
+paint metal1
+box 20.110um 1.025um 20.270um 1.185um
+paint ndc
+box 20.110um 1.025um 20.270um 1.185um
+paint metal1
+box 20.110um 1.365um 20.270um 1.525um
+paint ndc
+box 20.110um 1.365um 20.270um 1.525um
+paint metal1
+box 29.580um 0.480um 47.480um 1.730um
+paint ndiff
+box 29.920um 0.300um 30.420um 2.100um
+paint poly
+box 30.800um 0.300um 31.300um 2.100um
+paint poly
+box 31.680um 0.300um 32.180um 2.100um
+paint poly
+box 32.560um 0.300um 33.060um 2.100um
+paint poly
+box 33.440um 0.300um 33.940um 2.100um
+paint poly
+box 34.320um 0.300um 34.820um 2.100um
+paint poly
+box 35.200um 0.300um 35.700um 2.100um
+paint poly
+box 36.080um 0.300um 36.580um 2.100um
+paint poly
+box 36.960um 0.300um 37.460um 2.100um
+paint poly
+box 37.840um 0.300um 38.340um 2.100um
+paint poly
+box 38.720um 0.300um 39.220um 2.100um
+paint poly
+box 39.600um 0.300um 40.100um 2.100um
+paint poly
+box 40.480um 0.300um 40.980um 2.100um
+paint poly
+box 41.360um 0.300um 41.860um 2.100um
+paint poly
+box 42.240um 0.300um 42.740um 2.100um
+paint poly
+box 43.120um 0.300um 43.620um 2.100um
+paint poly
+box 44.000um 0.300um 44.500um 2.100um
+paint poly
+box 44.880um 0.300um 45.380um 2.100um
+paint poly
+box 45.760um 0.300um 46.260um 2.100um
+paint poly
+box 46.640um 0.300um 47.140um 2.100um
+paint poly
 box 29.650um 0.685um 29.810um 0.845um
 paint ndc
 box 29.650um 0.685um 29.810um 0.845um
@@ -2478,600 +2798,248 @@ box 29.650um 1.365um 29.810um 1.525um
 paint ndc
 box 29.650um 1.365um 29.810um 1.525um
 paint metal1
-box 1.930um 0.480um 19.830um 1.730um
+box 30.530um 0.685um 30.690um 0.845um
+paint ndc
+box 30.530um 0.685um 30.690um 0.845um
+paint metal1
+box 30.530um 1.025um 30.690um 1.185um
+paint ndc
+box 30.530um 1.025um 30.690um 1.185um
+paint metal1
+box 30.530um 1.365um 30.690um 1.525um
+paint ndc
+box 30.530um 1.365um 30.690um 1.525um
+paint metal1
+box 31.410um 0.685um 31.570um 0.845um
+paint ndc
+box 31.410um 0.685um 31.570um 0.845um
+paint metal1
+box 31.410um 1.025um 31.570um 1.185um
+paint ndc
+box 31.410um 1.025um 31.570um 1.185um
+paint metal1
+box 31.410um 1.365um 31.570um 1.525um
+paint ndc
+box 31.410um 1.365um 31.570um 1.525um
+paint metal1
+box 32.290um 0.685um 32.450um 0.845um
+paint ndc
+box 32.290um 0.685um 32.450um 0.845um
+paint metal1
+box 32.290um 1.025um 32.450um 1.185um
+paint ndc
+box 32.290um 1.025um 32.450um 1.185um
+paint metal1
+box 32.290um 1.365um 32.450um 1.525um
+paint ndc
+box 32.290um 1.365um 32.450um 1.525um
+paint metal1
+box 33.170um 0.685um 33.330um 0.845um
+paint ndc
+box 33.170um 0.685um 33.330um 0.845um
+paint metal1
+box 33.170um 1.025um 33.330um 1.185um
+paint ndc
+box 33.170um 1.025um 33.330um 1.185um
+paint metal1
+box 33.170um 1.365um 33.330um 1.525um
+paint ndc
+box 33.170um 1.365um 33.330um 1.525um
+paint metal1
+box 34.050um 0.685um 34.210um 0.845um
+paint ndc
+box 34.050um 0.685um 34.210um 0.845um
+paint metal1
+box 34.050um 1.025um 34.210um 1.185um
+paint ndc
+box 34.050um 1.025um 34.210um 1.185um
+paint metal1
+box 34.050um 1.365um 34.210um 1.525um
+paint ndc
+box 34.050um 1.365um 34.210um 1.525um
+paint metal1
+box 34.930um 0.685um 35.090um 0.845um
+paint ndc
+box 34.930um 0.685um 35.090um 0.845um
+paint metal1
+box 34.930um 1.025um 35.090um 1.185um
+paint ndc
+box 34.930um 1.025um 35.090um 1.185um
+paint metal1
+box 34.930um 1.365um 35.090um 1.525um
+paint ndc
+box 34.930um 1.365um 35.090um 1.525um
+paint metal1
+box 35.810um 0.685um 35.970um 0.845um
+paint ndc
+box 35.810um 0.685um 35.970um 0.845um
+paint metal1
+box 35.810um 1.025um 35.970um 1.185um
+paint ndc
+box 35.810um 1.025um 35.970um 1.185um
+paint metal1
+box 35.810um 1.365um 35.970um 1.525um
+paint ndc
+box 35.810um 1.365um 35.970um 1.525um
+paint metal1
+box 36.690um 0.685um 36.850um 0.845um
+paint ndc
+box 36.690um 0.685um 36.850um 0.845um
+paint metal1
+box 36.690um 1.025um 36.850um 1.185um
+paint ndc
+box 36.690um 1.025um 36.850um 1.185um
+paint metal1
+box 36.690um 1.365um 36.850um 1.525um
+paint ndc
+box 36.690um 1.365um 36.850um 1.525um
+paint metal1
+box 37.570um 0.685um 37.730um 0.845um
+paint ndc
+box 37.570um 0.685um 37.730um 0.845um
+paint metal1
+box 37.570um 1.025um 37.730um 1.185um
+paint ndc
+box 37.570um 1.025um 37.730um 1.185um
+paint metal1
+box 37.570um 1.365um 37.730um 1.525um
+paint ndc
+box 37.570um 1.365um 37.730um 1.525um
+paint metal1
+box 38.450um 0.685um 38.610um 0.845um
+paint ndc
+box 38.450um 0.685um 38.610um 0.845um
+paint metal1
+box 38.450um 1.025um 38.610um 1.185um
+paint ndc
+box 38.450um 1.025um 38.610um 1.185um
+paint metal1
+box 38.450um 1.365um 38.610um 1.525um
+paint ndc
+box 38.450um 1.365um 38.610um 1.525um
+paint metal1
+box 39.330um 0.685um 39.490um 0.845um
+paint ndc
+box 39.330um 0.685um 39.490um 0.845um
+paint metal1
+box 39.330um 1.025um 39.490um 1.185um
+paint ndc
+box 39.330um 1.025um 39.490um 1.185um
+paint metal1
+box 39.330um 1.365um 39.490um 1.525um
+paint ndc
+box 39.330um 1.365um 39.490um 1.525um
+paint metal1
+box 40.210um 0.685um 40.370um 0.845um
+paint ndc
+box 40.210um 0.685um 40.370um 0.845um
+paint metal1
+box 40.210um 1.025um 40.370um 1.185um
+paint ndc
+box 40.210um 1.025um 40.370um 1.185um
+paint metal1
+box 40.210um 1.365um 40.370um 1.525um
+paint ndc
+box 40.210um 1.365um 40.370um 1.525um
+paint metal1
+box 41.090um 0.685um 41.250um 0.845um
+paint ndc
+box 41.090um 0.685um 41.250um 0.845um
+paint metal1
+box 41.090um 1.025um 41.250um 1.185um
+paint ndc
+box 41.090um 1.025um 41.250um 1.185um
+paint metal1
+box 41.090um 1.365um 41.250um 1.525um
+paint ndc
+box 41.090um 1.365um 41.250um 1.525um
+paint metal1
+box 41.970um 0.685um 42.130um 0.845um
+paint ndc
+box 41.970um 0.685um 42.130um 0.845um
+paint metal1
+box 41.970um 1.025um 42.130um 1.185um
+paint ndc
+box 41.970um 1.025um 42.130um 1.185um
+paint metal1
+box 41.970um 1.365um 42.130um 1.525um
+paint ndc
+box 41.970um 1.365um 42.130um 1.525um
+paint metal1
+box 42.850um 0.685um 43.010um 0.845um
+paint ndc
+box 42.850um 0.685um 43.010um 0.845um
+paint metal1
+box 42.850um 1.025um 43.010um 1.185um
+paint ndc
+box 42.850um 1.025um 43.010um 1.185um
+paint metal1
+box 42.850um 1.365um 43.010um 1.525um
+paint ndc
+box 42.850um 1.365um 43.010um 1.525um
+paint metal1
+box 43.730um 0.685um 43.890um 0.845um
+paint ndc
+box 43.730um 0.685um 43.890um 0.845um
+paint metal1
+box 43.730um 1.025um 43.890um 1.185um
+paint ndc
+box 43.730um 1.025um 43.890um 1.185um
+paint metal1
+box 43.730um 1.365um 43.890um 1.525um
+paint ndc
+box 43.730um 1.365um 43.890um 1.525um
+paint metal1
+box 44.610um 0.685um 44.770um 0.845um
+paint ndc
+box 44.610um 0.685um 44.770um 0.845um
+paint metal1
+box 44.610um 1.025um 44.770um 1.185um
+paint ndc
+box 44.610um 1.025um 44.770um 1.185um
+paint metal1
+box 44.610um 1.365um 44.770um 1.525um
+paint ndc
+box 44.610um 1.365um 44.770um 1.525um
+paint metal1
+box 45.490um 0.685um 45.650um 0.845um
+paint ndc
+box 45.490um 0.685um 45.650um 0.845um
+paint metal1
+box 45.490um 1.025um 45.650um 1.185um
+paint ndc
+box 45.490um 1.025um 45.650um 1.185um
+paint metal1
+box 45.490um 1.365um 45.650um 1.525um
+paint ndc
+box 45.490um 1.365um 45.650um 1.525um
+paint metal1
+box 46.370um 0.685um 46.530um 0.845um
+paint ndc
+box 46.370um 0.685um 46.530um 0.845um
+paint metal1
+box 46.370um 1.025um 46.530um 1.185um
+paint ndc
+box 46.370um 1.025um 46.530um 1.185um
+paint metal1
+box 46.370um 1.365um 46.530um 1.525um
+paint ndc
+box 46.370um 1.365um 46.530um 1.525um
+paint metal1
+box 47.250um 0.685um 47.410um 0.845um
+paint ndc
+box 47.250um 0.685um 47.410um 0.845um
+paint metal1
+box 47.250um 1.025um 47.410um 1.185um
+paint ndc
+box 47.250um 1.025um 47.410um 1.185um
+paint metal1
+box 47.250um 1.365um 47.410um 1.525um
+paint ndc
+box 47.250um 1.365um 47.410um 1.525um
+paint metal1
+box 16.470um 5.400um 33.450um 6.650um
 paint ndiff
-box 2.270um 0.300um 2.770um 2.100um
-paint poly
-box 3.150um 0.300um 3.650um 2.100um
-paint poly
-box 4.030um 0.300um 4.530um 2.100um
-paint poly
-box 4.910um 0.300um 5.410um 2.100um
-paint poly
-box 5.790um 0.300um 6.290um 2.100um
-paint poly
-box 6.670um 0.300um 7.170um 2.100um
-paint poly
-box 7.550um 0.300um 8.050um 2.100um
-paint poly
-box 8.430um 0.300um 8.930um 2.100um
-paint poly
-box 9.310um 0.300um 9.810um 2.100um
-paint poly
-box 10.190um 0.300um 10.690um 2.100um
-paint poly
-box 11.070um 0.300um 11.570um 2.100um
-paint poly
-box 11.950um 0.300um 12.450um 2.100um
-paint poly
-box 12.830um 0.300um 13.330um 2.100um
-paint poly
-box 13.710um 0.300um 14.210um 2.100um
-paint poly
-box 14.590um 0.300um 15.090um 2.100um
-paint poly
-box 15.470um 0.300um 15.970um 2.100um
-paint poly
-box 16.350um 0.300um 16.850um 2.100um
-paint poly
-box 17.230um 0.300um 17.730um 2.100um
-paint poly
-box 18.110um 0.300um 18.610um 2.100um
-paint poly
-box 18.990um 0.300um 19.490um 2.100um
-paint poly
-box 2.000um 0.685um 2.160um 0.845um
-paint ndc
-box 2.000um 0.685um 2.160um 0.845um
-paint metal1
-box 2.000um 1.025um 2.160um 1.185um
-paint ndc
-box 2.000um 1.025um 2.160um 1.185um
-paint metal1
-box 2.000um 1.365um 2.160um 1.525um
-paint ndc
-box 2.000um 1.365um 2.160um 1.525um
-paint metal1
-box 2.880um 0.685um 3.040um 0.845um
-paint ndc
-box 2.880um 0.685um 3.040um 0.845um
-paint metal1
-box 2.880um 1.025um 3.040um 1.185um
-paint ndc
-box 2.880um 1.025um 3.040um 1.185um
-paint metal1
-box 2.880um 1.365um 3.040um 1.525um
-paint ndc
-box 2.880um 1.365um 3.040um 1.525um
-paint metal1
-box 3.760um 0.685um 3.920um 0.845um
-paint ndc
-box 3.760um 0.685um 3.920um 0.845um
-paint metal1
-box 3.760um 1.025um 3.920um 1.185um
-paint ndc
-box 3.760um 1.025um 3.920um 1.185um
-paint metal1
-box 3.760um 1.365um 3.920um 1.525um
-paint ndc
-box 3.760um 1.365um 3.920um 1.525um
-paint metal1
-box 4.640um 0.685um 4.800um 0.845um
-paint ndc
-box 4.640um 0.685um 4.800um 0.845um
-paint metal1
-box 4.640um 1.025um 4.800um 1.185um
-paint ndc
-box 4.640um 1.025um 4.800um 1.185um
-paint metal1
-box 4.640um 1.365um 4.800um 1.525um
-paint ndc
-box 4.640um 1.365um 4.800um 1.525um
-paint metal1
-box 5.520um 0.685um 5.680um 0.845um
-paint ndc
-box 5.520um 0.685um 5.680um 0.845um
-paint metal1
-box 5.520um 1.025um 5.680um 1.185um
-paint ndc
-box 5.520um 1.025um 5.680um 1.185um
-paint metal1
-box 5.520um 1.365um 5.680um 1.525um
-paint ndc
-box 5.520um 1.365um 5.680um 1.525um
-paint metal1
-box 6.400um 0.685um 6.560um 0.845um
-paint ndc
-box 6.400um 0.685um 6.560um 0.845um
-paint metal1
-box 6.400um 1.025um 6.560um 1.185um
-paint ndc
-box 6.400um 1.025um 6.560um 1.185um
-paint metal1
-box 6.400um 1.365um 6.560um 1.525um
-paint ndc
-box 6.400um 1.365um 6.560um 1.525um
-paint metal1
-box 7.280um 0.685um 7.440um 0.845um
-paint ndc
-box 7.280um 0.685um 7.440um 0.845um
-paint metal1
-box 7.280um 1.025um 7.440um 1.185um
-paint ndc
-box 7.280um 1.025um 7.440um 1.185um
-paint metal1
-box 7.280um 1.365um 7.440um 1.525um
-paint ndc
-box 7.280um 1.365um 7.440um 1.525um
-paint metal1
-box 8.160um 0.685um 8.320um 0.845um
-paint ndc
-box 8.160um 0.685um 8.320um 0.845um
-paint metal1
-box 8.160um 1.025um 8.320um 1.185um
-paint ndc
-box 8.160um 1.025um 8.320um 1.185um
-paint metal1
-box 8.160um 1.365um 8.320um 1.525um
-paint ndc
-box 8.160um 1.365um 8.320um 1.525um
-paint metal1
-box 9.040um 0.685um 9.200um 0.845um
-paint ndc
-box 9.040um 0.685um 9.200um 0.845um
-paint metal1
-box 9.040um 1.025um 9.200um 1.185um
-paint ndc
-box 9.040um 1.025um 9.200um 1.185um
-paint metal1
-box 9.040um 1.365um 9.200um 1.525um
-paint ndc
-box 9.040um 1.365um 9.200um 1.525um
-paint metal1
-box 9.920um 0.685um 10.080um 0.845um
-paint ndc
-box 9.920um 0.685um 10.080um 0.845um
-paint metal1
-box 9.920um 1.025um 10.080um 1.185um
-paint ndc
-box 9.920um 1.025um 10.080um 1.185um
-paint metal1
-box 9.920um 1.365um 10.080um 1.525um
-paint ndc
-box 9.920um 1.365um 10.080um 1.525um
-paint metal1
-box 10.800um 0.685um 10.960um 0.845um
-paint ndc
-box 10.800um 0.685um 10.960um 0.845um
-paint metal1
-box 10.800um 1.025um 10.960um 1.185um
-paint ndc
-box 10.800um 1.025um 10.960um 1.185um
-paint metal1
-box 10.800um 1.365um 10.960um 1.525um
-paint ndc
-box 10.800um 1.365um 10.960um 1.525um
-paint metal1
-box 11.680um 0.685um 11.840um 0.845um
-paint ndc
-box 11.680um 0.685um 11.840um 0.845um
-paint metal1
-box 11.680um 1.025um 11.840um 1.185um
-paint ndc
-box 11.680um 1.025um 11.840um 1.185um
-paint metal1
-box 11.680um 1.365um 11.840um 1.525um
-paint ndc
-box 11.680um 1.365um 11.840um 1.525um
-paint metal1
-box 12.560um 0.685um 12.720um 0.845um
-paint ndc
-box 12.560um 0.685um 12.720um 0.845um
-paint metal1
-box 12.560um 1.025um 12.720um 1.185um
-paint ndc
-box 12.560um 1.025um 12.720um 1.185um
-paint metal1
-box 12.560um 1.365um 12.720um 1.525um
-paint ndc
-box 12.560um 1.365um 12.720um 1.525um
-paint metal1
-box 13.440um 0.685um 13.600um 0.845um
-paint ndc
-box 13.440um 0.685um 13.600um 0.845um
-paint metal1
-box 13.440um 1.025um 13.600um 1.185um
-paint ndc
-box 13.440um 1.025um 13.600um 1.185um
-paint metal1
-box 13.440um 1.365um 13.600um 1.525um
-paint ndc
-box 13.440um 1.365um 13.600um 1.525um
-paint metal1
-box 14.320um 0.685um 14.480um 0.845um
-paint ndc
-box 14.320um 0.685um 14.480um 0.845um
-paint metal1
-box 14.320um 1.025um 14.480um 1.185um
-paint ndc
-box 14.320um 1.025um 14.480um 1.185um
-paint metal1
-box 14.320um 1.365um 14.480um 1.525um
-paint ndc
-box 14.320um 1.365um 14.480um 1.525um
-paint metal1
-box 15.200um 0.685um 15.360um 0.845um
-paint ndc
-box 15.200um 0.685um 15.360um 0.845um
-paint metal1
-box 15.200um 1.025um 15.360um 1.185um
-paint ndc
-box 15.200um 1.025um 15.360um 1.185um
-paint metal1
-box 15.200um 1.365um 15.360um 1.525um
-paint ndc
-box 15.200um 1.365um 15.360um 1.525um
-paint metal1
-box 16.080um 0.685um 16.240um 0.845um
-paint ndc
-box 16.080um 0.685um 16.240um 0.845um
-paint metal1
-box 16.080um 1.025um 16.240um 1.185um
-paint ndc
-box 16.080um 1.025um 16.240um 1.185um
-paint metal1
-box 16.080um 1.365um 16.240um 1.525um
-paint ndc
-box 16.080um 1.365um 16.240um 1.525um
-paint metal1
-box 16.960um 0.685um 17.120um 0.845um
-paint ndc
-box 16.960um 0.685um 17.120um 0.845um
-paint metal1
-box 16.960um 1.025um 17.120um 1.185um
-paint ndc
-box 16.960um 1.025um 17.120um 1.185um
-paint metal1
-box 16.960um 1.365um 17.120um 1.525um
-paint ndc
-box 16.960um 1.365um 17.120um 1.525um
-paint metal1
-box 17.840um 0.685um 18.000um 0.845um
-paint ndc
-box 17.840um 0.685um 18.000um 0.845um
-paint metal1
-box 17.840um 1.025um 18.000um 1.185um
-paint ndc
-box 17.840um 1.025um 18.000um 1.185um
-paint metal1
-box 17.840um 1.365um 18.000um 1.525um
-paint ndc
-box 17.840um 1.365um 18.000um 1.525um
-paint metal1
-box 18.720um 0.685um 18.880um 0.845um
-paint ndc
-box 18.720um 0.685um 18.880um 0.845um
-paint metal1
-box 18.720um 1.025um 18.880um 1.185um
-paint ndc
-box 18.720um 1.025um 18.880um 1.185um
-paint metal1
-box 18.720um 1.365um 18.880um 1.525um
-paint ndc
-box 18.720um 1.365um 18.880um 1.525um
-paint metal1
-box 19.600um 0.685um 19.760um 0.845um
-paint ndc
-box 19.600um 0.685um 19.760um 0.845um
-paint metal1
-box 19.600um 1.025um 19.760um 1.185um
-paint ndc
-box 19.600um 1.025um 19.760um 1.185um
-paint metal1
-box 19.600um 1.365um 19.760um 1.525um
-paint ndc
-box 19.600um 1.365um 19.760um 1.525um
-paint metal1
-box 30.090um 0.480um 47.990um 1.730um
-paint ndiff
-box 30.430um 0.300um 30.930um 2.100um
-paint poly
-box 31.310um 0.300um 31.810um 2.100um
-paint poly
-box 32.190um 0.300um 32.690um 2.100um
-paint poly
-box 33.070um 0.300um 33.570um 2.100um
-paint poly
-box 33.950um 0.300um 34.450um 2.100um
-paint poly
-box 34.830um 0.300um 35.330um 2.100um
-paint poly
-box 35.710um 0.300um 36.210um 2.100um
-paint poly
-box 36.590um 0.300um 37.090um 2.100um
-paint poly
-box 37.470um 0.300um 37.970um 2.100um
-paint poly
-box 38.350um 0.300um 38.850um 2.100um
-paint poly
-box 39.230um 0.300um 39.730um 2.100um
-paint poly
-box 40.110um 0.300um 40.610um 2.100um
-paint poly
-box 40.990um 0.300um 41.490um 2.100um
-paint poly
-box 41.870um 0.300um 42.370um 2.100um
-paint poly
-box 42.750um 0.300um 43.250um 2.100um
-paint poly
-box 43.630um 0.300um 44.130um 2.100um
-paint poly
-box 44.510um 0.300um 45.010um 2.100um
-paint poly
-box 45.390um 0.300um 45.890um 2.100um
-paint poly
-box 46.270um 0.300um 46.770um 2.100um
-paint poly
-box 47.150um 0.300um 47.650um 2.100um
-paint poly
-box 30.160um 0.685um 30.320um 0.845um
-paint ndc
-box 30.160um 0.685um 30.320um 0.845um
-paint metal1
-box 30.160um 1.025um 30.320um 1.185um
-paint ndc
-box 30.160um 1.025um 30.320um 1.185um
-paint metal1
-box 30.160um 1.365um 30.320um 1.525um
-paint ndc
-box 30.160um 1.365um 30.320um 1.525um
-paint metal1
-box 31.040um 0.685um 31.200um 0.845um
-paint ndc
-box 31.040um 0.685um 31.200um 0.845um
-paint metal1
-box 31.040um 1.025um 31.200um 1.185um
-paint ndc
-box 31.040um 1.025um 31.200um 1.185um
-paint metal1
-box 31.040um 1.365um 31.200um 1.525um
-paint ndc
-box 31.040um 1.365um 31.200um 1.525um
-paint metal1
-box 31.920um 0.685um 32.080um 0.845um
-paint ndc
-box 31.920um 0.685um 32.080um 0.845um
-paint metal1
-box 31.920um 1.025um 32.080um 1.185um
-paint ndc
-box 31.920um 1.025um 32.080um 1.185um
-paint metal1
-box 31.920um 1.365um 32.080um 1.525um
-paint ndc
-box 31.920um 1.365um 32.080um 1.525um
-paint metal1
-box 32.800um 0.685um 32.960um 0.845um
-paint ndc
-box 32.800um 0.685um 32.960um 0.845um
-paint metal1
-box 32.800um 1.025um 32.960um 1.185um
-paint ndc
-box 32.800um 1.025um 32.960um 1.185um
-paint metal1
-box 32.800um 1.365um 32.960um 1.525um
-paint ndc
-box 32.800um 1.365um 32.960um 1.525um
-paint metal1
-box 33.680um 0.685um 33.840um 0.845um
-paint ndc
-box 33.680um 0.685um 33.840um 0.845um
-paint metal1
-box 33.680um 1.025um 33.840um 1.185um
-paint ndc
-box 33.680um 1.025um 33.840um 1.185um
-paint metal1
-box 33.680um 1.365um 33.840um 1.525um
-paint ndc
-box 33.680um 1.365um 33.840um 1.525um
-paint metal1
-box 34.560um 0.685um 34.720um 0.845um
-paint ndc
-box 34.560um 0.685um 34.720um 0.845um
-paint metal1
-box 34.560um 1.025um 34.720um 1.185um
-paint ndc
-box 34.560um 1.025um 34.720um 1.185um
-paint metal1
-box 34.560um 1.365um 34.720um 1.525um
-paint ndc
-box 34.560um 1.365um 34.720um 1.525um
-paint metal1
-box 35.440um 0.685um 35.600um 0.845um
-paint ndc
-box 35.440um 0.685um 35.600um 0.845um
-paint metal1
-box 35.440um 1.025um 35.600um 1.185um
-paint ndc
-box 35.440um 1.025um 35.600um 1.185um
-paint metal1
-box 35.440um 1.365um 35.600um 1.525um
-paint ndc
-box 35.440um 1.365um 35.600um 1.525um
-paint metal1
-box 36.320um 0.685um 36.480um 0.845um
-paint ndc
-box 36.320um 0.685um 36.480um 0.845um
-paint metal1
-box 36.320um 1.025um 36.480um 1.185um
-paint ndc
-box 36.320um 1.025um 36.480um 1.185um
-paint metal1
-box 36.320um 1.365um 36.480um 1.525um
-paint ndc
-box 36.320um 1.365um 36.480um 1.525um
-paint metal1
-box 37.200um 0.685um 37.360um 0.845um
-paint ndc
-box 37.200um 0.685um 37.360um 0.845um
-paint metal1
-box 37.200um 1.025um 37.360um 1.185um
-paint ndc
-box 37.200um 1.025um 37.360um 1.185um
-paint metal1
-box 37.200um 1.365um 37.360um 1.525um
-paint ndc
-box 37.200um 1.365um 37.360um 1.525um
-paint metal1
-box 38.080um 0.685um 38.240um 0.845um
-paint ndc
-box 38.080um 0.685um 38.240um 0.845um
-paint metal1
-box 38.080um 1.025um 38.240um 1.185um
-paint ndc
-box 38.080um 1.025um 38.240um 1.185um
-paint metal1
-box 38.080um 1.365um 38.240um 1.525um
-paint ndc
-box 38.080um 1.365um 38.240um 1.525um
-paint metal1
-box 38.960um 0.685um 39.120um 0.845um
-paint ndc
-box 38.960um 0.685um 39.120um 0.845um
-paint metal1
-box 38.960um 1.025um 39.120um 1.185um
-paint ndc
-box 38.960um 1.025um 39.120um 1.185um
-paint metal1
-box 38.960um 1.365um 39.120um 1.525um
-paint ndc
-box 38.960um 1.365um 39.120um 1.525um
-paint metal1
-box 39.840um 0.685um 40.000um 0.845um
-paint ndc
-box 39.840um 0.685um 40.000um 0.845um
-paint metal1
-box 39.840um 1.025um 40.000um 1.185um
-paint ndc
-box 39.840um 1.025um 40.000um 1.185um
-paint metal1
-box 39.840um 1.365um 40.000um 1.525um
-paint ndc
-box 39.840um 1.365um 40.000um 1.525um
-paint metal1
-box 40.720um 0.685um 40.880um 0.845um
-paint ndc
-box 40.720um 0.685um 40.880um 0.845um
-paint metal1
-box 40.720um 1.025um 40.880um 1.185um
-paint ndc
-box 40.720um 1.025um 40.880um 1.185um
-paint metal1
-box 40.720um 1.365um 40.880um 1.525um
-paint ndc
-box 40.720um 1.365um 40.880um 1.525um
-paint metal1
-box 41.600um 0.685um 41.760um 0.845um
-paint ndc
-box 41.600um 0.685um 41.760um 0.845um
-paint metal1
-box 41.600um 1.025um 41.760um 1.185um
-paint ndc
-box 41.600um 1.025um 41.760um 1.185um
-paint metal1
-box 41.600um 1.365um 41.760um 1.525um
-paint ndc
-box 41.600um 1.365um 41.760um 1.525um
-paint metal1
-box 42.480um 0.685um 42.640um 0.845um
-paint ndc
-box 42.480um 0.685um 42.640um 0.845um
-paint metal1
-box 42.480um 1.025um 42.640um 1.185um
-paint ndc
-box 42.480um 1.025um 42.640um 1.185um
-paint metal1
-box 42.480um 1.365um 42.640um 1.525um
-paint ndc
-box 42.480um 1.365um 42.640um 1.525um
-paint metal1
-box 43.360um 0.685um 43.520um 0.845um
-paint ndc
-box 43.360um 0.685um 43.520um 0.845um
-paint metal1
-box 43.360um 1.025um 43.520um 1.185um
-paint ndc
-box 43.360um 1.025um 43.520um 1.185um
-paint metal1
-box 43.360um 1.365um 43.520um 1.525um
-paint ndc
-box 43.360um 1.365um 43.520um 1.525um
-paint metal1
-box 44.240um 0.685um 44.400um 0.845um
-paint ndc
-box 44.240um 0.685um 44.400um 0.845um
-paint metal1
-box 44.240um 1.025um 44.400um 1.185um
-paint ndc
-box 44.240um 1.025um 44.400um 1.185um
-paint metal1
-box 44.240um 1.365um 44.400um 1.525um
-paint ndc
-box 44.240um 1.365um 44.400um 1.525um
-paint metal1
-box 45.120um 0.685um 45.280um 0.845um
-paint ndc
-box 45.120um 0.685um 45.280um 0.845um
-paint metal1
-box 45.120um 1.025um 45.280um 1.185um
-paint ndc
-box 45.120um 1.025um 45.280um 1.185um
-paint metal1
-box 45.120um 1.365um 45.280um 1.525um
-paint ndc
-box 45.120um 1.365um 45.280um 1.525um
-paint metal1
-box 46.000um 0.685um 46.160um 0.845um
-paint ndc
-box 46.000um 0.685um 46.160um 0.845um
-paint metal1
-box 46.000um 1.025um 46.160um 1.185um
-paint ndc
-box 46.000um 1.025um 46.160um 1.185um
-paint metal1
-box 46.000um 1.365um 46.160um 1.525um
-paint ndc
-box 46.000um 1.365um 46.160um 1.525um
-paint metal1
-box 46.880um 0.685um 47.040um 0.845um
-paint ndc
-box 46.880um 0.685um 47.040um 0.845um
-paint metal1
-box 46.880um 1.025um 47.040um 1.185um
-paint ndc
-box 46.880um 1.025um 47.040um 1.185um
-paint metal1
-box 46.880um 1.365um 47.040um 1.525um
-paint ndc
-box 46.880um 1.365um 47.040um 1.525um
-paint metal1
-box 47.760um 0.685um 47.920um 0.845um
-paint ndc
-box 47.760um 0.685um 47.920um 0.845um
-paint metal1
-box 47.760um 1.025um 47.920um 1.185um
-paint ndc
-box 47.760um 1.025um 47.920um 1.185um
-paint metal1
-box 47.760um 1.365um 47.920um 1.525um
-paint ndc
-box 47.760um 1.365um 47.920um 1.525um
-paint metal1
-box 15.450um 5.400um 34.470um 6.650um
-paint ndiff
-box 15.790um 5.220um 15.920um 7.020um
-paint poly
-box 16.300um 5.220um 16.430um 7.020um
-paint poly
 box 16.810um 5.220um 16.940um 7.020um
 paint poly
 box 17.320um 5.220um 17.450um 7.020um
@@ -3136,34 +3104,6 @@ box 32.470um 5.220um 32.600um 7.020um
 paint poly
 box 32.980um 5.220um 33.110um 7.020um
 paint poly
-box 33.490um 5.220um 33.620um 7.020um
-paint poly
-box 34.000um 5.220um 34.130um 7.020um
-paint poly
-box 15.520um 5.605um 15.680um 5.765um
-paint ndc
-box 15.520um 5.605um 15.680um 5.765um
-paint metal1
-box 15.520um 5.945um 15.680um 6.105um
-paint ndc
-box 15.520um 5.945um 15.680um 6.105um
-paint metal1
-box 15.520um 6.285um 15.680um 6.445um
-paint ndc
-box 15.520um 6.285um 15.680um 6.445um
-paint metal1
-box 16.030um 5.605um 16.190um 5.765um
-paint ndc
-box 16.030um 5.605um 16.190um 5.765um
-paint metal1
-box 16.030um 5.945um 16.190um 6.105um
-paint ndc
-box 16.030um 5.945um 16.190um 6.105um
-paint metal1
-box 16.030um 6.285um 16.190um 6.445um
-paint ndc
-box 16.030um 6.285um 16.190um 6.445um
-paint metal1
 box 16.540um 5.605um 16.700um 5.765um
 paint ndc
 box 16.540um 5.605um 16.700um 5.765um
@@ -3560,40 +3500,8 @@ box 33.220um 6.285um 33.380um 6.445um
 paint ndc
 box 33.220um 6.285um 33.380um 6.445um
 paint metal1
-box 33.730um 5.605um 33.890um 5.765um
-paint ndc
-box 33.730um 5.605um 33.890um 5.765um
-paint metal1
-box 33.730um 5.945um 33.890um 6.105um
-paint ndc
-box 33.730um 5.945um 33.890um 6.105um
-paint metal1
-box 33.730um 6.285um 33.890um 6.445um
-paint ndc
-box 33.730um 6.285um 33.890um 6.445um
-paint metal1
-box 34.240um 5.605um 34.400um 5.765um
-paint ndc
-box 34.240um 5.605um 34.400um 5.765um
-paint metal1
-box 34.240um 5.945um 34.400um 6.105um
-paint ndc
-box 34.240um 5.945um 34.400um 6.105um
-paint metal1
-box 34.240um 6.285um 34.400um 6.445um
-paint ndc
-box 34.240um 6.285um 34.400um 6.445um
-paint metal1
-box 5.760um 5.400um 15.240um 6.650um
+box 7.800um 5.400um 16.260um 6.650um
 paint ndiff
-box 6.100um 5.220um 6.230um 7.020um
-paint poly
-box 6.610um 5.220um 6.740um 7.020um
-paint poly
-box 7.120um 5.220um 7.250um 7.020um
-paint poly
-box 7.630um 5.220um 7.760um 7.020um
-paint poly
 box 8.140um 5.220um 8.270um 7.020um
 paint poly
 box 8.650um 5.220um 8.780um 7.020um
@@ -3622,54 +3530,10 @@ box 14.260um 5.220um 14.390um 7.020um
 paint poly
 box 14.770um 5.220um 14.900um 7.020um
 paint poly
-box 5.830um 5.605um 5.990um 5.765um
-paint ndc
-box 5.830um 5.605um 5.990um 5.765um
-paint metal1
-box 5.830um 5.945um 5.990um 6.105um
-paint ndc
-box 5.830um 5.945um 5.990um 6.105um
-paint metal1
-box 5.830um 6.285um 5.990um 6.445um
-paint ndc
-box 5.830um 6.285um 5.990um 6.445um
-paint metal1
-box 6.340um 5.605um 6.500um 5.765um
-paint ndc
-box 6.340um 5.605um 6.500um 5.765um
-paint metal1
-box 6.340um 5.945um 6.500um 6.105um
-paint ndc
-box 6.340um 5.945um 6.500um 6.105um
-paint metal1
-box 6.340um 6.285um 6.500um 6.445um
-paint ndc
-box 6.340um 6.285um 6.500um 6.445um
-paint metal1
-box 6.850um 5.605um 7.010um 5.765um
-paint ndc
-box 6.850um 5.605um 7.010um 5.765um
-paint metal1
-box 6.850um 5.945um 7.010um 6.105um
-paint ndc
-box 6.850um 5.945um 7.010um 6.105um
-paint metal1
-box 6.850um 6.285um 7.010um 6.445um
-paint ndc
-box 6.850um 6.285um 7.010um 6.445um
-paint metal1
-box 7.360um 5.605um 7.520um 5.765um
-paint ndc
-box 7.360um 5.605um 7.520um 5.765um
-paint metal1
-box 7.360um 5.945um 7.520um 6.105um
-paint ndc
-box 7.360um 5.945um 7.520um 6.105um
-paint metal1
-box 7.360um 6.285um 7.520um 6.445um
-paint ndc
-box 7.360um 6.285um 7.520um 6.445um
-paint metal1
+box 15.280um 5.220um 15.410um 7.020um
+paint poly
+box 15.790um 5.220um 15.920um 7.020um
+paint poly
 box 7.870um 5.605um 8.030um 5.765um
 paint ndc
 box 7.870um 5.605um 8.030um 5.765um
@@ -3850,8 +3714,36 @@ box 15.010um 6.285um 15.170um 6.445um
 paint ndc
 box 15.010um 6.285um 15.170um 6.445um
 paint metal1
-box 34.680um 5.400um 44.160um 6.650um
+box 15.520um 5.605um 15.680um 5.765um
+paint ndc
+box 15.520um 5.605um 15.680um 5.765um
+paint metal1
+box 15.520um 5.945um 15.680um 6.105um
+paint ndc
+box 15.520um 5.945um 15.680um 6.105um
+paint metal1
+box 15.520um 6.285um 15.680um 6.445um
+paint ndc
+box 15.520um 6.285um 15.680um 6.445um
+paint metal1
+box 16.030um 5.605um 16.190um 5.765um
+paint ndc
+box 16.030um 5.605um 16.190um 5.765um
+paint metal1
+box 16.030um 5.945um 16.190um 6.105um
+paint ndc
+box 16.030um 5.945um 16.190um 6.105um
+paint metal1
+box 16.030um 6.285um 16.190um 6.445um
+paint ndc
+box 16.030um 6.285um 16.190um 6.445um
+paint metal1
+box 33.660um 5.400um 42.120um 6.650um
 paint ndiff
+box 34.000um 5.220um 34.130um 7.020um
+paint poly
+box 34.510um 5.220um 34.640um 7.020um
+paint poly
 box 35.020um 5.220um 35.150um 7.020um
 paint poly
 box 35.530um 5.220um 35.660um 7.020um
@@ -3880,14 +3772,30 @@ box 41.140um 5.220um 41.270um 7.020um
 paint poly
 box 41.650um 5.220um 41.780um 7.020um
 paint poly
-box 42.160um 5.220um 42.290um 7.020um
-paint poly
-box 42.670um 5.220um 42.800um 7.020um
-paint poly
-box 43.180um 5.220um 43.310um 7.020um
-paint poly
-box 43.690um 5.220um 43.820um 7.020um
-paint poly
+box 33.730um 5.605um 33.890um 5.765um
+paint ndc
+box 33.730um 5.605um 33.890um 5.765um
+paint metal1
+box 33.730um 5.945um 33.890um 6.105um
+paint ndc
+box 33.730um 5.945um 33.890um 6.105um
+paint metal1
+box 33.730um 6.285um 33.890um 6.445um
+paint ndc
+box 33.730um 6.285um 33.890um 6.445um
+paint metal1
+box 34.240um 5.605um 34.400um 5.765um
+paint ndc
+box 34.240um 5.605um 34.400um 5.765um
+paint metal1
+box 34.240um 5.945um 34.400um 6.105um
+paint ndc
+box 34.240um 5.945um 34.400um 6.105um
+paint metal1
+box 34.240um 6.285um 34.400um 6.445um
+paint ndc
+box 34.240um 6.285um 34.400um 6.445um
+paint metal1
 box 34.750um 5.605um 34.910um 5.765um
 paint ndc
 box 34.750um 5.605um 34.910um 5.765um
@@ -4068,256 +3976,202 @@ box 41.890um 6.285um 42.050um 6.445um
 paint ndc
 box 41.890um 6.285um 42.050um 6.445um
 paint metal1
-box 42.400um 5.605um 42.560um 5.765um
-paint ndc
-box 42.400um 5.605um 42.560um 5.765um
-paint metal1
-box 42.400um 5.945um 42.560um 6.105um
-paint ndc
-box 42.400um 5.945um 42.560um 6.105um
-paint metal1
-box 42.400um 6.285um 42.560um 6.445um
-paint ndc
-box 42.400um 6.285um 42.560um 6.445um
-paint metal1
-box 42.910um 5.605um 43.070um 5.765um
-paint ndc
-box 42.910um 5.605um 43.070um 5.765um
-paint metal1
-box 42.910um 5.945um 43.070um 6.105um
-paint ndc
-box 42.910um 5.945um 43.070um 6.105um
-paint metal1
-box 42.910um 6.285um 43.070um 6.445um
-paint ndc
-box 42.910um 6.285um 43.070um 6.445um
-paint metal1
-box 43.420um 5.605um 43.580um 5.765um
-paint ndc
-box 43.420um 5.605um 43.580um 5.765um
-paint metal1
-box 43.420um 5.945um 43.580um 6.105um
-paint ndc
-box 43.420um 5.945um 43.580um 6.105um
-paint metal1
-box 43.420um 6.285um 43.580um 6.445um
-paint ndc
-box 43.420um 6.285um 43.580um 6.445um
-paint metal1
-box 43.930um 5.605um 44.090um 5.765um
-paint ndc
-box 43.930um 5.605um 44.090um 5.765um
-paint metal1
-box 43.930um 5.945um 44.090um 6.105um
-paint ndc
-box 43.930um 5.945um 44.090um 6.105um
-paint metal1
-box 43.930um 6.285um 44.090um 6.445um
-paint ndc
-box 43.930um 6.285um 44.090um 6.445um
-paint metal1
-box 1.525um 6.070um 5.360um 6.570um
+box 2.750um 6.070um 7.400um 6.570um
 paint poly
-box 1.955um 6.070um 4.930um 6.570um
+box 3.180um 6.070um 6.970um 6.570um
 paint pres
-box 1.525um 6.170um 1.825um 6.470um
+box 2.750um 6.170um 3.050um 6.470um
 paint poly
-box 1.595um 6.240um 1.755um 6.400um
+box 2.820um 6.240um 2.980um 6.400um
 paint pc
-box 1.595um 6.190um 1.755um 6.450um
+box 2.820um 6.190um 2.980um 6.450um
 paint metal1
-box 5.060um 6.170um 5.360um 6.470um
+box 7.100um 6.170um 7.400um 6.470um
 paint poly
-box 5.130um 6.240um 5.290um 6.400um
+box 7.170um 6.240um 7.330um 6.400um
 paint pc
-box 5.130um 6.190um 5.290um 6.450um
+box 7.170um 6.190um 7.330um 6.450um
 paint metal1
-box 44.560um 6.070um 48.395um 6.570um
+box 42.520um 6.070um 47.170um 6.570um
 paint poly
-box 44.990um 6.070um 47.965um 6.570um
+box 42.950um 6.070um 46.740um 6.570um
 paint pres
-box 44.560um 6.170um 44.860um 6.470um
+box 42.520um 6.170um 42.820um 6.470um
 paint poly
-box 44.630um 6.240um 44.790um 6.400um
+box 42.590um 6.240um 42.750um 6.400um
 paint pc
-box 44.630um 6.190um 44.790um 6.450um
+box 42.590um 6.190um 42.750um 6.450um
 paint metal1
-box 48.095um 6.170um 48.395um 6.470um
+box 46.870um 6.170um 47.170um 6.470um
 paint poly
-box 48.165um 6.240um 48.325um 6.400um
+box 46.940um 6.240um 47.100um 6.400um
 paint pc
-box 48.165um 6.190um 48.325um 6.450um
+box 46.940um 6.190um 47.100um 6.450um
 paint metal1
-box 2.000um 0.000um 2.160um 1.575um
+box 2.510um 0.000um 2.670um 1.575um
 paint metal1
-box 2.880um 0.405um 3.040um 1.575um
+box 3.390um 0.405um 3.550um 1.575um
 paint metal1
-box 2.855um 0.405um 3.065um 0.695um
+box 3.365um 0.405um 3.575um 0.695um
 paint metal1
-box 2.860um 0.450um 3.060um 0.650um
+box 3.370um 0.450um 3.570um 0.650um
 paint via1
-box 3.760um 0.000um 3.920um 1.575um
+box 4.270um 0.000um 4.430um 1.575um
 paint metal1
-box 4.640um 0.405um 4.800um 1.575um
+box 5.150um 0.405um 5.310um 1.575um
 paint metal1
-box 4.615um 0.405um 4.825um 0.695um
+box 5.125um 0.405um 5.335um 0.695um
 paint metal1
-box 4.620um 0.450um 4.820um 0.650um
+box 5.130um 0.450um 5.330um 0.650um
 paint via1
-box 5.520um 0.000um 5.680um 1.575um
+box 6.030um 0.000um 6.190um 1.575um
 paint metal1
-box 6.400um 0.405um 6.560um 1.575um
+box 6.910um 0.405um 7.070um 1.575um
 paint metal1
-box 6.375um 0.405um 6.585um 0.695um
+box 6.885um 0.405um 7.095um 0.695um
 paint metal1
-box 6.380um 0.450um 6.580um 0.650um
+box 6.890um 0.450um 7.090um 0.650um
 paint via1
-box 7.280um 0.000um 7.440um 1.575um
+box 7.790um 0.000um 7.950um 1.575um
 paint metal1
-box 8.160um 0.405um 8.320um 1.575um
+box 8.670um 0.405um 8.830um 1.575um
 paint metal1
-box 8.135um 0.405um 8.345um 0.695um
+box 8.645um 0.405um 8.855um 0.695um
 paint metal1
-box 8.140um 0.450um 8.340um 0.650um
+box 8.650um 0.450um 8.850um 0.650um
 paint via1
-box 9.040um 0.000um 9.200um 1.575um
+box 9.550um 0.000um 9.710um 1.575um
 paint metal1
-box 9.920um 0.405um 10.080um 1.575um
+box 10.430um 0.405um 10.590um 1.575um
 paint metal1
-box 9.895um 0.405um 10.105um 0.695um
+box 10.405um 0.405um 10.615um 0.695um
 paint metal1
-box 9.900um 0.450um 10.100um 0.650um
+box 10.410um 0.450um 10.610um 0.650um
 paint via1
-box 10.800um 0.000um 10.960um 1.575um
+box 11.310um 0.000um 11.470um 1.575um
 paint metal1
-box 11.680um 0.405um 11.840um 1.575um
+box 12.190um 0.405um 12.350um 1.575um
 paint metal1
-box 11.655um 0.405um 11.865um 0.695um
+box 12.165um 0.405um 12.375um 0.695um
 paint metal1
-box 11.660um 0.450um 11.860um 0.650um
+box 12.170um 0.450um 12.370um 0.650um
 paint via1
-box 12.560um 0.000um 12.720um 1.575um
+box 13.070um 0.000um 13.230um 1.575um
 paint metal1
-box 13.440um 0.405um 13.600um 1.575um
+box 13.950um 0.405um 14.110um 1.575um
 paint metal1
-box 13.415um 0.405um 13.625um 0.695um
+box 13.925um 0.405um 14.135um 0.695um
 paint metal1
-box 13.420um 0.450um 13.620um 0.650um
+box 13.930um 0.450um 14.130um 0.650um
 paint via1
-box 14.320um 0.000um 14.480um 1.575um
+box 14.830um 0.000um 14.990um 1.575um
 paint metal1
-box 15.200um 0.405um 15.360um 1.575um
+box 15.710um 0.405um 15.870um 1.575um
 paint metal1
-box 15.175um 0.405um 15.385um 0.695um
+box 15.685um 0.405um 15.895um 0.695um
 paint metal1
-box 15.180um 0.450um 15.380um 0.650um
+box 15.690um 0.450um 15.890um 0.650um
 paint via1
-box 16.080um 0.000um 16.240um 1.575um
+box 16.590um 0.000um 16.750um 1.575um
 paint metal1
-box 16.960um 0.405um 17.120um 1.575um
+box 17.470um 0.405um 17.630um 1.575um
 paint metal1
-box 16.935um 0.405um 17.145um 0.695um
+box 17.445um 0.405um 17.655um 0.695um
 paint metal1
-box 16.940um 0.450um 17.140um 0.650um
+box 17.450um 0.450um 17.650um 0.650um
 paint via1
-box 17.840um 0.000um 18.000um 1.575um
+box 18.350um 0.000um 18.510um 1.575um
 paint metal1
-box 18.720um 0.405um 18.880um 1.575um
+box 19.230um 0.405um 19.390um 1.575um
 paint metal1
-box 18.695um 0.405um 18.905um 0.695um
+box 19.205um 0.405um 19.415um 0.695um
 paint metal1
-box 18.700um 0.450um 18.900um 0.650um
+box 19.210um 0.450um 19.410um 0.650um
 paint via1
-box 19.600um 0.000um 19.760um 1.575um
+box 20.110um 0.000um 20.270um 1.575um
 paint metal1
-box 30.160um 0.000um 30.320um 1.575um
+box 29.650um 0.000um 29.810um 1.575um
 paint metal1
-box 31.040um 0.405um 31.200um 1.575um
+box 30.530um 0.405um 30.690um 1.575um
 paint metal1
-box 31.015um 0.405um 31.225um 0.695um
+box 30.505um 0.405um 30.715um 0.695um
 paint metal1
-box 31.020um 0.450um 31.220um 0.650um
+box 30.510um 0.450um 30.710um 0.650um
 paint via1
-box 31.920um 0.000um 32.080um 1.575um
+box 31.410um 0.000um 31.570um 1.575um
 paint metal1
-box 32.800um 0.405um 32.960um 1.575um
+box 32.290um 0.405um 32.450um 1.575um
 paint metal1
-box 32.775um 0.405um 32.985um 0.695um
+box 32.265um 0.405um 32.475um 0.695um
 paint metal1
-box 32.780um 0.450um 32.980um 0.650um
+box 32.270um 0.450um 32.470um 0.650um
 paint via1
-box 33.680um 0.000um 33.840um 1.575um
+box 33.170um 0.000um 33.330um 1.575um
 paint metal1
-box 34.560um 0.405um 34.720um 1.575um
+box 34.050um 0.405um 34.210um 1.575um
 paint metal1
-box 34.535um 0.405um 34.745um 0.695um
+box 34.025um 0.405um 34.235um 0.695um
 paint metal1
-box 34.540um 0.450um 34.740um 0.650um
+box 34.030um 0.450um 34.230um 0.650um
 paint via1
-box 35.440um 0.000um 35.600um 1.575um
+box 34.930um 0.000um 35.090um 1.575um
 paint metal1
-box 36.320um 0.405um 36.480um 1.575um
+box 35.810um 0.405um 35.970um 1.575um
 paint metal1
-box 36.295um 0.405um 36.505um 0.695um
+box 35.785um 0.405um 35.995um 0.695um
 paint metal1
-box 36.300um 0.450um 36.500um 0.650um
+box 35.790um 0.450um 35.990um 0.650um
 paint via1
-box 37.200um 0.000um 37.360um 1.575um
+box 36.690um 0.000um 36.850um 1.575um
 paint metal1
-box 38.080um 0.405um 38.240um 1.575um
+box 37.570um 0.405um 37.730um 1.575um
 paint metal1
-box 38.055um 0.405um 38.265um 0.695um
+box 37.545um 0.405um 37.755um 0.695um
 paint metal1
-box 38.060um 0.450um 38.260um 0.650um
+box 37.550um 0.450um 37.750um 0.650um
 paint via1
-box 38.960um 0.000um 39.120um 1.575um
+box 38.450um 0.000um 38.610um 1.575um
 paint metal1
-box 39.840um 0.405um 40.000um 1.575um
+box 39.330um 0.405um 39.490um 1.575um
 paint metal1
-box 39.815um 0.405um 40.025um 0.695um
+box 39.305um 0.405um 39.515um 0.695um
 paint metal1
-box 39.820um 0.450um 40.020um 0.650um
+box 39.310um 0.450um 39.510um 0.650um
 paint via1
-box 40.720um 0.000um 40.880um 1.575um
+box 40.210um 0.000um 40.370um 1.575um
 paint metal1
-box 41.600um 0.405um 41.760um 1.575um
+box 41.090um 0.405um 41.250um 1.575um
 paint metal1
-box 41.575um 0.405um 41.785um 0.695um
+box 41.065um 0.405um 41.275um 0.695um
 paint metal1
-box 41.580um 0.450um 41.780um 0.650um
+box 41.070um 0.450um 41.270um 0.650um
 paint via1
-box 42.480um 0.000um 42.640um 1.575um
+box 41.970um 0.000um 42.130um 1.575um
 paint metal1
-box 43.360um 0.405um 43.520um 1.575um
+box 42.850um 0.405um 43.010um 1.575um
 paint metal1
-box 43.335um 0.405um 43.545um 0.695um
+box 42.825um 0.405um 43.035um 0.695um
 paint metal1
-box 43.340um 0.450um 43.540um 0.650um
+box 42.830um 0.450um 43.030um 0.650um
 paint via1
-box 44.240um 0.000um 44.400um 1.575um
+box 43.730um 0.000um 43.890um 1.575um
 paint metal1
-box 45.120um 0.405um 45.280um 1.575um
+box 44.610um 0.405um 44.770um 1.575um
 paint metal1
-box 45.095um 0.405um 45.305um 0.695um
+box 44.585um 0.405um 44.795um 0.695um
 paint metal1
-box 45.100um 0.450um 45.300um 0.650um
+box 44.590um 0.450um 44.790um 0.650um
 paint via1
-box 46.000um 0.000um 46.160um 1.575um
+box 45.490um 0.000um 45.650um 1.575um
 paint metal1
-box 46.880um 0.405um 47.040um 1.575um
+box 46.370um 0.405um 46.530um 1.575um
 paint metal1
-box 46.855um 0.405um 47.065um 0.695um
+box 46.345um 0.405um 46.555um 0.695um
 paint metal1
-box 46.860um 0.450um 47.060um 0.650um
+box 46.350um 0.450um 46.550um 0.650um
 paint via1
-box 47.760um 0.000um 47.920um 1.575um
+box 47.250um 0.000um 47.410um 1.575um
 paint metal1
-box 20.110um 0.405um 20.270um 1.575um
-paint metal1
-box 20.085um 1.225um 20.295um 1.515um
-paint metal1
-box 20.090um 1.270um 20.290um 1.470um
-paint via1
 box 20.620um 0.405um 20.780um 1.575um
 paint metal1
 box 20.595um 0.815um 20.805um 1.105um
@@ -4420,16 +4274,6 @@ box 29.115um 0.815um 29.325um 1.105um
 paint metal1
 box 29.120um 0.860um 29.320um 1.060um
 paint via1
-box 29.650um 0.405um 29.810um 1.575um
-paint metal1
-box 29.625um 1.225um 29.835um 1.515um
-paint metal1
-box 29.630um 1.270um 29.830um 1.470um
-paint via1
-box 5.830um 4.890um 5.990um 6.495um
-paint metal1
-box 6.850um 4.890um 7.010um 6.495um
-paint metal1
 box 7.870um 4.890um 8.030um 6.495um
 paint metal1
 box 8.890um 4.890um 9.050um 6.495um
@@ -4446,20 +4290,10 @@ box 13.990um 4.890um 14.150um 6.495um
 paint metal1
 box 15.010um 4.890um 15.170um 6.495um
 paint metal1
-box 5.830um 4.890um 15.170um 5.180um
+box 16.030um 4.890um 16.190um 6.495um
 paint metal1
-box 6.340um 5.555um 6.500um 6.495um
+box 7.775um 4.890um 16.190um 5.180um
 paint metal1
-box 6.315um 5.725um 6.525um 6.015um
-paint metal1
-box 6.320um 5.770um 6.520um 5.970um
-paint via1
-box 7.360um 5.555um 7.520um 6.495um
-paint metal1
-box 7.335um 5.725um 7.545um 6.015um
-paint metal1
-box 7.340um 5.770um 7.540um 5.970um
-paint via1
 box 8.380um 5.555um 8.540um 6.495um
 paint metal1
 box 8.355um 5.725um 8.565um 6.015um
@@ -4502,8 +4336,12 @@ box 14.475um 5.725um 14.685um 6.015um
 paint metal1
 box 14.480um 5.770um 14.680um 5.970um
 paint via1
-box 15.520um 4.890um 15.680um 6.495um
+box 15.520um 5.555um 15.680um 6.495um
 paint metal1
+box 15.495um 5.725um 15.705um 6.015um
+paint metal1
+box 15.500um 5.770um 15.700um 5.970um
+paint via1
 box 16.540um 4.890um 16.700um 6.495um
 paint metal1
 box 17.560um 4.890um 17.720um 6.495um
@@ -4538,16 +4376,8 @@ box 32.200um 4.890um 32.360um 6.495um
 paint metal1
 box 33.220um 4.890um 33.380um 6.495um
 paint metal1
-box 34.240um 4.890um 34.400um 6.495um
+box 16.540um 4.890um 33.380um 5.180um
 paint metal1
-box 15.520um 4.890um 34.400um 5.180um
-paint metal1
-box 16.030um 5.555um 16.190um 6.495um
-paint metal1
-box 16.005um 6.175um 16.215um 6.465um
-paint metal1
-box 16.010um 6.220um 16.210um 6.420um
-paint via1
 box 17.050um 5.555um 17.210um 6.495um
 paint metal1
 box 17.025um 6.175um 17.235um 6.465um
@@ -4644,12 +4474,8 @@ box 32.685um 6.175um 32.895um 6.465um
 paint metal1
 box 32.690um 6.220um 32.890um 6.420um
 paint via1
-box 33.730um 5.555um 33.890um 6.495um
+box 33.730um 4.890um 33.890um 6.495um
 paint metal1
-box 33.705um 6.175um 33.915um 6.465um
-paint metal1
-box 33.710um 6.220um 33.910um 6.420um
-paint via1
 box 34.750um 4.890um 34.910um 6.495um
 paint metal1
 box 35.770um 4.890um 35.930um 6.495um
@@ -4666,12 +4492,14 @@ box 40.870um 4.890um 41.030um 6.495um
 paint metal1
 box 41.890um 4.890um 42.050um 6.495um
 paint metal1
-box 42.910um 4.890um 43.070um 6.495um
+box 33.730um 4.890um 42.145um 5.180um
 paint metal1
-box 43.930um 4.890um 44.090um 6.495um
+box 34.240um 5.555um 34.400um 6.495um
 paint metal1
-box 34.750um 4.890um 44.090um 5.180um
+box 34.215um 5.725um 34.425um 6.015um
 paint metal1
+box 34.220um 5.770um 34.420um 5.970um
+paint via1
 box 35.260um 5.555um 35.420um 6.495um
 paint metal1
 box 35.235um 5.725um 35.445um 6.015um
@@ -4714,28 +4542,10 @@ box 41.355um 5.725um 41.565um 6.015um
 paint metal1
 box 41.360um 5.770um 41.560um 5.970um
 paint via1
-box 42.400um 5.555um 42.560um 6.495um
+box 33.195um 5.725um 33.405um 6.015um
 paint metal1
-box 42.375um 5.725um 42.585um 6.015um
-paint metal1
-box 42.380um 5.770um 42.580um 5.970um
+box 33.200um 5.770um 33.400um 5.970um
 paint via1
-box 43.420um 5.555um 43.580um 6.495um
-paint metal1
-box 43.395um 5.725um 43.605um 6.015um
-paint metal1
-box 43.400um 5.770um 43.600um 5.970um
-paint via1
-box 34.215um 5.725um 34.425um 6.015um
-paint metal1
-box 34.220um 5.770um 34.420um 5.970um
-paint via1
-box 20.295um 1.800um 20.595um 2.100um
-paint poly
-box 20.365um 1.870um 20.525um 2.030um
-paint pc
-box 20.315um 1.870um 20.575um 2.030um
-paint metal1
 box 20.805um 1.800um 21.105um 2.100um
 paint poly
 box 20.875um 1.870um 21.035um 2.030um
@@ -4832,263 +4642,245 @@ box 28.885um 1.870um 29.045um 2.030um
 paint pc
 box 28.835um 1.870um 29.095um 2.030um
 paint metal1
-box 29.325um 1.800um 29.625um 2.100um
+box 2.880um 1.800um 3.180um 2.100um
 paint poly
-box 29.395um 1.870um 29.555um 2.030um
+box 2.950um 1.870um 3.110um 2.030um
 paint pc
-box 29.345um 1.870um 29.605um 2.030um
+box 2.900um 1.870um 3.160um 2.030um
 paint metal1
-box 2.370um 1.800um 2.670um 2.100um
+box 3.760um 1.800um 4.060um 2.100um
 paint poly
-box 2.440um 1.870um 2.600um 2.030um
+box 3.830um 1.870um 3.990um 2.030um
 paint pc
-box 2.390um 1.870um 2.650um 2.030um
+box 3.780um 1.870um 4.040um 2.030um
 paint metal1
-box 3.250um 1.800um 3.550um 2.100um
+box 4.640um 1.800um 4.940um 2.100um
 paint poly
-box 3.320um 1.870um 3.480um 2.030um
+box 4.710um 1.870um 4.870um 2.030um
 paint pc
-box 3.270um 1.870um 3.530um 2.030um
+box 4.660um 1.870um 4.920um 2.030um
 paint metal1
-box 4.130um 1.800um 4.430um 2.100um
+box 5.520um 1.800um 5.820um 2.100um
 paint poly
-box 4.200um 1.870um 4.360um 2.030um
+box 5.590um 1.870um 5.750um 2.030um
 paint pc
-box 4.150um 1.870um 4.410um 2.030um
+box 5.540um 1.870um 5.800um 2.030um
 paint metal1
-box 5.010um 1.800um 5.310um 2.100um
+box 6.400um 1.800um 6.700um 2.100um
 paint poly
-box 5.080um 1.870um 5.240um 2.030um
+box 6.470um 1.870um 6.630um 2.030um
 paint pc
-box 5.030um 1.870um 5.290um 2.030um
+box 6.420um 1.870um 6.680um 2.030um
 paint metal1
-box 5.890um 1.800um 6.190um 2.100um
+box 7.280um 1.800um 7.580um 2.100um
 paint poly
-box 5.960um 1.870um 6.120um 2.030um
+box 7.350um 1.870um 7.510um 2.030um
 paint pc
-box 5.910um 1.870um 6.170um 2.030um
+box 7.300um 1.870um 7.560um 2.030um
 paint metal1
-box 6.770um 1.800um 7.070um 2.100um
+box 8.160um 1.800um 8.460um 2.100um
 paint poly
-box 6.840um 1.870um 7.000um 2.030um
+box 8.230um 1.870um 8.390um 2.030um
 paint pc
-box 6.790um 1.870um 7.050um 2.030um
+box 8.180um 1.870um 8.440um 2.030um
 paint metal1
-box 7.650um 1.800um 7.950um 2.100um
+box 9.040um 1.800um 9.340um 2.100um
 paint poly
-box 7.720um 1.870um 7.880um 2.030um
+box 9.110um 1.870um 9.270um 2.030um
 paint pc
-box 7.670um 1.870um 7.930um 2.030um
+box 9.060um 1.870um 9.320um 2.030um
 paint metal1
-box 8.530um 1.800um 8.830um 2.100um
+box 9.920um 1.800um 10.220um 2.100um
 paint poly
-box 8.600um 1.870um 8.760um 2.030um
+box 9.990um 1.870um 10.150um 2.030um
 paint pc
-box 8.550um 1.870um 8.810um 2.030um
+box 9.940um 1.870um 10.200um 2.030um
 paint metal1
-box 9.410um 1.800um 9.710um 2.100um
+box 10.800um 1.800um 11.100um 2.100um
 paint poly
-box 9.480um 1.870um 9.640um 2.030um
+box 10.870um 1.870um 11.030um 2.030um
 paint pc
-box 9.430um 1.870um 9.690um 2.030um
+box 10.820um 1.870um 11.080um 2.030um
 paint metal1
-box 10.290um 1.800um 10.590um 2.100um
+box 11.680um 1.800um 11.980um 2.100um
 paint poly
-box 10.360um 1.870um 10.520um 2.030um
+box 11.750um 1.870um 11.910um 2.030um
 paint pc
-box 10.310um 1.870um 10.570um 2.030um
+box 11.700um 1.870um 11.960um 2.030um
 paint metal1
-box 11.170um 1.800um 11.470um 2.100um
+box 12.560um 1.800um 12.860um 2.100um
 paint poly
-box 11.240um 1.870um 11.400um 2.030um
+box 12.630um 1.870um 12.790um 2.030um
 paint pc
-box 11.190um 1.870um 11.450um 2.030um
+box 12.580um 1.870um 12.840um 2.030um
 paint metal1
-box 12.050um 1.800um 12.350um 2.100um
+box 13.440um 1.800um 13.740um 2.100um
 paint poly
-box 12.120um 1.870um 12.280um 2.030um
+box 13.510um 1.870um 13.670um 2.030um
 paint pc
-box 12.070um 1.870um 12.330um 2.030um
+box 13.460um 1.870um 13.720um 2.030um
 paint metal1
-box 12.930um 1.800um 13.230um 2.100um
+box 14.320um 1.800um 14.620um 2.100um
 paint poly
-box 13.000um 1.870um 13.160um 2.030um
+box 14.390um 1.870um 14.550um 2.030um
 paint pc
-box 12.950um 1.870um 13.210um 2.030um
+box 14.340um 1.870um 14.600um 2.030um
 paint metal1
-box 13.810um 1.800um 14.110um 2.100um
+box 15.200um 1.800um 15.500um 2.100um
 paint poly
-box 13.880um 1.870um 14.040um 2.030um
+box 15.270um 1.870um 15.430um 2.030um
 paint pc
-box 13.830um 1.870um 14.090um 2.030um
+box 15.220um 1.870um 15.480um 2.030um
 paint metal1
-box 14.690um 1.800um 14.990um 2.100um
+box 16.080um 1.800um 16.380um 2.100um
 paint poly
-box 14.760um 1.870um 14.920um 2.030um
+box 16.150um 1.870um 16.310um 2.030um
 paint pc
-box 14.710um 1.870um 14.970um 2.030um
+box 16.100um 1.870um 16.360um 2.030um
 paint metal1
-box 15.570um 1.800um 15.870um 2.100um
+box 16.960um 1.800um 17.260um 2.100um
 paint poly
-box 15.640um 1.870um 15.800um 2.030um
+box 17.030um 1.870um 17.190um 2.030um
 paint pc
-box 15.590um 1.870um 15.850um 2.030um
+box 16.980um 1.870um 17.240um 2.030um
 paint metal1
-box 16.450um 1.800um 16.750um 2.100um
+box 17.840um 1.800um 18.140um 2.100um
 paint poly
-box 16.520um 1.870um 16.680um 2.030um
+box 17.910um 1.870um 18.070um 2.030um
 paint pc
-box 16.470um 1.870um 16.730um 2.030um
+box 17.860um 1.870um 18.120um 2.030um
 paint metal1
-box 17.330um 1.800um 17.630um 2.100um
+box 18.720um 1.800um 19.020um 2.100um
 paint poly
-box 17.400um 1.870um 17.560um 2.030um
+box 18.790um 1.870um 18.950um 2.030um
 paint pc
-box 17.350um 1.870um 17.610um 2.030um
+box 18.740um 1.870um 19.000um 2.030um
 paint metal1
-box 18.210um 1.800um 18.510um 2.100um
+box 19.600um 1.800um 19.900um 2.100um
 paint poly
-box 18.280um 1.870um 18.440um 2.030um
+box 19.670um 1.870um 19.830um 2.030um
 paint pc
-box 18.230um 1.870um 18.490um 2.030um
+box 19.620um 1.870um 19.880um 2.030um
 paint metal1
-box 19.090um 1.800um 19.390um 2.100um
+box 30.020um 1.800um 30.320um 2.100um
 paint poly
-box 19.160um 1.870um 19.320um 2.030um
+box 30.090um 1.870um 30.250um 2.030um
 paint pc
-box 19.110um 1.870um 19.370um 2.030um
+box 30.040um 1.870um 30.300um 2.030um
 paint metal1
-box 30.530um 1.800um 30.830um 2.100um
+box 30.900um 1.800um 31.200um 2.100um
 paint poly
-box 30.600um 1.870um 30.760um 2.030um
+box 30.970um 1.870um 31.130um 2.030um
 paint pc
-box 30.550um 1.870um 30.810um 2.030um
+box 30.920um 1.870um 31.180um 2.030um
 paint metal1
-box 31.410um 1.800um 31.710um 2.100um
+box 31.780um 1.800um 32.080um 2.100um
 paint poly
-box 31.480um 1.870um 31.640um 2.030um
+box 31.850um 1.870um 32.010um 2.030um
 paint pc
-box 31.430um 1.870um 31.690um 2.030um
+box 31.800um 1.870um 32.060um 2.030um
 paint metal1
-box 32.290um 1.800um 32.590um 2.100um
+box 32.660um 1.800um 32.960um 2.100um
 paint poly
-box 32.360um 1.870um 32.520um 2.030um
+box 32.730um 1.870um 32.890um 2.030um
 paint pc
-box 32.310um 1.870um 32.570um 2.030um
+box 32.680um 1.870um 32.940um 2.030um
 paint metal1
-box 33.170um 1.800um 33.470um 2.100um
+box 33.540um 1.800um 33.840um 2.100um
 paint poly
-box 33.240um 1.870um 33.400um 2.030um
+box 33.610um 1.870um 33.770um 2.030um
 paint pc
-box 33.190um 1.870um 33.450um 2.030um
+box 33.560um 1.870um 33.820um 2.030um
 paint metal1
-box 34.050um 1.800um 34.350um 2.100um
+box 34.420um 1.800um 34.720um 2.100um
 paint poly
-box 34.120um 1.870um 34.280um 2.030um
+box 34.490um 1.870um 34.650um 2.030um
 paint pc
-box 34.070um 1.870um 34.330um 2.030um
+box 34.440um 1.870um 34.700um 2.030um
 paint metal1
-box 34.930um 1.800um 35.230um 2.100um
+box 35.300um 1.800um 35.600um 2.100um
 paint poly
-box 35.000um 1.870um 35.160um 2.030um
+box 35.370um 1.870um 35.530um 2.030um
 paint pc
-box 34.950um 1.870um 35.210um 2.030um
+box 35.320um 1.870um 35.580um 2.030um
 paint metal1
-box 35.810um 1.800um 36.110um 2.100um
+box 36.180um 1.800um 36.480um 2.100um
 paint poly
-box 35.880um 1.870um 36.040um 2.030um
+box 36.250um 1.870um 36.410um 2.030um
 paint pc
-box 35.830um 1.870um 36.090um 2.030um
+box 36.200um 1.870um 36.460um 2.030um
 paint metal1
-box 36.690um 1.800um 36.990um 2.100um
+box 37.060um 1.800um 37.360um 2.100um
 paint poly
-box 36.760um 1.870um 36.920um 2.030um
+box 37.130um 1.870um 37.290um 2.030um
 paint pc
-box 36.710um 1.870um 36.970um 2.030um
+box 37.080um 1.870um 37.340um 2.030um
 paint metal1
-box 37.570um 1.800um 37.870um 2.100um
+box 37.940um 1.800um 38.240um 2.100um
 paint poly
-box 37.640um 1.870um 37.800um 2.030um
+box 38.010um 1.870um 38.170um 2.030um
 paint pc
-box 37.590um 1.870um 37.850um 2.030um
+box 37.960um 1.870um 38.220um 2.030um
 paint metal1
-box 38.450um 1.800um 38.750um 2.100um
+box 38.820um 1.800um 39.120um 2.100um
 paint poly
-box 38.520um 1.870um 38.680um 2.030um
+box 38.890um 1.870um 39.050um 2.030um
 paint pc
-box 38.470um 1.870um 38.730um 2.030um
+box 38.840um 1.870um 39.100um 2.030um
 paint metal1
-box 39.330um 1.800um 39.630um 2.100um
+box 39.700um 1.800um 40.000um 2.100um
 paint poly
-box 39.400um 1.870um 39.560um 2.030um
+box 39.770um 1.870um 39.930um 2.030um
 paint pc
-box 39.350um 1.870um 39.610um 2.030um
+box 39.720um 1.870um 39.980um 2.030um
 paint metal1
-box 40.210um 1.800um 40.510um 2.100um
+box 40.580um 1.800um 40.880um 2.100um
 paint poly
-box 40.280um 1.870um 40.440um 2.030um
+box 40.650um 1.870um 40.810um 2.030um
 paint pc
-box 40.230um 1.870um 40.490um 2.030um
+box 40.600um 1.870um 40.860um 2.030um
 paint metal1
-box 41.090um 1.800um 41.390um 2.100um
+box 41.460um 1.800um 41.760um 2.100um
 paint poly
-box 41.160um 1.870um 41.320um 2.030um
+box 41.530um 1.870um 41.690um 2.030um
 paint pc
-box 41.110um 1.870um 41.370um 2.030um
+box 41.480um 1.870um 41.740um 2.030um
 paint metal1
-box 41.970um 1.800um 42.270um 2.100um
+box 42.340um 1.800um 42.640um 2.100um
 paint poly
-box 42.040um 1.870um 42.200um 2.030um
+box 42.410um 1.870um 42.570um 2.030um
 paint pc
-box 41.990um 1.870um 42.250um 2.030um
+box 42.360um 1.870um 42.620um 2.030um
 paint metal1
-box 42.850um 1.800um 43.150um 2.100um
+box 43.220um 1.800um 43.520um 2.100um
 paint poly
-box 42.920um 1.870um 43.080um 2.030um
+box 43.290um 1.870um 43.450um 2.030um
 paint pc
-box 42.870um 1.870um 43.130um 2.030um
+box 43.240um 1.870um 43.500um 2.030um
 paint metal1
-box 43.730um 1.800um 44.030um 2.100um
+box 44.100um 1.800um 44.400um 2.100um
 paint poly
-box 43.800um 1.870um 43.960um 2.030um
+box 44.170um 1.870um 44.330um 2.030um
 paint pc
-box 43.750um 1.870um 44.010um 2.030um
+box 44.120um 1.870um 44.380um 2.030um
 paint metal1
-box 44.610um 1.800um 44.910um 2.100um
+box 44.980um 1.800um 45.280um 2.100um
 paint poly
-box 44.680um 1.870um 44.840um 2.030um
+box 45.050um 1.870um 45.210um 2.030um
 paint pc
-box 44.630um 1.870um 44.890um 2.030um
+box 45.000um 1.870um 45.260um 2.030um
 paint metal1
-box 45.490um 1.800um 45.790um 2.100um
+box 45.860um 1.800um 46.160um 2.100um
 paint poly
-box 45.560um 1.870um 45.720um 2.030um
+box 45.930um 1.870um 46.090um 2.030um
 paint pc
-box 45.510um 1.870um 45.770um 2.030um
+box 45.880um 1.870um 46.140um 2.030um
 paint metal1
-box 46.370um 1.800um 46.670um 2.100um
+box 46.740um 1.800um 47.040um 2.100um
 paint poly
-box 46.440um 1.870um 46.600um 2.030um
+box 46.810um 1.870um 46.970um 2.030um
 paint pc
-box 46.390um 1.870um 46.650um 2.030um
-paint metal1
-box 47.250um 1.800um 47.550um 2.100um
-paint poly
-box 47.320um 1.870um 47.480um 2.030um
-paint pc
-box 47.270um 1.870um 47.530um 2.030um
-paint metal1
-box 15.705um 6.720um 16.005um 7.020um
-paint poly
-box 15.775um 6.790um 15.935um 6.950um
-paint pc
-box 15.725um 6.790um 15.985um 6.950um
-paint metal1
-box 16.215um 6.720um 16.515um 7.020um
-paint poly
-box 16.285um 6.790um 16.445um 6.950um
-paint pc
-box 16.235um 6.790um 16.495um 6.950um
+box 46.760um 1.870um 47.020um 2.030um
 paint metal1
 box 16.725um 6.720um 17.025um 7.020um
 paint poly
@@ -5282,42 +5074,6 @@ box 32.965um 6.790um 33.125um 6.950um
 paint pc
 box 32.915um 6.790um 33.175um 6.950um
 paint metal1
-box 33.405um 6.720um 33.705um 7.020um
-paint poly
-box 33.475um 6.790um 33.635um 6.950um
-paint pc
-box 33.425um 6.790um 33.685um 6.950um
-paint metal1
-box 33.915um 6.720um 34.215um 7.020um
-paint poly
-box 33.985um 6.790um 34.145um 6.950um
-paint pc
-box 33.935um 6.790um 34.195um 6.950um
-paint metal1
-box 6.015um 6.720um 6.315um 7.020um
-paint poly
-box 6.085um 6.790um 6.245um 6.950um
-paint pc
-box 6.035um 6.790um 6.295um 6.950um
-paint metal1
-box 6.525um 6.720um 6.825um 7.020um
-paint poly
-box 6.595um 6.790um 6.755um 6.950um
-paint pc
-box 6.545um 6.790um 6.805um 6.950um
-paint metal1
-box 7.035um 6.720um 7.335um 7.020um
-paint poly
-box 7.105um 6.790um 7.265um 6.950um
-paint pc
-box 7.055um 6.790um 7.315um 6.950um
-paint metal1
-box 7.545um 6.720um 7.845um 7.020um
-paint poly
-box 7.615um 6.790um 7.775um 6.950um
-paint pc
-box 7.565um 6.790um 7.825um 6.950um
-paint metal1
 box 8.055um 6.720um 8.355um 7.020um
 paint poly
 box 8.125um 6.790um 8.285um 6.950um
@@ -5401,6 +5157,30 @@ paint poly
 box 14.755um 6.790um 14.915um 6.950um
 paint pc
 box 14.705um 6.790um 14.965um 6.950um
+paint metal1
+box 15.195um 6.720um 15.495um 7.020um
+paint poly
+box 15.265um 6.790um 15.425um 6.950um
+paint pc
+box 15.215um 6.790um 15.475um 6.950um
+paint metal1
+box 15.705um 6.720um 16.005um 7.020um
+paint poly
+box 15.775um 6.790um 15.935um 6.950um
+paint pc
+box 15.725um 6.790um 15.985um 6.950um
+paint metal1
+box 33.915um 6.720um 34.215um 7.020um
+paint poly
+box 33.985um 6.790um 34.145um 6.950um
+paint pc
+box 33.935um 6.790um 34.195um 6.950um
+paint metal1
+box 34.425um 6.720um 34.725um 7.020um
+paint poly
+box 34.495um 6.790um 34.655um 6.950um
+paint pc
+box 34.445um 6.790um 34.705um 6.950um
 paint metal1
 box 34.935um 6.720um 35.235um 7.020um
 paint poly
@@ -5486,81 +5266,57 @@ box 41.635um 6.790um 41.795um 6.950um
 paint pc
 box 41.585um 6.790um 41.845um 6.950um
 paint metal1
-box 42.075um 6.720um 42.375um 7.020um
-paint poly
-box 42.145um 6.790um 42.305um 6.950um
-paint pc
-box 42.095um 6.790um 42.355um 6.950um
+box 20.825um 1.805um 24.655um 2.095um
 paint metal1
-box 42.585um 6.720um 42.885um 7.020um
-paint poly
-box 42.655um 6.790um 42.815um 6.950um
-paint pc
-box 42.605um 6.790um 42.865um 6.950um
+box 25.265um 1.805um 29.095um 2.095um
 paint metal1
-box 43.095um 6.720um 43.395um 7.020um
-paint poly
-box 43.165um 6.790um 43.325um 6.950um
-paint pc
-box 43.115um 6.790um 43.375um 6.950um
+box 16.745um 6.725um 24.655um 7.015um
 paint metal1
-box 43.605um 6.720um 43.905um 7.020um
-paint poly
-box 43.675um 6.790um 43.835um 6.950um
-paint pc
-box 43.625um 6.790um 43.885um 6.950um
+box 25.265um 6.725um 33.175um 7.015um
 paint metal1
-box 20.315um 1.805um 24.655um 2.095um
+box 8.075um 6.725um 15.985um 7.015um
 paint metal1
-box 25.265um 1.805um 29.605um 2.095um
+box 33.935um 6.725um 41.845um 7.015um
 paint metal1
-box 15.725um 6.725um 24.655um 7.015um
+box 2.900um 1.805um 19.880um 2.095um
 paint metal1
-box 25.265um 6.725um 34.195um 7.015um
+box 30.040um 1.805um 47.020um 2.095um
 paint metal1
-box 6.035um 6.725um 14.965um 7.015um
-paint metal1
-box 34.955um 6.725um 43.885um 7.015um
-paint metal1
-box 2.390um 1.805um 19.370um 2.095um
-paint metal1
-box 30.550um 1.805um 47.530um 2.095um
-paint metal1
-box 12.100um 1.850um 12.300um 2.050um
+box 12.610um 1.850um 12.810um 2.050um
 paint via1
-box 12.455um 1.790um 12.655um 1.990um
+box 12.965um 1.790um 13.165um 1.990um
 paint via2
-box 12.055um 1.785um 12.700um 2.050um
+box 12.565um 1.785um 13.210um 2.050um
 paint metal2
-box 37.620um 1.850um 37.820um 2.050um
+box 37.110um 1.850um 37.310um 2.050um
 paint via1
-box 37.975um 1.790um 38.175um 1.990um
+box 37.465um 1.790um 37.665um 1.990um
 paint via2
-box 37.575um 1.785um 38.220um 2.050um
+box 37.065um 1.785um 37.710um 2.050um
 paint metal2
-box 2.815um 0.450um 47.105um 0.650um
+box 3.325um 0.450um 46.595um 0.650um
 paint metal2
 box 14.015um 0.860um 29.365um 1.060um
 paint metal2
-box 20.045um 1.270um 24.415um 1.470um
+box 21.065um 1.270um 24.415um 1.470um
 paint metal2
-box 25.505um 1.270um 29.875um 1.470um
+box 25.505um 1.270um 28.855um 1.470um
 paint metal2
-box 6.275um 5.770um 14.725um 5.970um
+box 8.315um 5.770um 15.745um 5.970um
 paint metal2
-box 34.175um 5.770um 43.645um 5.970um
+box 33.155um 5.770um 41.605um 5.970um
 paint metal2
-box 5.065um 6.220um 24.415um 6.420um
+box 7.105um 6.220um 24.415um 6.420um
 paint metal2
-box 5.030um 6.175um 5.390um 6.465um
+box 7.070um 6.175um 7.430um 6.465um
 paint metal1
-box 5.110um 6.220um 5.310um 6.420um
+box 7.150um 6.220um 7.350um 6.420um
 paint via1
-box 25.505um 6.220um 44.855um 6.420um
+box 25.505um 6.220um 42.815um 6.420um
 paint metal2
-box 44.530um 6.175um 44.890um 6.465um
+box 42.490um 6.175um 42.850um 6.465um
 paint metal1
-box 44.610um 6.220um 44.810um 6.420um
+box 42.570um 6.220um 42.770um 6.420um
 paint via1
 box 7.820um 0.450um 8.020um 5.180um
 paint metal2
@@ -5586,21 +5342,21 @@ box 20.780um 6.725um 20.980um 7.445um
 paint metal2
 box 20.780um 6.770um 20.980um 6.970um
 paint via1
-box 1.260um 6.175um 1.855um 6.465um
+box 2.700um 6.175um 3.080um 6.465um
 paint metal1
-box 1.340um 6.220um 1.540um 6.420um
+box 2.780um 6.220um 2.980um 6.420um
 paint via1
-box 1.340um 3.635um 1.540um 6.465um
+box 2.780um 3.635um 2.980um 6.465um
 paint metal2
-box 1.340um 3.680um 1.540um 3.880um
+box 2.780um 3.680um 2.980um 3.880um
 paint via1
-box 48.065um 6.175um 48.660um 6.465um
+box 46.840um 6.175um 47.220um 6.465um
 paint metal1
-box 48.380um 6.220um 48.580um 6.420um
+box 46.940um 6.220um 47.140um 6.420um
 paint via1
-box 48.380um 3.635um 48.580um 6.465um
+box 46.940um 3.635um 47.140um 6.465um
 paint metal2
-box 48.380um 3.680um 48.580um 3.880um
+box 46.940um 3.680um 47.140um 3.880um
 paint via1
 box 22.700um 1.850um 22.900um 2.050um
 paint via1

@@ -218,14 +218,18 @@ def build(template, sites=None, storage_spacing=None):
         raise ValueError("the upper columns come too close to the source combs")
     top = max(pad_high, keeper.metal_top)
     upper_vias = {"SD": [], "SK": [], "QB": [], "Q": []}
-    combs = []
-    for strip, nets, comb in [(clocks[0], clock_nets[0], "TAIL"), (keeper, keeper_nets, "SK"),
-                              (clocks[1], clock_nets[1], "TAIL")]:
+    track = template.track_x
+    tail_riser = track(RISER_TRACKS["TAIL"])
+    for strip, nets, comb, riser in [
+            (clocks[0], clock_nets[0], "TAIL", tail_riser), (keeper, keeper_nets, "SK", None),
+            (clocks[1], clock_nets[1], "TAIL", mirror(width, tail_riser))]:
         xs = [x for x, net in zip(strip.columns, nets) if net == comb]
         for x in xs:
             column(script, x, comb_y0, top)
-        script.rect("metal1", min(xs) - CONTACT / 2, comb_y0, max(xs) + CONTACT / 2, comb_y1)
-        combs.append((min(xs), max(xs)))
+        # a tail comb reaches past the riser's Via1 by the via's end enclosure
+        reach = [riser - REACH, riser + REACH] if riser is not None else []
+        script.rect("metal1", min([min(xs) - CONTACT / 2] + reach), comb_y0,
+                    max([max(xs) + CONTACT / 2] + reach), comb_y1)
         for x, net in zip(strip.columns, nets):
             if net == comb:
                 continue
@@ -266,7 +270,6 @@ def build(template, sites=None, storage_spacing=None):
         script.rect("metal2", x - REACH, pad_y0, snap(x + step) + REACH, pad_y1)
 
     # lower Metal2 bars
-    track = template.track_x
     risers = {name: track(number) for name, number in RISER_TRACKS.items()}
     hbar(script, min(lower_vias["TAIL"]), max(lower_vias["TAIL"]), LOWER_LEVELS[0])
     hbar(script, min(lower_vias["SD"] + [risers["SD"]]), max(lower_vias["SD"]), LOWER_LEVELS[1])

@@ -14,7 +14,7 @@ standard cells in ordinary rows.
 | apvet_clkmux2_1 | 2:1 clock mux, X = S ? A1 : A0 | as apvet_latchp_1 |
 | apvet_tap | NWell and substrate ties for the tapless row cells | drawn, DRC, abutment, LVS and LEF clean in `signoff`; at both ends of every row of slice_column |
 | apvet_cmlbias | CML bias block: a 5-unit NMOS diode fed by IREF, giving VBN on the bias track | drawn, DRC, LVS, extraction and LEF clean in `signoff`; signed off by the bias bench at both corners; described in `doc/cml.rst` |
-| apvet_cmllatch | MOS CML D latch with rppd loads, a 200 uA tail biased over VBN | drawn, DRC, LVS, extraction, LEF and logic clean in `signoff` at both corners, on its own bias cell; every row of the cml benches met at both corners; described in `doc/cml.rst` |
+| apvet_cmllatch | MOS CML D latch with rppd loads, a 200 uA tail biased over VBN, sized for a least swing of 0.33 V | drawn, DRC, LVS, extraction, LEF and logic clean in `signoff` at both corners, on its own bias cell; every row of the cml benches met at both corners, and the swing rows at ss, 1.08 V, 125 C with rppd at bcs in pytest; described in `doc/cml.rst` |
 | apvet_cmlrow | apvet_cmlbias and two apvet_cmllatch abutted, for sign-off of the junctions and the shared VBN track | merged from the blocks' GDS; DRC, LVS and logic clean in `signoff` at both corners |
 
 The hardening deck, `apvet.harden`, finds the storage loops of every cell from
@@ -61,7 +61,7 @@ Every stage writes only below `build/`:
 
 | target | writes |
 |---|---|
-| `make cml` | `build/cml/ucox.toml`, the uCox and threshold of `benches/ucox.sp` at each corner, and `build/cml/cml_sizes.sp`, the CML sizes of `apvet.cml` as ngspice parameters for the benches |
+| `make cml` | `build/cml/ucox.toml`, the uCox and threshold of `benches/ucox.sp` at each corner, `build/cml/fingers.toml`, the data pair's finger search on `benches/steer.sp`, and `build/cml/cml_sizes.sp`, the CML sizes of `apvet.cml` as ngspice parameters for the benches |
 | `make layout` | `build/tcl/CELL.tcl`, from `cells/CELL/layout.py` |
 | `make draw` | `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/mag/CELL.mag`, one Magic process and run folder (`build/magic/CELL`) for each cell, and the GDS of each array cell (`apvet.cli array`), merged from the blocks' GDS |
 | `make slice` | `build/slice/slice.gds`, the merged slice of `apvet.slice` |
@@ -77,7 +77,7 @@ Every stage writes only below `build/`:
 | `make setup-slew` | `build/setup_slew/setup_slew.out`, the setup experiment of `benches/setup_slew.sp` |
 
 The committed views (`cells/CELL/CELL.tcl`, `lef/CELL.lef`, `lib/`,
-`verilog/CELL.v`, `benches/ucox.toml` and `benches/cml_sizes.sp`) are copied
+`verilog/CELL.v`, `benches/ucox.toml`, `benches/fingers.toml` and `benches/cml_sizes.sp`) are copied
 from `build/` by `make views`, and the template page
 and the datasheets are regenerated there too. The build never writes them, and
 CI fails when `git status --porcelain` is not empty after `make`.
