@@ -128,13 +128,15 @@ and the body widened by 6 nm in the subcircuit and by 6 nm more in its model
 card, and it is rounded up to the 5 nm grid, so the drawn body is never under
 1871 ohm at bcs.
 The rule RL = vo / IEE at bcs alone gives a 3.305 um body (1818 ohm typical),
-which on the schematic at ss, 1.08 V, 125 C with rppd at bcs swings 0.325 V
-tracking and 0.328 V in hold, under vo.
+which swings 0.325 V tracking and 0.328 V in hold at ss, 1.08 V, 125 C with
+rppd at bcs, under vo, in the schematic runs of the load's review ("The load"
+in ``doc/design_review.rst``).
 ``tests/test_cml.py`` simulates the drawn body in the PDK's model and holds it
 to 2065 ohm at the typical spread within 0.5%, and to at least 1871 ohm and
 within 0.5% of it at bcs.
-Note that rppd at bcs falls below 1871 ohm under about 23 C, so the margin at
-a cold corner with rppd at bcs rests on the swing rows' own margin.
+Note that rppd at bcs falls below 1871 ohm under about 23 C (1865 ohm at
+-40 C in the same review), so at a cold corner with rppd at bcs the floor rests
+on the swing rows' own margin.
 
 Velocity saturation is why the drawn pair is about 2.4 times the square law's
 width.
@@ -176,14 +178,14 @@ models shows as a rebuilt difference before it moves any layout.
      - 99.037
 
 The figures are those of ``make cml`` in ``.ci/run`` on a clean clone of commit
-COMMIT_RUN, whose ``[[rebuilt]]`` check holds the committed file to them.
+f0449ca, whose ``[[rebuilt]]`` check holds the committed file to them.
 Only the slow corner decides, so 8 fingers are drawn, which is a ratio of 2.43
 to the formula's 4.12 um.
 The steer row holds at the locked corners only.
 At 125 C with the typical process the same pair steers 98.1 to 98.6%, because
 the on data device leaves saturation there, and at the slow corner its drain
 stands only about 22 mV above its saturation voltage (schematic runs of the
-review of the load, row L2 of ``doc/design_review.rst``).
+review of the load, row V2 of ``doc/design_review.rst``).
 
 The tail unit runs at 4 uA/um, below the window of its fit.
 Against the fit's threshold its overdrive is 0.108 V (typical) and 0.142 V
@@ -259,7 +261,7 @@ Measured
 --------
 
 The figures below are from ``signoff run signoff/apvet.toml`` on the extracted
-netlists, in ``.ci/run`` on a clean clone of commit COMMIT_RUN, at both corners.
+netlists, in ``.ci/run`` on a clean clone of commit f0449ca, at both corners.
 
 .. list-table:: Bias and steering, extracted
    :header-rows: 1
@@ -358,7 +360,7 @@ Q follows D while CLK is high and holds while CLK is low.
      - Row
    * - MD1, MD2 (data pair)
      - D, DB
-     - 9 fingers of 1.25/0.13 um each, one diffusion
+     - 8 fingers of 1.25/0.13 um each, one diffusion
      - lower
    * - MTAIL
      - VBN
@@ -366,15 +368,15 @@ Q follows D while CLK is high and holds while CLK is low.
      - lower
    * - MK1, MK2 (keeper)
      - Q, QB
-     - 18 fingers of 1.25/0.13 um each, one diffusion
+     - 16 fingers of 1.25/0.13 um each, one diffusion
      - upper
    * - MC1, MC2 (clock pair)
      - CLK, CLKB
-     - 18 fingers of 1.25/0.13 um each
+     - 16 fingers of 1.25/0.13 um each
      - upper
    * - RL1, RL2
      -
-     - rppd 0.50 x 2.975 um, straight, one contact a head
+     - rppd 0.50 x 3.79 um, straight, one contact a head
      - upper
 
 The block is two rows tall and 104 sites wide (49.92 um), with LEF CLASS BLOCK
@@ -410,7 +412,7 @@ Magic writes rppd without EXTBlock (111/0), and the PDK's KLayout LVS then sees
 no resistor.
 After ``gds write``, ``apvet.magic`` adds EXTBlock over every PolyRes body and
 its GatPoly heads, 0.18 um larger all round (Rppd.d).
-The PDK's own LVS extraction of the GDS finds the two rppd, 0.5 x 2.975 um,
+The PDK's own LVS extraction of the GDS finds the two rppd, 0.5 x 3.79 um,
 from VDD to Q and to QB, and the PDK's LVS matches the GDS with the CDL once
 its two loads are written as R elements, the form that the PDK's deck reads
 (``tests/test_cmllatch_layout.py``).
@@ -508,7 +510,7 @@ Measured
 ~~~~~~~~
 
 The figures below are from ``signoff run signoff/apvet.toml`` on the extracted
-netlists, in ``.ci/run`` on a clean clone of commit COMMIT_RUN, at both corners.
+netlists, in ``.ci/run`` on a clean clone of commit f0449ca, at both corners.
 The chapter's figures are for 0.18 um CMOS and are context only.
 
 .. list-table:: apvet_cmllatch, extracted
@@ -566,7 +568,7 @@ runs on the extracted latch, the swing is 0.366 V tracking and 0.371 V in
 hold, the hold margin 53.3 uA, and a held 0 sits 0.375 V below VDD.
 The usable toggle rate is lowest at that spread, which the divider bench does
 not run in CI: the load's reviewer found 1.0 GHz there on the schematic, by a
-swing criterion of its own, against 1.2 GHz at the slow corner (row L6 of
+swing criterion of its own, against 1.2 GHz at the slow corner (row V6 of
 ``doc/design_review.rst``).
 
 For context, the chapter's Example 5.1 (section 5.4) puts a CML inverter of

@@ -924,7 +924,7 @@ test or run that now covers each.
        held only 0.25 V, so a latch whose own output swung 0.26 to 0.28 V at
        ss with rppd at bcs steered only 95.6 to 97.5%.
      - vo = 0.33 V is the least swing at every corner. The load is sized at
-       rppd's bcs spread (row L5 below), the swing rows and every bench level
+       rppd's bcs spread (row V5 below), the swing rows and every bench level
        are at vo, and the pair is the least finger count that steers 99% with
        vo across it at the slow corner.
      - Fixed. ``steer`` passes at both corners in ``signoff run
@@ -1003,7 +1003,7 @@ The reader did not run ``signoff``, pytest or the layout.
      - Failing case
      - Fix
      - Test or run, and status
-   * - L1
+   * - V1
      - medium
      - The CDL wrote each tail unit and the bias diode as one 2.5 um device,
        while the layout draws 1.25 um fingers and the benches use them. The
@@ -1016,7 +1016,7 @@ The reader did not run ``signoff``, pytest or the layout.
      - Fixed. ``tests/test_cmlbias_layout.py`` and
        ``tests/test_cmllatch_layout.py`` hold the CDL's width and count to the
        drawn fingers; LVS passes in ``signoff run``.
-   * - L2
+   * - V2
      - medium
      - The slow corner is not the worst for steering. At 125 C with the
        typical process the 8-finger pair steers 98.1 to 98.6%, and sf and fs
@@ -1024,7 +1024,7 @@ The reader did not run ``signoff``, pytest or the layout.
        slow corner its drain stands 22 mV above its saturation voltage.
      - None. The steer row is judged at the locked corners, where it holds.
      - Stated in ``doc/cml.rst``, "Sizes".
-   * - L3
+   * - V3
      - low
      - The output levels for logic (a 0 at VDD less 0.36 V) are stricter than
        the swing rows: a 3.6 um body meets every swing row at ss with rppd at
@@ -1034,7 +1034,7 @@ The reader did not run ``signoff``, pytest or the layout.
        lowest allowed 1, and no check is eased.
      - ``tests/test_cmllatch_bench.py`` holds the extracted levels at ss with
        rppd at bcs to the configured ones.
-   * - L4
+   * - V4
      - low
      - The floor argument leaves out hold, where the off clock device feeds
        about 2 uA into the high output (a 97.7% share, not 98%), the cell
@@ -1044,14 +1044,14 @@ The reader did not run ``signoff``, pytest or the layout.
      - The rule is stated as a sizing rule with its margin, not as a proof, and
        the swing rows and the test at ss with rppd at bcs carry the floor.
      - ``doc/cml.rst``, "Sizes"; ``tests/test_cmllatch_bench.py``.
-   * - L5
+   * - V5
      - low
      - The change departs from the plan's load row, and the keep-alive
        latch's RL = vo / (0.8 IEE) lacks the same factor.
      - This row stands for the plan's load row. The keep-alive latch's
        pending row carries the same rule with 0.8 IEE.
      - ``signoff/pending``, ``plan:cells:apvet_cmllatchka``.
-   * - L6
+   * - V6
      - low
      - The usable toggle rate is lowest at ss with rppd at bcs, which neither
        signoff corner runs (1.0 GHz on the schematic by the reader's own

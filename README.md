@@ -135,16 +135,22 @@ missing (the flow times its steps with it), installs the package, runs
 `make`, then `signoff run signoff/apvet.toml`, then `make test`, prints each
 stage's wall time and prints `signoff/pending`. It runs with an empty `HOME`.
 
-Stage times of `.ci/run` on a clean clone of commit dbf9430, on a machine of
+Stage times of `.ci/run` on a clean clone of commit f0449ca, on a machine of
 8 cores limited to 2 with `taskset -c 0,1`:
 
 | stage | 2 cores |
 |---|---|
-| setup (pip) | 12 s |
-| build (6 cells: Tcl, Magic, extraction; the uCox fit; Liberty of apvet_latchp_1, apvet_clkgate_1 and apvet_clkmux2_1 at both corners; slice_column through the flow; the CML row; the merged slice) | 1338 s |
-| signoff run, whole, with two planted faults | 575 s |
-| tests (449, and 3 listed misses) | 211 s |
-| total | 2136 s |
+| setup (pip) | 11 s |
+| build (6 cells: Tcl, Magic, extraction; the uCox fit and the CML finger search; Liberty of apvet_latchp_1, apvet_clkgate_1 and apvet_clkmux2_1 at both corners; slice_column through the flow; the CML row; the merged slice) | 1170 s |
+| signoff run, whole, with two planted faults | 736 s |
+| tests (510, and 4 listed misses) | 216 s |
+| total | 2133 s |
+
+The signoff run took 575 s at commit dbf9430. Most of the 161 s more is the
+CML divider bench, whose search now takes up to 11 transients a corner for two
+toggle rates where it took 7 for one; `signoff sim` of that bench alone, limited
+to 2 cores, took 265 s at the typical corner and 258 s at the slow one on the
+netlists of f0449ca.
 
 Nearly all of the build is the characterisation, one worker a cell and corner.
 At commit 066651c, whose build took 1232 s on 2 cores, the transients at the
