@@ -346,7 +346,6 @@ def params(found):
         "bias_units": str(found.bias_units),
         "iee": f"{IEE * 1e6:g}u",
         "iref": f"{IREF * 1e6:g}u",
-        "rl": f"{found.load:.1f}",
         "load_w": f"{found.load_w * 1e6:.3f}u",
         "load_l": f"{found.load_l * 1e6:.3f}u",
         "vo": f"{found.swing:g}",
