@@ -23,6 +23,7 @@ LIB := $(CORNERS:%=build/lib/apvet_%.lib)
 SLICE := build/slice/slice.gds
 SCHEMATICS := $(wildcard cells/*/*.cdl)
 results = $(TIMED:%=build/characterise/$(1)/%.json)
+DATASHEETS := $(TIMED:%=build/datasheets/%.png) $(TIMED:%=build/datasheets/%.rst)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 CML := build/cml/ucox.toml build/cml/fingers.toml build/cml/cml_sizes.sp
 LAYOUT := apvet/cli.py apvet/magic.py apvet/row.py apvet/template.py apvet/views/lef.py template/slice.toml
@@ -37,7 +38,7 @@ BLOCK_RESULTS := build/block/results/ihp-sg13g2/slice_column/base
 .PRECIOUS: build/extracted/%.stamp
 .SECONDEXPANSION:
 
-all: cml layout draw slice extract lib verilog block
+all: cml layout draw slice extract lib verilog block datasheets
 
 cml: $(CML)
 
@@ -127,9 +128,8 @@ views: cml layout draw lib verilog
 	mkdir -p lib
 	cp $(LIB) lib/
 	$(PYTHON) -m apvet.template rst -o doc/slice_template.rst
-	for cell in $(TIMED); do \
-	  $(PYTHON) -m apvet.views.datasheet $$cell --out doc/datasheets/$$cell.rst; \
-	done
+	$(MAKE) datasheets
+	cp $(DATASHEETS) doc/datasheets/
 
 # one install a build tree, so CI's test stage does not repeat the setup stage
 setup: build/setup.stamp
@@ -194,9 +194,12 @@ harden-time: $(SLICE)
 	echo "$$start $$deck $$drc" | awk '{ printf "apvet.harden %.2f s, run_drc.py %.2f s, ratio %.4f\n", \
 	  $$2 - $$1, $$3 - $$2, ($$2 - $$1) / ($$3 - $$2) }'
 
-# each timed cell's picture from its GDS and its page from the Liberty in lib/
-datasheets: $(TIMED:%=build/gds/%.gds)
-	for cell in $(TIMED); do \
-	  $(PYTHON) -m apvet.views.picture build/gds/$$cell.gds build/datasheets/$$cell.png && \
-	  $(PYTHON) -m apvet.views.datasheet $$cell --out doc/datasheets/$$cell.rst || exit 1; \
-	done
+# each timed cell's picture from its GDS, and its page beside it from the Liberty in lib/
+datasheets: $(DATASHEETS)
+
+build/datasheets/%.png: build/gds/%.gds apvet/views/picture.py
+	$(PYTHON) -m apvet.views.picture $< $@
+
+build/datasheets/%.rst: build/datasheets/%.png $(CORNERS:%=lib/apvet_%.lib) lef/%.lef \
+  apvet/views/datasheet.py apvet/views/verilog.py apvet/liberty.py
+	$(PYTHON) -m apvet.views.datasheet $* --out $@

@@ -348,6 +348,14 @@ def test_falling_transition_uses_the_falling_edge():
     assert measure.transition(time, falling, 1.2, False) == pytest.approx(60e-12, abs=1e-15)
 
 
+def test_transition_threshold_at_the_rail_is_refused():
+    time, volts = ramp_wave(100e-12, 100e-12)
+    with pytest.raises(MeasureError, match="inside the swing"):
+        measure.transition(time, volts, 1.2, True, high=1.0)
+    assert measure.transition(time, volts, 1.2, True, high=0.995) == \
+        pytest.approx(79.5e-12, abs=1e-15)
+
+
 def test_delay_between_two_ramps():
     time, cause = ramp_wave(100e-12, 100e-12)
     _, effect = ramp_wave(300e-12, 50e-12)

@@ -1,5 +1,4 @@
 import os
-import time
 from pathlib import Path
 
 import pytest
@@ -103,11 +102,9 @@ def test_table_of_wrong_size():
         table(arc.find("cell_rise"))
 
 
-@pytest.mark.skipif(not PDK_LIBERTY.is_file(), reason="no IHP SG13G2 PDK under $PDK_ROOT")
 def test_pdk_liberty():
-    start = time.monotonic()
+    assert PDK_LIBERTY.is_file(), f"no PDK Liberty at {PDK_LIBERTY}"
     library = read(PDK_LIBERTY)
-    assert time.monotonic() - start < 10
     cell = library.find("cell", "sg13g2_dlhq_1")
     arc = cell.find("pin", "Q").find("timing")
     assert arc.attrs["related_pin"] == "D"

@@ -111,3 +111,8 @@ def test_nwell_band_stays_above_the_row_nwell(tmp_path):
 def test_bias_pin_on_a_pin_track(tmp_path):
     assert_fails(variant(tmp_path, "pins = {IREF = 17}", "pins = {IREF = 17, VBN = 7}"),
                  "cells.apvet_cmlbias.pins.VBN")
+
+
+@pytest.mark.parametrize("width", ["0", "-0.01"])
+def test_bias_track_width_must_be_positive(tmp_path, width):
+    assert_fails(variant(tmp_path, "width = 0.20", f"width = {width}"), "bias_track.width")

@@ -192,6 +192,12 @@ def test_cell_without_ports(tmp_path):
     assert target.read_text().splitlines()[-2:] == ["module apvet_tap ();", "endmodule"]
 
 
+def test_view_into_missing_folders(tmp_path):
+    target = tmp_path / "build" / "verilog" / "row" / "case_latch.v"
+    verilog.write("case_latch", CASES / "liberty_latch.lib", CASES / "latch.cdl", target)
+    assert target.read_text() == model("case_latch")
+
+
 def test_command(tmp_path):
     assert verilog.main(["--liberty", str(CASES / "liberty_latch.lib"), "--out-dir", str(tmp_path),
                          "--cdl", str(CASES / "latch.cdl"), "case_latch"]) == 0
@@ -204,8 +210,8 @@ def test_command_reports_missing_cell(tmp_path, capsys):
     assert "has no cell case_mux2" in capsys.readouterr().err
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 def test_icarus_reads_the_models(tmp_path):
+    assert shutil.which("iverilog"), "Icarus Verilog (iverilog) is not on PATH"
     files = []
     for cell, case, cdl in (("case_latch", "liberty_latch.lib", "latch.cdl"),
                             ("case_mux2", "liberty_gates.lib", "gates.cdl"),
@@ -219,9 +225,8 @@ def test_icarus_reads_the_models(tmp_path):
     assert result.returncode == 0, result.stderr
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                    reason="Icarus Verilog is not installed")
 def test_clock_cells_simulate(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
     files = []
     for cell in ("case_clkgate", "case_clkmux"):
         files.append(tmp_path / f"{cell}.v")
@@ -244,13 +249,13 @@ NEGATIVE_PATH_MISS = pytest.mark.xfail(
     strict=True, reason="known miss: plain read_verilog rejects -=> (lexed as -= then >)")
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not installed")
 @pytest.mark.parametrize("cell, case, cdl", [
     ("case_latch", "liberty_latch.lib", "latch.cdl"),
     ("case_clkgate", *CLOCK_CASE),
     pytest.param("case_clkmux", *CLOCK_CASE, marks=NEGATIVE_PATH_MISS),
 ])
 def test_yosys_reads_the_models(tmp_path, cell, case, cdl):
+    assert shutil.which("yosys"), "yosys is not on PATH"
     path = tmp_path / f"{cell}.v"
     path.write_text(model(cell, case, cdl))
     result = subprocess.run(["yosys", "-q", "-p", f"read_verilog {path}"],
@@ -258,8 +263,8 @@ def test_yosys_reads_the_models(tmp_path, cell, case, cdl):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not installed")
 def test_yosys_reads_the_negative_path_with_specify(tmp_path):
+    assert shutil.which("yosys"), "yosys is not on PATH"
     path = tmp_path / "case_clkmux.v"
     path.write_text(model("case_clkmux", *CLOCK_CASE))
     result = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify {path}"],

@@ -69,7 +69,7 @@ Every stage writes only below `build/`:
 | `make lib` | `build/lib/apvet_typ_1p20V_25C.lib` and `build/lib/apvet_slow_1p08V_125C.lib`, from `apvet.characterise`, one worker and run folder (`build/characterise/CORNER/CELL`) for each cell and corner |
 | `make verilog` | `build/verilog/CELL.v`, the behavioural model with a specify block read from the typical Liberty |
 | `make block` | `build/block/6_final.odb` and `build/block/6_final.gds`, slice_column through OpenROAD-flow-scripts, whose own folders are below `build/block` |
-| `make datasheets` | `build/datasheets/CELL.png`, the layout picture, and the datasheet page from `lib/` |
+| `make datasheets` | `build/datasheets/CELL.png`, the layout picture drawn from the cell's GDS, and `build/datasheets/CELL.rst`, the datasheet page read from `lib/` |
 | `make harden` | `build/harden/slice/harden.lyrdb` and `harden.txt`, the hardening deck on the merged slice; fails on a finding |
 | `make harden-kit` | `build/harden/kit/`, the hardening deck on the PDK's latch and clock-gate cells, read in place |
 | `make harden-time` | the wall times of the hardening deck and of the PDK's `run_drc.py` on the merged slice, and their ratio |
@@ -77,10 +77,12 @@ Every stage writes only below `build/`:
 | `make setup-slew` | `build/setup_slew/setup_slew.out`, the setup experiment of `benches/setup_slew.sp` |
 
 The committed views (`cells/CELL/CELL.tcl`, `lef/CELL.lef`, `lib/`,
-`verilog/CELL.v`, `benches/ucox.toml`, `benches/fingers.toml` and `benches/cml_sizes.sp`) are copied
-from `build/` by `make views`, and the template page
-and the datasheets are regenerated there too. The build never writes them, and
-CI fails when `git status --porcelain` is not empty after `make`.
+`verilog/CELL.v`, `benches/ucox.toml`, `benches/fingers.toml`, `benches/cml_sizes.sp`
+and the datasheet pages and pictures in `doc/datasheets/`) are copied from `build/`
+by `make views`, which writes the datasheets again after it has copied `lib/`, and
+regenerates the template page. The build never writes them, and CI fails when
+`git status --porcelain` is not empty after `make`. The `rebuilt` check of
+`signoff` compares each of them with the copy just built, the pictures byte for byte.
 
 ## Characterisation
 
