@@ -4,6 +4,9 @@ import networkx as nx
 
 from apvet.netlist import SUPPLIES
 
+CLOCK_PORTS = ("CLK", "CLK_N", "CLKB", "S")
+BIAS_NETS = ("VBN", "IREF")
+
 
 class GraphError(Exception):
     pass
@@ -72,3 +75,68 @@ def storage_loops(devices, supplies=SUPPLIES):
             continue
         loops.append(Loop(tuple(sorted(component)), tuple(nodes)))
     return sorted(loops, key=lambda loop: loop.nodes)
+
+
+def clock_nets(devices, ports=CLOCK_PORTS, supplies=SUPPLIES):
+    """The clock ports and every net they reach through gates, stopping at a storage loop."""
+    graph = group_graph(devices, supplies)
+    stored = {group for loop in storage_loops(devices, supplies) for group in loop.groups}
+    owner = {name: index for index, data in graph.nodes(data=True) for name in data["devices"]}
+    gated = {}
+    for name, _, _, gate, _ in devices:
+        gated.setdefault(gate, set()).add(owner[name])
+    present = {net for device in devices for net in device[2:]}
+    reached = [port for port in ports if port in present]
+    waiting = list(reached)
+    while waiting:
+        net = waiting.pop()
+        for group in sorted(gated.get(net, ())):
+            if group in stored:
+                continue
+            for channel in graph.nodes[group]["channel"]:
+                if channel not in reached:
+                    reached.append(channel)
+                    waiting.append(channel)
+    return tuple(sorted(reached))
+
+
+def keepers(devices, supplies=SUPPLIES):
+    """The source-coupled cross-coupled pairs of each storage loop.
+
+    A keeper device has its gate on one node of a loop and its drain on another, and a
+    partner of its own kind the other way round whose source is the same net, off the
+    supplies. Cross-coupled inverters, whose sources are the rails, are not keepers.
+    """
+    found = set()
+    for loop in storage_loops(devices, supplies):
+        nodes = set(loop.nodes)
+        links = {}
+        for name, kind, source, gate, drain in devices:
+            for near, far in ((drain, source), (source, drain)):
+                if gate in nodes and near in nodes - {gate} and far not in supplies:
+                    links.setdefault((gate, near, kind, far), []).append(name)
+        for (gate, near, kind, far), names in links.items():
+            if (near, gate, kind, far) in links:
+                found.update(names)
+    return tuple(sorted(found))
+
+
+def tails(devices, bias_nets=BIAS_NETS, ground="VSS", supplies=SUPPLIES):
+    """Current sources gated by a bias net, with the clocked devices on their drains.
+
+    A current source with no clocked device on its drain is not a tail, and neither is the
+    series device of a clocked inverter, whose gate is data.
+    """
+    clocks = set(clock_nets(devices, supplies=supplies))
+    sources = {}
+    for name, _, source, gate, drain in devices:
+        if gate in bias_nets and ground in (source, drain) and source != drain:
+            node = drain if source == ground else source
+            sources.setdefault(node, []).append(name)
+    found = set()
+    for node, names in sources.items():
+        clocked = [name for name, _, source, gate, drain in devices
+                   if gate in clocks and node in (source, drain)]
+        if clocked:
+            found.update(names + clocked)
+    return tuple(sorted(found))

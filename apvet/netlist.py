@@ -37,8 +37,14 @@ class Extraction:
     names: dict = field(default_factory=dict)
 
     def diffusion(self, net, kind):
-        """The net's source and drain regions of one type (nsd or psd), merged."""
-        return self.l2n.shapes_of_net(net, self.layers[kind], True).merged()
+        """The net's junctions of one type (nsd or psd), merged.
+
+        These are its source and drain regions and its islands of the same implant with no
+        gate on them.
+        """
+        regions = self.l2n.shapes_of_net(net, self.layers[kind], True)
+        regions += self.l2n.shapes_of_net(net, self.layers[f"{kind}_island"], True)
+        return regions.merged()
 
     def net_name(self, net):
         own = net.expanded_name()
@@ -114,6 +120,12 @@ def extract(layout, cell_name):
     }
     nsd = nactiv & ((nactiv - nwell).interacting(ngate) - ngate).not_interacting(res_mk)
     psd_fet = pactiv & ((pactiv & nwell).interacting(pgate) - pgate).not_interacting(res_mk)
+
+    # The PDK's deck leaves an n+ island in the p-well or a p+ island in the NWell unconnected
+    # when no gate crosses it. Such an island still collects charge for the net that contacts
+    # it, so it is extracted as a junction of that net.
+    nsd_island = nactiv & (nactiv - nwell).not_interacting(ngate).not_interacting(res_mk)
+    psd_island = pactiv & (pactiv & nwell).not_interacting(pgate).not_interacting(res_mk)
     ntap = ((nactiv & nwell) - drawn("recog_diode")) - gatpoly
     ptap = ((pactiv & pwell) - drawn("recog_diode")) - gatpoly
 
@@ -123,14 +135,15 @@ def extract(layout, cell_name):
     def butted(diffusion, tap):
         return ((diffusion - salblock).edges() & (tap - salblock).edges()).extended(0, 0, 1, 1, False)
 
-    nsd_ptap = butted(nsd, ptap)
-    psd_ntap = butted(psd_fet, ntap)
+    nsd_ptap = butted(nsd + nsd_island, ptap)
+    psd_ntap = butted(psd_fet + psd_island, ntap)
 
-    layers = {"nsd": nsd, "psd": psd_fet, "poly": poly_con, "cont": cont, "nwell": nwell,
-              "pwell": pwell, "ntap": ntap, "ptap": ptap, "nsd_ptap": nsd_ptap,
-              "psd_ntap": psd_ntap}
+    layers = {"nsd": nsd, "psd": psd_fet, "nsd_island": nsd_island, "psd_island": psd_island,
+              "poly": poly_con, "cont": cont, "nwell": nwell, "pwell": pwell, "ntap": ntap,
+              "ptap": ptap, "nsd_ptap": nsd_ptap, "psd_ntap": psd_ntap, "activ": activ}
     for index, metal in enumerate(metals):
         layers[f"metal{index + 1}"] = metal
+    texts = {name: text(name) for name in TEXTS}
     for name, region in (layers | gates).items():
         if not l2n.is_persisted(region):
             l2n.register(region, name)
@@ -142,22 +155,25 @@ def extract(layout, cell_name):
             "W": pwell if diffusion == "nsd" else nwell})
 
     # connectivity
-    for region in (nsd, psd_fet, ntap, ptap, poly_con, pwell, nwell, cont, nsd_ptap, psd_ntap,
-                   *metals, *vias):
+    for region in (nsd, psd_fet, nsd_island, psd_island, ntap, ptap, poly_con, pwell, nwell,
+                   cont, nsd_ptap, psd_ntap, *metals, *vias):
         l2n.connect(region)
     l2n.connect(pwell, ptap)
     l2n.connect(nwell, ntap)
-    for diffusion, joint, tap in ((nsd, nsd_ptap, ptap), (psd_fet, psd_ntap, ntap)):
-        l2n.connect(diffusion, joint)
+    for diffusions, joint, tap in (((nsd, nsd_island), nsd_ptap, ptap),
+                                   ((psd_fet, psd_island), psd_ntap, ntap)):
+        for diffusion in diffusions:
+            l2n.connect(diffusion, joint)
         l2n.connect(joint, tap)
-    for region in (ntap, ptap, poly_con, nsd, psd_fet):
+    for region in (ntap, ptap, poly_con, nsd, psd_fet, nsd_island, psd_island):
         l2n.connect(region, cont)
     l2n.connect(cont, metals[0])
     for lower, via, upper in zip(metals, vias, metals[1:]):
         l2n.connect(lower, via)
         l2n.connect(via, upper)
     for name, metal in zip(("metal1", "metal2", "metal3"), metals):
-        l2n.connect(metal, text(name))
+        l2n.connect(metal, texts[name])
+        layers[f"{name}_text"] = texts[name]
 
     l2n.extract_netlist()
     netlist = l2n.netlist()

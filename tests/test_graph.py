@@ -1,4 +1,5 @@
 import os
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as kdb
@@ -6,7 +7,8 @@ import networkx as nx
 import pytest
 from layouts import KIT_CELLS, LAYERS
 
-from apvet.graph import GraphError, Loop, group_graph, groups, storage_loops
+from apvet.graph import (GraphError, Loop, clock_nets, group_graph, groups, keepers,
+                         storage_loops, tails)
 from apvet.harden import DeckError, storage_pairs
 from apvet.netlist import devices, extract, read_gds, read_netlist, schematic_names
 
@@ -15,6 +17,7 @@ KIT_CDL = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_std
 LATCH = "apvet_latchp_1"
 LATCH_GDS = ROOT / "build" / "gds" / f"{LATCH}.gds"
 LATCH_CDL = ROOT / "cells" / LATCH / f"{LATCH}.cdl"
+CML = "apvet_cmllatch"
 
 
 def inverter(name, a, y):
@@ -172,3 +175,102 @@ def test_cut_loop(kit, tmp_path):
     assert storage_loops(devices(opened)) == []
     with pytest.raises(DeckError, match=f"{cell}: .*no storage loop"):
         storage_pairs(opened, sequential=True)
+
+
+# keeper, clock nets and tail
+
+CML_LATCH = [
+    ("MD1", "nmos", "SD", "D", "QB"), ("MD2", "nmos", "SD", "DB", "Q"),
+    ("MK1", "nmos", "SK", "Q", "QB"), ("MK2", "nmos", "SK", "QB", "Q"),
+    ("MC1", "nmos", "TAIL", "CLK", "SD"), ("MC2", "nmos", "TAIL", "CLKB", "SK"),
+    ("MTAIL", "nmos", "VSS", "VBN", "TAIL"),
+]
+
+
+def test_keeper_is_the_cross_coupled_pair():
+    assert keepers(CML_LATCH) == ("MK1", "MK2")
+    assert keepers(CML_KEEPER) == ("MK1", "MK2")
+    # inverters whose sources are the rails hold their state without a keeper
+    assert keepers(CROSS_COUPLED) == ()
+
+
+def test_keeper_pair_shares_its_source():
+    split = [("MK1", "nmos", "SK1", "Q", "QB"), ("MK2", "nmos", "SK2", "QB", "Q")]
+    mixed = [("MK1", "nmos", "SK", "Q", "QB"), ("MK2", "pmos", "SK", "QB", "Q")]
+    assert keepers(CML_LATCH[:2] + split + CML_LATCH[4:]) == ()
+    assert keepers(CML_LATCH[:2] + mixed + CML_LATCH[4:]) == ()
+
+
+def test_series_stacks_hold_no_keeper():
+    assert keepers(CLOCKED_LATCH) == ()
+    assert keepers(CHAIN) == ()
+
+
+def test_clock_nets_stop_at_the_loop():
+    # the clock inverter passes CK on to CKB, and the stacks it gates belong to the loop
+    assert clock_nets(CLOCKED_LATCH, ports=("CK",)) == ("CK", "CKB")
+    assert clock_nets(CML_LATCH) == ("CLK", "CLKB")
+    assert clock_nets(CHAIN) == ()
+
+
+def test_clock_nets_pass_an_inverter_chain():
+    assert clock_nets(CHAIN, ports=("A",)) == ("A", "B", "C", "D")
+
+
+def test_tail_is_the_clock_pair_and_its_current_source():
+    assert tails(CML_LATCH) == ("MC1", "MC2", "MTAIL")
+    assert tails([(name, kind, source, "IREF" if gate == "VBN" else gate, drain)
+                  for name, kind, source, gate, drain in CML_LATCH]) == ("MC1", "MC2", "MTAIL")
+    assert tails(CML_LATCH, bias_nets=("NBIAS",)) == ()
+
+
+def test_current_source_without_a_clock_is_no_tail():
+    # the clock devices of this keeper sit on VSS, and the bias diode drives no clock pair
+    assert tails(CML_KEEPER) == ()
+    diode = [("MB", "nmos", "VSS", "VBN", "VBN"), ("MP", "pmos", "VDD", "VSS", "VBN")]
+    assert tails(diode) == ()
+
+
+def test_clocked_inverter_is_no_tail():
+    # its series device is gated by data, not by a bias net
+    clocked = [("MND", "nmos", "VSS", "D", "n1"), ("MNC", "nmos", "n1", "CLK", "Y"),
+               ("MPC", "pmos", "p1", "CLKB", "Y"), ("MPD", "pmos", "VDD", "D", "p1"),
+               *inverter("K", "CLK", "CLKB")]
+    assert tails(clocked) == ()
+
+
+def named(gds, cell, cdl):
+    extraction = extract(read_gds(gds), cell)
+    extraction.names = schematic_names(extraction, read_netlist(cdl))
+    return devices(extraction)
+
+
+def test_cml_latch_extracted():
+    found = named(ROOT / "build" / "gds" / f"{CML}.gds", CML, ROOT / "cells" / CML / f"{CML}.cdl")
+    by_name = {device[0]: device for device in found}
+    assert clock_nets(found) == ("CLK", "CLKB")
+
+    def kinds(names):
+        return Counter((by_name[name][3], tuple(sorted(by_name[name][2::2]))) for name in names)
+
+    # each finger is a device of its own: MK1 and MK2 of 16, MC1 and MC2 of 16, MTAIL of 40
+    assert kinds(keepers(found)) == {("Q", ("QB", "SK")): 16, ("QB", ("Q", "SK")): 16}
+    assert kinds(tails(found)) == {("CLK", ("SD", "TAIL")): 16, ("CLKB", ("SK", "TAIL")): 16,
+                                   ("VBN", ("TAIL", "VSS")): 40}
+
+
+def test_cmos_latch_extracted_has_no_keeper_or_tail():
+    found = named(LATCH_GDS, LATCH, LATCH_CDL)
+    assert keepers(found) == ()
+    assert tails(found) == ()
+    assert "CLK" in clock_nets(found)
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dllr_1", "sg13g2_dlhr_1",
+                                  "sg13g2_lgcp_1", "sg13g2_slgcp_1"])
+def test_kit_cells_have_no_keeper_or_tail(kit, cell):
+    extraction = extract(kit, cell)
+    extraction.names = schematic_names(extraction, read_netlist(KIT_CDL))
+    found = devices(extraction)
+    assert keepers(found) == ()
+    assert tails(found) == ()

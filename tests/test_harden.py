@@ -155,6 +155,48 @@ def test_limit_is_strict(tmp_path, gap, found):
     assert len(result.findings) == found
 
 
+def gateless_island(path, kind, gap):
+    """The pair with its drains 1.2 um apart and an island of one type on A's drain, gap from
+    B's drain of that type.
+
+    The n+ island lies under B's n drain, below the VSS rail; the p+ island lies above B's
+    p drain, in a taller NWell. Metal2 brings A's drain to it.
+    """
+    cross_coupled(path, 1.2, 1.2)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.cell("nokit_pair")
+    left, right = 2.55, 3.0
+    if kind == "nsd":
+        bottom, top = 0.5 - gap - 0.4, 0.5 - gap
+        a_via = 0.8
+    else:
+        bottom, top = 3.2 + gap, 3.2 + gap + 0.4
+        a_via = 2.8
+        box(cell, NWELL, 0, 2.0, 5.1, top + 0.3)
+        box(cell, PSD, left - 0.2, bottom - 0.2, right + 0.2, top + 0.2)
+    box(cell, ACTIV, left, bottom, right, top)
+    middle = (bottom + top) / 2
+    contact(cell, 2.775, middle, via=True)
+    box(cell, VIA1, 1.12, a_via - 0.08, 1.28, a_via + 0.08)
+    box(cell, METAL2, 1.07, min(a_via, middle) - 0.13, 1.33, max(a_via, middle) + 0.13)
+    box(cell, METAL2, 1.07, middle - 0.13, 2.905, middle + 0.13)
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("kind", ["nsd", "psd"])
+@pytest.mark.parametrize("gap, found", [(0.995, 1), (1.000, 0)])
+def test_gateless_island_is_a_junction(tmp_path, kind, gap, found):
+    gds = gateless_island(tmp_path / "pair.gds", kind, gap)
+    extraction = extract(read_gds(gds), "nokit_pair")
+    assert len(list(extraction.circuit.each_device())) == 4
+    pairs = harden.storage_pairs(extraction, sequential=True)
+    assert [(pair.diffusion, pair.spacing) for pair in pairs] == [(kind, gap)]
+    result = harden.Result("nokit_pair", [], pairs, load_template().storage_pair_spacing)
+    assert len(result.findings) == found
+
+
 # the deck from the command line, on a slice of its own
 
 def pair_template(tmp_path, sequential=True):
@@ -166,7 +208,7 @@ def pair_template(tmp_path, sequential=True):
     return path
 
 
-def slice_of(tmp_path, members, name="nokit_slice"):
+def slice_of(tmp_path, members, name="nokit_slice", magnification=1.0):
     """A top cell that places each (GDS, cell, x) given."""
     layout = kdb.Layout()
     layout.dbu = DBU
@@ -177,7 +219,8 @@ def slice_of(tmp_path, members, name="nokit_slice"):
         target = layout.cell(cell) or layout.create_cell(cell)
         if target.is_empty():
             target.copy_tree(source.cell(cell))
-        top.insert(kdb.DCellInstArray(target.cell_index(), kdb.DTrans(kdb.DVector(x, 0))))
+        top.insert(kdb.DCellInstArray(target.cell_index(),
+                                      kdb.DCplxTrans(magnification, 0, False, x, 0)))
     path = tmp_path / f"{name}.gds"
     layout.write(str(path))
     return path
@@ -222,8 +265,36 @@ def test_count_leaves_the_judging_to_the_bench(tmp_path):
     gds = slice_of(tmp_path, [(pair, "nokit_pair", 0)])
     run = deck(gds, "--template", pair_template(tmp_path), "--out", tmp_path / "out", "--count")
     assert run.returncode == 0, run.stderr
-    assert run.stdout.rstrip().endswith("sn_findings = 1")
+    assert run.stdout.splitlines()[-3:] == ["sn_findings = 1", "gr_findings = 0",
+                                            "br_findings = 0"]
     assert (tmp_path / "out" / "harden.txt").read_text() == run.stdout
+
+
+@pytest.mark.parametrize("magnification, code", [(0.995, 2), (1.0, 0)])
+def test_magnified_placement(tmp_path, magnification, code):
+    pair = cross_coupled(tmp_path / "pair.gds", 0.8, 0.9)
+    gds = slice_of(tmp_path, [(pair, "nokit_pair", 0)], magnification=magnification)
+    run = deck(gds, "--template", pair_template(tmp_path), "--out", tmp_path / "out", "--count")
+    assert run.returncode == code, run.stderr
+    if code == 2:
+        assert "nokit_pair at magnification 0.995" in run.stderr
+        assert "sn_findings" not in run.stdout
+    else:
+        assert "sn_findings = 1" in run.stdout.splitlines()
+
+
+def test_out_folder_that_exists(tmp_path):
+    pair = cross_coupled(tmp_path / "pair.gds", 0.8, 0.9)
+    gds = slice_of(tmp_path, [(pair, "nokit_pair", 0)])
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "harden.txt").write_text("left from an earlier run\n")
+    for _ in range(2):
+        run = deck_process(gds, "--template", pair_template(tmp_path), "--out", out, "--count")
+        assert run.returncode == 0, run.stderr
+        assert (out / "harden.txt").read_text() == run.stdout
+        assert "sn_findings = 1" in run.stdout.splitlines()
+        assert (out / "harden.lyrdb").is_file()
 
 
 def test_sequential_cell_without_a_loop(tmp_path):
@@ -291,7 +362,7 @@ def slice_gds(tmp_path_factory):
 def test_slice_matches_the_extracted_latch(slice_gds, tmp_path):
     run = deck(slice_gds, "--against", EXTRACTED, "--out", tmp_path / "out", "--count")
     assert run.returncode == 0, run.stderr
-    assert run.stdout.rstrip().endswith("sn_findings = 0")
+    assert "sn_findings = 0" in run.stdout.splitlines()
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -342,7 +413,7 @@ def test_binary_schematic_is_an_input_error(tmp_path):
 def test_crash_is_not_a_finding(monkeypatch, tmp_path):
     def broken(*args):
         raise ZeroDivisionError("planted")
-    monkeypatch.setattr(harden, "run", broken)
+    monkeypatch.setattr(harden.deck, "run", broken)
     assert harden.main([str(unreadable_gds(tmp_path, "garbled")), "--out",
                         str(tmp_path / "out")]) == 3
 

@@ -7,7 +7,8 @@ import klayout.db as kdb
 import pytest
 from layouts import KIT_CELLS, unreadable_gds
 
-from apvet.netlist import NetlistError, extract, read_gds, read_netlist, schematic_names
+from apvet.netlist import (NetlistError, devices, extract, read_gds, read_netlist,
+                           schematic_names)
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -111,3 +112,70 @@ def test_schematic_without_the_cell(latch):
     assert KIT_CDL.is_file(), f"no {KIT_CDL}"
     with pytest.raises(NetlistError, match=re.escape(f"{KIT_CDL}: no subcircuit {LATCH}")):
         schematic_names(latch, read_netlist(KIT_CDL))
+
+
+# small drawn cells for the layer map and the derivations; none of them is meant to pass DRC
+
+ACTIV, ACTIV_FILLER, GATPOLY, PSD, RES_DRW, NWELL, RECOG_DIODE = (
+    (1, 0), (1, 22), (5, 0), (14, 0), (24, 0), (31, 0), (99, 31))
+METALS = {"metal1": ((8, 0), (8, 22), (8, 29)), "metal2": ((10, 0), (10, 22), (10, 29)),
+          "metal3": ((30, 0), (30, 22), (30, 29))}
+
+
+def drawn_cell(tmp_path, shapes):
+    """nokit_cell with each (layer, box) given, extracted."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("nokit_cell")
+    for layer, box in shapes:
+        cell.shapes(layout.layer(*layer)).insert(kdb.DBox(*box))
+    path = tmp_path / "nokit_cell.gds"
+    layout.write(str(path))
+    return extract(read_gds(path), "nokit_cell")
+
+
+def nets_at(extraction, layer, points):
+    nets = [extraction.l2n.probe_net(extraction.layers[layer], kdb.DPoint(*point))
+            for point in points]
+    assert None not in nets, f"no {layer} at one of {points}"
+    return len({net.cluster_id for net in nets})
+
+
+@pytest.mark.parametrize("metal", ["metal1", "metal3"])
+def test_resistor_marker_cuts_a_metal(tmp_path, metal):
+    drawing, _, marker = METALS[metal]
+    extraction = drawn_cell(tmp_path, [(drawing, (0, 0, 4, 0.3)),
+                                       (marker, (1.8, -0.1, 2.2, 0.4))])
+    assert nets_at(extraction, metal, [(0.5, 0.15), (3.5, 0.15)]) == 2
+
+
+@pytest.mark.parametrize("metal", list(METALS))
+def test_filler_joins_what_it_touches(tmp_path, metal):
+    drawing, filler, _ = METALS[metal]
+    extraction = drawn_cell(tmp_path, [(drawing, (0, 0, 1, 0.3)), (drawing, (2, 0, 3, 0.3)),
+                                       (filler, (0.9, 0, 2.1, 0.3))])
+    assert nets_at(extraction, metal, [(0.5, 0.15), (2.5, 0.15)]) == 1
+
+
+def test_gate_across_an_activ_filler(tmp_path):
+    extraction = drawn_cell(tmp_path, [(ACTIV_FILLER, (0, 0, 1, 0.5)),
+                                       (GATPOLY, (0.43, -0.2, 0.57, 0.7))])
+    assert [kind for _, kind, *_ in devices(extraction)] == ["sg13_lv_nmos"]
+
+
+@pytest.mark.parametrize("tap, surround", [("ntap", [(NWELL, (-0.5, -0.5, 1.5, 1.0))]),
+                                        ("ptap", [(PSD, (-0.2, -0.2, 1.2, 0.7))])])
+@pytest.mark.parametrize("marked", [False, True])
+def test_diode_marker_makes_no_tap(tmp_path, tap, surround, marked):
+    marker = [(RECOG_DIODE, (-0.1, -0.1, 1.1, 0.6))] if marked else []
+    extraction = drawn_cell(tmp_path, [(ACTIV, (0, 0, 1, 0.5)), *surround, *marker])
+    assert extraction.layers[tap].is_empty() == marked
+
+
+@pytest.mark.parametrize("marked", [False, True])
+def test_res_drw_takes_the_poly_off_the_gate(tmp_path, marked):
+    marker = [(RES_DRW, (0.35, -0.3, 0.65, 0.8))] if marked else []
+    extraction = drawn_cell(tmp_path, [(ACTIV, (0, 0, 1, 0.5)),
+                                       (GATPOLY, (0.43, -0.2, 0.57, 0.7)), *marker])
+    assert len(devices(extraction)) == (0 if marked else 1)
+    assert extraction.layers["nsd"].is_empty() == marked

@@ -58,6 +58,20 @@ def test_tap_pitch_just_met_and_just_missed(tmp_path):
     assert names[-3] == template.tap_cell
 
 
+# the clock gate with the two taps beside it spans 29.76 um at 58 sites and 30.24 um at 59,
+# against a tap pitch of 30 um
+@pytest.mark.parametrize("sites, refused", [(58, False), (59, True)])
+def test_cell_wider_than_the_tap_pitch(tmp_path, sites, refused):
+    wide = template_with(tmp_path, r'(\[cells\.apvet_clkgate_1\]\nkind = "row"\nsites = )\d+',
+                         rf"\g<1>{sites}")
+    assert wide.cell("apvet_clkgate_1").sites == sites
+    if refused:
+        with pytest.raises(SliceError, match="apvet_clkgate_1 is wider than the tap pitch"):
+            placements(wide)
+    else:
+        assert "apvet_clkgate_1" in [name for name, _, _ in placements(wide)]
+
+
 def test_merge_places_every_cell_once_as_built():
     layout = merge(load_template(), BUILT)
     top = layout.cell(TOP)

@@ -1,79 +1,20 @@
 import argparse
-import itertools
 import sys
 import traceback
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 import klayout.rdb as rdb
 
-from apvet.graph import GraphError, storage_loops
-from apvet.netlist import (NetlistError, compare, devices, extract, read_gds, read_netlist,
-                           schematic_names)
+from apvet.graph import GraphError
+from apvet.harden import bias, ring, storage
+from apvet.harden.findings import DeckError
+from apvet.netlist import NetlistError, compare, extract, read_gds, read_netlist, schematic_names
 from apvet.template import TemplateError, load_template
 
-RULE_SN = "HARD.SN"
-DIFFUSIONS = ("nsd", "psd")
-# a separation search this far out finds the closest pair of any storage nodes in a cell
-SEARCH = 50.0
-
-
-class DeckError(Exception):
-    pass
-
-
-@dataclass
-class Pair:
-    """The closest same-type diffusions of two storage nodes of one loop."""
-    cell: str
-    loop: str
-    nodes: tuple
-    diffusion: str
-    spacing: float
-    edges: kdb.DEdgePair
-
-
-def closest(first, second, dbu):
-    """The closest approach of two regions, in um, with its edge pair, or None.
-
-    The distance is taken from the edge pair in um, because KLayout's own distance is a
-    whole number of database units and rounds a diagonal just under the limit up to it.
-    """
-    if first.is_empty() or second.is_empty():
-        return None
-    found = [pair.to_dtype(dbu) for pair in first.separation_check(second,
-                                                                    round(SEARCH / dbu)).each()]
-    if not found:
-        return None
-    edges = min(found, key=lambda pair: (pair.distance(), str(pair)))
-    return edges.distance(), edges
-
-
-def storage_pairs(extraction, sequential):
-    """Every pair of storage nodes of every loop, at its closest same-type spacing.
-
-    A sequential cell with no loop is an error, never a clean cell.
-    """
-    loops = storage_loops(devices(extraction))
-    if sequential and not loops:
-        raise DeckError(f"{extraction.cell}: declared sequential, but no storage loop was found")
-    nets = extraction.nets()
-    dbu = extraction.l2n.internal_layout().dbu
-    pairs = []
-    for loop in loops:
-        for first, second in itertools.combinations(loop.nodes, 2):
-            best = None
-            for kind in DIFFUSIONS:
-                found = closest(extraction.diffusion(nets[first], kind),
-                                extraction.diffusion(nets[second], kind), dbu)
-                if found is not None and (best is None or found[0] < best[1]):
-                    best = (kind, *found)
-            if best is not None:
-                kind, spacing, edges = best
-                pairs.append(Pair(extraction.cell, str(loop), (first, second), kind,
-                                  round(spacing, 6), edges))
-    return sorted(pairs, key=lambda pair: (pair.spacing, pair.nodes))
+RULES = (storage.RULE, ring.RULE, bias.RULE)
+COUNTS = {storage.RULE: "sn_findings", ring.RULE: "gr_findings", bias.RULE: "br_findings"}
 
 
 @dataclass
@@ -85,6 +26,7 @@ class Target:
     name: str
     sequential: bool
     placements: list
+    kind: str = None
 
 
 def targets(layout, template, library_cells=None):
@@ -108,8 +50,8 @@ def targets(layout, template, library_cells=None):
                         "a slice has one")
     top = tops[0]
     if top.name in template.cells:
-        return [Target(top.name, template.cell(top.name).sequential,
-                       [(top.name, kdb.DCplxTrans())])]
+        entry = template.cell(top.name)
+        return [Target(top.name, entry.sequential, [(top.name, kdb.DCplxTrans())], entry.kind)]
 
     for index in layout.layer_indexes():
         if not all(shape.is_text() for shape in top.shapes(index).each()):
@@ -122,8 +64,14 @@ def targets(layout, template, library_cells=None):
         if name not in template.cells:
             raise DeckError(f"{top.name} places {name}, which is not in the template")
         if name not in found:
-            found[name] = Target(name, template.cell(name).sequential, [])
+            entry = template.cell(name)
+            found[name] = Target(name, entry.sequential, [], entry.kind)
         for trans in instance.cell_inst.each_cplx_trans():
+            # the rules measure in the cell's own coordinates, which a magnified placement
+            # would scale
+            if abs(trans.mag - 1) > 1e-9:
+                raise DeckError(f"{top.name} places {name} at magnification {trans.mag:g}; "
+                                "the deck measures placements at magnification 1 only")
             found[name].placements.append((top.name, kdb.DCplxTrans(trans, layout.dbu)))
     if not found:
         raise DeckError(f"{top.name} places no cells")
@@ -136,14 +84,23 @@ class Result:
     checked: list
     pairs: list
     limit: float
+    rows: dict = field(default_factory=dict)
+    other: list = field(default_factory=list)
 
     @property
     def findings(self):
+        """The HARD.SN pairs under the limit."""
         return [pair for pair in self.pairs if pair.spacing < self.limit - 1e-9]
+
+    def all_findings(self):
+        return [pair.finding(self.limit) for pair in self.findings] + self.other
+
+    def count(self, rule):
+        return sum(finding.rule == rule for finding in self.all_findings())
 
 
 def run(path, template, library_cells=None, schematics=(), against=None):
-    """HARD.SN on a GDS.
+    """The hardening rules on a GDS.
 
     against names an extracted netlist; every cell of it must be checked in the GDS and
     match the deck's own extraction there, so a GDS older than that netlist is refused.
@@ -161,6 +118,8 @@ def run(path, template, library_cells=None, schematics=(), against=None):
             raise DeckError(f"{against}: {', '.join(missing) or 'no subcircuit'} is not "
                             f"checked in {path}")
     pairs = []
+    rows = {ring.RULE: [], bias.RULE: []}
+    other = []
     for target in checked:
         extraction = extract(layout, target.name)
         if target.name.lower() in extracted:
@@ -171,43 +130,46 @@ def run(path, template, library_cells=None, schematics=(), against=None):
         schematic = next((each for each in schematics if each.holds(target.name)), None)
         if schematic is not None:
             extraction.names = schematic_names(extraction, schematic)
-        pairs.extend(storage_pairs(extraction, target.sequential))
+        pairs.extend(storage.storage_pairs(extraction, target.sequential))
+        for rule in (ring, bias):
+            found_rows, found = rule.check(extraction, template, target.kind)
+            rows[rule.RULE].extend(found_rows)
+            other.extend(found)
     top = layout.top_cells()[0].name if library_cells is None else Path(path).stem
-    return Result(top, checked, pairs, template.storage_pair_spacing)
+    return Result(top, checked, pairs, template.storage_pair_spacing, rows, other)
 
 
 def write_markers(result, path):
     """A KLayout marker database, one item at each placement of each finding."""
-    database = rdb.ReportDatabase(RULE_SN)
+    database = rdb.ReportDatabase("apvet.harden")
     database.top_cell_name = result.top
-    category = database.create_category(RULE_SN)
-    category.description = (f"storage nodes of one loop in same-type diffusion closer than "
-                            f"{result.limit:.3f} um")
+    categories = {}
+    for rule, about in ((storage.RULE, "storage nodes of one loop in same-type diffusion "
+                         f"closer than {result.limit:.3f} um"),
+                        (ring.RULE, "keeper or tail device outside a closed ptap ring on VSS"),
+                        (bias.RULE, "bias net on a rail")):
+        categories[rule] = database.create_category(rule)
+        categories[rule].description = about
     cells = {}
     placements = {target.name: target.placements for target in result.checked}
-    for pair in result.findings:
-        for name, trans in placements[pair.cell]:
+    for finding in result.all_findings():
+        for name, trans in placements[finding.cell]:
             if name not in cells:
                 cells[name] = database.create_cell(name)
-            item = database.create_item(cells[name].rdb_id(), category.rdb_id())
-            item.add_value(trans * pair.edges)
-            item.add_value(pair.spacing)
-            item.add_value(f"{RULE_SN} {pair.cell} {pair.nodes[0]} {pair.nodes[1]} "
-                           f"{pair.diffusion} {pair.spacing:.4f} um < {result.limit:.3f} um")
+            item = database.create_item(cells[name].rdb_id(), categories[finding.rule].rdb_id())
+            item.add_value(trans * finding.marker)
+            if finding.value is not None:
+                item.add_value(finding.value)
+            item.add_value(finding.text)
     database.save(str(path))
 
 
 def report(result):
-    lines = [f"{RULE_SN} on {result.top}: storage pairs in same-type diffusion at least "
-             f"{result.limit:.3f} um apart",
-             f"{'cell':<18} {'loop':<24} {'pair':<20} {'type':<5} {'spacing (um)':>13}"]
-    for pair in result.pairs:
-        flag = "  finding" if pair in result.findings else ""
-        lines.append(f"{pair.cell:<18} {pair.loop:<24} {'/'.join(pair.nodes):<20} "
-                     f"{pair.diffusion:<5} {pair.spacing:>13.4f}{flag}")
-    checked = ", ".join(target.name for target in result.checked)
-    lines.append(f"checked: {checked}")
-    lines.append(f"sn_findings = {len(result.findings)}")
+    lines = storage.report(result.top, result.pairs, result.limit)
+    lines += ring.report(result.top, result.rows.get(ring.RULE, []))
+    lines += bias.report(result.top, result.rows.get(bias.RULE, []))
+    lines.append(f"checked: {', '.join(target.name for target in result.checked)}")
+    lines += [f"{COUNTS[rule]} = {result.count(rule)}" for rule in RULES]
     return "\n".join(lines) + "\n"
 
 
@@ -241,7 +203,7 @@ def main(argv=None):
     text = report(result)
     (args.out / "harden.txt").write_text(text)
     print(text, end="")
-    if result.findings and not args.count:
+    if result.all_findings() and not args.count:
         return 1
     return 0
 

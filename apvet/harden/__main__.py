@@ -1,0 +1,5 @@
+import sys
+
+from apvet.harden.deck import main
+
+sys.exit(main())

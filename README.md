@@ -17,11 +17,15 @@ standard cells in ordinary rows.
 | apvet_cmllatch | MOS CML D latch with rppd loads, a 200 uA tail biased over VBN, sized for a least swing of 0.33 V | drawn, DRC, LVS, extraction, LEF and logic clean in `signoff` at both corners, on its own bias cell; every row of the cml benches met at both corners, and the swing rows at ss, 1.08 V, 125 C with rppd at bcs in pytest; described in `doc/cml.rst` |
 | apvet_cmlrow | apvet_cmlbias and two apvet_cmllatch abutted, for sign-off of the junctions and the shared VBN track | merged from the blocks' GDS; DRC, LVS and logic clean in `signoff` at both corners |
 
-The hardening deck, `apvet.harden`, finds the storage loops of every cell from
-its layout and checks HARD.SN: two storage nodes of one loop never have
-same-type diffusion closer than the template's 1.00 um. It runs on
+The hardening deck, `apvet.harden`, finds the storage loops, keeper, tail and
+bias nets of every cell from its layout and checks three rules. HARD.SN: two
+storage nodes of one loop never have same-type diffusion closer than the
+template's 1.00 um. HARD.GR: every keeper and tail device lies inside one closed
+ptap ring tied to VSS. HARD.BR: a bias net never touches a rail shape of its own
+layer, nor a template rail band on any layer. It runs on
 `build/slice/slice.gds`, every template cell placed as the template lays out a
-slice, and there the `harden_sn` row of `signoff` must read 0 findings.
+slice, and there the `harden_sn`, `harden_gr` and `harden_br` rows of `signoff`
+must each read 0 findings.
 `doc/hardening.rst` describes the deck and reports it on the PDK's latch and
 clock-gate cells.
 
