@@ -4,7 +4,7 @@ import networkx as nx
 
 from apvet.netlist import SUPPLIES
 
-CLOCK_PORTS = ("CLK", "CLK_N", "CLKB", "S")
+CLOCK_PORTS = ("CLK", "CLK_N", "CLKB", "S", "SB")
 BIAS_NETS = ("VBN", "IREF")
 
 

@@ -11,10 +11,20 @@ DRAWN = {
     "nsd_drw": (7, 0), "nsd_block": (7, 21),
     "metal1": (8, 0), "metal1_filler": (8, 22), "metal1_slit": (8, 24), "metal1_res": (8, 29),
     "metal2": (10, 0), "metal2_filler": (10, 22), "metal2_slit": (10, 24), "metal2_res": (10, 29),
-    "psd": (14, 0), "via1": (19, 0), "res_drw": (24, 0), "salblock": (28, 0), "via2": (29, 0),
+    "psd": (14, 0), "via1": (19, 0), "res_drw": (24, 0), "trans": (26, 0), "ind": (27, 0),
+    "ind_pin": (27, 2), "salblock": (28, 0), "via2": (29, 0),
     "metal3": (30, 0), "metal3_filler": (30, 22), "metal3_slit": (30, 24), "metal3_res": (30, 29),
-    "nwell": (31, 0), "thickgateox": (44, 0), "pwell_block": (46, 21),
-    "recog_diode": (99, 31), "extblock": (111, 0), "polyres": (128, 0),
+    "nwell": (31, 0), "emwind": (33, 0), "substrate": (40, 0), "thickgateox": (44, 0),
+    "pwell_block": (46, 21), "recog_esd": (99, 30), "recog_diode": (99, 31),
+    "extblock": (111, 0), "polyres": (128, 0), "emwihv": (156, 0),
+}
+# Conductors and cuts above Metal3, which the extraction does not take. The PDK's LVS joins
+# each metal's filler to its drawing and leaves its pin shapes out.
+ABOVE = {
+    "Via3": (49, 0), "Metal4": (50, 0), "Metal4 filler": (50, 22), "Via4": (66, 0),
+    "Metal5": (67, 0), "Metal5 filler": (67, 22), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopMetal1 filler": (126, 22), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "TopMetal2 filler": (134, 22),
 }
 TEXTS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
 MOS = {"sg13_lv_nmos": ("nsd", "ngate_lv"), "sg13_hv_nmos": ("nsd", "ngate_hv"),
@@ -68,10 +78,19 @@ def read_gds(path):
 
 
 def extract(layout, cell_name):
-    """The MOS netlist of one cell, flat, from its shapes alone."""
+    """The MOS netlist of one cell, flat, from its shapes alone.
+
+    A cell with a shape above Metal3 is refused, because a net that climbs there would be
+    cut where the extraction stops.
+    """
     cell = layout.cell(cell_name)
     if cell is None:
         raise NetlistError(f"no cell {cell_name}")
+    for name, numbers in ABOVE.items():
+        index = layout.find_layer(*numbers)
+        if index is not None and not cell.begin_shapes_rec(index).at_end():
+            raise NetlistError(f"{cell_name} has shapes on {name} ({numbers[0]}/{numbers[1]}), "
+                               "above the Metal3 where the extraction stops")
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     l2n.name = cell_name
 
@@ -107,9 +126,13 @@ def extract(layout, cell_name):
     ngate = nactiv & tgate
     pgate = pactiv & tgate
 
-    # the PDK's MOS exclusions that a logic or CML cell can hold
-    exclude = (drawn("nsd_drw") + drawn("salblock") + drawn("polyres") + drawn("extblock")
-               + drawn("res_drw") + drawn("activ_mask") + drawn("recog_diode") + nsd_block)
+    # the PDK's mos_exclude, in its order
+    floating_filler = drawn("gatpoly_filler").not_overlapping(cont & drawn("metal1"))
+    exclude = (drawn("pwell_block") + drawn("nsd_drw") + drawn("trans") + drawn("emwind")
+               + drawn("emwihv") + drawn("salblock") + drawn("polyres") + drawn("extblock")
+               + drawn("res_drw") + drawn("activ_mask") + drawn("recog_diode")
+               + drawn("recog_esd") + drawn("ind") + drawn("ind_pin") + drawn("substrate")
+               + nsd_block + floating_filler)
     nmos_exclude = nwell + psd + exclude
     pmos_exclude = pwell + exclude
     gates = {

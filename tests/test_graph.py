@@ -224,6 +224,17 @@ def test_tail_is_the_clock_pair_and_its_current_source():
     assert tails(CML_LATCH, bias_nets=("NBIAS",)) == ()
 
 
+def test_mux_tail_holds_both_select_devices():
+    mux = [
+        ("MA1", "nmos", "SA", "A", "YB"), ("MA2", "nmos", "SA", "AB", "Y"),
+        ("MB1", "nmos", "SN", "B", "YB"), ("MB2", "nmos", "SN", "BB", "Y"),
+        ("MS1", "nmos", "TAIL", "S", "SA"), ("MS2", "nmos", "TAIL", "SB", "SN"),
+        ("MTAIL", "nmos", "VSS", "VBN", "TAIL"),
+    ]
+    assert {"S", "SB"} <= set(clock_nets(mux))
+    assert tails(mux) == ("MS1", "MS2", "MTAIL")
+
+
 def test_current_source_without_a_clock_is_no_tail():
     # the clock devices of this keeper sit on VSS, and the bias diode drives no clock pair
     assert tails(CML_KEEPER) == ()

@@ -24,8 +24,8 @@ LATCH = "apvet_latchp_1"
 DBU = 0.001
 
 # GDS layers for the drawn pair
-ACTIV, GATPOLY, CONT, PSD, METAL1, VIA1, METAL2, NWELL = (
-    (1, 0), (5, 0), (6, 0), (14, 0), (8, 0), (19, 0), (10, 0), (31, 0))
+ACTIV, GATPOLY, CONT, PSD, METAL1, VIA1, METAL2, NWELL, BOUNDARY = (
+    (1, 0), (5, 0), (6, 0), (14, 0), (8, 0), (19, 0), (10, 0), (31, 0), (189, 4))
 METAL1_TEXT = (8, 25)
 
 
@@ -94,7 +94,7 @@ def device(cell, drain, gate, source, bottom, top, rail):
     box(cell, METAL1, source - 0.13, min(middle, rail), source + 0.13, max(middle, rail))
 
 
-def cross_coupled(path, n_gap, p_gap):
+def cross_coupled(path, n_gap, p_gap, outline=True):
     layout = kdb.Layout()
     layout.dbu = DBU
     cell = layout.create_cell("nokit_pair")
@@ -130,9 +130,11 @@ def cross_coupled(path, n_gap, p_gap):
     box(cell, VIA1, drains[1] - 0.08, link_b - 0.08, drains[1] + 0.08, link_b + 0.08)
     box(cell, METAL2, a_gate - 0.13, link_b - 0.13, drains[1] + 0.13, link_b + 0.13)
 
-    # wells, implant, rails
+    # wells, implant, rails, outline
     box(cell, NWELL, 0, 2.0, tie + 1.0, 4.3)
     box(cell, PSD, 0, 2.2, tie + 1.0, 3.5)
+    if outline:
+        box(cell, BOUNDARY, 0, 0, tie + 1.0, 4.0)
     for name, y in (("VSS", 0.0), ("VDD", 4.0)):
         box(cell, METAL1, 0, y - 0.2, tie + 1.0, y + 0.2)
         cell.shapes(layout.layer(*METAL1_TEXT)).insert(kdb.DText(name, kdb.DTrans(0.1, y)))
@@ -209,18 +211,19 @@ def pair_template(tmp_path, sequential=True):
 
 
 def slice_of(tmp_path, members, name="nokit_slice", magnification=1.0):
-    """A top cell that places each (GDS, cell, x) given."""
+    """A top cell that places each (GDS, cell, x) or (GDS, cell, x, y) given."""
     layout = kdb.Layout()
     layout.dbu = DBU
     top = layout.create_cell(name)
-    for gds, cell, x in members:
+    for gds, cell, x, *rest in members:
+        y = rest[0] if rest else 0
         source = kdb.Layout()
         source.read(str(gds))
         target = layout.cell(cell) or layout.create_cell(cell)
         if target.is_empty():
             target.copy_tree(source.cell(cell))
         top.insert(kdb.DCellInstArray(target.cell_index(),
-                                      kdb.DCplxTrans(magnification, 0, False, x, 0)))
+                                      kdb.DCplxTrans(magnification, 0, False, x, y)))
     path = tmp_path / f"{name}.gds"
     layout.write(str(path))
     return path
@@ -331,6 +334,51 @@ def test_slice_errors(tmp_path, problem, message):
     run = deck(gds, "--template", template, "--out", tmp_path / "out", "--count")
     assert run.returncode == 2
     assert message in run.stderr
+
+
+# placements that overlap or abut, the first a tap whose VDD rail crosses the CML latch's
+# bias track
+
+BLOCK_GDS = ROOT / "build" / "gds" / "apvet_cmllatch.gds"
+TAP_GDS = ROOT / "build" / "gds" / "apvet_tap.gds"
+BLOCK_WIDTH = load_template().cell("apvet_cmllatch").width
+BLOCK_HEIGHT = load_template().cell("apvet_cmllatch").height
+
+
+@pytest.mark.parametrize("x, y, code", [
+    (4.8, -1.83, 2),
+    (BLOCK_WIDTH - DBU, 0, 2),
+    (BLOCK_WIDTH, 0, 0),
+    (4.8, BLOCK_HEIGHT, 0),
+    (BLOCK_WIDTH, BLOCK_HEIGHT, 0),
+])
+def test_overlapping_placements(tmp_path, x, y, code):
+    gds = slice_of(tmp_path, [(BLOCK_GDS, "apvet_cmllatch", 0), (TAP_GDS, "apvet_tap", x, y)])
+    run = deck(gds, "--out", tmp_path / "out", "--count")
+    assert run.returncode == code, run.stderr
+    if code == 2:
+        assert (f"nokit_slice places apvet_cmllatch at (0.000, 0.000) over apvet_tap at "
+                f"({x:.3f}, {y:.3f})") in run.stderr
+        assert "sn_findings" not in run.stdout
+    else:
+        assert run.stdout.splitlines()[-3:] == ["sn_findings = 0", "gr_findings = 0",
+                                                "br_findings = 0"]
+
+
+def test_two_placements_of_one_cell_overlap(tmp_path):
+    pair = cross_coupled(tmp_path / "pair.gds", 1.2, 1.2)
+    gds = slice_of(tmp_path, [(pair, "nokit_pair", 0), (pair, "nokit_pair", 2.0)])
+    run = deck(gds, "--template", pair_template(tmp_path), "--out", tmp_path / "out", "--count")
+    assert run.returncode == 2
+    assert "nokit_pair at (0.000, 0.000) over nokit_pair at (2.000, 0.000)" in run.stderr
+
+
+def test_placed_cell_without_an_outline(tmp_path):
+    pair = cross_coupled(tmp_path / "pair.gds", 1.2, 1.2, outline=False)
+    gds = slice_of(tmp_path, [(pair, "nokit_pair", 0)])
+    run = deck(gds, "--template", pair_template(tmp_path), "--out", tmp_path / "out", "--count")
+    assert run.returncode == 2
+    assert "places nokit_pair, which has no outline on 189/4" in run.stderr
 
 
 @pytest.mark.parametrize("case, message", [

@@ -22,7 +22,8 @@ LATCH = "apvet_cmllatch"
 DBU = 0.001
 GRID = 0.005
 
-METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = (
+    (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0))
 TEXT = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
 
 TEMPLATE = load_template()
@@ -100,6 +101,33 @@ def test_same_layer_touch_is_one_net_with_the_rail(tmp_path):
     assert len(findings) == 1
     assert "VBN/VDD metal3 is one net with VDD (extracted as VBN,VDD)" in findings[0].text
     assert rows[0].split()[1] == "VBN/VDD"
+
+
+# poly and cuts of the bias net on the VDD band. A cut there would land on the Metal1 rail and
+# join VBN to VDD, so those cases leave the rails out and keep the template's bands.
+
+@pytest.mark.parametrize("strap, poly, on_band, layers", [
+    ("metal1", True, None, ["poly"]),
+    ("metal1", True, CONT, ["cont", "poly"]),
+    ("metal2", False, VIA1, ["metal2", "via1"]),
+    ("metal2", False, VIA2, ["metal2", "via2"]),
+], ids=["poly", "contact", "via1", "via2"])
+def test_poly_and_cuts_on_a_band(tmp_path, strap, poly, on_band, layers):
+    top = 2.09 if poly else TEMPLATE.site_height + 0.14
+    gds = block(tmp_path / "block.gds", strap, 1.69, top, rails=on_band is None)
+    layout = read_gds(gds)
+    cell = layout.top_cell()
+    if poly:
+        cut(cell, CONT, STRAP_X, BIAS_Y)
+        box(cell, GATPOLY, STRAP_X - 0.1, BIAS_Y - 0.14, STRAP_X + 0.1,
+            TEMPLATE.site_height + 0.14)
+    if on_band is not None:
+        cut(cell, on_band, STRAP_X, TEMPLATE.site_height)
+    layout.write(str(gds))
+
+    _, findings = check(gds)
+    assert sorted(finding.text.split()[3] for finding in findings) == layers
+    assert all(finding.text.endswith("VDD rail band at y = 3.780") for finding in findings)
 
 
 # near misses drawn through Magic from a copy of the latch's generator, with a VBN strap

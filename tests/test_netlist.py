@@ -116,8 +116,8 @@ def test_schematic_without_the_cell(latch):
 
 # small drawn cells for the layer map and the derivations; none of them is meant to pass DRC
 
-ACTIV, ACTIV_FILLER, GATPOLY, PSD, RES_DRW, NWELL, RECOG_DIODE = (
-    (1, 0), (1, 22), (5, 0), (14, 0), (24, 0), (31, 0), (99, 31))
+ACTIV, ACTIV_FILLER, GATPOLY, GATPOLY_FILLER, CONT, PSD, RES_DRW, NWELL, RECOG_DIODE = (
+    (1, 0), (1, 22), (5, 0), (5, 22), (6, 0), (14, 0), (24, 0), (31, 0), (99, 31))
 METALS = {"metal1": ((8, 0), (8, 22), (8, 29)), "metal2": ((10, 0), (10, 22), (10, 29)),
           "metal3": ((30, 0), (30, 22), (30, 29))}
 
@@ -179,3 +179,65 @@ def test_res_drw_takes_the_poly_off_the_gate(tmp_path, marked):
                                        (GATPOLY, (0.43, -0.2, 0.57, 0.7)), *marker])
     assert len(devices(extraction)) == (0 if marked else 1)
     assert extraction.layers["nsd"].is_empty() == marked
+
+
+# the PDK's mos_exclude markers, each of which leaves no device in the PDK's own extraction
+
+EXCLUSIONS = {"pwell_block": (46, 21), "substrate": (40, 0), "trans": (26, 0), "ind": (27, 0),
+              "ind_pin": (27, 2), "emwind": (33, 0), "emwihv": (156, 0), "recog_esd": (99, 30)}
+PMOS_WELL = [(PSD, (-0.2, -0.2, 1.2, 0.7)), (NWELL, (-0.5, -0.5, 1.5, 1.0))]
+
+
+@pytest.mark.parametrize("kind", ["sg13_lv_nmos", "sg13_lv_pmos"])
+@pytest.mark.parametrize("marker", [None, *EXCLUSIONS])
+def test_exclusion_marker_takes_the_gate(tmp_path, kind, marker):
+    well = PMOS_WELL if kind == "sg13_lv_pmos" else []
+    covered = [(EXCLUSIONS[marker], (-0.6, -0.6, 1.6, 1.1))] if marker else []
+    extraction = drawn_cell(tmp_path, [(ACTIV, (0, 0, 1, 0.5)),
+                                       (GATPOLY, (0.43, -0.2, 0.57, 0.7)), *well, *covered])
+    assert [found for _, found, *_ in devices(extraction)] == ([] if marker else [kind])
+
+
+# GatPoly filler makes a gate only where a contact with Metal1 over it lands on the shape
+@pytest.mark.parametrize("layers, count", [
+    ((), 0), ((CONT,), 0), ((CONT, METALS["metal1"][0]), 1),
+], ids=["bare", "contact", "contact_and_metal1"])
+def test_gatpoly_filler_gate_needs_a_contact(tmp_path, layers, count):
+    boxes = {CONT: (0.42, 0.72, 0.58, 0.88), METALS["metal1"][0]: (0.4, 0.7, 0.6, 0.9)}
+    extraction = drawn_cell(tmp_path, [(ACTIV, (0, 0, 1, 0.5)),
+                                       (GATPOLY_FILLER, (0.43, -0.2, 0.57, 0.9)),
+                                       *((layer, boxes[layer]) for layer in layers)])
+    assert len(devices(extraction)) == count
+
+
+# the extraction stops at Metal3, so a cell that reaches higher is refused
+
+@pytest.mark.parametrize("name, layer", [
+    ("Via3", (49, 0)), ("Metal4", (50, 0)), ("Metal4 filler", (50, 22)), ("Via4", (66, 0)),
+    ("Metal5", (67, 0)), ("Metal5 filler", (67, 22)), ("TopVia1", (125, 0)),
+    ("TopMetal1", (126, 0)), ("TopMetal1 filler", (126, 22)), ("TopVia2", (133, 0)),
+    ("TopMetal2", (134, 0)), ("TopMetal2 filler", (134, 22)),
+])
+def test_shape_above_metal3_is_refused(tmp_path, name, layer):
+    message = f"nokit_cell has shapes on {name} ({layer[0]}/{layer[1]})"
+    with pytest.raises(NetlistError, match=re.escape(message)):
+        drawn_cell(tmp_path, [(METALS["metal3"][0], (0, 0, 1, 1)), (layer, (0.2, 0.2, 0.8, 0.8))])
+
+
+def test_metal4_in_a_placed_cell_is_refused(tmp_path):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("nokit_cell")
+    child = layout.create_cell("nokit_child")
+    child.shapes(layout.layer(50, 0)).insert(kdb.DBox(0, 0, 1, 1))
+    top.insert(kdb.DCellInstArray(child.cell_index(), kdb.DTrans(kdb.DVector(2, 0))))
+    layout.write(str(tmp_path / "nokit_cell.gds"))
+    with pytest.raises(NetlistError, match=re.escape("nokit_cell has shapes on Metal4 (50/0)")):
+        extract(read_gds(tmp_path / "nokit_cell.gds"), "nokit_cell")
+
+
+def test_metal4_pin_is_not_a_conductor(tmp_path):
+    # the PDK's LVS leaves pin shapes out of the metals
+    extraction = drawn_cell(tmp_path, [(METALS["metal3"][0], (0, 0, 1, 1)),
+                                       ((50, 2), (0.2, 0.2, 0.8, 0.8))])
+    assert devices(extraction) == []

@@ -11,6 +11,7 @@ from apvet.graph import GraphError
 from apvet.harden import bias, ring, storage
 from apvet.harden.findings import DeckError
 from apvet.netlist import NetlistError, compare, extract, read_gds, read_netlist, schematic_names
+from apvet.slice import BOUNDARY
 from apvet.template import TemplateError, load_template
 
 RULES = (storage.RULE, ring.RULE, bias.RULE)
@@ -59,6 +60,8 @@ def targets(layout, template, library_cells=None):
             raise DeckError(f"{top.name} draws shapes of its own on {info.layer}/{info.datatype}; "
                             "a slice holds only placed cells")
     found = {}
+    outlines = []
+    boundary = layout.find_layer(*BOUNDARY)
     for instance in top.each_inst():
         name = instance.cell.name
         if name not in template.cells:
@@ -66,16 +69,42 @@ def targets(layout, template, library_cells=None):
         if name not in found:
             entry = template.cell(name)
             found[name] = Target(name, entry.sequential, [], entry.kind)
+        outline = instance.cell.bbox_per_layer(boundary) if boundary is not None else kdb.Box()
+        if outline.empty():
+            raise DeckError(f"{top.name} places {name}, which has no outline on "
+                            f"{BOUNDARY[0]}/{BOUNDARY[1]} to check its placements by")
         for trans in instance.cell_inst.each_cplx_trans():
             # the rules measure in the cell's own coordinates, which a magnified placement
             # would scale
             if abs(trans.mag - 1) > 1e-9:
                 raise DeckError(f"{top.name} places {name} at magnification {trans.mag:g}; "
                                 "the deck measures placements at magnification 1 only")
-            found[name].placements.append((top.name, kdb.DCplxTrans(trans, layout.dbu)))
+            placement = kdb.DCplxTrans(trans, layout.dbu)
+            found[name].placements.append((top.name, placement))
+            outlines.append((name, placement, kdb.Polygon(outline).transformed(trans)))
     if not found:
         raise DeckError(f"{top.name} places no cells")
+    overlapping(top.name, outlines)
     return list(found.values())
+
+
+def overlapping(top, outlines):
+    """Refuses two placements whose outlines share area. Abutting outlines are accepted.
+
+    Every placed cell is extracted alone, and a shape of one cell drawn over a shape of
+    another would join their nets where no extraction sees it.
+    """
+    def where(name, placement):
+        return f"{name} at ({placement.disp.x:.3f}, {placement.disp.y:.3f})"
+
+    for index, (name, placement, outline) in enumerate(outlines):
+        for other, other_placement, other_outline in outlines[index + 1:]:
+            if not outline.bbox().overlaps(other_outline.bbox()):
+                continue
+            if (kdb.Region(outline) & kdb.Region(other_outline)).area() > 0:
+                raise DeckError(f"{top} places {where(name, placement)} over "
+                                f"{where(other, other_placement)}; placed cells may abut but "
+                                "not overlap")
 
 
 @dataclass

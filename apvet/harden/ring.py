@@ -11,6 +11,15 @@ GROUND = "VSS"
 # drawn layers that the ring is made of, by the name the extraction gives them
 RING_LAYERS = (("activ_gds", "Activ (1/0)"), ("psd_gds", "pSD (14/0)"),
                ("metal1_gds", "Metal1 (8/0)"))
+METALS = ("metal1", "metal2", "metal3")
+CUTS = ("via1_gds", "via2_gds")
+FLOOD_STEPS = 200
+# a ring on VSS through its well alone shows this in place of a net
+WELL_ONLY = "p-well"
+GRID = 0.005
+# the closing radius doubles from one grid step up to GRID * 2 ** DOUBLINGS (20.48 um)
+DOUBLINGS = 12
+BISECTIONS = DOUBLINGS
 
 
 class Device:
@@ -25,11 +34,16 @@ class Device:
         return self.shapes.bbox().to_dtype(dbu)
 
 
-def checked_devices(extraction, template):
+def checked_devices(extraction, template, kind):
     """The keeper and tail devices, each with its own gate, source and drain shapes."""
     found = devices(extraction)
-    roles = dict.fromkeys(tails(found, BIAS_NETS + (template.bias_pin,)), "tail")
-    roles.update(dict.fromkeys(keepers(found), "keeper"))
+    bias_nets = tuple(dict.fromkeys(BIAS_NETS + (template.bias_pin,)))
+    roles = dict.fromkeys(tails(found, bias_nets), "tail")
+    held = keepers(found)
+    if kind == "block" and held and not roles:
+        raise DeckError(f"{extraction.cell} has a keeper, but no current source gated by a bias "
+                        f"net ({' or '.join(bias_nets)}) was found")
+    roles.update(dict.fromkeys(held, "keeper"))
     if not roles:
         return []
     layout = extraction.l2n.internal_layout()
@@ -76,47 +90,79 @@ def ring_net(extraction, polygon):
     return "/".join(names)
 
 
+def wired_to_ground(extraction, polygon):
+    """Whether the ring's Metal1 reaches a VSS label through Metal1 to Metal3 alone.
+
+    The extraction joins every ptap of a p-well, so a ring with no wire of its own reads as
+    VSS there whenever another VSS tap shares its well.
+    """
+    metals = [extraction.layers[name] for name in METALS]
+    cuts = [extraction.l2n.layer_by_name(name) for name in CUTS]
+    labels = [extraction.layers[f"{name}_text"] for name in METALS]
+    if not any(text.string == GROUND for texts in labels for text in texts.each()):
+        raise DeckError(f"{extraction.cell}: no {GROUND} label on Metal1 to Metal3, so the "
+                        "tie of its ptap ring to VSS can't be checked")
+    reached = [metals[0].overlapping(kdb.Region(polygon)), kdb.Region(), kdb.Region()]
+    for _ in range(FLOOD_STEPS):
+        for texts, metal in zip(labels, reached):
+            if any(text.string == GROUND for text in texts.interacting(metal).each()):
+                return True
+        before = [metal.count() for metal in reached]
+        for level, cut in enumerate(cuts):
+            joints = cut.overlapping(reached[level]) + cut.overlapping(reached[level + 1])
+            for side in (level, level + 1):
+                reached[side] = metals[side].overlapping(reached[side] + joints)
+        if [metal.count() for metal in reached] == before:
+            return False
+    raise DeckError(f"{extraction.cell}: the metal wired to a ptap ring still grows after "
+                    f"{FLOOD_STEPS} steps, so its tie to VSS can't be checked")
+
+
 def holes(polygon):
     return [kdb.Region(kdb.Polygon(list(polygon.each_point_hole(index))))
             for index in range(polygon.holes())]
 
 
-def gaps(rings, device):
-    """The openings of the ring outline around a device, or [] when none encloses it.
+def enclosing(rings, activ, radius):
+    """The polygon of the rings closed by radius and its hole that holds activ, or None."""
+    for polygon in rings.sized(radius).sized(-radius).each():
+        if not activ.bbox().inside(polygon.bbox()):
+            continue
+        for hole in holes(polygon):
+            if (activ - hole).is_empty():
+                return polygon, hole
+    return None
 
-    The outline starts with every ring polygon whose bounding box overlaps the device and
-    takes in every other whose bounding box overlaps theirs, and the frame is its bounding
-    box. The free space of the frame that holds the device leaks to the frame's border
-    through the gaps, so its pieces within one ring width of the border are the gaps.
+
+def gaps(rings, activ, grid):
+    """The openings of the ring around activ, or [] when no closing up to the bound encloses it.
+
+    The rings are closed by the least radius, in grid steps, at which one of their holes
+    holds the whole of activ. Each gap is a piece of what the closing adds that runs from
+    that hole to the outside of the closed ring, so a notch in either face is not a gap.
     """
-    around = device.shapes.bbox()
-    outline = [polygon for polygon in rings if polygon.bbox().overlaps(around)]
-    frame = kdb.Box()
-    while outline:
-        frame = kdb.Box()
-        for polygon in outline:
-            frame += polygon.bbox()
-        grown = [polygon for polygon in rings if polygon.bbox().overlaps(frame)]
-        if len(grown) == len(outline):
+    low, high = 0, grid
+    for _ in range(DOUBLINGS + 1):
+        if enclosing(rings, activ, high):
             break
-        outline = grown
-    if not outline or not around.inside(frame):
+        low, high = high, 2 * high
+    else:
         return []
 
-    free = (kdb.Region(frame) - kdb.Region(rings)).merged().interacting(device.shapes)
-    if free.is_empty():
-        return []
-    inset = frame.enlarged(-1, -1)
-    # the narrowest side on the frame's border sets the band, so that a gap's marker never
-    # reaches into the hole
-    border = kdb.Region([polygon for polygon in outline if not polygon.bbox().inside(inset)])
-    widths = border.width_check(max(frame.width(), frame.height()) + 1, False,
-                                kdb.Metrics.Projection)
-    width = min(pair.distance() for pair in widths.each())
-    band = kdb.Region(frame) - kdb.Region(frame.enlarged(-width, -width))
-    edge = kdb.Region(frame).edges()
-    return [piece for piece in (free & band).merged().each()
-            if not kdb.Region(piece).interacting(edge).is_empty()]
+    for _ in range(BISECTIONS):
+        if high - low <= grid:
+            break
+        middle = (low + high) // (2 * grid) * grid
+        if enclosing(rings, activ, middle):
+            high = middle
+        else:
+            low = middle
+
+    polygon, hole = enclosing(rings, activ, high)
+    hull = kdb.Region(kdb.Polygon(list(polygon.each_point_hull())))
+    outside = kdb.Region(polygon.bbox().enlarged(grid, grid)) - hull
+    added = (kdb.Region(polygon) - rings).merged()
+    return list(added.interacting(hole).interacting(outside).each())
 
 
 def row(cell, role="-", gate="-", channel="-", count=0, net="-", status=""):
@@ -126,15 +172,18 @@ def row(cell, role="-", gate="-", channel="-", count=0, net="-", status=""):
 def check(extraction, template, kind):
     """HARD.GR on one cell: (report rows, findings)."""
     cell = extraction.cell
-    checked = checked_devices(extraction, template)
+    checked = checked_devices(extraction, template, kind)
     if not checked:
         return [row(cell, status="no keeper or tail")], []
     require_layers(extraction)
     dbu = extraction.l2n.internal_layout().dbu
+    grid = round(GRID / dbu)
     rings = list((extraction.layers["ptap"] & extraction.layers["metal1"]).merged().each())
+    flat = kdb.Region(rings)
     inner = [holes(polygon) for polygon in rings]
     islands = extraction.layers["activ"].merged()
     nets = {}
+    searched = {}
     counts = Counter()
     findings = []
     openings = {}
@@ -145,17 +194,28 @@ def check(extraction, template, kind):
         for index, polygon in enumerate(rings):
             if any((activ - hole).is_empty() for hole in inner[index]):
                 if index not in nets:
-                    nets[index] = ring_net(extraction, polygon)
+                    net = ring_net(extraction, polygon)
+                    if net == GROUND and not wired_to_ground(extraction, polygon):
+                        net = WELL_ONLY
+                    nets[index] = net
                 names.append(nets[index])
         where = f"{device.role} {device.name} (gate {device.gate}, {device.channel})"
         if GROUND in names:
             status, net = "inside", GROUND
         elif names:
             status, net = "not on VSS", names[0]
+            if net == WELL_ONLY:
+                about = (f"on {GROUND} through the p-well alone, with no metal path to a "
+                         f"{GROUND} label")
+            else:
+                about = f"on {net}, not {GROUND}"
             findings.append(Finding(RULE, cell, f"{RULE} {cell} {where} is inside a ptap ring "
-                                    f"on {net}, not {GROUND}", device.box(dbu)))
+                                    f"{about}", device.box(dbu)))
         else:
-            found = gaps(rings, device)
+            key = tuple(sorted(str(polygon) for polygon in activ.each()))
+            if key not in searched:
+                searched[key] = gaps(flat, kdb.Region(list(activ.each())), grid)
+            found = searched[key]
             status, net = ("gap" if found else "outside"), "-"
             for piece in found:
                 openings.setdefault(str(piece), (piece, []))[1].append(device)
