@@ -1068,3 +1068,108 @@ at bcs; the steer bench stands in fairly for the pair inside the latch in track
 better than the slow one at every count from 4 to 8, and steering rises with
 each count; inputs at the outputs' worst valid levels still pass; the 50 MHz
 divider divides at ss with rppd at wcs and at bcs.
+
+Hardening deck, part two
+------------------------
+
+The second part of the hardening deck changed the plan in four places: the
+keeper is a source-coupled cross-coupled pair, so cross-coupled inverters on
+the rails are not checked; the clock ports take SB beside S; a ring's tie to
+VSS is judged on metal from its Metal1 to a VSS label, because the extraction
+joins every ptap through the p-well; and the deck refuses a slice whose
+placements overlap or are magnified, a placed cell with no outline and a cell
+with shapes above Metal3.
+The deck became a package with one module for each rule family.
+One fresh reader reviewed the change with the issue, the plan's section on the
+QA decks, rows R4 and R6 above, and the PDK's LVS derivations of ptap, pwell,
+rppd, EXTBlock and the recognition layers.
+The reader drew cases with KLayout and ran the deck on them, on the built
+cells, on the slice and on the PDK's latch cells, and ran the test files on
+hand-made mutants of the two new rules.
+The reader did not run ``signoff`` or ``make``.
+Every finding was fixed after the review, and each fix has its test.
+The fixes were not shown to the reader again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - D1
+     - medium
+     - A ring whose Metal1 was wired to nothing read as VSS whenever another
+       VSS tap shared its p-well, because the extraction joins every ptap
+       through the p-well.
+     - The ring must also reach a VSS label through Metal1 to Metal3 and their
+       vias; a ring on VSS through the p-well alone is not on VSS.
+     - Fixed. ``tests/test_harden_ring.py``, ``test_ring_tied_on_metal`` (the
+       floating ring, and ties through Metal2 and Metal3).
+   * - D2
+     - medium
+     - A gap in a side bar of apvet_cmllatch's lower ring, whose rail tie runs
+       past the bars, was marked on the strip outside the bar, and two gaps in
+       one side were one finding.
+     - Gaps are found by the smallest closing of the ring that encloses the
+       device, as the pieces that touch both the hole and the outside.
+     - Fixed. ``test_side_bar_gap_in_the_latch``,
+       ``test_two_gaps_in_one_side_bar`` (both orders),
+       ``test_gap_beside_a_stub``, ``test_notches_are_not_gaps``.
+   * - D3
+     - medium
+     - SB was not a clock port, so the SB half of a CML mux's select pair was
+       left out of the tail.
+     - SB joins the clock ports.
+     - Fixed. ``tests/test_graph.py``,
+       ``test_mux_tail_holds_both_select_devices``.
+   * - D4
+     - medium
+     - apvet_cmllatch with the Via2 cuts of its bias track removed had no tail
+       and passed with no finding.
+     - A block with a keeper and no tail is an input error.
+     - Fixed. ``test_latch_without_its_bias_vias_is_an_input_error``.
+   * - D5
+     - medium
+     - A tap placed over apvet_cmllatch so that its VDD rail crossed VBN passed,
+       because each placed cell is extracted on its own.
+     - Placements whose outlines overlap, and a placed cell with no outline,
+       are input errors.
+     - Fixed. ``tests/test_harden.py``, ``test_overlapping_placements``,
+       ``test_two_placements_of_one_cell_overlap``,
+       ``test_placed_cell_without_an_outline``.
+   * - D6
+     - low
+     - A VBN shape on Metal4 or above was never checked, because the
+       extraction stops at Metal3.
+     - A shape on Via3 or any layer above it is an input error.
+     - Fixed. ``tests/test_netlist.py``, ``test_shape_above_metal3_is_refused``
+       (twelve layers) and ``test_metal4_in_a_placed_cell_is_refused``.
+   * - D7
+     - low
+     - Activ crossed by GatPoly filler, or by GatPoly under PWell block or
+       Substrate, extracted a device that the PDK's LVS does not.
+     - The MOS exclusion is the PDK's list, item for item.
+     - Fixed. ``test_exclusion_marker_takes_the_gate``,
+       ``test_gatpoly_filler_gate_needs_a_contact``, each case checked against
+       the PDK's ``run_lvs.py --net_only``.
+   * - D8
+     - medium
+     - The tests passed on three broken versions: HARD.BR on metals only, the
+       ring as ptap alone, and the ring's net probed on Metal1 only.
+     - Three tests, one for each.
+     - Fixed. ``tests/test_harden_bias.py``, ``test_poly_and_cuts_on_a_band``;
+       ``test_metal1_break_over_ptap``;
+       ``test_ring_without_contacts_to_its_ptap``.
+
+Checked by the same reader and found to hold: a magnified placement, single or
+arrayed, is refused; the keeper and tail hold for MTAIL with source and drain
+swapped, a tail split into fingers or one tail a clock side, the keep-alive
+latch's always-on sources, and apvet_cmlbias (neither); the slice gives no
+finding in any rule; the PDK cells give two HARD.SN findings and none in the
+other rules; ptap, pwell, the metals, the poly connection and the rppd cut
+follow the PDK's derivations; a Metal2 strap across a ring's Metal1 is clean,
+and a merged VBN and VDD net is found from its labels whatever the schematic
+names it.

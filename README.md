@@ -124,15 +124,15 @@ A0 high and A1 low, falling).
 
 The hardening deck against the PDK's DRC deck on the same merged slice
 (`build/slice/slice.gds`, seven placed cells), one after the other in one run
-of `make harden-time` at commit 39227ec, on a machine of 8 cores with no other
-load. The PDK's deck runs as one process (`run_drc.py --mp=1 --no_density`),
-as the hardening deck does.
+of `make harden-time` at commit 8140594, on a machine of 8 cores on which other
+jobs were running. The PDK's deck runs as one process (`run_drc.py --mp=1
+--no_density`), as the hardening deck does.
 
 | deck | wall time |
 |---|---|
-| `apvet.harden` (extraction of six cells, storage loops, HARD.SN, report and markers) | 1.51 s |
-| `run_drc.py` (every rule of the PDK's deck but density; no violation) | 41.65 s |
-| ratio | 0.036 |
+| `apvet.harden` (extraction of six cells, storage loops, keeper and tail, HARD.SN, HARD.GR, HARD.BR, report and markers) | 1.49 s |
+| `run_drc.py` (every rule of the PDK's deck but density; no violation) | 38.11 s |
+| ratio | 0.039 |
 
 ## Continuous integration
 
