@@ -1,10 +1,15 @@
+import contextlib
+import io
 import os
 import shutil
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as kdb
 import klayout.rdb as rdb
+
+from apvet import harden
 
 
 def coordinates(line):
@@ -136,4 +141,22 @@ def unreadable_gds(folder, case):
         kdb.Layout().write(str(path))
     elif case != "missing":
         raise ValueError(f"no unreadable case {case}")
+    return path
+
+
+def deck(*args):
+    """apvet.harden's command line, run in this process."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = harden.main([str(arg) for arg in args])
+    return SimpleNamespace(returncode=code, stdout=out.getvalue(), stderr=err.getvalue())
+
+
+def template_with(folder, name, kind, sites, sequential=False):
+    """The repository's slice template with one more cell, written into folder."""
+    text = (Path(__file__).parent.parent / "template" / "slice.toml").read_text()
+    text += (f'\n[cells.{name}]\nkind = "{kind}"\nsites = {sites}\n'
+             f"sequential = {'true' if sequential else 'false'}\npins = {{}}\n")
+    path = Path(folder) / "slice.toml"
+    path.write_text(text)
     return path

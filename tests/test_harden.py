@@ -1,17 +1,14 @@
-import contextlib
 import importlib.util
-import io
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import klayout.db as kdb
 import klayout.rdb as rdb
 import pytest
-from layouts import unreadable_gds
+from layouts import deck, template_with, unreadable_gds
 
 from apvet import cli, harden
 from apvet.netlist import extract, read_gds
@@ -202,12 +199,7 @@ def test_gateless_island_is_a_junction(tmp_path, kind, gap, found):
 # the deck from the command line, on a slice of its own
 
 def pair_template(tmp_path, sequential=True):
-    text = (ROOT / "template" / "slice.toml").read_text()
-    text += ("\n[cells.nokit_pair]\nkind = \"row\"\nsites = 11\n"
-             f"sequential = {'true' if sequential else 'false'}\npins = {{}}\n")
-    path = tmp_path / "slice.toml"
-    path.write_text(text)
-    return path
+    return template_with(tmp_path, "nokit_pair", "row", 11, sequential)
 
 
 def slice_of(tmp_path, members, name="nokit_slice", magnification=1.0):
@@ -227,14 +219,6 @@ def slice_of(tmp_path, members, name="nokit_slice", magnification=1.0):
     path = tmp_path / f"{name}.gds"
     layout.write(str(path))
     return path
-
-
-def deck(*args):
-    """The deck's command line, run in this process."""
-    out, err = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        code = harden.main([str(arg) for arg in args])
-    return SimpleNamespace(returncode=code, stdout=out.getvalue(), stderr=err.getvalue())
 
 
 def deck_process(*args):

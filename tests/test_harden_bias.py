@@ -1,16 +1,14 @@
-import contextlib
 import importlib.util
-import io
 import shutil
 import subprocess
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import klayout.db as kdb
 import klayout.rdb as rdb
 import pytest
 
+from layouts import deck, template_with
 from apvet import cli, harden
 from apvet.harden import bias
 from apvet.netlist import extract, read_gds
@@ -273,24 +271,13 @@ def test_merged_marker_is_the_shape_under_the_bias_label(tmp_path):
     assert findings[0].marker.bbox() == track
 
 
-def template_with(tmp_path, name, kind):
-    text = (ROOT / "template" / "slice.toml").read_text()
-    text += f'\n[cells.{name}]\nkind = "{kind}"\nsites = 10\nsequential = false\npins = {{}}\n'
-    path = tmp_path / "slice.toml"
-    path.write_text(text)
-    return path
-
-
-def deck(*args):
-    out, err = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        code = harden.main([str(arg) for arg in args])
-    return SimpleNamespace(returncode=code, stdout=out.getvalue(), stderr=err.getvalue())
+def block_template(tmp_path, name, kind):
+    return template_with(tmp_path, name, kind, 10)
 
 
 def test_marker_database(tmp_path):
     gds = block(tmp_path / "block.gds", "metal2", 1.69, VDD_BAND_BOTTOM + 0.14)
-    run = deck(gds, "--template", template_with(tmp_path, "nokit_block", "block"), "--out",
+    run = deck(gds, "--template", block_template(tmp_path, "nokit_block", "block"), "--out",
                tmp_path / "out")
     assert run.returncode == 1, run.stderr
     assert run.stdout.splitlines()[-1] == "br_findings = 1"
@@ -307,7 +294,7 @@ def test_marker_database(tmp_path):
 
 def test_block_without_a_bias_net_cannot_run(tmp_path):
     gds = block(tmp_path / "block.gds", "metal2", 1.69, 2.5, track_label=None)
-    run = deck(gds, "--template", template_with(tmp_path, "nokit_block", "block"), "--out",
+    run = deck(gds, "--template", block_template(tmp_path, "nokit_block", "block"), "--out",
                tmp_path / "out", "--count")
     assert run.returncode == 2
     assert "nokit_block: a CML block with no net named IREF or VBN" in run.stderr

@@ -1,20 +1,17 @@
-import contextlib
 import importlib.util
-import io
 import json
 import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
-from types import SimpleNamespace
 
 import klayout.db as kdb
 import klayout.rdb as rdb
 import pytest
-from layouts import unreadable_gds
+from layouts import deck, template_with, unreadable_gds
 
-from apvet import cli, harden
+from apvet import cli
 from apvet.harden import ring
 from apvet.magic import RING_WIDTH, guard_ring_box
 from apvet.netlist import extract, read_gds
@@ -358,19 +355,8 @@ def test_narrowest_side_at_the_least_width(tmp_path):
 
 # the deck from the command line
 
-def deck(*args):
-    out, err = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        code = harden.main([str(arg) for arg in args])
-    return SimpleNamespace(returncode=code, stdout=out.getvalue(), stderr=err.getvalue())
-
-
 def core_template(tmp_path):
-    text = (ROOT / "template" / "slice.toml").read_text()
-    text += f"\n[cells.{CELL}]\nkind = \"block\"\nsites = 17\nsequential = true\npins = {{}}\n"
-    path = tmp_path / "slice.toml"
-    path.write_text(text)
-    return path
+    return template_with(tmp_path, CELL, "block", 17, True)
 
 
 def test_deck_writes_a_marker_on_the_gap(tmp_path):
