@@ -1,18 +1,16 @@
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 from string import Template
 
 import pytest
 
 from apvet import liberty
+from apvet.ngspice import KIT, prepare_run_dir, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
-KIT = "ihp-sg13g2"
 VDD = 1.2
 TOLERANCE = 0.01
 
@@ -26,21 +24,16 @@ def printed(log):
 
 
 def operating_point(cell, folder):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
     netlist = EXTRACTED / f"{cell}.spice"
     assert netlist.is_file(), f"no {netlist.relative_to(ROOT)}, run make extract"
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set"
 
-    ngspice = Path(root) / KIT / "libs.tech" / "ngspice"
+    models = Path(root) / KIT / "libs.tech" / "ngspice" / "models"
     deck = Template((CASES / f"leakage_{cell}.sp").read_text())
-    (folder / "leakage.sp").write_text(deck.substitute(models=ngspice / "models", netlist=netlist))
-    (folder / ".spiceinit").write_text((ngspice / ".spiceinit").read_text() + "set num_threads=1\n")
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "leakage.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    return printed(result.stdout)
+    (folder / "leakage.sp").write_text(deck.substitute(models=models, netlist=netlist))
+    prepare_run_dir(folder)
+    return printed(run_deck(folder / "leakage.sp", folder))
 
 
 def liberty_leakage(cell, when):
