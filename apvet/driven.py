@@ -244,10 +244,13 @@ def main(argv=None):
     sys.stderr.write(text)
     case = worst(rows)
     total = worst(sums)
+    stage = worst(stages)
     print(f"case_ratio = {case[-1]:.4f}")
     print(f"case_error_pct = {error_pct(case[4], case[5]):.2f}")
     print(f"path_ratio = {total[-1]:.4f}")
     print(f"path_error_pct = {error_pct(total[1], total[2]):.2f}")
+    print(f"stage_ratio = {stage[-1]:.4f}")
+    print(f"stage_error_pct = {error_pct(stage[3], stage[4]):.2f}")
     return 0
 
 

@@ -210,7 +210,7 @@ A 2:1 clock mux: X is A0 while S is low and A1 while S is high
      - Function
    * - A0
      - input
-     - 3
+     - 2
      - clock input, selected while S is low
    * - A1
      - input
@@ -218,41 +218,29 @@ A 2:1 clock mux: X is A0 while S is low and A1 while S is high
      - clock input, selected while S is high
    * - S
      - input
-     - 2
+     - 1
      - select
    * - X
      - output
-     - 9
+     - 7
      - selected clock
    * - VDD, VSS
      - supply
      - rails
      -
 
-Two equal transmission gates pass A0 or A1 to the internal node ``mux``, and
-an inverter pair drives X from it.
-The select inverter drives the gate of each transmission gate that S does not
-drive, so both gates are on or off together.
-A0 and A1 see the same devices in the same order.
-The two transmission gates share their drain diffusion and its contact column
-(the node ``mux``, on track 4), and their diffusions, gates, contacts and the A0
-and A1 pin strips are mirror images about it.
-Only the S and ``s_n`` wiring, which must cross itself and ``mux``, is not
-mirrored.
-Note that the select inverter drives the NMOS of the A0 gate and the PMOS of
-the A1 gate, while S drives the other two directly, so the two paths are not
-quite equal even on the schematic.
-The difference grows with edge rate, to 6.7% (typical) and 7.4% (slow) at
-0.01 ns and 1 fF in the Liberty.
-
-Area is 4.80 um by 3.78 um (10 sites, 18.14 um2), the same as sg13g2_mux2_1.
-
-The Liberty's A0 and A1 delays must agree within 5% at the typical corner's
-middle index point (0.1 ns, 12 fF); ``python -m apvet.skew`` reads them from
-the Liberty and the test suite applies the limit to ``lib/``.
-
-Delays, energy and leakage at both corners, beside those of sg13g2_mux2_1, are
-given in the apvet_clkmux2_1 datasheet.
+A0 and A1 each drive the gates of a clocked inverter.
+The two clocked inverters share their output node ``mux_n``, and an output
+inverter drives X from it.
+The select inverter drives ``s_n``, and S and ``s_n`` enable the A0 clocked
+inverter while S is low and the A1 clocked inverter while S is high.
+In each clocked inverter the input device is placed at the supply and the
+select device at ``mux_n``.
+A0, A1 and S reach gates only, so no path through the cell lies in series with
+a driving cell's output, and a driven A0 or A1 follows the Liberty's table as a
+straight ramp of the same slew does.
+The selected clocked inverter adds its Miller charge, so an input's capacitance
+still rises somewhat when the input is selected.
 
 .. list-table:: Devices (L = 0.13 um throughout)
    :header-rows: 1
@@ -263,15 +251,67 @@ given in the apvet_clkmux2_1 datasheet.
    * - select inverter
      - 0.42
      - 0.84
-   * - A0 and A1 transmission gates
-     - 0.42
-     - 0.84
-   * - first output inverter
+   * - A0 and A1 clocked inverters, two in series
      - 0.42
      - 0.84
    * - output inverter
      - 0.66
      - 1.00
+
+The layout follows apvet_latchp_1.
+The two clocked inverters share one diffusion in each row, with ``mux_n``
+contacted in the middle and the series nodes left without contacts.
+The A0 and A1 gates are plain columns, and the two select columns carry
+opposite phases in their P and N halves.
+S crosses from the P gate of the A0 side to the N gate of the A1 side as a poly
+Z, and ``s_n`` crosses over it in Metal1, so the cell uses Metal1 and poly only.
+On either side of ``mux_n`` the clocked inverters have the same devices, the
+same uncontacted series node and input contact pads that reach equally far
+outward.
+The N and P drains of ``mux_n`` are joined at the output gate's contact, which
+leaves the middle of the channel free for ``s_n``.
+The output devices widen the diffusion past the second supply contact.
+
+Area is 3.84 um by 3.78 um (8 sites, 14.52 um2), against 18.14 um2 for
+sg13g2_mux2_1.
+
+The Liberty's A0 and A1 delays must agree within 5% at the typical corner's
+middle index point (0.1 ns, 12 fF); ``python -m apvet.skew`` reads them from
+the Liberty and the test suite applies the limit to ``lib/``.
+
+The ``clkmux_driven`` bench of ``signoff`` (``benches/clkmux_driven.sp``,
+judged by ``apvet.driven``) drives A0 and A1 from sg13g2_inv_1, sg13g2_buf_1
+and sg13g2_buf_4 into 12 fF, and times a clock path of the slice's cells:
+sg13g2_buf_2 into apvet_clkgate_1 CLK to GCLK, the mux from A0, apvet_latchp_1
+D to Q with CLK held high, and the mux from A1, each stage loaded by the next
+and the last by 12 fF.
+Each driven delay is compared with the Liberty's table at the slew measured on
+the pin, the path with the sum of the Liberty's delays, whose slews are carried
+through the Liberty from the slew measured on CLK, and each stage of the path
+with its table at the slew that reached it.
+Each must lie within 5% or 2 ps at both corners (rows ``clkmux_driven``,
+``clkmux_path`` and ``clkmux_path_stages``).
+The stages of the mux and the latch meet that, but the clock gate's CLK to GCLK
+does not, and its row is pending.
+
+.. list-table:: Against the Liberty, driven by PDK cells (``signoff run signoff/apvet.toml``)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+   * - worst driven delay, sg13g2_inv_1 into A1 rising (%)
+     - 2.75
+     - 2.62
+   * - clock path, rising (%)
+     - 2.20
+     - 2.15
+   * - worst stage of the path, apvet_clkgate_1 rising (%)
+     - 6.15
+     - 5.84
+
+Delays, energy and leakage at both corners, beside those of sg13g2_mux2_1, are
+given in the apvet_clkmux2_1 datasheet.
 
 apvet_tap
 ---------
@@ -309,8 +349,7 @@ obstruction that stops at the Metal1 spacing from each pin.
 A router can then land a Via1 only wholly inside a pin, and a Via1 with its
 Metal1 enclosure is 0.21 x 0.29 um.
 The first routed block found no access point on the 0.16 um pins, so every
-input pin is 0.26 um wide (``PIN_WIDTH`` in ``apvet/row.py``) except S of
-apvet_clkmux2_1, which is 0.21 um wide between its poly pad and A0.
-The pin of X is the 0.245 um wide upper part of its strip, and Q and GCLK were
+input pin is 0.26 um wide (``PIN_WIDTH`` in ``apvet/row.py``).
+The pin of X is the 0.25 um wide upper part of its strip, and Q and GCLK were
 already wide enough.
 ``apvet.magic`` refuses a signal pin in which a Via1 pad does not fit.

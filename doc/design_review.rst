@@ -531,14 +531,21 @@ Liberty into OpenSTA and Yosys.
      - ``tests/test_characterise.py``, on sg13g2_lgcp_1.
    * - G4
      - low
-     - The select inverter drives the NMOS of the A0 gate and the PMOS of the
-       A1 gate, while S drives the other two directly, so A0 and A1 to X part
-       by 6.7% (typical) and 7.4% (slow) at 0.01 ns and 1 fF, against under 2%
-       at the middle point.
+     - A0 and A1 to X part by 5.4% (typical) and 5.6% (slow) at 0.01 ns and 1
+       fF, against under 3% at the middle point. A1's pin and gate pad lie
+       beside the wiring of ``mux_n`` (0.22 fF in the extraction, against under
+       0.01 fF for A0). With the wiring's capacitance taken out, the devices
+       alone still part the two paths by up to 2.8%.
      - Kept. The limit is set at the middle point (0.1 ns, 12 fF), where the
-       typical Liberty gives 1.4%.
+       typical Liberty gives 2.1%.
      - ``tests/test_skew.py``: the middle point passes, and the fastest point is
        a listed miss.
+   * - G5
+     - high
+     - Driven by sg13g2_inv_1, the transmission-gate mux ran 14% past its
+       tables, and a clock path 10% past the Liberty's sum.
+     - A0 and A1 drive the gates of two clocked inverters.
+     - Rows ``clkmux_driven``, ``clkmux_path``; reviewed by one fresh reader.
 
 The reader also found that the Liberty of both cells reads into OpenSTA and
 Yosys without a warning, that every state in which X depends on S has an S

@@ -148,10 +148,10 @@ The x of a pin is the centre of its track, snapped to the grid.
      - ``CLK`` 1 (0.72), ``EN`` 2 (1.2), ``GCLK`` 11 (5.52)
    * - ``apvet_clkmux2_1``
      - row
-     - 10
-     - 4.8
+     - 8
+     - 3.84
      - no
-     - ``A0`` 3 (1.68), ``A1`` 5 (2.64), ``S`` 2 (1.2), ``X`` 9 (4.56)
+     - ``A0`` 2 (1.2), ``A1`` 5 (2.64), ``S`` 1 (0.72), ``X`` 7 (3.6)
    * - ``apvet_cmlbias``
      - block
      - 34

@@ -119,6 +119,36 @@ def test_the_worst_case_is_reported_from_either_end(tmp_path, capsys, first, sec
     assert float(figures["case_ratio"]) == pytest.approx(max(row[-1] for row in rows), abs=1e-4)
 
 
+def stages_on_the_tables(tmp_path, values):
+    """values with every path stage's delay set to its table's value at its own slew."""
+    _, _, stages = judge(write_log(tmp_path, values), LIBERTY)
+    for stage, edge, _, _, expected, _ in stages:
+        values[f"path_{stage}_{edge}_delay"] = expected * 1e-9
+    return values
+
+
+@pytest.mark.parametrize("share, outside", [(1.0498, False), (1.0502, True)])
+def test_a_stage_just_past_the_limit_fails_its_row(tmp_path, capsys, share, outside):
+    values = stages_on_the_tables(tmp_path, on_the_tables(tmp_path))
+    values["path_latch_fall_delay"] *= share
+    log = write_log(tmp_path, values)
+    assert main(["--log", str(log), "--liberty", str(LIBERTY)]) == 0
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    assert (float(figures["stage_ratio"]) > 1) is outside
+    assert float(figures["stage_error_pct"]) == pytest.approx((share - 1) * 100, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [("path_gate_rise_delay", "path_mux1_fall_delay"),
+                                           ("path_mux1_fall_delay", "path_gate_rise_delay")])
+def test_the_worst_stage_is_reported_from_either_end(tmp_path, capsys, first, second):
+    values = stages_on_the_tables(tmp_path, on_the_tables(tmp_path))
+    values[first] *= 1.20
+    values[second] *= 1.10
+    assert main(["--log", str(write_log(tmp_path, values)), "--liberty", str(LIBERTY)]) == 0
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    assert float(figures["stage_error_pct"]) == pytest.approx(20.0, abs=0.01)
+
+
 # stage by stage at 0.03 ns into CLK, rising: each delay and slew from the case's tables at
 # the slew that the stage before gives and the next pin's rise capacitance
 def test_the_path_sum_carries_slews_by_hand(tmp_path):

@@ -55,9 +55,10 @@ def test_the_clock_mux_is_balanced_at_the_typical_corner():
     assert worst <= LIMIT
 
 
-# a known miss: the select inverter drives the A0 gate's NMOS and the A1 gate's PMOS while S
-# drives the other two directly, so the two paths part by 6.7% (typical) with the sharpest edges
-@pytest.mark.xfail(strict=True, reason="A0 and A1 differ by 6.7% at 0.01 ns and 1 fF")
+# a known miss: A1's pin and gate pad lie beside mux_n's wiring (0.22 fF in the extraction,
+# against under 0.01 fF for A0), and the devices alone part the two paths by up to 2.8%, so
+# with the sharpest edges they part by 5.4% (typical)
+@pytest.mark.xfail(strict=True, reason="A0 and A1 differ by 5.4% at 0.01 ns and 1 fF")
 def test_the_clock_mux_is_balanced_at_the_fastest_point():
     library = liberty.read(ROOT / "lib" / "apvet_typ_1p20V_25C.lib")
     worst, _, _ = skew(library, "apvet_clkmux2_1", "X", "A0", "A1", (0.01, 0.001))

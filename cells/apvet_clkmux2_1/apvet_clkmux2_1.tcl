@@ -4,251 +4,215 @@ snap internal
 load apvet_clkmux2_1 -silent
 select top cell
 erase *
-box -0.240um 1.750um 5.040um 4.170um
+box -0.240um 1.750um 4.080um 4.170um
 paint nwell
-box 0.000um 3.560um 4.800um 4.000um
+box 0.000um 3.560um 3.840um 4.000um
 paint metal1
-box 0.000um 3.560um 4.800um 4.000um
+box 0.000um 3.560um 3.840um 4.000um
 label VDD c metal1
 port VDD make 5
 port VDD class inout
 port VDD use power
-box 0.000um -0.220um 4.800um 0.220um
+box 0.000um -0.220um 3.840um 0.220um
 paint metal1
-box 0.000um -0.220um 4.800um 0.220um
+box 0.000um -0.220um 3.840um 0.220um
 label VSS c metal1
 port VSS make 6
 port VSS class inout
 port VSS use ground
-box 0 0 4.800um 3.780um
+box 0 0 3.840um 3.780um
 property FIXED_BBOX [box values]
 property LEFclass CORE
 property LEFsite CoreSite
 property LEFsymmetry "X Y"
-box 0.240um 0.480um 1.050um 0.900um
+box 0.200um 0.480um 3.640um 0.900um
 paint ndiff
-box 0.240um 2.460um 1.050um 3.300um
+box 0.200um 2.460um 3.640um 3.300um
 paint pdiff
-box 1.500um 0.590um 2.820um 1.010um
+box 2.940um 0.480um 3.640um 1.140um
 paint ndiff
-box 1.500um 2.400um 2.820um 3.240um
+box 2.940um 2.300um 3.640um 3.300um
 paint pdiff
-box 3.300um 0.480um 4.620um 0.900um
-paint ndiff
-box 3.920um 0.480um 4.620um 1.140um
-paint ndiff
-box 3.300um 2.460um 4.620um 3.300um
-paint pdiff
-box 3.920um 2.300um 4.620um 3.300um
-paint pdiff
-box 0.580um 0.300um 0.710um 3.480um
+box 0.540um 0.300um 0.670um 3.480um
 paint poly
-box 3.640um 0.300um 3.770um 3.480um
+box 1.070um 0.300um 1.200um 3.480um
 paint poly
-box 4.150um 0.300um 4.280um 3.480um
+box 2.520um 0.300um 2.650um 3.480um
 paint poly
-box 1.840um 0.410um 1.970um 1.325um
+box 3.170um 0.300um 3.300um 3.480um
 paint poly
-box 1.840um 1.680um 1.970um 3.420um
+box 1.430um 1.605um 1.560um 3.480um
 paint poly
-box 2.350um 0.410um 2.480um 1.810um
+box 1.430um 1.605um 2.290um 1.735um
 paint poly
-box 2.350um 2.005um 2.480um 3.420um
+box 2.160um 0.300um 2.290um 1.735um
 paint poly
-box 0.580um 1.680um 2.480um 1.810um
+box 1.430um 0.300um 1.560um 1.120um
 paint poly
-box 1.260um 1.195um 1.970um 1.325um
+box 2.160um 2.220um 2.290um 3.480um
 paint poly
-box 2.350um 2.005um 3.110um 2.135um
+box 0.540um 2.070um 0.840um 2.370um
 paint poly
-box 3.110um 1.085um 3.770um 1.215um
-paint poly
-box 1.110um 1.595um 1.410um 1.895um
-paint poly
-box 1.180um 1.665um 1.340um 1.825um
+box 0.610um 2.140um 0.770um 2.300um
 paint pc
-box 1.180um 1.615um 1.340um 1.875um
+box 0.610um 2.090um 0.770um 2.350um
 paint metal1
-box 1.110um 1.110um 1.410um 1.410um
+box 1.430um 2.070um 1.730um 2.370um
 paint poly
-box 1.180um 1.180um 1.340um 1.340um
+box 1.500um 2.140um 1.660um 2.300um
 paint pc
-box 1.180um 1.130um 1.340um 1.390um
+box 1.500um 2.090um 1.660um 2.350um
 paint metal1
-box 2.960um 1.920um 3.260um 2.220um
+box 1.430um 0.970um 1.730um 1.270um
 paint poly
-box 3.030um 1.990um 3.190um 2.150um
+box 1.500um 1.040um 1.660um 1.200um
 paint pc
-box 3.030um 1.940um 3.190um 2.200um
+box 1.500um 0.990um 1.660um 1.250um
 paint metal1
-box 2.960um 1.000um 3.260um 1.300um
+box 1.990um 2.070um 2.290um 2.370um
 paint poly
-box 3.030um 1.070um 3.190um 1.230um
+box 2.060um 2.140um 2.220um 2.300um
 paint pc
-box 3.030um 1.020um 3.190um 1.280um
+box 2.010um 2.140um 2.270um 2.300um
 paint metal1
-box 4.065um 1.550um 4.365um 1.850um
+box 0.900um 1.550um 1.200um 1.850um
 paint poly
-box 4.135um 1.620um 4.295um 1.780um
+box 0.970um 1.620um 1.130um 1.780um
 paint pc
-box 4.135um 1.570um 4.295um 1.830um
+box 0.970um 1.570um 1.130um 1.830um
 paint metal1
-box 0.310um 0.550um 0.470um 0.710um
+box 2.520um 1.550um 2.820um 1.850um
+paint poly
+box 2.590um 1.620um 2.750um 1.780um
+paint pc
+box 2.590um 1.570um 2.750um 1.830um
+paint metal1
+box 3.000um 1.550um 3.300um 1.850um
+paint poly
+box 3.070um 1.620um 3.230um 1.780um
+paint pc
+box 3.070um 1.570um 3.230um 1.830um
+paint metal1
+box 0.790um 0.550um 0.950um 0.710um
 paint ndc
-box 0.260um 0.550um 0.520um 0.710um
+box 0.740um 0.550um 1.000um 0.710um
 paint metal1
-box 0.260um 0.000um 0.520um 0.760um
+box 0.740um 0.000um 1.000um 0.760um
 paint metal1
-box 0.310um 3.070um 0.470um 3.230um
+box 0.790um 3.070um 0.950um 3.230um
 paint pdc
-box 0.260um 3.070um 0.520um 3.230um
+box 0.740um 3.070um 1.000um 3.230um
 paint metal1
-box 0.260um 3.020um 0.520um 3.780um
+box 0.740um 3.020um 1.000um 3.780um
 paint metal1
-box 3.880um 0.550um 4.040um 0.710um
+box 2.830um 0.550um 2.990um 0.710um
 paint ndc
-box 3.830um 0.550um 4.090um 0.710um
+box 2.780um 0.550um 3.040um 0.710um
 paint metal1
-box 3.830um 0.000um 4.090um 0.760um
+box 2.780um 0.000um 3.040um 0.760um
 paint metal1
-box 3.880um 2.530um 4.040um 2.690um
+box 2.830um 3.070um 2.990um 3.230um
 paint pdc
-box 3.830um 2.530um 4.090um 2.690um
+box 2.780um 3.070um 3.040um 3.230um
 paint metal1
-box 3.880um 3.070um 4.040um 3.230um
-paint pdc
-box 3.830um 3.070um 4.090um 3.230um
+box 2.780um 3.020um 3.040um 3.780um
 paint metal1
-box 3.830um 2.480um 4.090um 3.780um
-paint metal1
-box 1.570um 0.780um 1.730um 0.940um
+box 0.270um 0.650um 0.430um 0.810um
 paint ndc
-box 1.520um 0.780um 1.780um 0.940um
+box 0.270um 0.650um 0.430um 0.810um
 paint metal1
-box 1.570um 2.470um 1.730um 2.630um
+box 0.270um 2.530um 0.430um 2.690um
 paint pdc
-box 1.570um 2.470um 1.730um 2.630um
+box 0.270um 2.530um 0.430um 2.690um
 paint metal1
-box 1.570um 2.810um 1.730um 2.970um
+box 0.270um 3.070um 0.430um 3.230um
 paint pdc
-box 1.520um 2.810um 1.780um 2.970um
+box 0.270um 3.070um 0.430um 3.230um
 paint metal1
-box 2.080um 0.780um 2.240um 0.940um
+box 0.270um 0.600um 0.430um 3.280um
+paint metal1
+box 1.890um 0.650um 2.050um 0.810um
 paint ndc
-box 2.030um 0.780um 2.290um 0.940um
+box 1.890um 0.650um 2.050um 0.810um
 paint metal1
-box 2.080um 2.470um 2.240um 2.630um
+box 1.890um 0.600um 2.050um 1.200um
+paint metal1
+box 1.890um 2.530um 2.050um 2.690um
 paint pdc
-box 2.080um 2.470um 2.240um 2.630um
+box 1.890um 2.530um 2.050um 2.690um
 paint metal1
-box 2.080um 2.810um 2.240um 2.970um
+box 1.890um 3.070um 2.050um 3.230um
 paint pdc
-box 2.030um 2.810um 2.290um 2.970um
+box 1.890um 3.070um 2.050um 3.230um
 paint metal1
-box 2.590um 0.780um 2.750um 0.940um
+box 1.890um 2.480um 2.050um 3.280um
+paint metal1
+box 3.410um 0.550um 3.570um 0.710um
 paint ndc
-box 2.540um 0.780um 2.800um 0.940um
+box 3.410um 0.550um 3.570um 0.710um
 paint metal1
-box 2.590um 2.470um 2.750um 2.630um
-paint pdc
-box 2.590um 2.470um 2.750um 2.630um
-paint metal1
-box 2.590um 2.810um 2.750um 2.970um
-paint pdc
-box 2.540um 2.810um 2.800um 2.970um
-paint metal1
-box 2.080um 0.440um 2.240um 2.970um
-paint metal1
-box 2.080um 0.440um 3.190um 0.600um
-paint metal1
-box 3.030um 0.440um 3.190um 1.230um
-paint metal1
-box 0.820um 0.650um 0.980um 0.810um
+box 3.410um 0.910um 3.570um 1.070um
 paint ndc
-box 0.820um 0.650um 0.980um 0.810um
+box 3.410um 0.910um 3.570um 1.070um
 paint metal1
-box 0.820um 2.530um 0.980um 2.690um
+box 3.410um 2.370um 3.570um 2.530um
 paint pdc
-box 0.820um 2.530um 0.980um 2.690um
+box 3.410um 2.370um 3.570um 2.530um
 paint metal1
-box 0.820um 3.070um 0.980um 3.230um
+box 3.410um 2.720um 3.570um 2.880um
 paint pdc
-box 0.820um 3.070um 0.980um 3.230um
+box 3.410um 2.720um 3.570um 2.880um
 paint metal1
-box 0.820um 0.600um 0.980um 3.340um
-paint metal1
-box 0.820um 3.180um 3.190um 3.340um
-paint metal1
-box 3.030um 1.990um 3.190um 3.340um
-paint metal1
-box 0.820um 1.180um 1.340um 1.340um
-paint metal1
-box 3.370um 0.650um 3.530um 0.810um
-paint ndc
-box 3.370um 0.650um 3.530um 0.810um
-paint metal1
-box 3.370um 2.530um 3.530um 2.690um
+box 3.410um 3.070um 3.570um 3.230um
 paint pdc
-box 3.370um 2.530um 3.530um 2.690um
+box 3.410um 3.070um 3.570um 3.230um
 paint metal1
-box 3.370um 3.070um 3.530um 3.230um
-paint pdc
-box 3.370um 3.070um 3.530um 3.230um
+box 0.270um 1.040um 1.660um 1.200um
 paint metal1
-box 3.370um 0.600um 3.530um 3.280um
+box 1.500um 1.120um 1.660um 1.580um
 paint metal1
-box 3.370um 1.620um 4.295um 1.780um
+box 1.500um 1.420um 2.220um 1.580um
 paint metal1
-box 4.390um 0.550um 4.550um 0.710um
-paint ndc
-box 4.390um 0.550um 4.550um 0.710um
+box 2.060um 1.420um 2.220um 2.220um
 paint metal1
-box 4.390um 0.910um 4.550um 1.070um
-paint ndc
-box 4.390um 0.910um 4.550um 1.070um
+box 0.610um 2.140um 1.660um 2.300um
 paint metal1
-box 4.390um 2.370um 4.550um 2.530um
-paint pdc
-box 4.390um 2.370um 4.550um 2.530um
+box 1.890um 1.040um 3.230um 1.200um
 paint metal1
-box 4.390um 2.720um 4.550um 2.880um
-paint pdc
-box 4.390um 2.720um 4.550um 2.880um
+box 1.890um 2.480um 3.230um 2.640um
 paint metal1
-box 4.390um 3.070um 4.550um 3.230um
-paint pdc
-box 4.390um 3.070um 4.550um 3.230um
+box 3.070um 1.040um 3.230um 2.640um
 paint metal1
-box 4.390um 0.500um 4.550um 1.120um
+box 3.410um 0.500um 3.570um 3.280um
 paint metal1
-box 4.390um 2.320um 4.550um 3.280um
+box 0.970um 1.570um 1.320um 1.830um
 paint metal1
-box 1.570um 0.780um 1.830um 2.970um
+box 2.530um 1.570um 2.750um 1.830um
 paint metal1
-box 1.570um 0.780um 1.830um 2.970um
+box 1.060um 1.380um 1.320um 1.920um
+paint metal1
+box 1.060um 1.380um 1.320um 1.920um
 label A0 c metal1
 port A0 make 1
 port A0 class input
 port A0 use signal
-box 2.490um 0.780um 2.750um 2.970um
+box 2.530um 1.380um 2.790um 1.920um
 paint metal1
-box 2.490um 0.780um 2.750um 2.970um
+box 2.530um 1.380um 2.790um 1.920um
 label A1 c metal1
 port A1 make 2
 port A1 class input
 port A1 use signal
-box 1.160um 1.615um 1.370um 2.700um
+box 0.610um 2.000um 0.870um 2.420um
 paint metal1
-box 1.160um 1.615um 1.370um 2.700um
+box 0.610um 2.000um 0.870um 2.420um
 label S c metal1
 port S make 3
 port S class input
 port S use signal
-box 4.475um 0.500um 4.635um 3.280um
+box 3.410um 2.320um 3.660um 3.280um
 paint metal1
-box 4.390um 2.320um 4.635um 3.280um
-paint metal1
-box 4.390um 2.320um 4.635um 3.280um
+box 3.410um 2.320um 3.660um 3.280um
 label X c metal1
 port X make 4
 port X class output

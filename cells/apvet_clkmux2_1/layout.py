@@ -1,32 +1,21 @@
-from apvet.magic import Box, Script, pmos_fits, row_frame, snap
+from apvet.magic import VIA1_PAD, Box, Script, pmos_fits, row_frame, snap
 from apvet.row import (ENDCAP, GATE, N_BOTTOM, N_DRAIN_Y, N_SOURCE_Y, N_WIDTH, OUT_N_CONTACTS,
                        OUT_N_WIDTH, OUT_P_CONTACTS, OUT_P_WIDTH, P_HIGH_Y, P_LOW_Y, P_TOP, P_WIDTH,
                        PIN_WIDTH)
 
 CELL = "apvet_clkmux2_1"
 
-# the transmission gates sit higher in the N row and lower in the P row than the other
-# devices, so that mux leaves on a Metal1 track under them and s_n crosses on one over
-# them. Both tracks run beside a rail for over 1 um, so they keep 0.22 um from it (M1.e)
-GATE_N_BOTTOM = 0.59
-GATE_P_TOP = 3.24
-UNDER_TRACK = 0.52
-OVER_TRACK = 3.26
-
-# contact rows
-GATE_N_Y = 0.86
-GATE_P_CONTACTS = (2.55, 2.89)
-
 # channel between the device rows
-SN_LOW = 1.26
-MUX_ARM = 1.15
-S_CROSS = 1.745
-MUX_N_ARM = 1.70
-SN_HIGH = 2.07
-S_PIN_TOP = 2.70
+LOW_TRACK = 1.12
+CROSS = 1.50
+JOG = 1.67
+INPUT_CONTACT = 1.70
+HIGH_TRACK = 2.22
 
-# from a diffusion contact centre to the near edge of the next gate
-CONTACT_TO_GATE = 0.19
+# between the input gate and the select gate of one clocked inverter, uncontacted
+SERIES_GAP = 0.23
+# the output device needs this much source diffusion at its own width
+OUT_SOURCE = 0.23
 
 
 def build(template):
@@ -37,170 +26,143 @@ def build(template):
     row_frame(script, template, width, vdd_index=5, vss_index=6)
 
     n_top = snap(N_BOTTOM + N_WIDTH)
-    gate_n_top = snap(GATE_N_BOTTOM + N_WIDTH)
     p_bottom = snap(P_TOP - P_WIDTH)
-    gate_p_bottom = snap(GATE_P_TOP - P_WIDTH)
     out_p_bottom = snap(P_TOP - OUT_P_WIDTH)
-    for bottom in (p_bottom, gate_p_bottom, out_p_bottom):
+    for bottom in (p_bottom, out_p_bottom):
         if not pmos_fits(template, bottom):
             raise ValueError(f"a PMOS starting at y = {bottom} leaves the pSD band")
+    gate_bottom = snap(N_BOTTOM - ENDCAP)
+    gate_top = snap(P_TOP + ENDCAP)
     half = GATE / 2
 
-    # transmission gates, mirrored about the mux contact on the track between A0 and A1
-    a0_track = entry.pins["A0"]
-    if entry.pins["A1"] != a0_track + 2:
-        raise ValueError("A1 must sit two tracks right of A0, so the gates mirror about mux")
-    mux_x = template.track_x(a0_track + 1)
-    left_gate = snap(mux_x - CONTACT_TO_GATE - GATE)
-    right_gate = snap(mux_x + CONTACT_TO_GATE)
-    a0_x = snap(left_gate - CONTACT_TO_GATE)
-    a1_x = snap(right_gate + GATE + CONTACT_TO_GATE)
-    gate_left = snap(a0_x - 0.15)
-    gate_right = snap(a1_x + 0.15)
-
-    # select inverter, its drain two Metal1 spaces left of A0 with the S pin between
-    s_pin_x = snap(a0_x - 0.39)
-    sn_x = snap(s_pin_x - 0.36)
-    select_gate = snap(sn_x - CONTACT_TO_GATE - GATE)
-    select_source = snap(select_gate - CONTACT_TO_GATE)
-    select_left = snap(select_source - 0.15)
-    select_right = snap(sn_x + 0.15)
-    if select_left < 0.18:
-        raise ValueError(f"A0 on track {a0_track} pushes the select inverter off the cell")
-    s_track = template.track_x(entry.pins["S"])
-    if abs(s_track - s_pin_x) > 0.10:
-        raise ValueError(f"S strip at {s_pin_x} does not cover its track at {s_track}")
-
-    # output pair on the right edge, sharing one supply column
-    out_right = snap(width - 0.18)
-    x_x = snap(out_right - 0.15)
-    x_gate = snap(x_x - CONTACT_TO_GATE - GATE)
-    supply_x = snap(x_gate - CONTACT_TO_GATE)
-    buffer_gate = snap(supply_x - CONTACT_TO_GATE - GATE)
-    mux_n_x = snap(buffer_gate - CONTACT_TO_GATE)
-    out_left = snap(mux_n_x - 0.15)
-    # the output device needs 0.23 um of source diffusion at its own width
-    step = snap(x_gate - 0.23)
-
-    # mux and s_n change sides in one column between A1 and the output pair
-    side_x = snap(mux_n_x - 0.34)
-    if side_x - a1_x < 0.39 - 1e-9:
-        raise ValueError(f"no room for the side column between A1 at {a1_x} and mux_n at "
-                         f"{mux_n_x}")
+    # columns along the shared diffusion: select inverter, A0 clocked inverter, mux_n,
+    # A1 clocked inverter, output inverter
+    left = 0.20
+    select = 0.54
+    a0 = 1.07
+    select_a0 = snap(a0 + GATE + SERIES_GAP)
+    mux_cut = snap(select_a0 + GATE + 0.33)
+    select_a1 = snap(mux_cut + 0.16 + 0.11)
+    a1 = snap(select_a1 + GATE + SERIES_GAP)
+    # the output gate's contact pad keeps a poly space from A1's pad beside it
+    out = snap(a1 + 0.30 + 0.18 + 0.30 - GATE)
+    x_cut = snap(out + GATE + 0.11)
+    right = snap(x_cut + 0.16 + 0.07)
+    if right > width - 0.18 + 1e-9:
+        raise ValueError(f"the diffusion ends at {right}, past {width - 0.18}")
+    step = snap(out - OUT_SOURCE)
 
     # diffusion
-    script.rect("ndiff", select_left, N_BOTTOM, select_right, n_top)
-    script.rect("pdiff", select_left, p_bottom, select_right, P_TOP)
-    script.rect("ndiff", gate_left, GATE_N_BOTTOM, gate_right, gate_n_top)
-    script.rect("pdiff", gate_left, gate_p_bottom, gate_right, GATE_P_TOP)
-    script.rect("ndiff", out_left, N_BOTTOM, out_right, n_top)
-    script.rect("ndiff", step, N_BOTTOM, out_right, N_BOTTOM + OUT_N_WIDTH)
-    script.rect("pdiff", out_left, p_bottom, out_right, P_TOP)
-    script.rect("pdiff", step, out_p_bottom, out_right, P_TOP)
+    script.rect("ndiff", left, N_BOTTOM, right, n_top)
+    script.rect("pdiff", left, p_bottom, right, P_TOP)
+    script.rect("ndiff", step, N_BOTTOM, right, N_BOTTOM + OUT_N_WIDTH)
+    script.rect("pdiff", step, out_p_bottom, right, P_TOP)
 
-    # full gate columns: S, mux and mux_n
-    for x in (select_gate, buffer_gate, x_gate):
-        script.rect("poly", x, N_BOTTOM - ENDCAP, x + GATE, P_TOP + ENDCAP)
+    # full gate columns: S, A0, A1 and mux_n
+    for x in (select, a0, a1, out):
+        script.rect("poly", x, gate_bottom, x + GATE, gate_top)
 
-    # split transmission gate columns: s_n under S on the left, S under s_n on the right
-    gate_bottom = snap(GATE_N_BOTTOM - ENDCAP)
-    gate_top = snap(GATE_P_TOP + ENDCAP)
-    script.rect("poly", left_gate, gate_bottom, left_gate + GATE, SN_LOW + half)
-    script.rect("poly", left_gate, S_CROSS - half, left_gate + GATE, gate_top)
-    script.rect("poly", right_gate, gate_bottom, right_gate + GATE, S_CROSS + half)
-    script.rect("poly", right_gate, SN_HIGH - half, right_gate + GATE, gate_top)
+    # the select columns carry opposite phases in their P and N halves, so S runs as a poly
+    # Z from the P gate of the A0 side to the N gate of the A1 side, and s_n crosses it in
+    # Metal1, which keeps Metal2 free for the router
+    script.rect("poly", select_a0, JOG - half, select_a0 + GATE, gate_top)
+    script.rect("poly", select_a0, JOG - half, select_a1 + GATE, JOG + half)
+    script.rect("poly", select_a1, gate_bottom, select_a1 + GATE, JOG + half)
+    # s_n stubs: N gate of the A0 side and P gate of the A1 side
+    script.rect("poly", select_a0, gate_bottom, select_a0 + GATE, LOW_TRACK)
+    script.rect("poly", select_a1, HIGH_TRACK, select_a1 + GATE, gate_top)
 
-    # S runs in poly from the select gate, under the A0 and mux strips, to the right N gate
-    script.rect("poly", select_gate, S_CROSS - half, right_gate + GATE, S_CROSS + half)
-    # s_n arms out under A0 and under A1
-    script.rect("poly", s_pin_x, SN_LOW - half, left_gate + GATE, SN_LOW + half)
-    script.rect("poly", right_gate, SN_HIGH - half, side_x, SN_HIGH + half)
-    # mux arm from the side column into the buffer gate
-    script.rect("poly", side_x, MUX_ARM - half, buffer_gate + GATE, MUX_ARM + half)
-
-    # gate contacts
-    s_cut = script.poly_contact(s_pin_x, S_CROSS, metal_x=0, metal_y=0.05)
-    sn_low_cut = script.poly_contact(s_pin_x, SN_LOW, metal_x=0, metal_y=0.05)
-    sn_high_cut = script.poly_contact(side_x, SN_HIGH, metal_x=0, metal_y=0.05)
-    mux_cut = script.poly_contact(side_x, MUX_ARM, metal_x=0, metal_y=0.05)
-    mux_n_cut = script.poly_contact(snap(x_gate + half), MUX_N_ARM, metal_x=0, metal_y=0.05)
+    # gate contacts; the A0 and A1 pads reach equally far outward from their gates
+    s_cut = script.poly_contact(select + 0.15, HIGH_TRACK, pad_x0=select, metal_x=0,
+                                metal_y=0.05)
+    z_cut = script.poly_contact(select_a0 + 0.15, HIGH_TRACK, pad_x0=select_a0, metal_x=0,
+                                metal_y=0.05)
+    sn_low_cut = script.poly_contact(select_a0 + 0.15, LOW_TRACK, pad_x0=select_a0, metal_x=0,
+                                     metal_y=0.05)
+    sn_high_cut = script.poly_contact(select_a1 - 0.02, HIGH_TRACK,
+                                      pad_x0=select_a1 + GATE - 0.30, metal_x=0.05)
+    a0_cut = script.poly_contact(a0 - 0.02, INPUT_CONTACT, pad_x0=a0 + GATE - 0.30, metal_x=0,
+                                 metal_y=0.05)
+    a1_cut = script.poly_contact(a1 + GATE + 0.02, INPUT_CONTACT, pad_x0=a1, metal_x=0,
+                                 metal_y=0.05)
+    out_cut = script.poly_contact(out - 0.02, INPUT_CONTACT, pad_x0=out + GATE - 0.30,
+                                  metal_x=0, metal_y=0.05)
 
     # supply contacts
-    script.diff_contact("n", select_source, N_SOURCE_Y)
-    script.rect("metal1", select_source - 0.13, 0, select_source + 0.13, N_SOURCE_Y + 0.13)
-    script.diff_contact("p", select_source, P_HIGH_Y)
-    script.rect("metal1", select_source - 0.13, P_HIGH_Y - 0.13, select_source + 0.13, height)
-    script.diff_contact("n", supply_x, N_SOURCE_Y)
-    script.rect("metal1", supply_x - 0.13, 0, supply_x + 0.13, N_SOURCE_Y + 0.13)
-    for y in (P_LOW_Y, P_HIGH_Y):
-        script.diff_contact("p", supply_x, y)
-    script.rect("metal1", supply_x - 0.13, P_LOW_Y - 0.13, supply_x + 0.13, height)
+    a1_supply = snap((a1 + GATE + out) / 2)
+    for x in (snap((select + GATE + a0) / 2), a1_supply):
+        script.diff_contact("n", x, N_SOURCE_Y)
+        script.rect("metal1", x - 0.13, 0, x + 0.13, N_SOURCE_Y + 0.13)
+        script.diff_contact("p", x, P_HIGH_Y)
+        script.rect("metal1", x - 0.13, P_HIGH_Y - 0.13, x + 0.13, height)
 
-    # transmission gate strips, identical for A0 and A1
-    gate_strip_top = snap(GATE_P_CONTACTS[-1] + 0.08)
-    for x in (a0_x, mux_x, a1_x):
-        script.diff_contact("n", x, GATE_N_Y)
-        script.diff_contact("p", x, GATE_P_CONTACTS[0], metal_x=0)
-        script.diff_contact("p", x, GATE_P_CONTACTS[1])
-
-    # mux: centre strip, under the A1 source, up the side column to the arm
-    under_bottom = snap(UNDER_TRACK - 0.08)
-    script.rect("metal1", mux_x - 0.08, under_bottom, mux_x + 0.08, gate_strip_top)
-    script.rect("metal1", mux_x - 0.08, under_bottom, side_x + 0.08, UNDER_TRACK + 0.08)
-    script.rect("metal1", side_x - 0.08, under_bottom, side_x + 0.08, mux_cut.y1)
-
-    # s_n: select drain, over the P row, down the side column to the right arm
-    script.diff_contact("n", sn_x, N_DRAIN_Y, metal_x=0)
-    for y in (P_LOW_Y, P_HIGH_Y):
-        script.diff_contact("p", sn_x, y, metal_x=0)
-    over_top = snap(OVER_TRACK + 0.08)
-    script.rect("metal1", sn_x - 0.08, N_DRAIN_Y - 0.13, sn_x + 0.08, over_top)
-    script.rect("metal1", sn_x - 0.08, OVER_TRACK - 0.08, side_x + 0.08, over_top)
-    script.rect("metal1", side_x - 0.08, sn_high_cut.y0, side_x + 0.08, over_top)
-    # and across to the left arm
-    script.rect("metal1", sn_x - 0.08, SN_LOW - 0.08, sn_low_cut.x1, SN_LOW + 0.08)
-
-    # mux_n: buffer drain across the supply column to the output gate
-    script.diff_contact("n", mux_n_x, N_DRAIN_Y, metal_x=0)
-    for y in (P_LOW_Y, P_HIGH_Y):
-        script.diff_contact("p", mux_n_x, y, metal_x=0)
-    script.rect("metal1", mux_n_x - 0.08, N_DRAIN_Y - 0.13, mux_n_x + 0.08, P_HIGH_Y + 0.13)
-    script.rect("metal1", mux_n_x - 0.08, MUX_N_ARM - 0.08, mux_n_cut.x1, MUX_N_ARM + 0.08)
-
-    # X: the strip steps right past the output gate contact
+    # drain strips
+    drains = [("n", N_DRAIN_Y), ("p", P_LOW_Y), ("p", P_HIGH_Y)]
+    sn_x = snap(left + 0.15)
+    script.strip(sn_x, N_DRAIN_Y - 0.13, P_HIGH_Y + 0.13, drains)
+    mux_x = snap(mux_cut + 0.08)
+    script.strip(mux_x, N_DRAIN_Y - 0.13, LOW_TRACK + 0.08, drains[:1])
+    script.strip(mux_x, P_LOW_Y - 0.13, P_HIGH_Y + 0.13, drains[1:])
+    x_x = snap(x_cut + 0.08)
     for y in OUT_N_CONTACTS:
         script.diff_contact("n", x_x, y, metal_x=0)
     for y in OUT_P_CONTACTS:
         script.diff_contact("p", x_x, y, metal_x=0)
-    x_low_top = snap(OUT_N_CONTACTS[-1] + 0.13)
-    x_high_bottom = snap(OUT_P_CONTACTS[0] - 0.13)
-    x_strip_top = snap(OUT_P_CONTACTS[-1] + 0.13)
+
+    # s_n: inverter drain to the N gate of the A0 side, then over the Z to the P gate of
+    # the A1 side
+    script.rect("metal1", sn_x - 0.08, LOW_TRACK - 0.08, sn_low_cut.x1, LOW_TRACK + 0.08)
+    script.rect("metal1", sn_low_cut.x0, LOW_TRACK, sn_low_cut.x1, CROSS + 0.08)
+    script.rect("metal1", sn_low_cut.x0, CROSS - 0.08, sn_high_cut.x1, CROSS + 0.08)
+    script.rect("metal1", sn_high_cut.x0, CROSS - 0.08, sn_high_cut.x1, HIGH_TRACK)
+
+    # S: inverter gate to the Z
+    script.rect("metal1", s_cut.x0, HIGH_TRACK - 0.08, z_cut.x1, HIGH_TRACK + 0.08)
+
+    # mux_n: both drain pads out to the output gate, the N one under A1's pin
+    riser = Box(out_cut.x0, snap(LOW_TRACK - 0.08), out_cut.x1, snap(P_LOW_Y + 0.03))
+    script.rect("metal1", mux_x - 0.08, LOW_TRACK - 0.08, riser.x1, LOW_TRACK + 0.08)
+    script.rect("metal1", mux_x - 0.08, P_LOW_Y - 0.13, riser.x1, P_LOW_Y + 0.03)
+    script.paint("metal1", riser)
+
+    # X: the drain strip, whose upper part widens over the pin's track
     x_strip_bottom = snap(OUT_N_CONTACTS[0] - 0.13)
-    x_strip_left = snap(mux_n_cut.x1 + 0.18)
-    script.rect("metal1", x_x - 0.08, x_strip_bottom, x_x + 0.08, x_low_top)
-    script.rect("metal1", x_x - 0.08, x_high_bottom, x_x + 0.08, x_strip_top)
+    x_strip_top = snap(OUT_P_CONTACTS[-1] + 0.13)
+    script.rect("metal1", x_x - 0.08, x_strip_bottom, x_x + 0.08, x_strip_top)
 
     # pins
-    gate_n_cut_bottom = snap(GATE_N_Y - 0.08)
-    for name, x, index in (("A0", a0_x, 1), ("A1", a1_x, 2)):
-        track = template.track_x(entry.pins[name])
-        if abs(track - x) > 0.08:
-            raise ValueError(f"{name} strip at {x} does not cover its track at {track}")
-        # widened towards the shared drain, where the two pins stay mirror images
-        inward = PIN_WIDTH - 0.16
-        left, right = (x - 0.08, x + 0.08 + inward) if name == "A0" else (x - 0.08 - inward,
-                                                                          x + 0.08)
-        script.port(name, "metal1", Box(snap(left), gate_n_cut_bottom, snap(right),
-                                        gate_strip_top), index, "input")
-    # 0.21 wide, the room left between the poly pad and the corner of A0's pad
-    script.port("S", "metal1", Box(snap(s_pin_x - 0.10), snap(s_cut.y0 - 0.05),
-                                   snap(s_pin_x + 0.11), S_PIN_TOP), 3, "input")
-    x_track = template.track_x(entry.pins["X"])
-    # the strip joins the two output drains, and the pin is its wide upper part, where a
-    # Via1 pad fits
-    script.rect("metal1", x_strip_left, x_strip_bottom, snap(x_strip_left + 0.16), x_strip_top)
-    x_box = Box(snap(x_x - 0.08), x_high_bottom, snap(x_strip_left + 0.16), x_strip_top)
-    if not x_box.x0 <= x_track <= x_box.x1:
-        raise ValueError(f"X strip at {x_box.x0} does not cover its track at {x_track}")
+    pins = {name: template.track_x(entry.pins[name]) for name in ("S", "A0", "A1", "X")}
+    input_bottom = snap(INPUT_CONTACT - 0.32)
+    input_top = snap(INPUT_CONTACT + 0.22)
+    a0_left = snap(pins["A0"] - 0.14)
+    a1_left = snap(pins["A1"] - 0.11)
+    a0_box = Box(a0_left, input_bottom, snap(a0_left + PIN_WIDTH), input_top)
+    a1_box = Box(a1_left, input_bottom, snap(a1_left + PIN_WIDTH), input_top)
+    for name, cut, box in (("A0", a0_cut, a0_box), ("A1", a1_cut, a1_box)):
+        if not (box.x0 <= cut.x1 and cut.x0 <= box.x1):
+            raise ValueError(f"{name} pin at {box.x0} to {box.x1} misses its gate contact")
+    script.rect("metal1", a0_cut.x0, a0_cut.y0 - 0.05, a0_box.x1, a0_cut.y1 + 0.05)
+    script.rect("metal1", a1_box.x0, a1_cut.y0 - 0.05, a1_cut.x1, a1_cut.y1 + 0.05)
+    script.port("A0", "metal1", a0_box, 1, "input")
+    script.port("A1", "metal1", a1_box, 2, "input")
+
+    # S sits on the inverter gate's pad, clear of A0's contact below it
+    s_left = snap(pins["S"] - 0.11)
+    s_box = Box(s_left, snap(HIGH_TRACK - 0.22), snap(s_left + PIN_WIDTH), snap(HIGH_TRACK + 0.20))
+    if not (s_box.x0 <= s_cut.x0 and s_cut.x1 <= s_box.x1):
+        raise ValueError(f"S pin at {s_box.x0} does not cover its gate contact")
+    script.port("S", "metal1", s_box, 3, "input")
+
+    # a router's Via1 pad centred on each input's track lands wholly inside the pin
+    for name, box in (("A0", a0_box), ("A1", a1_box), ("S", s_box)):
+        half_pad = VIA1_PAD[0] / 2
+        if not box.x0 - 1e-9 <= pins[name] - half_pad < pins[name] + half_pad <= box.x1 + 1e-9:
+            raise ValueError(f"{name} pin from {box.x0} to {box.x1} cannot take a Via1 pad on "
+                             f"its track at {pins[name]}")
+
+    x_box = Box(snap(x_x - 0.08), snap(OUT_P_CONTACTS[0] - 0.13), snap(pins["X"] + 0.06),
+                x_strip_top)
+    if not x_box.x0 <= pins["X"] <= x_box.x1:
+        raise ValueError(f"X strip at {x_box.x0} does not cover its track at {pins['X']}")
     script.port("X", "metal1", x_box, 4, "output")
     return script

@@ -11,7 +11,7 @@ standard cells in ordinary rows.
 |---|---|---|
 | apvet_latchp_1 | positive-level D latch, Q+ = D.CLK + CLK'.Q | drawn, DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs clean in `signoff` at both corners; routed in slice_column; datasheet in `doc/datasheets/` |
 | apvet_clkgate_1 | latch-based clock gate, GCLK = CLK . EN latched while CLK is low | as apvet_latchp_1 |
-| apvet_clkmux2_1 | 2:1 clock mux, X = S ? A1 : A0 | as apvet_latchp_1 |
+| apvet_clkmux2_1 | 2:1 clock mux, X = S ? A1 : A0 | as apvet_latchp_1; A0 and A1 driven by PDK cells within 5% or 2 ps of the Liberty at both corners in `signoff` |
 | apvet_tap | NWell and substrate ties for the tapless row cells | drawn, DRC, abutment, LVS and LEF clean in `signoff`; at both ends of every row of slice_column |
 | apvet_cmlbias | CML bias block: a 5-unit NMOS diode fed by IREF, giving VBN on the bias track | drawn, DRC, LVS, extraction and LEF clean in `signoff`; signed off by the bias bench at both corners; described in `doc/cml.rst` |
 | apvet_cmllatch | MOS CML D latch with rppd loads, a 200 uA tail biased over VBN, sized for a least swing of 0.33 V | drawn, DRC, LVS, extraction, LEF and logic clean in `signoff` at both corners, on its own bias cell; every row of the cml benches met at both corners, and the swing rows at ss, 1.08 V, 125 C with rppd at bcs in pytest; described in `doc/cml.rst` |
