@@ -293,8 +293,10 @@ Each must lie within 5% or 2 ps at both corners (rows ``clkmux_driven``,
 ``clkmux_path`` and ``clkmux_path_stages``).
 The stages of the mux and the latch meet that, but the clock gate's CLK to GCLK
 does not, and its row is pending.
+The figures below are from ``signoff run signoff/apvet.toml`` in ``.ci/run`` on
+a clean clone of commit 2e95e3f.
 
-.. list-table:: Against the Liberty, driven by PDK cells (``signoff run signoff/apvet.toml``)
+.. list-table:: Against the Liberty, driven by PDK cells
    :header-rows: 1
 
    * - Figure

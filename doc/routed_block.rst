@@ -87,7 +87,7 @@ Figures
 -------
 
 The figures are those of ``make block`` in ``.ci/run`` on a clean clone of
-commit 210f4fb, on 2 cores of an 8-core machine (``taskset -c 0,1``).
+commit 2e95e3f, on 2 cores of an 8-core machine (``taskset -c 0,1``).
 
 .. list-table:: Size
    :header-rows: 1
@@ -95,17 +95,17 @@ commit 210f4fb, on 2 cores of an 8-core machine (``taskset -c 0,1``).
    * - Figure
      - Value
    * - die
-     - 26.235 x 26.235 um
+     - 25.615 x 25.615 um
    * - core
-     - 21.6 x 18.9 um, 5 rows of 45 sites
+     - 21.12 x 18.9 um, 5 rows of 44 sites
    * - cell area, fill excluded
-     - 328.41 um2
+     - 317.52 um2
    * - utilisation
-     - 80.4%
+     - 79.5%
    * - apvet_tap in each row
-     - 2, 20.64 um apart
+     - 2, 20.16 um apart
    * - transistors matched by signoff's LVS of the block
-     - 184
+     - 190
 
 .. list-table:: Instances
    :header-rows: 1
@@ -124,8 +124,8 @@ commit 210f4fb, on 2 cores of an 8-core machine (``taskset -c 0,1``).
      - 21.773
    * - apvet_clkmux2_1
      - 3
-     - 18.144
-     - 54.432
+     - 14.515
+     - 43.546
    * - apvet_tap
      - 10
      - 3.629
@@ -143,21 +143,22 @@ commit 210f4fb, on 2 cores of an 8-core machine (``taskset -c 0,1``).
      - 7.258
      - 21.773
    * - sg13g2_fill_1
-     - 8
+     - 9
      - 1.814
-     - 14.515
+     - 16.330
    * - sg13g2_fill_2
      - 18
      - 3.629
      - 65.318
 
 The utilisation follows by hand from the table: the cells other than fill cover
-108.864 + 21.773 + 54.432 + 36.288 + 79.834 + 5.443 + 21.773 = 328.407 um2 of
-a 21.6 x 18.9 = 408.24 um2 core, which is 80.4%, as the flow's final report
+108.864 + 21.773 + 43.546 + 36.288 + 79.834 + 5.443 + 21.773 = 317.521 um2 of
+a 21.12 x 18.9 = 399.168 um2 core, which is 79.5%, as the flow's final report
 gives (80%).
-With the fill, the rows are full (328.407 + 79.833 = 408.24 um2).
+With the fill, the rows are full (317.521 + 81.648 = 399.169 um2, the core's
+area to rounding).
 
-The flow alone took 84 s of wall time on 2 cores (``taskset -c 0,1 make
+The flow alone took 98 s of wall time on 2 cores (``taskset -c 0,1 make
 block`` on the same clone), against the plan's budget of 6 minutes.
 Most of it is the start-up of each of the flow's 19 steps, which together
-report 22 s.
+report 38 s.

@@ -141,23 +141,23 @@ missing (the flow times its steps with it), installs the package, runs
 `make`, then `signoff run signoff/apvet.toml`, then `make test`, prints each
 stage's wall time and prints `signoff/pending`. It runs with an empty `HOME`.
 
-Stage times of `.ci/run` on a clean clone of commit 7b0ce96, on a machine of
-8 cores limited to 2 with `taskset -c 0,1`; a signoff run in another tree,
-not limited, overlapped its first five minutes:
+Stage times of `.ci/run` on a clean clone of commit 2e95e3f, on a machine of
+8 cores limited to 2 with `taskset -c 0,1`:
 
 | stage | 2 cores |
 |---|---|
-| setup (pip) | 13 s |
-| build (6 cells: Tcl, Magic, extraction; the uCox fit and the CML finger search; Liberty of apvet_latchp_1, apvet_clkgate_1 and apvet_clkmux2_1 at both corners; slice_column through the flow; the CML row; the merged slice; the datasheets) | 1375 s |
-| signoff run, whole, with four planted faults | 836 s |
-| tests (681, and 4 listed misses) | 256 s |
-| total | 2480 s |
+| setup (pip) | 9 s |
+| build (6 cells: Tcl, Magic, extraction; the uCox fit and the CML finger search; Liberty of apvet_latchp_1, apvet_clkgate_1 and apvet_clkmux2_1 at both corners; slice_column through the flow; the CML row; the merged slice; the datasheets) | 908 s |
+| signoff run, whole, with four planted faults | 645 s |
+| tests (725, and 4 listed misses) | 234 s |
+| total | 1796 s |
 
-The test stage is over the plan's 4 minutes. Of the 285 s that pytest took
-alone on 2 cores on the same clone, 133 s was the PDK's DRC of apvet_cmllatch
-beside the PDK's cells (`tests/test_cmllatch_layout.py`). The hardening deck's
-three test files took 51 s alone on 2 cores, six of their tests drawing the
-latch through Magic.
+At commit 7b0ce96, with a signoff run in another tree overlapping the first
+five minutes, the stages took 13, 1375, 836 and 256 s (2480 s). Of the 285 s
+that pytest took alone on 2 cores on that clone, 133 s was the PDK's DRC of
+apvet_cmllatch beside the PDK's cells (`tests/test_cmllatch_layout.py`), and
+the hardening deck's three test files took 51 s, six of their tests drawing
+the latch through Magic.
 At commit f0449ca the stages took 11, 1170, 736 and 216 s (2133 s).
 
 The signoff run took 575 s at commit dbf9430. Most of the 161 s more is the
