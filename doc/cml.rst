@@ -283,7 +283,8 @@ netlists, in ``.ci/run`` on a clean clone of commit f0449ca, at both corners.
      - 0.386
      - 0.390
      - printed
-   * - VBN below its final value 20 ns after IREF turns on, eight tails (%)
+   * - VBN below its final value 20 ns after IREF turns on, into eight tails
+       drawn as one plain device with its drain held at 0.40 V (%)
      - 0.08
      - 0.46
      - printed
@@ -299,6 +300,11 @@ netlists, in ``.ci/run`` on a clean clone of commit f0449ca, at both corners.
      - 210.5
      - 195.5
      - printed by the bench
+
+``benches/bias_start.sp`` draws the eight tails as one schematic device whose
+drain is held at 0.40 V.
+Eight latches on the track, whose tail drains move as the tails start, settle
+more slowly than that row shows.
 
 ``benches/steer.sp`` stacks the drawn pair on a clock device of twice its width
 held on, over the 20-unit tail that ``apvet_cmlbias`` biases, with two rppd

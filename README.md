@@ -100,7 +100,8 @@ and 0.8 ns), because a slow data ramp needs more setup than a sharp one and
 because three points interpolate up to 26 ps short between them. Setup is met
 when Q settles at the new value, and hold while Q moves by less than 20% of its
 swing. The minimum clock pulse width is the larger of the widths that capture a
-1 and a 0. Every search is a bisection of at most 13 steps to 1 ps, seeded from
+1 and a 0. A pulse narrower than its ramps is a triangle whose edges keep the
+slew's slope and cross 50% the width apart, so it peaks short of the rail. Every search is a bisection of at most 13 steps to 1 ps, seeded from
 the grid points already found, and a bracket whose ends still do not pass and
 fail after 4 widenings stops the run. The cell is then run at every value that
 the tables interpolate halfway between grid points, raised by 5% or 2 ps, and a
