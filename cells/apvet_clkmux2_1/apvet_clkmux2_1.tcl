@@ -167,6 +167,8 @@ box 3.410um 3.070um 3.570um 3.230um
 paint pdc
 box 3.410um 3.070um 3.570um 3.230um
 paint metal1
+box 3.410um 0.500um 3.570um 3.280um
+paint metal1
 box 0.270um 1.040um 1.660um 1.200um
 paint metal1
 box 1.500um 1.120um 1.660um 1.580um
@@ -182,8 +184,6 @@ paint metal1
 box 1.890um 2.480um 3.230um 2.640um
 paint metal1
 box 3.070um 1.040um 3.230um 2.640um
-paint metal1
-box 3.410um 0.500um 3.570um 3.280um
 paint metal1
 box 0.970um 1.570um 1.320um 1.830um
 paint metal1

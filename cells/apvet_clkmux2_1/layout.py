@@ -104,10 +104,9 @@ def build(template):
     script.strip(mux_x, N_DRAIN_Y - 0.13, LOW_TRACK + 0.08, drains[:1])
     script.strip(mux_x, P_LOW_Y - 0.13, P_HIGH_Y + 0.13, drains[1:])
     x_x = snap(x_cut + 0.08)
-    for y in OUT_N_CONTACTS:
-        script.diff_contact("n", x_x, y, metal_x=0)
-    for y in OUT_P_CONTACTS:
-        script.diff_contact("p", x_x, y, metal_x=0)
+    x_strip_top = snap(OUT_P_CONTACTS[-1] + 0.13)
+    x_contacts = [("n", y) for y in OUT_N_CONTACTS] + [("p", y) for y in OUT_P_CONTACTS]
+    script.strip(x_x, OUT_N_CONTACTS[0] - 0.13, x_strip_top, x_contacts)
 
     # s_n: inverter drain to the N gate of the A0 side, then over the Z to the P gate of
     # the A1 side
@@ -125,12 +124,7 @@ def build(template):
     script.rect("metal1", mux_x - 0.08, P_LOW_Y - 0.13, riser.x1, P_LOW_Y + 0.03)
     script.paint("metal1", riser)
 
-    # X: the drain strip, whose upper part widens over the pin's track
-    x_strip_bottom = snap(OUT_N_CONTACTS[0] - 0.13)
-    x_strip_top = snap(OUT_P_CONTACTS[-1] + 0.13)
-    script.rect("metal1", x_x - 0.08, x_strip_bottom, x_x + 0.08, x_strip_top)
-
-    # pins
+    # pins; X is the drain strip's upper part, widened over its track
     pins = {name: template.track_x(entry.pins[name]) for name in ("S", "A0", "A1", "X")}
     input_bottom = snap(INPUT_CONTACT - 0.32)
     input_top = snap(INPUT_CONTACT + 0.22)
